@@ -1,0 +1,22 @@
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+SAMPLE := nor4_1 a2111oi_2 mux2i_1 clkinv_8 ebufn_2
+SEED := $(SAMPLE) dlxtp_1
+
+.PHONY: sample test
+
+$(BIN)/lase: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+sample: $(BIN)/lase
+	$(BIN)/lase extract $(SEED)
+	$(BIN)/lase leak --corner tt --temp 25,110 $(SAMPLE)
+
+test: $(BIN)/lase
+	$(BIN)/python -m pytest -q
+	$(MAKE) sample
+	$(BIN)/lase lvs
+	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/lase.toml

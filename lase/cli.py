@@ -1,0 +1,49 @@
+import argparse
+import importlib
+import sys
+
+from lase.errors import LaseError
+
+COMMANDS = {
+    "extract": ("lase.extract", "extract cells from the kit's layout with Magic"),
+    "lvs": ("lase.lvs", "compare every extracted netlist with the kit's SPICE netlist by netgen"),
+    "leak": ("lase.leakage", "simulate every leakage state and write Liberty fragments"),
+    "merge": ("lase.liberty", "join one corner's fragments into a library"),
+}
+
+
+def build_parser(command: str | None = None, first_pass: bool = False) -> argparse.ArgumentParser:
+    """The command line; only the named command's module is imported, so one command's imports never slow another."""
+    parser = argparse.ArgumentParser(
+        prog="lase", description="State-dependent leakage of standard cells.", add_help=not first_pass
+    )
+    parser.add_argument("--kit", default="sky130_fd_sc_hd", help="cell library (default: %(default)s)")
+    parser.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    commands = parser.add_subparsers(dest="command", required=not first_pass, metavar="COMMAND")
+    for name, (module_name, summary) in COMMANDS.items():
+        sub = commands.add_parser(name, help=summary, description=summary, add_help=not first_pass)
+        if name == command:
+            module = importlib.import_module(module_name)
+            module.add_arguments(sub)
+            sub.set_defaults(run=module.run)
+        else:
+            sub.add_argument("rest", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
+    return parser
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    known, _ = build_parser(first_pass=True).parse_known_args(argv)
+    args = build_parser(known.command).parse_args(argv)
+    try:
+        return args.run(args) or 0
+    except LaseError as error:
+        print(f"lase {args.command}: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print(f"lase {args.command}: interrupted", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

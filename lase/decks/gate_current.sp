@@ -1,0 +1,14 @@
+* lase gate current of the loaded models
+.lib {models} {section}
+.option gmin={gmin} abstol={abstol}
+.temp {temperature}
+
+{devices}
+
+.control
+set filetype=binary
+op
+{lets}
+write gate.raw {vectors}
+.endc
+.end

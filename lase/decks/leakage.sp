@@ -1,0 +1,13 @@
+* lase leakage {cell} at {vdd} V
+.lib {models} {section}
+.include {netlist}
+.option gmin={gmin} abstol={abstol}
+
+{instances}
+
+.control
+set filetype=binary
+set appendwrite
+{sweep}
+.endc
+.end

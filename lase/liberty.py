@@ -1,0 +1,441 @@
+import copy
+import math
+import numbers
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group, WithUnit
+
+from lase.errors import LaseError
+from lase.kits import Kit, corner_name, get_kit
+
+FRAGMENT_LIMIT = 50_000
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
+BASE_UNITS = ("ohm", "W", "A", "s", "V", "f", "F")
+UNIT = re.compile(r"\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
+CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.MULTILINE)
+DIRECTIONS = ("input", "output", "inout", "internal")
+PG_TYPES = (
+    "primary_power", "primary_ground", "backup_power", "backup_ground",
+    "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell",
+)
+BIAS_ROLES = {"primary_power": "nwell", "primary_ground": "pwell"}
+EXPRESSION = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01!'&|^*+()\s]")
+
+
+@dataclass
+class PinData:
+    name: str
+    direction: str
+    function: str | None = None
+    three_state: str | None = None
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float
+    pins: list
+    pg_pins: list
+    leakage: list
+
+
+class Difference(NamedTuple):
+    path: str
+    first: str
+    second: str
+
+    def __str__(self):
+        return f"{self.path} is {self.first} against {self.second}"
+
+
+def _text(value) -> str:
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _parse(text: str, source) -> Group:
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise LaseError(f"{source}: cannot parse Liberty ({reason})") from None
+    if library.group_name != "library":
+        raise LaseError(f"{source}: the top group is {library.group_name}, not library")
+    return library
+
+
+def _single(group: Group, name: str):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        found = "no" if not values else f"{len(values)}"
+        raise LaseError(f"{_label(group)} has {found} {name} attribute, expected one")
+    return values[0]
+
+
+def _number(group: Group, name: str) -> float:
+    value = _single(group, name)
+    if not _is_number(value):
+        raise LaseError(f"{_label(group)}: {name} is {value}, not a number")
+    return float(value)
+
+
+def _label(group: Group) -> str:
+    if group.args:
+        return f"{group.group_name} {_text(group.args[0])}"
+    return group.group_name
+
+
+def _is_number(value) -> bool:
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _written(value: float, what: str) -> float:
+    if not _is_number(value):
+        raise LaseError(f"{what} is {value}, not a finite number")
+    return float(f"{value:.10g}")
+
+
+def read_header(kit: Kit) -> Group:
+    path = kit.liberty_path(kit.nominal_liberty)
+    text = path.read_text()
+    # Parse only the text before the first cell, because the whole library takes seconds.
+    match = CELL_START.search(text)
+    if match is None:
+        raise LaseError(f"{path}: no cell group found")
+    return _parse(text[: match.start()] + "}\n", f"{path} header")
+
+
+def corner_header(kit: Kit, process: str, temperature: float, vdd: float) -> Group:
+    kit.model_section(process)
+    if not (_is_number(vdd) and vdd > 0 and _is_number(temperature)):
+        raise LaseError(f"corner at {temperature} C and {vdd} V is not a finite temperature and a positive supply")
+    corner = corner_name(process, temperature, vdd)
+    header = read_header(kit)
+    nominal_voltage = _number(header, "nom_voltage")
+    _number(header, "nom_temperature")
+    conditions_name = _text(_single(header, "default_operating_conditions"))
+    conditions = [
+        group for group in header.get_groups("operating_conditions")
+        if group.args and _text(group.args[0]) == conditions_name
+    ]
+    if len(conditions) != 1:
+        raise LaseError(f"{_label(header)} has {len(conditions)} operating_conditions groups named {conditions_name}")
+    conditions = conditions[0]
+    _number(conditions, "voltage")
+    _number(conditions, "temperature")
+    voltage_maps = [attribute for attribute in header.attributes if attribute.name == "voltage_map"]
+    if not voltage_maps:
+        raise LaseError(f"{_label(header)} has no voltage_map")
+
+    # names
+    header.args = [EscapedString(f"{kit.name}__{corner}")]
+    header["default_operating_conditions"] = EscapedString(corner)
+    conditions.args = [EscapedString(corner)]
+
+    # temperature and voltage
+    conditions["voltage"] = float(vdd)
+    conditions["temperature"] = float(temperature)
+    header["nom_temperature"] = float(temperature)
+    header["nom_voltage"] = float(vdd)
+    for attribute in voltage_maps:
+        if not isinstance(attribute.value, list) or len(attribute.value) != 2 or not _is_number(attribute.value[1]):
+            raise LaseError(f"{_label(header)}: voltage_map {attribute.value} is not a name and a voltage")
+        name, value = attribute.value
+        if math.isclose(value, nominal_voltage, rel_tol=1e-9):
+            attribute.value = [name, float(vdd)]
+    return header
+
+
+def unit_scale(text, base: str | None = None) -> float:
+    """The value of a Liberty unit such as "1nW" or "1pf" in SI units; with base, the unit must be that one."""
+    match = UNIT.fullmatch(_text(text))
+    if match is None:
+        raise LaseError(f"unit {text} is not a number followed by a unit")
+    number, letters = float(match[1]), match[2]
+    for unit in BASE_UNITS:
+        prefix = letters[: -len(unit)]
+        if letters.endswith(unit) and prefix in PREFIXES:
+            break
+    else:
+        raise LaseError(f"unit {text} has an unknown prefix or unit")
+    if base is not None and unit != base:
+        raise LaseError(f"unit {text} is not a unit of {base}")
+    if number <= 0:
+        raise LaseError(f"unit {text} is not positive")
+    return number * PREFIXES[prefix]
+
+
+def leakage_scale(header: Group) -> float:
+    return unit_scale(_single(header, "leakage_power_unit"), base="W")
+
+
+def to_leakage_units(watts: float, header: Group) -> float:
+    return watts / leakage_scale(header)
+
+
+def pg_pins(kit: Kit) -> list:
+    """The kit's supplies as (name, pg_type, voltage_name, related_bias_pin), the wells biasing the primary rails."""
+    by_role = {supply.role: supply for supply in kit.supplies}
+    pins = []
+    for supply in kit.supplies:
+        bias = by_role.get(BIAS_ROLES.get(supply.role))
+        pins.append((supply.pin, supply.role, supply.voltage_name, bias.pin if bias else None))
+    return pins
+
+
+def _check_expression(expression: str, names: set, what: str):
+    position = 0
+    while position < len(expression):
+        match = EXPRESSION.match(expression, position)
+        if match is None:
+            raise LaseError(f"{what} {expression!r} has an unexpected character at {position}")
+        token = match[0]
+        if (token[0].isalpha() or token[0] == "_") and token not in names:
+            raise LaseError(f"{what} {expression!r} names {token}, which is not a pin of the cell")
+        position = match.end()
+    if not expression.strip():
+        raise LaseError(f"{what} is empty")
+
+
+def _primary(cell: CellData, pg_type: str) -> str:
+    names = [pin[0] for pin in cell.pg_pins if pin[1] == pg_type]
+    if len(names) != 1:
+        raise LaseError(f"{cell.name} has {len(names)} pg pins of type {pg_type}, expected one")
+    return names[0]
+
+
+def _pg_pin_group(cell: CellData, pin: tuple, voltage_names: set) -> Group:
+    if len(pin) != 4:
+        raise LaseError(f"{cell.name}: pg pin {pin} is not (name, pg_type, voltage_name, related_bias_pin)")
+    name, pg_type, voltage_name, bias = pin
+    if pg_type not in PG_TYPES:
+        raise LaseError(f"{cell.name}: pg pin {name} has unknown pg_type {pg_type}")
+    if voltage_name not in voltage_names:
+        raise LaseError(f"{cell.name}: pg pin {name} uses voltage {voltage_name}, which the header's voltage_map lacks")
+    attributes = [Attribute("pg_type", EscapedString(pg_type)), Attribute("voltage_name", EscapedString(voltage_name))]
+    if bias is not None:
+        if bias not in {other[0] for other in cell.pg_pins} or bias == name:
+            raise LaseError(f"{cell.name}: pg pin {name} names {bias} as bias pin, which is not another pg pin")
+        attributes.append(Attribute("related_bias_pin", EscapedString(bias)))
+    return Group("pg_pin", [EscapedString(name)], attributes)
+
+
+def _pin_group(cell: CellData, pin: PinData, names: set, power: str, ground: str) -> Group:
+    if pin.direction not in DIRECTIONS:
+        raise LaseError(f"{cell.name}: pin {pin.name} has unknown direction {pin.direction}")
+    attributes = [Attribute("direction", EscapedString(pin.direction))]
+    for key in ("function", "three_state"):
+        expression = getattr(pin, key)
+        if expression is None:
+            continue
+        if pin.direction == "input":
+            raise LaseError(f"{cell.name}: input pin {pin.name} has a {key}")
+        _check_expression(expression, names, f"{cell.name} pin {pin.name} {key}")
+        attributes.append(Attribute(key, EscapedString(expression)))
+    attributes.append(Attribute("related_power_pin", EscapedString(power)))
+    attributes.append(Attribute("related_ground_pin", EscapedString(ground)))
+    return Group("pin", [EscapedString(pin.name)], attributes)
+
+
+def cell_group(header: Group, cell: CellData) -> Group:
+    if not cell.name:
+        raise LaseError("a cell has no name")
+    area = _written(cell.area, f"{cell.name} area")
+    if area <= 0:
+        raise LaseError(f"{cell.name} area is {area}, not positive")
+    names = [pin.name for pin in cell.pins]
+    if len(set(names)) != len(names) or not names:
+        raise LaseError(f"{cell.name} has no pins or a pin listed twice: {names}")
+    power = _primary(cell, "primary_power")
+    ground = _primary(cell, "primary_ground")
+    voltage_names = {_text(value[0]) for value in header.get_attributes("voltage_map") if value}
+
+    # leakage states
+    if not cell.leakage:
+        raise LaseError(f"{cell.name} has no leakage state")
+    whens = [when for when, _ in cell.leakage]
+    if len(set(whens)) != len(whens):
+        raise LaseError(f"{cell.name} lists a leakage state twice")
+    states = []
+    for when, watts in cell.leakage:
+        _check_expression(when, set(names), f"{cell.name} state")
+        if not _is_number(watts) or watts < 0:
+            raise LaseError(f"{cell.name} state {when} has leakage {watts} W, not a finite number at or above zero")
+        value = _written(to_leakage_units(watts, header), f"{cell.name} state {when} leakage")
+        states.append(Group("leakage_power", [], [
+            Attribute("when", EscapedString(when)),
+            Attribute("related_pg_pin", EscapedString(power)),
+            Attribute("value", value),
+        ]))
+    mean = sum(watts for _, watts in cell.leakage) / len(cell.leakage)
+
+    attributes = [
+        Attribute("area", area),
+        Attribute("cell_leakage_power", _written(to_leakage_units(mean, header), f"{cell.name} leakage")),
+    ]
+    groups = states
+    groups += [_pg_pin_group(cell, pin, voltage_names) for pin in cell.pg_pins]
+    groups += [_pin_group(cell, pin, set(names), power, ground) for pin in cell.pins]
+    return Group("cell", [EscapedString(cell.name)], attributes, groups)
+
+
+def library_text(library: Group, generator_note: str) -> str:
+    if "*/" in generator_note or not generator_note.strip():
+        raise LaseError(f"generator note {generator_note!r} is empty or holds a comment end")
+    return f"/* {generator_note} */\n{library}\n"
+
+
+def write_library(library: Group, path: Path, generator_note: str) -> str:
+    text = library_text(library, generator_note)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text
+
+
+def read_library(path: Path) -> Group:
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LaseError(f"cannot read Liberty {path}: {error.strerror}") from None
+    return _parse(text, path)
+
+
+def write_fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> Group:
+    if header.get_groups("cell"):
+        raise LaseError(f"the header {_label(header)} already holds cells")
+    library = copy.deepcopy(header)
+    library.groups.append(cell_group(header, cell))
+    text = library_text(library, generator_note)
+    size = len(text.encode())
+    if size > FRAGMENT_LIMIT:
+        raise LaseError(f"the fragment of {cell.name} is {size} bytes, over the limit of {FRAGMENT_LIMIT}")
+    write_library(library, path, generator_note)
+    return library
+
+
+def _key(value):
+    if isinstance(value, list):
+        return ("list", tuple(_key(item) for item in value))
+    if isinstance(value, EscapedString):
+        return ("string", value.value)
+    if isinstance(value, WithUnit):
+        return ("unit", value.value, value.unit)
+    return (type(value).__name__, str(value))
+
+
+def _show(value) -> str:
+    if value is None:
+        return "absent"
+    if isinstance(value, list):
+        return "(" + ", ".join(_show(item) for item in value) + ")"
+    return str(value)
+
+
+def _compare(first: Group, second: Group, path: str, cells: bool, found: list):
+    if _key(first.args) != _key(second.args):
+        found.append(Difference(f"{path} name", _show(first.args), _show(second.args)))
+    first_defines = [(d.attribute_name, d.group_name, d.attribute_type) for d in first.defines]
+    second_defines = [(d.attribute_name, d.group_name, d.attribute_type) for d in second.defines]
+    if first_defines != second_defines:
+        found.append(Difference(f"{path} defines", str(first_defines), str(second_defines)))
+
+    # attributes, by name and then in order
+    names = list(dict.fromkeys(a.name for a in first.attributes + second.attributes))
+    for name in names:
+        ours, theirs = first.get_attributes(name), second.get_attributes(name)
+        single = len(ours) <= 1 and len(theirs) <= 1
+        for index in range(max(len(ours), len(theirs))):
+            one = ours[index] if index < len(ours) else None
+            other = theirs[index] if index < len(theirs) else None
+            if one is None or other is None or _key(one) != _key(other):
+                where = f"{path}.{name}" if single else f"{path}.{name}[{index}]"
+                found.append(Difference(where, _show(one), _show(other)))
+
+    # groups, by kind and then in order
+    kinds = list(dict.fromkeys(g.group_name for g in first.groups + second.groups))
+    for kind in kinds:
+        if kind == "cell" and not cells:
+            continue
+        ours, theirs = first.get_groups(kind), second.get_groups(kind)
+        for index in range(max(len(ours), len(theirs))):
+            where = f"{path}.{kind}[{index}]"
+            if index >= len(ours) or index >= len(theirs):
+                one = f"{kind}{_show(ours[index].args)}" if index < len(ours) else None
+                other = f"{kind}{_show(theirs[index].args)}" if index < len(theirs) else None
+                found.append(Difference(where, _show(one), _show(other)))
+            else:
+                _compare(ours[index], theirs[index], where, cells, found)
+
+
+def differences(first: Group, second: Group, cells: bool = True) -> list:
+    """Every group, attribute and define in which two parsed Liberty trees differ; cells=False skips library cells."""
+    found = []
+    _compare(first, second, first.group_name, cells, found)
+    return found
+
+
+def merge(fragments: list, out: Path, generator_note: str | None = None, library_name: str | None = None) -> Group:
+    if not fragments:
+        raise LaseError("no fragment to merge")
+    fragments = [Path(path) for path in fragments]
+    libraries = [(path, read_library(path)) for path in fragments]
+    first_path, first = libraries[0]
+    if library_name is not None and _text(first.args[0] if first.args else "") != library_name:
+        raise LaseError(f"{first_path} holds library {_show(first.args)}, not {library_name}")
+    merged = copy.deepcopy(first)
+    merged.groups = [group for group in merged.groups if group.group_name != "cell"]
+    owners = {}
+    for path, library in libraries:
+        found = differences(first, library, cells=False)
+        if found:
+            raise LaseError(f"{first_path} and {path} differ: {found[0]}")
+        for cell in library.get_groups("cell"):
+            if not cell.args:
+                raise LaseError(f"{path} holds a cell without a name")
+            name = _text(cell.args[0])
+            if name in owners:
+                places = f"twice in {path}" if owners[name] == path else f"in both {owners[name]} and {path}"
+                raise LaseError(f"cell {name} is {places}")
+            owners[name] = path
+            merged.groups.append(cell)
+    if not owners:
+        raise LaseError(f"the fragments {', '.join(map(str, fragments))} hold no cell")
+    if generator_note is None:
+        generator_note = "written by lase merge from\n   " + "\n   ".join(str(path) for path in fragments)
+    write_library(merged, out, generator_note)
+    return merged
+
+
+def add_arguments(parser):
+    parser.add_argument("fragments", nargs="*", type=Path, metavar="FRAGMENT", help="Liberty fragments of one corner")
+    parser.add_argument("-o", "--output", type=Path, metavar="OUT", help="the merged library")
+    parser.add_argument(
+        "--corner", metavar="NAME",
+        help="merge BUILD/fragments/NAME/*.lib into BUILD/lib/NAME/KIT__NAME.lib",
+    )
+
+
+def run(args):
+    if args.corner:
+        if args.fragments or args.output:
+            raise LaseError("--corner takes neither fragment files nor -o")
+        kit = get_kit(args.kit)
+        folder = Path(args.build) / "fragments" / args.corner
+        fragments = sorted(folder.glob("*.lib"))
+        if not fragments:
+            raise LaseError(f"no fragment in {folder}")
+        out = Path(args.build) / "lib" / args.corner / f"{kit.name}__{args.corner}.lib"
+        library = merge(fragments, out, library_name=f"{kit.name}__{args.corner}")
+    else:
+        if not args.fragments:
+            raise LaseError("no fragment given; name fragment files or --corner")
+        if args.output is None:
+            raise LaseError("no output given; name it with -o")
+        out = args.output
+        library = merge(args.fragments, out)
+    print(f"{out}: {len(library.get_groups('cell'))} cells")
+    return 0

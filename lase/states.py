@@ -1,0 +1,108 @@
+import itertools
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lase import logic
+from lase.errors import LaseError
+
+DRIVEN_BAND = 0.10
+FLOATING_CURRENT = 1e-9
+FLOAT = "Z"
+
+CELL_TABLES = Path(__file__).resolve().parent.parent / "cells"
+
+
+@dataclass(frozen=True)
+class State:
+    inputs: tuple
+    bits: tuple
+
+    @property
+    def values(self) -> dict:
+        return dict(zip(self.inputs, self.bits))
+
+    @property
+    def when(self) -> str:
+        return logic.when_string(self.values)
+
+    @property
+    def label(self) -> str:
+        return "".join(str(bit) for bit in self.bits)
+
+
+def combinational_states(inputs: list) -> list:
+    if not inputs:
+        raise LaseError("a cell with no input has no leakage states to sweep")
+    return [State(tuple(inputs), bits) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def cell_table(kit_name: str) -> dict:
+    path = CELL_TABLES / f"{kit_name}.toml"
+    if not path.exists():
+        return {}
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LaseError(f"cell table {path}: {error}") from None
+
+
+def output_level(voltage: float, vdd: float, held_current: float) -> str:
+    """Classify an output as '0', '1' or 'Z' by the driven band and the floating current.
+
+    held_current is the current drawn when the output is held by a source at the rail
+    opposite to the level it rests at with no load.
+    """
+    if abs(held_current) < FLOATING_CURRENT:
+        return FLOAT
+    if voltage <= DRIVEN_BAND * vdd:
+        return "0"
+    if voltage >= (1 - DRIVEN_BAND) * vdd:
+        return "1"
+    raise LaseError(
+        f"output rests at {voltage:.4g} V, outside the {DRIVEN_BAND:.0%} band of a rail, "
+        f"and draws {abs(held_current):.3g} A when held at the opposite rail"
+    )
+
+
+def opposite_rail(voltage: float, vdd: float) -> str:
+    return "hold0" if voltage > vdd / 2 else "hold1"
+
+
+@dataclass(frozen=True)
+class PinFunction:
+    pin: str
+    function: str
+    three_state: str | None
+
+
+def derive_functions(inputs: list, levels: dict) -> dict:
+    """Functions of the outputs from a truth table.
+
+    levels maps each output to a dict from the state's input bits to '0', '1' or 'Z'.
+    """
+    functions = {}
+    for output, table in levels.items():
+        expected = set(itertools.product((0, 1), repeat=len(inputs)))
+        if set(table) != expected:
+            raise LaseError(f"truth table of {output} does not hold every input state")
+        ones = [bits for bits, level in table.items() if level == "1"]
+        floating = [bits for bits, level in table.items() if level == FLOAT]
+        if len(floating) == len(table):
+            raise LaseError(f"output {output} floats in every state")
+        function = logic.minimise(list(inputs), ones, dont_cares=floating)
+        three_state = logic.minimise(list(inputs), floating) if floating else None
+        functions[output] = PinFunction(output, function, three_state)
+    return functions
+
+
+def check_levels(output: str, temperature: float, nominal: dict, other: dict) -> None:
+    """Fail when a sweep at another temperature disagrees with the nominal truth table."""
+    for bits, level in nominal.items():
+        seen = other.get(bits)
+        if seen != level:
+            state = "".join(str(b) for b in bits)
+            raise LaseError(
+                f"output {output} is {seen} in state {state} at {temperature:g} C "
+                f"but {level} at the nominal temperature"
+            )

@@ -1,0 +1,80 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from lase.errors import LaseError
+
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+
+@dataclass(frozen=True)
+class CdlCell:
+    name: str
+    ports: tuple
+    directions: dict
+    devices: tuple
+
+    def pins(self, direction: str) -> list:
+        return [p for p in self.ports if self.directions.get(p) == direction]
+
+
+def _logical_lines(text: str):
+    line = None
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if line is None:
+                raise LaseError("continuation line before any statement")
+            line += " " + raw[1:]
+            continue
+        if line is not None:
+            yield line
+        line = raw
+    if line is not None:
+        yield line
+
+
+def read_cdl(path: Path) -> dict:
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LaseError(f"cannot read CDL {path}: {error.strerror}") from None
+    cells = {}
+    current = None
+    for line in _logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            current = {"name": words[1], "ports": tuple(words[2:]), "directions": {}, "devices": []}
+        elif current is None:
+            continue
+        elif head == "*.PININFO":
+            for item in words[1:]:
+                pin, _, code = item.rpartition(":")
+                current["directions"][pin] = DIRECTIONS.get(code.upper(), code)
+        elif head == ".ENDS":
+            cells[current["name"]] = CdlCell(
+                current["name"], current["ports"], current["directions"], tuple(current["devices"])
+            )
+            current = None
+        elif head[0] in "MX" and not head.startswith("*"):
+            current["devices"].append(line)
+    if not cells:
+        raise LaseError(f"CDL {path} holds no subcircuit")
+    return cells
+
+
+def read_lef_areas(path: Path) -> dict:
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LaseError(f"cannot read LEF {path}: {error.strerror}") from None
+    areas = {}
+    for match in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.S | re.M):
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(2), re.M)
+        if size:
+            areas[match.group(1)] = float(size.group(1)) * float(size.group(2))
+    if not areas:
+        raise LaseError(f"LEF {path} holds no macro with a SIZE")
+    return areas
