@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 SAMPLE := nor4_1 a2111oi_2 mux2i_1 clkinv_8 ebufn_2
 SEED := $(SAMPLE) dlxtp_1
 
-.PHONY: sample test
+.PHONY: sample test bench
 
 $(BIN)/lase: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,3 +20,6 @@ test: $(BIN)/lase
 	$(MAKE) sample
 	$(BIN)/lase lvs
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/lase.toml
+
+bench: $(BIN)/lase
+	$(BIN)/python scripts/bench.py

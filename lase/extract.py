@@ -75,6 +75,28 @@ def order_ports(text: str, cell: str, ports: tuple) -> str:
     return "\n".join(lines) + "\n"
 
 
+def sort_capacitors(text: str) -> str:
+    """Write Magic's coupling capacitors in a fixed order.
+
+    Magic lists them in an order that changes from run to run, which would change the cache key of
+    every deck that includes the netlist. Each pair of nodes is put in name order, the lines are
+    sorted by pair and renumbered, and everything else keeps its place.
+    """
+    lines = _logical_lines(text)
+    capacitors = []
+    places = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 4 and words[0][:1].upper() == "C":
+            capacitors.append((tuple(sorted(words[1:3])), words[3]))
+            places.append(index)
+    if len(set(pair for pair, _ in capacitors)) != len(capacitors):
+        raise LaseError("the extracted netlist holds two capacitors between the same nodes")
+    for number, (index, (pair, value)) in enumerate(zip(places, sorted(capacitors))):
+        lines[index] = f"C{number} {pair[0]} {pair[1]} {value}"
+    return "\n".join(lines) + "\n"
+
+
 def device_lines(text: str) -> list:
     return [line for line in _logical_lines(text) if line[:1].upper() in "XM" and line.split()]
 
@@ -111,7 +133,7 @@ def extract_cell(kit, full_name: str, build: Path) -> Path:
         raise LaseError(f"{full_name}: magic reported {errors[0].strip()!r}; see {log}")
     if not raw.is_file():
         raise LaseError(f"{full_name}: magic wrote no netlist; see {log}")
-    text = order_ports(raw.read_text(), full_name, cells[full_name].ports)
+    text = sort_capacitors(order_ports(raw.read_text(), full_name, cells[full_name].ports))
     if not device_lines(text):
         raise LaseError(f"{full_name}: the extracted netlist holds no device; see {log}")
     target = Path(build) / "extracted" / f"{full_name}.spice"

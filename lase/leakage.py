@@ -21,6 +21,7 @@ KIT_BOUND = 0.30
 OPEN_RESISTANCE = 1e30
 HOLD_RESISTANCE = 1.0
 SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2"]
+GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
 
 
@@ -282,7 +283,7 @@ def gate_current_deck(kit: Kit, process: str, models: dict, vdd: float, temperat
                 f"vb_{name} b_{name} 0 {source:g}",
                 f"x{name} d_{name} g_{name} s_{name} b_{name} {model} w={width:g} l={length:g}",
             ]
-            for terminal in ("igs", "igd", "igb"):
+            for terminal in GATE_TERMINALS:
                 vector = f"{terminal}_{name}"
                 lets.append(f"let {vector} = @m.x{name}.m{model}[{terminal}]")
                 vectors.append(vector)
@@ -310,12 +311,12 @@ def gate_current_report(models: dict, result) -> tuple:
                 {
                     "model": model,
                     "bias": bias,
-                    **{terminal: float(plot[f"{terminal}_{name}"][0]) for terminal in ("igs", "igd", "igb")},
+                    **{terminal: float(plot[f"{terminal}_{name}"][0]) for terminal in GATE_TERMINALS},
                     "gate_source": -float(plot[f"i(vg_{name})"][0]),
                 }
             )
     frame = pd.DataFrame(rows)
-    largest = float(frame[["igs", "igd", "igb", "gate_source"]].abs().to_numpy().max())
+    largest = float(frame[[*GATE_TERMINALS, "gate_source"]].abs().to_numpy().max())
     return frame, largest
 
 

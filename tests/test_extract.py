@@ -6,7 +6,7 @@ import pytest
 
 from lase.cli import main
 from lase.errors import LaseError
-from lase.extract import device_lines, extract_cell, order_ports
+from lase.extract import device_lines, extract_cell, order_ports, sort_capacitors
 from lase.kits import get_kit
 from lase.views import read_cdl
 
@@ -128,3 +128,17 @@ def test_missing_magic_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LaseError, match="magic is not on PATH"):
         extract_cell(kit, NOR4, tmp_path / "build")
+
+
+def test_capacitor_order_does_not_depend_on_magic():
+    head = ".subckt c A B Y\nX0 Y A B B sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    first = head + "C0 A Y 0.1f\nC1 B A 0.2f\nC2 Y B 0\n.ends\n"
+    second = head + "C0 B Y 0\nC1 Y A 0.1f\nC2 A B 0.2f\n.ends\n"
+    assert sort_capacitors(first) == sort_capacitors(second)
+    assert "C0 A B 0.2f" in sort_capacitors(first)
+    assert sort_capacitors(first).splitlines()[1].startswith("X0 ")
+
+
+def test_two_capacitors_on_one_pair_fail():
+    with pytest.raises(LaseError, match="same nodes"):
+        sort_capacitors(".subckt c A B\nC0 A B 1f\nC1 B A 2f\n.ends\n")

@@ -1,6 +1,3 @@
-import re
-from pathlib import Path
-
 import pytest
 
 from lase import leakage, liberty
@@ -97,3 +94,57 @@ def test_leak_refuses_unknown_cell(kit, build):
 def test_leak_refuses_missing_netlist(kit, tmp_path):
     with pytest.raises(LaseError, match="run lase extract"):
         leakage.load_cells(kit, ["nor4_1"], tmp_path)
+
+
+def test_leak_writes_one_group_per_state_and_refuses_a_flagged_state(kit, build, tmp_path):
+    from lase.cli import main
+    from lase.leakage import read_csv
+
+    reports = tmp_path / "reports"
+    assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports)]) == 0
+    library = liberty.read_library(build / "lib" / "tt_110C_1v80" / "sky130_fd_sc_hd__tt_110C_1v80.lib")
+    [cell] = library.get_groups("cell")
+    groups = cell.get_groups("leakage_power")
+    assert len(groups) == 4
+    assert {str(g["related_pg_pin"]).strip('"') for g in groups} == {"VPWR"}
+    store = read_csv(build / "results" / "leakage.csv")
+    opened = store[(store["corner"] == "tt_110C_1v80") & (store["condition"] == "open")]
+    values = {str(g["when"]).strip('"'): float(g["value"]) for g in groups}
+    for _, row in opened.iterrows():
+        assert values[row["when"]] == pytest.approx(row["power_total"] / 1e-9, rel=1e-6)
+    assert float(cell["cell_leakage_power"]) == pytest.approx(opened["power_total"].mean() / 1e-9, rel=1e-6)
+    assert (reports / "kit_tt_025C.md").exists() and (reports / "kit_tt_025C.png").exists()
+
+    flagged = store.copy()
+    index = flagged[(flagged["corner"] == "tt_110C_1v80") & (flagged["condition"] == "open")].index[0]
+    flagged.loc[index, "below_floor"] = True
+    flagged.loc[index, "gmin_shift"] = 0.02
+    flagged.to_csv(build / "results" / "leakage.csv", index=False)
+    assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports), "--from-store"]) == 1
+    store.to_csv(build / "results" / "leakage.csv", index=False)
+    assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports), "--from-store"]) == 0
+
+
+def test_gate_current_report_reads_every_terminal(kit, build):
+    models = {"sky130_fd_pr__nfet_01v8": (0.65, 0.15), "sky130_fd_pr__pfet_01v8_hvt": (1.0, 0.15)}
+    deck = leakage.gate_current_deck(kit, "tt", models, 1.8, 25.0)
+    frame, largest = leakage.gate_current_report(models, run_deck(deck, build / "cache"))
+    assert len(frame) == 4
+    assert set(frame["bias"]) == {"on", "off"}
+    assert all(column in frame for column in leakage.GATE_TERMINALS)
+    # the sky130 combined models carry no gate current model, so every figure is zero
+    assert largest == 0.0
+
+
+def test_gate_current_report_sees_a_gate_leak(kit, build):
+    models = {"sky130_fd_pr__nfet_01v8": (0.65, 0.15)}
+    deck = leakage.gate_current_deck(kit, "tt", models, 1.8, 25.0)
+    leaky = Deck(
+        deck.name,
+        deck.text.replace("xon0 ", "rleak g_on0 0 1e12\nxon0 "),
+        raw=deck.raw,
+        plots=1,
+        vectors=deck.vectors,
+    )
+    _, largest = leakage.gate_current_report(models, run_deck(leaky, build / "cache"))
+    assert largest == pytest.approx(1.8e-12, rel=1e-3)

@@ -1,6 +1,5 @@
 import struct
 
-import numpy as np
 import pytest
 
 from lase.errors import LaseError
@@ -131,3 +130,14 @@ def test_changed_included_model_changes_key(tmp_path):
 def test_missing_include_fails(tmp_path):
     with pytest.raises(LaseError, match="cannot be read"):
         Deck("t", "* t\n.include nothing.spice\n.end\n").key(tmp_path)
+
+
+@pytest.mark.spice
+def test_reader_agrees_with_spicelib(tmp_path):
+    from spicelib import RawRead
+
+    deck = Deck("divider", DIVIDER, raw="out.raw", vectors=("v(mid)", "i(v1)"))
+    result = run_deck(deck, tmp_path)
+    other = RawRead(str(result.folder / "out.raw"), verbose=False)
+    for vector in ("v(mid)", "i(v1)", "v(top)"):
+        assert result.plots[0][vector][0] == other.get_trace(vector).get_wave()[0]

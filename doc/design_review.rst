@@ -1,0 +1,243 @@
+===================
+Design review table
+===================
+
+This table follows every finding of the design review of the lase plan, the findings made while building, and the cases of the second review of the plan. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
+
+Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells followed by ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
+
+Design review of the lase plan
+==============================
+
+Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measurements listed with it, which the project repeats with its own code before relying on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 8 24 22 26
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A latch loses its stored value under the planned sweep.
+     - high
+     - In dlxtp_1, after a 1 is written, altering GATE to 0 and running ``op`` gave Q=1.44 V at 25 C but 2e-8 V at 110 C. A DC sweep of GATE lost Q at 0.81 V at 110 C, and moving D with GATE=0 flipped Q at the first step.
+     - One deck per stored value, with ``.nodeset`` on the two storage nodes that the cell table names, and Q checked in every state.
+     - Not built yet (``lase:liberty:sky130_fd_sc_hd__dlxtp_1/*/present``). The cell table names the nodes ``a_560_47#`` and ``a_713_21#``. ``lase leak`` refuses the latch, ``tests/test_leakage_spice.py::test_leak_refuses_latch``.
+   * - R2
+     - A gmin of 1e-15 S distorts the 25 C states.
+     - high
+     - nor4_1 at 25 C had eight of 16 states move by 1.6% to 18.5% between 1e-15 and 1e-18 S, with ``A&!B&!C&!D`` at 106.2 fW against 89.6 fW. At 1e-18 and 1e-21 S the states agreed within 0.16%.
+     - Every state is simulated at 1e-18 S and again at 1e-21 S. A state that moves by more than 1% is flagged and may not enter Liberty.
+     - ``tests/test_states.py::test_gmin_shift_just_past_one_percent_is_flagged``, ``tests/test_states.py::test_gmin_shift_just_under_one_percent_is_not_flagged``, ``tests/test_states.py::test_gmin_shift_of_a_zero_check_is_infinite``, ``tests/test_states.py::test_gmin_shift_refuses_nan``, ``tests/test_leakage_spice.py::test_nor4_states_pass_the_gmin_check``, ``tests/test_leakage_spice.py::test_leak_writes_one_group_per_state_and_refuses_a_flagged_state``. In the sample run no state moved by more than 0.30%, and nor4_1's ``A&!B&!C&!D`` gave 89.58 fW.
+   * - R3
+     - OpenSTA drops leakage groups related to VPB.
+     - high
+     - A cell with a VPWR group of 1.0 nW and a VPB group of 0.5 nW for one ``when`` gave 1.0 nW in ``report_power`` with ``set_case_analysis``. For nor4_1's ``!A&!B&!C&D``, VPB carries 99.7% of the power.
+     - One group per state, with ``related_pg_pin`` the primary power pin and the total from all sources as its value. The split by terminal stays in the results store.
+     - ``tests/test_liberty.py::test_one_leakage_group_per_state``, ``tests/test_liberty.py::test_opensta_reports_each_state_total`` on a fragment with test values, ``tests/test_leakage_spice.py::test_leak_writes_one_group_per_state_and_refuses_a_flagged_state`` on ebufn_2's measured states. In the sample run VPB carried 99.7% of ``!A&!B&!C&D`` as well. The ``report_power`` check of measured states is not built yet (``plan:opensta-report-power``).
+   * - R4
+     - The n-well current was named junction leakage.
+     - medium
+     - One off ``pfet_01v8_hvt`` with its drain at 0 V drew 0.12, 1.5 and 7.7 pA from VPB at a gate voltage of 1.4, 1.8 and 2.2 V, so the current is largely gate-induced drain leakage.
+     - The part is named "n-well current, junction and GIDL" and is stored as ``power_nwell``.
+     - The parts table of the reference manual. ``tests/test_leakage_spice.py::test_nor4_state_power_equals_sum_of_sources`` checks that the parts add up to the total. The rise with gate voltage is not measured again by a test.
+   * - R5
+     - ebufn_2's floating Z reads as driven at 85 C and 110 C.
+     - high
+     - With TE_B=1 and Z open, Z rests at 0.48 and 0.68 V at 25 C but at 0.08 and 1.77 V at 110 C, inside the 10% band, so no state floats and ``three_state`` is lost.
+     - An output floats when holding it at the opposite rail draws less than 1 nA. Functions are derived at the nominal corner and checked at the others.
+     - ``tests/test_states.py::test_held_current_just_past_one_nanoamp_counts_as_driven``, ``tests/test_states.py::test_held_current_just_under_one_nanoamp_floats``, ``tests/test_states.py::test_other_temperature_disagreeing_fails``, ``tests/test_states.py::test_three_state_function_from_truth_table``, ``tests/test_leakage_spice.py::test_ebufn_disabled_states_float_at_both_temperatures``. In the sample run the held disabled states drew 0.02 pA to 32 pA and the enabled states 121 uA to 352 uA.
+   * - R6
+     - ``lase predict nor4_1`` has no fit to use.
+     - medium
+     - The fit list as first specified holds no ``pfet_01v8_hvt``, which is nor4_1's stack device. ``pfet_01v8`` leaks 55,000 times more at Vgs=0.
+     - ``lase fit`` also fits every model in the cells' netlists, and ``lase predict`` fails, naming the model, when its fit is missing.
+     - Not built yet (``plan:fit``, ``plan:predict``).
+   * - R7
+     - nor4_1 leaves the library, and its fault is then caught by nothing.
+     - high
+     - Kit medians on extractions were nor4_1 100%, a2111oi_2 174%, clkinv_8 167%, mux2i_1 36%, ebufn_2 23% and dlxtp_1 29%. The netgen check ran only inside ``lase extract``, which rewrites the edited netlist.
+     - ``lase lvs`` is a command of its own over every extracted netlist, run in CI, and is the command of the length fault.
+     - ``tests/test_lvs.py::test_clean_extractions_pass``, ``tests/test_lvs.py::test_doubled_nmos_length_fails_on_nor4_1``, ``tests/test_pending.py::test_every_left_out_cell_is_listed_with_the_reported_median``. In the sample run nor4_1 was left out at 94.5%, and the signoff run caught the fault ``nor4_1_nmos_length``.
+   * - R8
+     - Yosys cannot map with the libraries that remain.
+     - high
+     - With a library of ebufn_2 and dlxtp_1 alone, ``abc -liberty`` stops with "Library with only 0 cell classes cannot be used".
+     - The mapping design is chosen from the functions that a library holds, and a library that maps no design is listed by name.
+     - Not built yet (``plan:yosys-mapping``). Yosys reads every written library, ``tests/test_liberty.py::test_yosys_reads_a_fragment``, ``tests/test_liberty.py::test_tools_read_a_merged_library``, and the signoff run's ``liberty`` items.
+   * - R9
+     - The sg13g2 kit breaks the power split, the header read and the kit match.
+     - high
+     - With A high, 32% of sg13g2_inv_1's power comes from the input source. The shipped sg13g2 header has no ``voltage_map`` and no pg pins. 337 of its 637 ``when`` strings name an output, so matching by string finds no nor4_1 state, and a median of nothing passes a test written as ``median > 0.30``.
+     - A kit record carries its leakage style and pg names. States are matched by evaluating both ``when`` expressions, and an unmatched state or an empty match fails.
+     - ``tests/test_kitcheck.py::test_matching_when_the_shipped_when_names_outputs``, ``tests/test_kitcheck.py::test_unmatched_state_fails``, ``tests/test_kitcheck.py::test_no_states_fails``, ``tests/test_kitcheck.py::test_no_shipped_groups_fails``, ``tests/test_kitcheck.py::test_state_matching_two_groups_fails``. The gate part of the power counts input sources. The sg13g2 record and a header without a voltage map are not built yet (``plan:kit-sg13g2``).
+   * - R10
+     - One exponential per state misses the derived corner.
+     - medium
+     - ebufn_2 trained at 25 and 110 C and 1.60 to 1.95 V was 63% off at 85 C and 1.65 V, which passes only by the 5 pA floor. Five training temperatures still missed by 19%.
+     - Piecewise exponential interpolation on a grid of 10 C by 0.1 V around the corner, which missed by at most 2.2% on ebufn_2 and nor4_1. A corner outside the grid is refused, and relative errors are printed beside the gate.
+     - Not built yet (``plan:scale``). See C1.
+   * - R11
+     - The second simulation pays one model load per state.
+     - high
+     - 68 states at three corners make 204 starts of 7 s, 24 minutes of CPU, repeated in signoff's fault copies.
+     - One deck per cell and corner, with states set from the written ``when`` strings and ``reset`` before each ``op``. Decks name their files relative to the run folder, so copies hit the cache.
+     - Not built yet (``plan:second-simulation``). The leakage deck names its netlist relative to the run folder, and ``tests/test_spice.py::test_changed_netlist_changes_key`` covers the cache key. F3 binds this design.
+   * - R12
+     - signoff was budgeted at one minute.
+     - high
+     - Its model loads alone take about 240 s of CPU for six cells at three corners, and each fault reruns part of it in a copy.
+     - A budget of 900 s of CPU with the fault copies. Fault builds never simulate, and the unit fault is narrowed to one cell's leakage items.
+     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store`` and that of ``nor4_1_nmos_length`` edits the netlist, so neither simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The run's time has not been measured against the budget yet.
+   * - R13
+     - The flattened estimate run has no size bound.
+     - medium
+     - Loading took 24 s at 100 nor4_1 instances and 94 s at 200, and had not finished after 120 s at 1000, at about 7 MB per instance.
+     - The CI design has at most 200 instances, budgeted at 240 s. Larger designs run outside CI.
+     - Not built yet (``plan:estimate``).
+   * - R14
+     - Capacitance runs are missing from the budget, and an abstol of 1e-18 A stops a transient.
+     - medium
+     - 276 transients take 0.6 s each. A transient with abstol 1e-18 A fails at its first point.
+     - One deck per cell and pin that saves only the source current, with the default abstol and gmin in transients and a budget row of its own.
+     - Not built yet (``plan:capacitance``). Only the leakage and gate current decks set abstol to 1e-18 A.
+   * - R15
+     - The whole CI was budgeted at 15 minutes.
+     - medium
+     - The budget rows add up to about 2380 s of CPU, and to 44 minutes when the fault copies miss the cache.
+     - Budgets are a sum of rows, with the cache hit in copies stated as a condition.
+     - No test. The budget is a table of the lase architecture, and the whole CI of phase 1 cannot be timed until its parts are built.
+   * - P1
+     - Kit comparison, all sources, plain netlists.
+     - measurement
+     - Medians were nor4_1 153%, a2111oi_2 191%, mux2i_1 35%, ebufn_2 27% and clkinv_8 166%. With the ``libs.tech/ngspice`` models nor4_1 gave 136%.
+     - The shipped sky130 tables disagree with the open models, so the gate stands per cell and the cells that miss are left out and listed. The cause is not studied here.
+     - ``tests/test_kitcheck.py::test_bound_at_and_just_past_the_limit``, ``tests/test_kitcheck.py::test_median_against_a_hand_calculation``, ``tests/test_kitcheck.py::test_shipped_nor4_matches_every_state``. The sample run gave 94.5%, 174.0%, 35.9%, 22.8% and 166.7% on extracted netlists, so only ebufn_2 is written.
+   * - P2
+     - Kit comparison on sg13g2 nor4_1, kit netlist.
+     - measurement
+     - The median was 4.2% with the input gate current counted and 66% without.
+     - The method is sound where the kit's models match, and gate current must be counted.
+     - Not built yet (``plan:kit-sg13g2``). The gate part of the power already counts input sources.
+   * - P3
+     - Gate current of the sky130 models.
+     - measurement
+     - ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` are zero in the combined models.
+     - The documents say that gate leakage was not measured on sky130.
+     - The gate current report of the sample run gave zero ``igs``, ``igd`` and ``igb`` for ``nfet_01v8`` and ``pfet_01v8_hvt``, on and off. ``igcs`` and ``igcd`` are not read, and no unit test covers the report.
+   * - P4
+     - An ``alter`` and ``op`` loop against one instance per state.
+     - measurement
+     - 32 states took 0.8 s after a model load of 7.7 s, against 25 s for the deck with one instance per state.
+     - The loop is the method.
+     - The leakage deck is the loop, run by every test in ``tests/test_leakage_spice.py`` and by the sample run. Its time has not been measured again.
+   * - P5
+     - ``option temp=110`` in a loop against ``.temp 110``.
+     - measurement
+     - The currents were identical.
+     - Temperature is changed in the loop.
+     - ``tests/test_leakage_spice.py::test_temperature_loop_matches_temp_card``, within 0.1%.
+   * - P6
+     - Branch current resolution.
+     - measurement
+     - About 1e-18 A.
+     - States near it are flagged by the gmin check.
+     - The gmin check and its tests listed under R2. The resolution itself has not been measured again.
+   * - P7
+     - liberty-parser on the shipped tt library.
+     - measurement
+     - A parse took 9.4 s and the trees were identical after a round trip. OpenSTA read the same file in 0.7 s.
+     - liberty-parser is the parser, and its speed is a performance goal. lase parses only the shipped header and one shipped cell at a time.
+     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``. The round trip of the shipped library is not built yet (``plan:liberty-tools``). See F4.
+   * - P8
+     - The nor4_1 fault as first specified names a stacked NMOS.
+     - measurement
+     - nor4_1's NMOS are in parallel and its PMOS are stacked.
+     - The fault is planted on one nor4_1 NMOS, the device that was named.
+     - ``tests/test_lvs.py::test_fault_script_uses_project_relative_path``, ``tests/test_lvs.py::test_doubled_nmos_length_fails_on_nor4_1``, and the fault ``nor4_1_nmos_length``, caught in the signoff run.
+
+Findings made while building
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 30 22 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - A second instance with its output held spoils the open instance's convergence.
+     - With the open instance and an instance holding its output in one deck, a2111oi_2 at 25 C gave state totals near -1e-7 W, and the gmin check flagged 13 states. The held instance's currents of up to milliamperes share the matrix with the open instance's femtoampere currents.
+     - One instance per deck, with each output held through a resistor that is altered between 1e30 ohm and 1 ohm.
+     - The sample run, in which every state of the five sample cells moved by less than 0.3% between 1e-18 and 1e-21 S. ``tests/test_leakage_spice.py::test_nor4_states_pass_the_gmin_check``, ``tests/test_leakage_spice.py::test_ebufn_disabled_states_float_at_both_temperatures``.
+   * - F2
+     - The kit's CDL cannot serve as the LVS reference.
+     - The CDL of a2111oi_2 writes each two-finger stack as devices of m=2 that share one inner node, while the layout keeps two separate stacks. Against the CDL, netgen reported "Netlists do not match".
+     - ``lase lvs`` compares with the kit's SPICE netlist, which keeps the layout's stacks. The size tolerance is tightened from the kit setup's 1% to 1e-6.
+     - ``tests/test_lvs.py::test_clean_a2111oi_2_matches_the_layout_topology``, ``tests/test_lvs.py::test_clean_extractions_pass``, ``tests/test_lvs.py::test_doubled_nmos_length_fails_on_nor4_1``, ``tests/test_lvs.py::test_width_just_past_the_tolerance_fails``, ``tests/test_lvs.py::test_width_inside_the_tolerance_matches``. After the sample run all six seed cells matched.
+   * - F3
+     - ngspice's ``reset`` returns the temperature to 27 C.
+     - In a deck of its own, a2111oi_2 with A1=0, A2=1, B1=1, C1=1 and D1=0 took 0.1347 pA from VGND at 25 C before a ``reset`` and 0.1412 pA after it, the value at 27 C, the models' nominal temperature. An earlier ``option temp`` is dropped.
+     - The second simulation must set the temperature again after each ``reset``. The leakage deck runs no ``reset``.
+     - Not built yet (``plan:second-simulation``).
+   * - F4
+     - liberty-parser 0.0.29 does not build on lark.
+     - Its Liberty parser is a lexer and parser of its own, where the lase architecture assumed lark. lark is still installed with it and is used only by its boolean function module.
+     - None needed. lase imports only ``liberty.parser`` and ``liberty.types``.
+     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, ``tests/test_kitcheck.py::test_shipped_nor4_has_sixteen_groups``.
+
+Cases from the second review of the plan
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Case
+     - Rule
+     - Status
+   * - C1
+     - A derived corner may pass ``lase scale``'s gate of 5% or 5 pA at unseen points, while the second simulation fails any written state that is more than 1% or 1e-18 A from a fresh run. A derived corner could therefore pass one check and fail the other.
+     - Every state at the requested corner must meet 1% before it is written. Where a state misses, the grid is refined around it. A cell that still misses is left out of that corner, and the cell and corner are listed.
+     - Not built yet (``plan:scale``). The rule belongs to that item.
+   * - C2
+     - The channel current could be taken from either rail, and the two rails disagree, because the well current returns through one of them.
+     - A stack's channel current is the current of the rail at its source end, VPWR for a PMOS stack and VGND for an NMOS stack. The results store keeps every terminal's current, so that ``lase predict`` can take the right one.
+     - The store keeps every terminal's current (built). ``lase predict`` is not built yet (``plan:predict``). The figures below show the case.
+   * - C3
+     - The design estimate needs Liberty data for cells that are left out of every library, which are four of the five sample cells.
+     - Derived functions are kept in ``build/results/functions.csv`` for every cell, whether or not it enters a library. Mapping uses a Liberty that holds functions only, and the OpenSTA figure is reported as unavailable for a design with left-out cells.
+     - The functions of every cell are built, and the sample run wrote all five sample cells to ``functions.csv``. The functions-only Liberty and the unavailable OpenSTA figure are not built yet (``plan:estimate``, ``plan:yosys-mapping``).
+
+The figures of C2 come from the sample run, nor4_1's state ``A&B&!C&!D`` at ``tt_025C_1v80`` with Y open. Y is low, and two of the four series PMOS are off, which is the case that ``lase predict`` models.
+
+.. list-table:: nor4_1, A=1, B=1, C=0, D=0, 25 C, in the sample run
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - terminal
+     - column
+     - current
+     - role
+   * - VPWR
+     - ``i_VPWR``
+     - 0.429 fA delivered
+     - channel current, by the rule
+   * - VPB
+     - ``i_VPB``
+     - 53.05 fA delivered
+     - n-well current
+   * - VGND
+     - ``i_VGND``
+     - 53.45 fA taken back
+     - n-well current returning through the on NMOS, with the channel current
+
+The stack is nor4_1's four ``pfet_01v8_hvt`` in series with VPWR at its source end, so the channel current is the 0.429 fA of VPWR. VGND's current is about 125 times larger, because nearly all of it is n-well current.

@@ -1,0 +1,573 @@
+=====================
+lase reference manual
+=====================
+
+lase characterises the state-dependent leakage of standard cells and writes it as Liberty. This manual describes the parts that are built. The parts of the plan that are not built yet stand on the pending list, ``signoff/pending``, one row each, and CI prints that list before every run.
+
+Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells followed by ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
+
+Design
+======
+
+Data moves in one direction, and each stage reads only the files of the stages before it.
+
+.. list-table:: Flow
+   :header-rows: 1
+   :widths: 14 22 32 32
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - extraction
+     - ``lase extract CELL...``
+     - kit layout, Magic start-up file, kit CDL
+     - ``build/extracted/CELL.spice``
+   * - layout check
+     - ``lase lvs``
+     - every netlist in ``build/extracted/``, kit SPICE netlist, kit netgen setup
+     - ``build/lvs/CELL/report.txt``, exit status 1 on any mismatch
+   * - leakage
+     - ``lase leak``
+     - extracted netlists, kit CDL and LEF, shipped tt Liberty header, device models
+     - results store in ``build/results/``, Liberty fragments in ``build/fragments/``
+   * - pin functions
+     - part of ``lase leak``
+     - results store
+     - ``build/results/functions.csv``
+   * - kit comparison
+     - part of ``lase leak``
+     - results store, shipped tt 25 C leakage tables
+     - ``reports/kit_tt_025C.md`` and ``.png``, ``build/results/kitcheck.csv``
+   * - library
+     - ``lase merge``, also run by ``lase leak``
+     - fragments of one corner
+     - ``build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib``
+
+Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. Pin capacitance, latch states, the per-state second simulation, the Liberty tools ``parse``, ``subset`` and ``write``, ``minstate``, ``fit``, ``predict``, ``scale`` and ``estimate`` are planned stages that are not built yet.
+
+Kit record
+----------
+
+A kit is described once, by a record in ``lase/kits.py``. No other code names a kit path. Paths in the record are relative to the kit's folder under ``$PDK_ROOT``, and a command fails with the missing path when a file is absent.
+
+.. list-table:: Kit record of sky130_fd_sc_hd
+   :header-rows: 1
+   :widths: 25 75
+
+   * - field
+     - value
+   * - models
+     - ``libs.tech/combined/sky130.lib.spice``, section ``tt``
+   * - supplies
+     - VPWR (primary power), VGND (primary ground), VPB (n-well), VNB (p-well)
+   * - layout, Magic start-up file
+     - ``libs.ref/sky130_fd_sc_hd/mag/CELL.mag``, ``libs.tech/magic/sky130A.magicrc``
+   * - CDL, SPICE, LEF, Verilog
+     - the kit's files of the same kinds under ``libs.ref/sky130_fd_sc_hd/``
+   * - netgen setup
+     - ``libs.tech/netgen/sky130A_setup.tcl``
+   * - shipped Liberty
+     - ``sky130_fd_sc_hd__tt_025C_1v80.lib``, the nominal corner
+   * - ``when`` style
+     - inputs and stored values
+
+Units, nominal voltage, nominal temperature, operating conditions and the voltage map are read from the header of the shipped tt Liberty. They are never typed in.
+
+Normal operation
+================
+
+Every command takes two options before the command name.
+
+.. list-table:: Global options
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - option
+     - default
+     - meaning
+   * - ``--kit``
+     - ``sky130_fd_sc_hd``
+     - cell library, by the name of its kit record
+   * - ``--build``
+     - ``build``
+     - build folder
+
+An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. An interrupt exits with status 130.
+
+lase extract
+------------
+
+``lase extract CELL...`` takes cell names, short (``nor4_1``) or full. It checks that every cell is in the kit's CDL and has a layout before it starts any run. Magic 8.3 runs in batch mode (``magic -dnull -noconsole``) with the kit's start-up file, one run per cell, as many at once as the machine has cores. Each run loads the layout, extracts it in ``build/extract/CELL/``, and writes a netlist with ``ext2spice lvs`` and ``ext2spice cthresh 0``, so that every parasitic capacitance is kept. lase then rewrites the ``.subckt`` line into the port order of the kit's CDL, because the leakage deck and signoff instantiate the subcircuit by that list, and writes ``build/extracted/CELL.spice``. Devices keep the kit's model names.
+
+A run fails, naming its log, when Magic exits non-zero, runs longer than 300 s, reports an error, an unreadable file or the creation of a new empty cell, writes no netlist, writes ports that differ from the CDL's, or writes a netlist with no device. A failed cell leaves no netlist in ``build/extracted/``. The command reports every cell and fails if any cell failed.
+
+lase lvs
+--------
+
+``lase lvs`` has no options of its own. It compares every netlist in ``build/extracted/`` with the kit's SPICE netlist by netgen, whether or not the cell enters a library, so that a netlist changed after extraction is caught. The reference is the cell's subcircuit and every subcircuit it calls. The setup script sources the kit's netgen setup, ignores the parasitic capacitors, and sets the width and length tolerance of every device model to 1e-6 in place of the kit setup's 1%. Sizes are drawn on a 5 nm grid, so any real difference is far larger than this tolerance.
+
+Each cell's reference, setup, log and report are written to ``build/lvs/CELL/``. A cell matches only when the report's final result is exactly "Circuits match uniquely." and the report holds no mismatch or property error. The command prints ``CELL: match`` or ``CELL: mismatch`` with the first property error and the report's path, and exits with status 1 when any cell differs. A missing netgen, a run longer than 300 s, a non-zero exit, a missing report and a report without a final result each count as a mismatch or fail the command.
+
+In the ``lase lvs`` run that followed the sample run, all six seed cells matched.
+
+lase leak
+---------
+
+``lase leak [CELL...]`` simulates every state of each cell at every temperature, writes the results store, derives the pin functions, compares each cell with the kit, and writes Liberty for the cells that pass. With no cell named it runs the five sample cells nor4_1, a2111oi_2, mux2i_1, clkinv_8 and ebufn_2.
+
+.. list-table:: Options of lase leak
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - option
+     - default
+     - meaning
+   * - ``CELL...``
+     - the sample cells
+     - cells to characterise, each with an extracted netlist
+   * - ``--corner``
+     - ``tt``
+     - process, which selects the section of the model library
+   * - ``--temp``
+     - ``25,110``
+     - temperatures in C, distinct and separated by commas. The nominal temperature of the shipped header must be among them.
+   * - ``--vdd``
+     - the header's ``nom_voltage``
+     - supply in V
+   * - ``--reports``
+     - ``reports``
+     - folder of the kit comparison report
+   * - ``--from-store``
+     - off
+     - write Liberty from ``build/results/`` without simulating. Every cell and corner must be in the store.
+
+A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. The command refuses a cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a storage element, because latch states are not built yet. It also refuses an unknown cell and a cell without an extracted netlist.
+
+lase merge
+----------
+
+``lase merge`` joins fragments of one corner into one library. ``lase leak`` runs the same merge for every corner at which it wrote a fragment.
+
+.. list-table:: Options of lase merge
+   :header-rows: 1
+   :widths: 25 75
+
+   * - option
+     - meaning
+   * - ``FRAGMENT...``
+     - fragment files to join
+   * - ``-o OUT``
+     - the merged library, needed with fragment files
+   * - ``--corner NAME``
+     - join ``build/fragments/NAME/*.lib`` into ``build/lib/NAME/KIT__NAME.lib``. It takes neither files nor ``-o``.
+
+Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``.
+
+Leakage method
+==============
+
+States
+------
+
+A state of a combinational cell is one assignment of its inputs, so a cell with N inputs has 2^N states. Its label is the input bits in the CDL's input order, such as ``1100`` for nor4_1 with A=1, B=1, C=0 and D=0, and its ``when`` string is the full minterm in the kit's style, ``A&B&!C&!D``.
+
+The leakage deck
+----------------
+
+Each cell at one supply gets one deck, which loads the models once, includes the netlist as ``cell.spice`` and holds one instance of the cell. Every supply and input is driven by a DC source. Supplies take their voltage from the shipped header's voltage map, with every entry at the nominal voltage replaced by ``--vdd``, so VPWR and VPB are at VDD and VGND and VNB are at 0 V. Each output is connected to a source at 0 V through a resistor of 1e30 ohm, which leaves it open.
+
+Inside the ``.control`` block the deck loops over the temperatures, sets ``option temp``, and then runs every state twice, at the working gmin and at the check gmin. For each state it alters every input source, runs ``op`` and writes the operating point to the raw file. At the working gmin it then holds each output at 0 V and at VDD by altering the resistor to 1 ohm and the source to the rail, runs ``op`` for each, and releases the output again. The held conditions are therefore simulated at the working gmin only.
+
+.. list-table:: Deck settings
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - setting
+     - value
+     - how
+   * - gmin
+     - 1e-18 S, checked at 1e-21 S
+     - ``.option gmin``, then ``option gmin`` in the loop
+   * - abstol
+     - 1e-18 A
+     - ``.option abstol``
+   * - reltol
+     - ngspice default
+     -
+   * - temperature
+     - each value of ``--temp``
+     - ``option temp`` in the loop
+   * - output hold resistor
+     - 1e30 ohm open, 1 ohm held
+     - ``alter`` on the resistor
+   * - threads
+     - one per ngspice run
+     - ``OMP_NUM_THREADS=1`` from the runner
+   * - raw file
+     - binary, one plot per ``op``
+     - ``set filetype=binary``, ``set appendwrite``
+
+ngspice adds gmin across every junction. The default of 1e-12 S adds about 1.8 pA per reverse-biased junction at 1.8 V, and even 1e-15 S moves some nor4_1 states at 25 C by up to 18.5%, according to the design review of the lase plan.
+
+The numerical floor
+-------------------
+
+The shift of a state is the relative change of its total power between gmin 1e-18 S and 1e-21 S, taken against the total at 1e-21 S. A state whose shift is over 1% is below the numerical floor. It is kept in the results store with ``below_floor`` set, and ``lase leak`` fails, naming the cell, corner, count and worst shift, if such a state would enter a Liberty file. A state whose check total is exactly zero while its working total is not has an infinite shift and is flagged. A non-finite total fails the command.
+
+In the sample run no state was flagged. The largest shift of each cell's open states over both temperatures was as follows.
+
+.. list-table:: Largest gmin shift in the sample run
+   :header-rows: 1
+   :widths: 50 50
+
+   * - cell
+     - largest shift
+   * - nor4_1
+     - 0.30%
+   * - a2111oi_2
+     - 0.13%
+   * - clkinv_8
+     - 0.017%
+   * - mux2i_1
+     - 0.015%
+   * - ebufn_2
+     - 0.007%
+
+Power and its parts
+-------------------
+
+The leakage power of a state is the power delivered by all sources, the sum of V times I over every terminal held by a source. These are the supplies, the wells, the inputs held high, and an output while it is held. The current of every terminal is kept in the results store as the current that its source delivers into the cell, so a terminal that returns current, such as VGND, has a negative value. With VGND and VNB at 0 V only VPWR, VPB and high inputs contribute on sky130.
+
+.. list-table:: Power parts
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - part
+     - column
+     - sum of V times I over
+   * - channel
+     - ``power_channel``
+     - VPWR and VGND
+   * - n-well current, junction and GIDL
+     - ``power_nwell``
+     - VPB
+   * - p-well current
+     - ``power_pwell``
+     - VNB
+   * - gate
+     - ``power_gate``
+     - input sources held high
+   * - output
+     - ``power_output``
+     - the output's source while it is held at VDD
+   * - total
+     - ``power_total``
+     - all of the above
+
+The n-well current of an off sky130 hvt PMOS rises with its gate voltage, so it is gate-induced drain leakage as much as junction leakage, and the part is named for where it flows. In the sample run nor4_1's state ``A&!B&!C&!D`` at 25 C had a total of 89.58 fW, of which 83.95 fW came from VPB, against 89.6 fW in the design review of the lase plan.
+
+Output levels
+-------------
+
+An output's level in a state is read from its open voltage and from the current it draws when held at the rail opposite to where it rests. The opposite rail is 0 V for an output resting above VDD/2 and VDD otherwise.
+
+.. list-table:: Output level rules, in order
+   :header-rows: 1
+   :widths: 60 40
+
+   * - condition
+     - level
+   * - held at the opposite rail, the output draws less than 1 nA
+     - floating (``Z``)
+   * - open voltage at most 10% of VDD
+     - ``0``
+   * - open voltage at least 90% of VDD
+     - ``1``
+   * - any other
+     - the command fails, giving the voltage and current
+
+The current rule comes first because the voltage of a floating output depends on temperature and may rest inside the 10% band (see Three-state output).
+
+Pin functions
+-------------
+
+The function of every output is derived from the truth table of the open states at the nominal temperature, which is the shipped header's ``nom_temperature`` of 25 C. It is the minimum sum of products, fewest products first and then fewest literals, with the floating states as don't-cares. An output that floats in some states gets ``three_state``, the minimum sum of products of those states. An output that floats in every state fails the command. At every other temperature each state's level must equal its level at the nominal temperature, or the command fails naming the output, state and temperature.
+
+Pin directions come from the kit's CDL, with the supply pins taken out, and areas from the kit's LEF. The comparison of derived functions with the kit's Verilog models is not built yet.
+
+.. list-table:: Functions derived in the sample run
+   :header-rows: 1
+   :widths: 20 10 50 20
+
+   * - cell
+     - pin
+     - function
+     - three_state
+   * - nor4_1
+     - Y
+     - ``(!A&!B&!C&!D)``
+     -
+   * - a2111oi_2
+     - Y
+     - ``(!A1&!B1&!C1&!D1) | (!A2&!B1&!C1&!D1)``
+     -
+   * - mux2i_1
+     - Y
+     - ``(!A0&!S) | (!A1&S)``
+     -
+   * - clkinv_8
+     - Y
+     - ``(!A)``
+     -
+   * - ebufn_2
+     - Z
+     - ``(A)``
+     - ``(TE_B)``
+
+Results store
+=============
+
+The results store is a set of CSV files in ``build/results/``. A new run of a cell at a corner replaces that cell's rows at that corner and keeps every other row.
+
+.. list-table:: Columns of leakage.csv
+   :header-rows: 1
+   :widths: 30 70
+
+   * - column
+     - content
+   * - ``kit``, ``cell``
+     - kit record name and full cell name
+   * - ``corner``, ``process``, ``temperature``, ``vdd``
+     - the corner and its parts
+   * - ``state``, ``when``
+     - state label and ``when`` string
+   * - ``condition``
+     - ``open``, or ``hold0_OUT`` or ``hold1_OUT`` for an output OUT held at 0 V or VDD
+   * - ``in_PIN``
+     - the input's bit
+   * - ``i_PIN``
+     - current delivered into the cell by the source of every supply and input, and of the output in its held conditions, in A
+   * - ``v_OUT``
+     - output voltage, in V
+   * - ``power_channel``, ``power_nwell``, ``power_pwell``, ``power_gate``, ``power_output``, ``power_total``
+     - power parts and total, in W
+   * - ``power_total_gmin_check``, ``gmin_shift``, ``below_floor``
+     - total at the check gmin, the shift and the flag (open rows)
+   * - ``level_OUT``, ``held_OUT``
+     - the output's level and the current it draws when held at the opposite rail (open rows)
+   * - ``cache_key``
+     - key of the ngspice run that gave the row
+
+.. list-table:: Other files of the store
+   :header-rows: 1
+   :widths: 25 75
+
+   * - file
+     - content
+   * - ``functions.csv``
+     - ``kit``, ``cell``, ``pin``, ``function``, ``three_state`` of every output of every cell run, whether or not the cell enters a library
+   * - ``kitcheck.csv``
+     - ``cell``, ``median_error``, ``passed`` of the last run's cells
+   * - ``gate_current.csv``
+     - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``gate_source`` of each device model, biased on and off
+
+Liberty output
+==============
+
+The header of every written library is the header of the shipped tt Liberty. lase parses only the text before the first cell, because a parse of the whole library takes seconds. A corner at another temperature or supply replaces the library name, the name of the default operating conditions, their temperature and voltage, ``nom_temperature``, ``nom_voltage``, and every ``voltage_map`` entry at the nominal voltage, and nothing else.
+
+Each cell at each corner is written as a fragment of at most 50,000 bytes, whose first line is a comment naming the store it was written from. The cell group holds the following.
+
+.. list-table:: Cell group
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - content
+   * - ``area``
+     - from the kit's LEF
+   * - ``cell_leakage_power``
+     - the mean of the state totals, the leakage for equally likely states
+   * - ``leakage_power``
+     - one group per state, with the state's ``when``, ``related_pg_pin`` VPWR, and the total power from all sources as its ``value``
+   * - ``pg_pin``
+     - VPWR (``primary_power``, bias pin VPB), VGND (``primary_ground``, bias pin VNB), VPB (``nwell``), VNB (``pwell``)
+   * - ``pin``
+     - direction, and for an output its ``function`` and ``three_state``, with ``related_power_pin`` VPWR and ``related_ground_pin`` VGND
+
+Values are in the header's ``leakage_power_unit`` (1 nW for sky130_fd_sc_hd) with ten significant digits. Every group names the primary power pin and carries the total, because OpenSTA 3.1 sums only groups whose pin is primary power and would drop a group related to VPB without a word. The split by terminal stays in the results store. Pin capacitance and timing arcs are not written yet.
+
+The writer refuses a cell with no state, a ``when`` written twice, an expression that names a pin the cell lacks, a negative or non-finite value, a non-positive area, and a fragment over the size limit.
+
+In the sample run the libraries of ``tt_025C_1v80`` and ``tt_110C_1v80`` each held ebufn_2 alone, the only sample cell within the kit comparison bound.
+
+Kit comparison
+==============
+
+Each cell is compared with the shipped leakage tables at the nominal corner ``tt_025C_1v80``, the only corner that the kit record ships. Each lase state is matched to the shipped ``leakage_power`` group whose ``when`` is true for it, by evaluating both expressions on the state's inputs and driven outputs. A floating output has no value, so a shipped group matches such a state only when its ``when`` holds for either value of that output. Every state must match exactly one shipped group. An unmatched state, a state matching two groups, a cell with no state, and a cell with no shipped group each fail the command.
+
+The error of a state is its total less the shipped value, relative to the shipped value. The cell's figure is the median of the absolute errors over its states. A cell whose median is over 30% is left out of every written library and its fragments are removed. The pending list holds a row for it by name with its median. The report ``reports/kit_tt_025C.md`` gives each cell's median and worst state, and ``reports/kit_tt_025C.png`` is a histogram of per-state error.
+
+.. list-table:: Kit comparison in the sample run, tt_025C_1v80, extracted netlists
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - cell
+     - states
+     - median error
+     - in library
+   * - nor4_1
+     - 16
+     - 94.5%
+     - no
+   * - a2111oi_2
+     - 32
+     - 174.0%
+     - no
+   * - mux2i_1
+     - 8
+     - 35.9%
+     - no
+   * - clkinv_8
+     - 2
+     - 166.7%
+     - no
+   * - ebufn_2
+     - 4
+     - 22.8%
+     - yes
+
+Cache and runner
+================
+
+The runner in ``lase/spice.py`` starts ``ngspice -b deck.sp`` for each deck in a run folder of its own, ``build/cache/KEY/``. KEY is the SHA-256 of the deck text, the content of every file copied beside the deck, the content of every file that the deck includes, followed through nested includes, and the ngspice version line. A changed netlist or model file therefore changes the key. A deck names its netlist relative to its run folder, so a copy of the project in another place hits the same cache.
+
+Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Decks run in parallel, one ngspice process each, at most as many at once as the machine has cores. A folder holding ``done.json`` is a finished run and is read again without simulating. A folder without it is removed and run afresh.
+
+.. list-table:: Failure rules
+   :header-rows: 1
+   :widths: 50 50
+
+   * - event
+     - result
+   * - ngspice exits non-zero
+     - the command fails with the deck and log paths
+   * - the log holds an error, a fatal message or an aborted simulation
+     - the command fails with the line, deck and log
+   * - no raw file, or a plot count other than the deck's
+     - the command fails with the deck and log paths
+   * - a vector missing from a plot
+     - the command fails naming the vector and plot
+   * - a NaN or infinite value
+     - the command fails naming the vector and plot
+
+No value is filled in for a failed run. Raw files are read by lase's own reader, which reads every plot of a binary file and fails on a cut file, an ASCII file or a header line it cannot parse.
+
+Sign-off and faults
+===================
+
+signoff is configured in ``signoff/lase.toml``, which includes the locked specification part ``signoff/lase.limits.toml``. The specification part holds the kind ``models``, the kit ``sky130hd`` and the corners ``tt_025C_1v80``, ``tt_110C_1v80`` and ``tt_085C_1v65``. The project file adds the library paths of each corner, lists the six seed cells, points the netlist key at ``build/extracted/{cell}.spice``, and declares the faults. ``make test`` runs signoff from the project root with the virtual environment first on ``PATH``.
+
+The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands on the pending list.
+
+.. list-table:: The signoff run
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - check
+     - status
+     - items
+   * - lock
+     - pass
+     - the locked limits file is unchanged and included
+   * - logic
+     - pass
+     - ebufn_2's Z at both corners
+   * - liberty
+     - open
+     - the four cells left out by the kit comparison, dlxtp_1, and the corner ``tt_085C_1v65`` with no library, all on the pending list
+   * - arcs
+     - pass
+     - ebufn_2's leakage items at both corners
+   * - faults
+     - pass
+     - 2 of 2 caught
+
+The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. signoff compares leakage only roughly, and the finer check, the per-state second simulation, is not built yet.
+
+A fault's build never simulates. It edits a source or a built file, and rewrites Liberty from the results store where Liberty is involved.
+
+.. list-table:: Faults
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - fault
+     - what is planted
+     - planted by
+     - caught by
+   * - ``leakage_unit``
+     - every Liberty leakage value written 1000 times too large
+     - ``tests/faults/leakage_unit.patch`` applied to ``lase/liberty.py`` in a copy, then ``lase leak --from-store``
+     - signoff ``arcs``, narrowed to ebufn_2's leakage items. In the signoff run it was caught with 3046 pW against 3.059 pW.
+   * - ``nor4_1_nmos_length``
+     - the first ``nfet_01v8`` of nor4_1's extracted netlist has its length doubled, from 0.15 to 0.3
+     - ``tests/faults/nor4_1_nmos_length.py``
+     - ``lase lvs``, which prints ``nor4_1: mismatch`` and exits with status 1. It was caught in the signoff run.
+
+nor4_1's four NMOS are in parallel and its PMOS form the stack, so the length fault sits on one of the parallel NMOS. It is caught although nor4_1 is in no library, because ``lase lvs`` reads every extracted netlist. The third planned fault, a swapped pair of ``when`` strings caught by the second simulation, is not built yet.
+
+Special cases
+=============
+
+Three-state output
+------------------
+
+ebufn_2's Z floats when TE_B=1. The deck leaves Z open in every state and also holds it at 0 V and at VDD. The held values go to the results store, and the open one, with the floating level, goes to Liberty. The voltage at which a floating Z rests depends on temperature, so it is the current rule that finds it floating.
+
+.. list-table:: ebufn_2 with TE_B=1 in the sample run
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - A
+     - temperature
+     - Z rests at
+     - held at
+     - current drawn
+   * - 0
+     - 25 C
+     - 0.477 V
+     - VDD
+     - 0.17 pA
+   * - 1
+     - 25 C
+     - 0.620 V
+     - VDD
+     - 0.02 pA
+   * - 0
+     - 110 C
+     - 0.078 V
+     - VDD
+     - 31 pA
+   * - 1
+     - 110 C
+     - 1.766 V
+     - 0 V
+     - 32 pA
+
+At 110 C both rest voltages lie inside the 10% band of a rail, so a voltage rule alone would read them as driven. Every held current is far under 1 nA, while the enabled states drew 121 uA to 352 uA when held at the opposite rail.
+
+Gate current
+------------
+
+``lase leak`` reports whether the loaded models produce any gate current. It biases each device model found in the extracted netlists fully on and fully off at the nominal temperature, at the width and length of its first use, reads ``igs``, ``igd`` and ``igb`` from the operating point, and writes them with the gate source's current to ``build/results/gate_current.csv``. In the sample run all of them were zero for ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``, on and off. The sky130 combined models produce no gate current, so gate leakage was not measured on sky130. The gate part of the power covers input sources all the same, for kits whose models have gate current.
+
+Reset hazard
+------------
+
+ngspice's ``reset`` returns the temperature to 27 C, the models' nominal temperature, and drops an earlier ``option temp``. In a deck of its own on the same machine, a2111oi_2 with A1=0, A2=1, B1=1, C1=1 and D1=0 took 0.1347 pA from VGND at 25 C before a ``reset`` and 0.1412 pA after it, the value at 27 C. The leakage deck runs no ``reset``. The per-state second simulation, which runs ``reset`` before each ``op``, must set the temperature again after each ``reset``.
+
+Storage elements
+----------------
+
+The cell table ``cells/sky130_fd_sc_hd.toml`` lists storage elements and their storage nodes only. ``lase leak`` refuses a cell listed there, so dlxtp_1 is extracted and checked by ``lase lvs`` but not characterised. Latch states are on the pending list.

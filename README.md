@@ -1,0 +1,71 @@
+# lase
+
+lase characterises the state-dependent leakage of standard cells and writes it as Liberty. It extracts each cell from the kit's layout with Magic, compares the extraction with the kit's netlist by netgen, simulates every input state with ngspice 45 in batch mode, computes every figure in Python from the raw files that ngspice writes, and writes Liberty that OpenSTA and Yosys read. The first kit is sky130A with the sky130_fd_sc_hd library. The reference manual and the project's table of the design review are in `doc/`.
+
+## Requirements
+
+| requirement | used by |
+| --- | --- |
+| Python 3.11 | lase itself |
+| ngspice 45 | `lase leak` |
+| Magic 8.3 | `lase extract` |
+| netgen | `lase lvs` |
+| OpenSTA (`sta`) | tests and sign-off |
+| Yosys | tests and sign-off |
+| the process kit sky130A, in the folder named by `PDK_ROOT` | every command |
+| `signoff` | sign-off |
+
+`signoff` is the sign-off command. It is a tool that the project needs and does not contain. The last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on the pending list, `signoff/pending`.
+
+## Use
+
+Both commands run from the project root with `PDK_ROOT` set.
+
+```
+make sample
+make test
+```
+
+`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1) and runs `lase leak --corner tt --temp 25,110` on the five sample cells, which are the seed cells without the latch.
+
+`make test` does the same set-up and then runs the tests with pytest, the sample build, `lase lvs`, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
+
+`make bench` times the leakage of the sample cells with an empty cache and again from the cache, and each step of `make test`, and writes `reports/bench.md`.
+
+## Commands
+
+Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `build`) before the command name. An error prints one line and exits with status 1.
+
+| command | reads | writes |
+| --- | --- | --- |
+| `lase extract CELL...` | kit layout, Magic start-up file, kit CDL | `build/extracted/CELL.spice`, Magic's files in `build/extract/CELL/` |
+| `lase lvs` | every netlist in `build/extracted/`, kit SPICE netlist, kit netgen setup | `build/lvs/CELL/report.txt`, and exits with status 1 on any mismatch |
+| `lase leak [CELL...]` | extracted netlists, kit CDL and LEF, header and leakage tables of the shipped tt Liberty, device models | results store, Liberty fragments and libraries, kit comparison report |
+| `lase merge FRAGMENT... -o OUT` | Liberty fragments of one corner | one Liberty library |
+| `lase merge --corner NAME` | `build/fragments/NAME/*.lib` | `build/lib/NAME/KIT__NAME.lib` |
+
+`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating. With no cell named it runs the five sample cells.
+
+## Outputs
+
+| path | content |
+| --- | --- |
+| `build/extracted/CELL.spice` | extracted netlist with parasitic capacitance, ports in the CDL's order |
+| `build/lvs/CELL/` | netgen report, reference subcircuit, setup and log |
+| `build/cache/KEY/` | deck, copied netlist, raw file and log of one ngspice run |
+| `build/results/leakage.csv` | one row per cell, state, corner and output condition, with every terminal's current and the power parts |
+| `build/results/functions.csv` | derived function and `three_state` of every output |
+| `build/results/kitcheck.csv` | kit comparison median of each cell and whether it passed |
+| `build/results/gate_current.csv` | gate current of each device model, biased on and off |
+| `build/fragments/CORNER/CELL.lib` | one cell at one corner |
+| `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` | the library of one corner |
+| `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table and histogram of per-state error |
+| `build/signoff/lase/report.json` | signoff's verdict and items |
+
+## Open items
+
+Parts of the plan that are not built yet, cells left out of the libraries with their measured error, and sign-off items not met each stand as a row in `signoff/pending`. CI prints the list before the tests.
+
+## Python packages
+
+lase needs numpy, scipy, pandas, spicelib, liberty-parser, matplotlib and tqdm, and its tests need pytest. All are installed from PyPI by the set-up. liberty-parser is pinned to 0.0.29. That version parses Liberty with a lexer and parser of its own rather than with lark, which the lase architecture assumed. It still installs lark, which only its boolean function module uses, and lase does not import that module.

@@ -1,0 +1,17 @@
+# Kit leakage comparison
+
+Written by lase leak from build/results/leakage.csv at tt_025C_1v80, extracted netlists, against the shipped sky130_fd_sc_hd__tt_025C_1v80.lib.
+
+Each lase state is matched to the shipped `leakage_power` group whose `when` holds for it. The error of a state is its power less the shipped value, relative to the shipped value. A cell passes when the median of its absolute errors is at most 30%.
+
+| cell | states | median error | worst state | worst error | result |
+| --- | ---: | ---: | --- | ---: | --- |
+| sky130_fd_sc_hd__nor4_1 | 16 | 94.5% | `A&B&C&D` | +6976.0% | fail |
+| sky130_fd_sc_hd__a2111oi_2 | 32 | 174.0% | `A1&A2&B1&C1&D1` | +6173.8% | fail |
+| sky130_fd_sc_hd__mux2i_1 | 8 | 35.9% | `A0&A1&!S` | +132.6% | fail |
+| sky130_fd_sc_hd__clkinv_8 | 2 | 166.7% | `A` | +243.6% | fail |
+| sky130_fd_sc_hd__ebufn_2 | 4 | 22.8% | `!A&!TE_B` | +36.4% | pass |
+
+Cells that miss the bound are left out of every written library: sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__clkinv_8.
+
+![Per-state error against the shipped library](kit_tt_025C.png)
