@@ -370,7 +370,7 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
    * - ``kitcheck.csv``
      - ``cell``, ``median_error``, ``passed`` of the last run's cells
    * - ``gate_current.csv``
-     - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``gate_source`` of each device model, biased on and off
+     - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``, ``gate_source`` of each device model, biased on and off
 
 Liberty output
 ==============
@@ -560,7 +560,7 @@ At 110 C both rest voltages lie inside the 10% band of a rail, so a voltage rule
 Gate current
 ------------
 
-``lase leak`` reports whether the loaded models produce any gate current. It biases each device model found in the extracted netlists fully on and fully off at the nominal temperature, at the width and length of its first use, reads ``igs``, ``igd`` and ``igb`` from the operating point, and writes them with the gate source's current to ``build/results/gate_current.csv``. In the sample run all of them were zero for ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``, on and off. The sky130 combined models produce no gate current, so gate leakage was not measured on sky130. The gate part of the power covers input sources all the same, for kits whose models have gate current.
+``lase leak`` reports whether the loaded models produce any gate current. It biases each device model found in the extracted netlists fully on and fully off at the nominal temperature, at the width and length of its first use, reads ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` from the operating point, and writes them with the gate source's current to ``build/results/gate_current.csv``. In the sample run all of them were zero for ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``, on and off. The sky130 combined models produce no gate current, so gate leakage was not measured on sky130. The gate part of the power covers input sources all the same, for kits whose models have gate current.
 
 Reset hazard
 ------------
