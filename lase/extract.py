@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -9,7 +8,8 @@ from pathlib import Path
 
 from lase.errors import LaseError
 from lase.kits import get_kit
-from lase.views import read_cdl
+from lase.tools import run_logged
+from lase.views import logical_lines, read_cdl
 
 MAGIC_TIMEOUT = 300
 
@@ -47,19 +47,9 @@ def cdl_cells(kit) -> dict:
     return _cdl(kit.path(kit.cdl))
 
 
-def _logical_lines(text: str) -> list:
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
-
 def order_ports(text: str, cell: str, ports: tuple) -> str:
     """Rewrite the .subckt line of `cell` so that its ports follow `ports`."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -82,7 +72,7 @@ def sort_capacitors(text: str) -> str:
     every deck that includes the netlist. Each pair of nodes is put in name order, the lines are
     sorted by pair and renumbered, and everything else keeps its place.
     """
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     capacitors = []
     places = []
     for index, line in enumerate(lines):
@@ -98,7 +88,7 @@ def sort_capacitors(text: str) -> str:
 
 
 def device_lines(text: str) -> list:
-    return [line for line in _logical_lines(text) if line[:1].upper() in "XM" and line.split()]
+    return [line for line in logical_lines(text) if line[:1].upper() in "XM" and line.split()]
 
 
 def extract_cell(kit, full_name: str, build: Path) -> Path:
@@ -116,16 +106,9 @@ def extract_cell(kit, full_name: str, build: Path) -> Path:
     log = folder / "magic.log"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
     # Magic falls back to reading commands from its console when the script stops, so stdin is closed.
-    try:
-        with log.open("w") as output:
-            status = subprocess.run(
-                command, cwd=folder, stdin=subprocess.DEVNULL, stdout=output,
-                stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT,
-            ).returncode
-    except FileNotFoundError:
-        raise LaseError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LaseError(f"{full_name}: magic ran longer than {MAGIC_TIMEOUT} s; see {log}") from None
+    status = run_logged(command, folder, log, MAGIC_TIMEOUT)
+    if status is None:
+        raise LaseError(f"{full_name}: magic ran longer than {MAGIC_TIMEOUT} s; see {log}")
     if status != 0:
         raise LaseError(f"{full_name}: magic exited with status {status}; see {log}")
     errors = [line for line in log.read_text(errors="replace").splitlines() if MAGIC_ERROR.search(line)]

@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
@@ -8,6 +7,7 @@ from pathlib import Path
 from lase.errors import LaseError
 from lase.extract import device_lines
 from lase.kits import get_kit
+from lase.tools import run_logged
 
 NETGEN_TIMEOUT = 300
 
@@ -169,15 +169,8 @@ def compare(kit, netlist: Path, build: Path) -> LvsResult:
     setup.write_text(setup_script(kit.path(kit.netgen_setup), models))
     log = folder / "netgen.log"
     command = ["netgen", "-batch", "lvs", f"{netlist} {cell}", f"{reference.name} {cell}", setup.name, report.name]
-    try:
-        with log.open("w") as output:
-            status = subprocess.run(
-                command, cwd=folder, stdin=subprocess.DEVNULL, stdout=output,
-                stderr=subprocess.STDOUT, timeout=NETGEN_TIMEOUT,
-            ).returncode
-    except FileNotFoundError:
-        raise LaseError("netgen is not on PATH") from None
-    except subprocess.TimeoutExpired:
+    status = run_logged(command, folder, log, NETGEN_TIMEOUT)
+    if status is None:
         return failed(f"netgen ran longer than {NETGEN_TIMEOUT} s; see {log}")
     if status != 0:
         return failed(f"netgen exited with status {status}; see {log}")

@@ -18,7 +18,12 @@ class CdlCell:
         return [p for p in self.ports if self.directions.get(p) == direction]
 
 
-def _logical_lines(text: str):
+def logical_lines(text: str) -> list:
+    """SPICE lines with their + continuations joined."""
+    return list(_joined(text))
+
+
+def _joined(text: str):
     line = None
     for raw in text.splitlines():
         if raw.startswith("+"):
@@ -40,7 +45,7 @@ def read_cdl(path: Path) -> dict:
         raise LaseError(f"cannot read CDL {path}: {error.strerror}") from None
     cells = {}
     current = None
-    for line in _logical_lines(text):
+    for line in _joined(text):
         words = line.split()
         if not words:
             continue
