@@ -207,11 +207,11 @@ Cases from the second review of the plan
    * - C1
      - A derived corner may pass ``lase scale``'s gate of 5% or 5 pA at unseen points, while the second simulation fails any written state that is more than 1% or 1e-18 A from a fresh run. A derived corner could therefore pass one check and fail the other.
      - Every state at the requested corner must meet 1% before it is written. Where a state misses, the grid is refined around it. A cell that still misses is left out of that corner, and the cell and corner are listed.
-     - Not built yet (``plan:scale``). The rule belongs to that item.
+     - Not built yet (``plan:scale``). The rule belongs to that item. The case holds. In the voltage-step run, ``lase leak --temp 25,85`` of ebufn_2 and nor4_1 at 1.60, 1.65 and 1.70 V in a scratch build, ln(leakage) interpolated linearly between 1.60 and 1.70 V missed the direct 1.65 V value at 85 C by up to +1.31% on nor4_1 (seven of its 16 states over 1%) and +0.63% on ebufn_2, before any error in temperature. The miss is high, not low as the case estimated.
    * - C2
      - The channel current could be taken from either rail, and the two rails disagree, because the well current returns through one of them.
      - A stack's channel current is the current of the rail at its source end, VPWR for a PMOS stack and VGND for an NMOS stack. The results store keeps every terminal's current, so that ``lase predict`` can take the right one.
-     - The store keeps every terminal's current (built). ``lase predict`` is not built yet (``plan:predict``). The figures below show the case.
+     - The store keeps every terminal's current (built). ``lase predict`` is not built yet (``plan:predict``). The figures below show the case, and ``tests/test_leakage_spice.py::test_nor4_stack_channel_current_is_at_the_source_rail`` keeps it as a test.
    * - C3
      - The design estimate needs Liberty data for cells that are left out of every library, which are four of the five sample cells.
      - Derived functions are kept in ``build/results/functions.csv`` for every cell, whether or not it enters a library. Mapping uses a Liberty that holds functions only, and the OpenSTA figure is reported as unavailable for a design with left-out cells.

@@ -407,6 +407,7 @@ def run(args) -> int:
         print(f"{len(results)} decks, {cached} from the cache; results in {store}")
 
     frame = read_store(store, kit, [cell.name for cell, _ in cells], corners)
+    report_floor(frame)
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
     functions = {}
     for cell, _ in cells:
@@ -420,9 +421,24 @@ def run(args) -> int:
                 states.check_levels(output, temperature, nominal[output], other[output])
     write_functions(build / "results" / "functions.csv", kit, functions)
 
-    excluded = compare_with_kit(kit, args, header, frame, cells, nominal_corner, Path(args.reports), build)
+    if nominal_corner in kit.liberty:
+        excluded = compare_with_kit(kit, args, header, frame, cells, nominal_corner, Path(args.reports), build)
+    else:
+        excluded = earlier_verdicts(build / "results" / "kitcheck.csv", kit, [cell.name for cell, _ in cells])
     write_libraries(kit, args, header, frame, cells, functions, excluded, temperatures, vdd, build)
     return 0
+
+
+def report_floor(frame: pd.DataFrame) -> None:
+    opened = frame[frame["condition"] == "open"]
+    low = opened[opened["below_floor"].astype(bool)]
+    for (cell, corner), rows in low.groupby(["cell", "corner"]):
+        print(
+            f"{cell} at {corner}: {len(rows)} of {len(opened[(opened['cell'] == cell) & (opened['corner'] == corner)])} "
+            f"states below the numerical floor, moving by up to {rows['gmin_shift'].max():.1%} between gmin "
+            f"{GMIN:g} and {GMIN_CHECK:g} S",
+            file=sys.stderr,
+        )
 
 
 def write_functions(path: Path, kit: Kit, functions: dict) -> None:
@@ -442,8 +458,6 @@ def write_functions(path: Path, kit: Kit, functions: dict) -> None:
 
 def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: Path, build: Path) -> dict:
     """Compare each cell with the shipped tables at the nominal corner; return the cells left out with their medians."""
-    if nominal_corner not in kit.liberty:
-        raise LaseError(f"the kit ships no Liberty at {nominal_corner}, so the kit comparison cannot run")
     lib_path = kit.liberty_path(nominal_corner)
     scale = liberty.leakage_scale(header)
     comparisons = []
@@ -472,7 +486,9 @@ def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: P
     excluded = {}
     for comparison in comparisons:
         passed = comparison.median_error <= KIT_BOUND
-        summary.append({"cell": comparison.cell, "median_error": comparison.median_error, "passed": passed})
+        summary.append(
+            {"kit": kit.name, "cell": comparison.cell, "corner": nominal_corner, "median_error": comparison.median_error, "passed": passed}
+        )
         if not passed:
             excluded[comparison.cell] = comparison.median_error
         print(
@@ -480,7 +496,31 @@ def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: P
             + ("within" if passed else "over")
             + f" {KIT_BOUND:.0%}"
         )
-    pd.DataFrame(summary).to_csv(build / "results" / "kitcheck.csv", index=False)
+    path = build / "results" / "kitcheck.csv"
+    fresh = pd.DataFrame(summary)
+    if path.exists():
+        old = pd.read_csv(path)
+        fresh = pd.concat([old[~(old["kit"] == kit.name) | ~old["cell"].isin(fresh["cell"])], fresh], ignore_index=True)
+    fresh.to_csv(path, index=False)
+    return excluded
+
+
+def earlier_verdicts(path: Path, kit: Kit, cells: list) -> dict:
+    """Cells left out by the kit comparison of an earlier run at the nominal corner, with their medians."""
+    missing = f"run lase leak at the kit's nominal voltage first, so that every cell has a kit comparison in {path}"
+    if not path.exists():
+        raise LaseError(f"no kit comparison at this supply; {missing}")
+    frame = pd.read_csv(path)
+    frame = frame[frame["kit"] == kit.name]
+    excluded = {}
+    for cell in cells:
+        rows = frame[frame["cell"] == cell]
+        if rows.empty:
+            raise LaseError(f"{cell} has no kit comparison; {missing}")
+        median = float(rows["median_error"].iloc[-1])
+        if median > KIT_BOUND:
+            excluded[cell] = median
+        print(f"kit comparison {cell}: median {median:.1%} from {path}")
     return excluded
 
 

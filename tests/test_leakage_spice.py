@@ -148,3 +148,14 @@ def test_gate_current_report_sees_a_gate_leak(kit, build):
     )
     _, largest = leakage.gate_current_report(models, run_deck(leaky, build / "cache"))
     assert largest == pytest.approx(1.8e-12, rel=1e-3)
+
+
+def test_nor4_stack_channel_current_is_at_the_source_rail(kit, build, voltages):
+    # Second review, case C2: with A and B high, two stack PMOS are off and Y is low. The n-well
+    # current of the off PMOS returns through the on NMOS, so VGND carries far more than the
+    # channel current, which only VPWR, the PMOS stack's source rail, gives.
+    _, _, rows = measured(kit, build, voltages, "nor4_1", [25.0, 110.0])
+    [row] = [r for r in rows if r["state"] == "1100" and r["temperature"] == 25.0 and r["condition"] == "open"]
+    assert row["level_Y"] == "0"
+    assert -row["i_VGND"] > 50 * row["i_VPWR"] > 0
+    assert row["i_VPB"] == pytest.approx(-row["i_VGND"] - row["i_VPWR"], rel=0.02)
