@@ -144,6 +144,8 @@ lase leak
 
 A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. The command refuses a cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a storage element, because latch states are not built yet. It also refuses an unknown cell and a cell without an extracted netlist.
 
+The kit comparison runs only at a corner for which the kit ships Liberty, which for sky130_fd_sc_hd is tt at 25 C and 1.8 V. At another supply ``lase leak`` takes each cell's verdict from ``build/results/kitcheck.csv``, written by an earlier run at the nominal voltage, and fails for a cell that has no verdict there.
+
 lase merge
 ----------
 
@@ -368,7 +370,7 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
    * - ``functions.csv``
      - ``kit``, ``cell``, ``pin``, ``function``, ``three_state`` of every output of every cell run, whether or not the cell enters a library
    * - ``kitcheck.csv``
-     - ``cell``, ``median_error``, ``passed`` of the last run's cells
+     - ``kit``, ``cell``, ``corner``, ``median_error``, ``passed`` of every cell compared with the kit, the latest comparison of each cell
    * - ``gate_current.csv``
      - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``, ``gate_source`` of each device model, biased on and off
 
