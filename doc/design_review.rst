@@ -193,6 +193,12 @@ Findings made while building
      - None needed. lase imports only ``liberty.parser`` and ``liberty.types``.
      - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, ``tests/test_kitcheck.py::test_shipped_nor4_has_sixteen_groups``.
 
+   * - F5
+     - Magic writes its coupling capacitors in a different order on each run.
+     - Two extractions of nor4_1 gave the same devices but a different order of ``C`` lines, so every deck that includes the netlist got a new cache key and each ``make sample`` simulated again.
+     - ``lase extract`` puts each capacitor's two nodes in name order, sorts the lines and numbers them afresh. Two extractions of nor4_1, a2111oi_2 and dlxtp_1 then gave identical files.
+     - ``tests/test_extract.py::test_capacitor_order_does_not_depend_on_magic``, ``tests/test_extract.py::test_two_capacitors_on_one_pair_fail``. A second ``make sample`` took all six decks from the cache.
+
 Cases from the second review of the plan
 ========================================
 
