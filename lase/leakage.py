@@ -21,6 +21,7 @@ KIT_BOUND = 0.30
 OPEN_RESISTANCE = 1e30
 HOLD_RESISTANCE = 1.0
 SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2"]
+TEXT_COLUMNS = ("state", "when", "condition", "function", "three_state")
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
 
@@ -234,21 +235,25 @@ def read_csv(path: Path) -> pd.DataFrame:
         columns = pd.read_csv(path, nrows=0).columns
     except (OSError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise LaseError(f"cannot read results store {path}: {error}") from None
-    text = {c: str for c in columns if c in ("state", "when", "condition") or c.startswith("level_")}
-    return pd.read_csv(path, dtype=text)
+    text = {c: str for c in columns if c in TEXT_COLUMNS or c.startswith("level_")}
+    return pd.read_csv(path, dtype=text, keep_default_na=False, na_values=[""])
 
 
-def write_store(path: Path, rows: list) -> pd.DataFrame:
-    fresh = pd.DataFrame(rows)
+def upsert(path: Path, fresh: pd.DataFrame, keys: list, order: list) -> pd.DataFrame:
+    """Write rows into a store file, replacing the rows that share their keys and keeping the rest."""
     if path.exists():
         old = read_csv(path)
-        done = set(zip(fresh["kit"], fresh["cell"], fresh["corner"]))
-        keep = ~pd.Series([key in done for key in zip(old["kit"], old["cell"], old["corner"])], index=old.index)
+        done = set(fresh[keys].itertuples(index=False, name=None))
+        keep = [key not in done for key in old[keys].itertuples(index=False, name=None)]
         fresh = pd.concat([old[keep], fresh], ignore_index=True)
-    fresh = fresh.sort_values(["kit", "cell", "corner", "condition", "state"], kind="stable")
+    fresh = fresh.sort_values(order, kind="stable")
     path.parent.mkdir(parents=True, exist_ok=True)
     fresh.to_csv(path, index=False)
     return fresh
+
+
+def write_store(path: Path, rows: list) -> pd.DataFrame:
+    return upsert(path, pd.DataFrame(rows), ["kit", "cell", "corner"], ["kit", "cell", "corner", "condition", "state"])
 
 
 def device_models(netlists: list) -> dict:
@@ -447,13 +452,7 @@ def write_functions(path: Path, kit: Kit, functions: dict) -> None:
         for cell, pins in functions.items()
         for f in pins.values()
     ]
-    new = pd.DataFrame(rows)
-    if path.exists():
-        old = pd.read_csv(path, keep_default_na=False)
-        old = old[~old["cell"].isin(new["cell"])]
-        new = pd.concat([old, new], ignore_index=True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    new.sort_values(["kit", "cell", "pin"]).to_csv(path, index=False)
+    upsert(path, pd.DataFrame(rows), ["kit", "cell"], ["kit", "cell", "pin"])
 
 
 def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: Path, build: Path) -> dict:
@@ -496,12 +495,7 @@ def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: P
             + ("within" if passed else "over")
             + f" {KIT_BOUND:.0%}"
         )
-    path = build / "results" / "kitcheck.csv"
-    fresh = pd.DataFrame(summary)
-    if path.exists():
-        old = pd.read_csv(path)
-        fresh = pd.concat([old[~(old["kit"] == kit.name) | ~old["cell"].isin(fresh["cell"])], fresh], ignore_index=True)
-    fresh.to_csv(path, index=False)
+    upsert(build / "results" / "kitcheck.csv", pd.DataFrame(summary), ["kit", "cell"], ["kit", "cell"])
     return excluded
 
 

@@ -14,6 +14,7 @@ import numpy as np
 from tqdm import tqdm
 
 from lase.errors import LaseError
+from lase.tools import run_logged
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|doAnalyses:", re.I)
@@ -195,15 +196,8 @@ def run_deck(deck: Deck, cache: Path) -> RunResult:
     (folder / "deck.sp").write_text(deck.text)
     (folder / "manifest.json").write_text(json.dumps(deck.manifest, indent=1))
     log = folder / "ngspice.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(
-            ["ngspice", "-b", "deck.sp"],
-            cwd=folder,
-            stdout=handle,
-            stderr=subprocess.STDOUT,
-            stdin=subprocess.DEVNULL,
-            env=_environment(folder),
-        ).returncode
+    # ngspice runs without a time-out: limits are set by counts of states and plots, never by seconds.
+    status = run_logged(["ngspice", "-b", "deck.sp"], folder, log, None, _environment(folder))
     if status != 0:
         raise LaseError(f"ngspice exited {status} on {folder / 'deck.sp'}; log {log}")
     for line in log.read_text(errors="replace").splitlines():

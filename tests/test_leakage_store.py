@@ -65,3 +65,14 @@ def test_earlier_verdicts(tmp_path):
     assert leakage.earlier_verdicts(path, KIT, ["x", "y"]) == {"x": 0.301}
     with pytest.raises(LaseError, match="z has no kit comparison"):
         leakage.earlier_verdicts(path, KIT, ["z"])
+
+
+def test_functions_file_keeps_constant_and_empty_entries_as_text(tmp_path):
+    from lase.states import PinFunction
+
+    path = tmp_path / "functions.csv"
+    leakage.write_functions(path, KIT, {"a": {"Y": PinFunction("Y", "0", None)}})
+    leakage.write_functions(path, KIT, {"b": {"Z": PinFunction("Z", "(A)", "(TE_B)")}})
+    frame = leakage.read_csv(path)
+    assert list(frame["function"]) == ["0", "(A)"]
+    assert frame["three_state"].iloc[1] == "(TE_B)"
