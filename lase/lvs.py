@@ -1,3 +1,5 @@
+import hashlib
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -5,7 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from lase.errors import LaseError
-from lase.extract import device_lines
+from lase.extract import cdl_cells, device_lines
 from lase.kits import get_kit
 from lase.tools import run_logged
 
@@ -18,6 +20,12 @@ NETGEN_TIMEOUT = 300
 SIZE_TOLERANCE = 1e-6
 
 CLEAN_RESULT = "Circuits match uniquely."
+
+COPY = "netlist.spice"
+RECORD = "result.json"
+RECORD_FIELDS = {"cell": str, "netlist_sha256": str, "matched": bool, "summary": str}
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|mil|[afpnumkgt])?", re.IGNORECASE)
 
 # The kit's setup handles MiM and VPP capacitor devices only, so the parasitic capacitors that
 # Magic writes as C elements (netgen class c) would count as extra devices. The wrapper ignores them.
@@ -62,16 +70,12 @@ def parse_report(text: str) -> tuple:
     if final == [CLEAN_RESULT] and not problems:
         return True, CLEAN_RESULT
     summary = " ".join(final[:2]) if final else "empty final result"
-    detail = re.search(r"^(\S+ vs\. \S+):[ \t]*\n\s*(\S+ circuit1: .*)$", text, re.M)
+    detail = re.search(r"^(\S+ vs\. \S+):[ \t]*\n\s*(\S+ circuit1: .*|Property .*)$", text, re.M)
     if detail:
         summary += f" First property error: {detail.group(1)} {detail.group(2).strip()}"
     elif final == [CLEAN_RESULT]:
         summary += f" Report also says: {problems[0]}"
     return False, summary
-
-
-def _subckt(text: str, cell: str) -> bool:
-    return re.search(rf"^\.subckt\s+{re.escape(cell)}(\s|$)", text, re.M | re.I) is not None
 
 
 @lru_cache(maxsize=4)
@@ -98,6 +102,86 @@ def read_subcircuits(path: Path) -> dict:
     if name is not None:
         raise LaseError(f"{path}: subcircuit {name} has no .ends")
     return subcircuits
+
+
+def read_extracted(data: bytes, path: Path, cell: str) -> tuple:
+    """Return the ports of `cell` from the bytes of an extracted netlist that holds that subcircuit alone, whole.
+
+    Each statement inside must be a device (X or M) with numeric parameters or a capacitor. This
+    reader is not cached, unlike read_subcircuits, because an extracted netlist changes.
+    """
+
+    def fail(number, reason):
+        raise LaseError(f"{path}:{number}: {reason}" if number else f"{path}: {reason}")
+
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        fail(data[:error.start].count(b"\n") + 1, f"the byte at offset {error.start} is not UTF-8 text")
+    lines = text.split("\n")
+    if lines[-1]:
+        fail(len(lines), "the last line has no end of line, so the netlist may be cut short")
+    statements = []
+    for number, line in enumerate(lines[:-1], start=1):
+        if not line.startswith("+"):
+            statements.append([number, line])
+        elif not statements or not statements[-1][1].strip() or statements[-1][1].lstrip().startswith("*"):
+            fail(number, "continuation line with no statement before it")
+        else:
+            statements[-1][1] += " " + line[1:]
+    ports = None
+    closed = False
+    for number, line in statements:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if closed:
+            fail(number, f"statement after the .ends of {cell}, where only comments may follow")
+        elif keyword == ".subckt":
+            if ports is not None:
+                fail(number, f".subckt inside subcircuit {cell}")
+            if len(words) < 2 or words[1] != cell:
+                fail(number, f".subckt {' '.join(words[1:2])} where lase lvs expects only .subckt {cell}")
+            ports = tuple(words[2:])
+            if not ports:
+                fail(number, f".subckt {cell} has no ports")
+            twice = sorted(port for port in set(ports) if ports.count(port) > 1)
+            if twice:
+                fail(number, f"port {twice[0]} is listed twice")
+        elif ports is None:
+            fail(number, f"statement outside subcircuit {cell}")
+        elif keyword == ".ends":
+            if words[1:] not in ([], [cell]):
+                fail(number, ".ends line not understood by lase lvs")
+            closed = True
+        else:
+            problem = element_problem(words)
+            if problem:
+                fail(number, problem)
+    if ports is None:
+        fail(0, f"holds no .subckt {cell}")
+    if not closed:
+        fail(0, f"subcircuit {cell} has no .ends")
+    return ports
+
+
+def element_problem(words: list) -> str | None:
+    kind = words[0][0].upper()
+    if kind == "C":
+        if len(words) != 4 or not NUMBER.fullmatch(words[3]):
+            return "capacitor not understood, lase lvs expects a name, two nodes and a value"
+        return None
+    if kind not in "XM":
+        return f"statement {words[0]} not understood by lase lvs"
+    positional = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if positional < 3 or (kind == "M" and positional != 6):
+        return f"device {words[0]} not understood, lase lvs expects a name, nodes and a model"
+    for word in words[positional:]:
+        key, _, value = word.partition("=")
+        if not key or not NUMBER.fullmatch(value):
+            return f"parameter {word} of device {words[0]} not understood"
+    return None
 
 
 def device_models(text: str) -> set:
@@ -144,31 +228,52 @@ def compare(kit, netlist: Path, build: Path) -> LvsResult:
     folder = Path(build) / "lvs" / cell
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / "report.txt"
-    report.unlink(missing_ok=True)
+    record = folder / RECORD
+    # The record goes first, so that a compare that stops anywhere below leaves none.
+    for name in (RECORD, report.name, COPY, "reference.spice", "setup.tcl", "netgen.log"):
+        (folder / name).unlink(missing_ok=True)
 
     def failed(summary):
         return LvsResult(cell, False, report, summary)
 
-    subcircuits = read_subcircuits(kit.path(kit.spice))
-    if cell not in subcircuits:
-        return failed(f"{cell} is not in the SPICE netlist of kit {kit.name}")
     try:
-        text = netlist.read_text()
+        data = netlist.read_bytes()
     except OSError as error:
         return failed(f"cannot read {netlist}: {error.strerror}")
-    if not _subckt(text, cell):
-        return failed(f"{netlist.name} holds no .subckt {cell}")
+    copy = folder / COPY
+    copy.write_bytes(data)
+    digest = hashlib.sha256(data).hexdigest()
+
+    def finished(matched, summary):
+        write_record(record, cell, digest, matched, summary)
+        return LvsResult(cell, matched, report, summary)
+
+    subcircuits = read_subcircuits(kit.path(kit.spice))
+    if cell not in subcircuits:
+        return finished(False, f"{cell} is not in the SPICE netlist of kit {kit.name}")
+    try:
+        ports = read_extracted(data, netlist, cell)
+    except LaseError as error:
+        return finished(False, f"Parse error in {error}.")
+    cdl = cdl_cells(kit)
+    if cell not in cdl:
+        return finished(False, f"{cell} is not in the CDL of kit {kit.name}")
+    if ports != cdl[cell].ports:
+        return finished(
+            False, f"The .subckt line lists the ports as {' '.join(ports)}, the kit CDL as {' '.join(cdl[cell].ports)}."
+        )
+    text = data.decode()
     try:
         reference_text = reference_netlist(subcircuits, cell)
     except LaseError as error:
-        return failed(str(error))
+        return finished(False, str(error))
     reference = folder / "reference.spice"
     reference.write_text(reference_text)
     models = (device_models(text) | device_models(reference_text)) - subcircuits.keys()
     setup = folder / "setup.tcl"
     setup.write_text(setup_script(kit.path(kit.netgen_setup), models))
     log = folder / "netgen.log"
-    command = ["netgen", "-batch", "lvs", f"{netlist} {cell}", f"{reference.name} {cell}", setup.name, report.name]
+    command = ["netgen", "-batch", "lvs", f"{copy.name} {cell}", f"{reference.name} {cell}", setup.name, report.name]
     status = run_logged(command, folder, log, NETGEN_TIMEOUT)
     if status is None:
         return failed(f"netgen ran longer than {NETGEN_TIMEOUT} s; see {log}")
@@ -176,8 +281,50 @@ def compare(kit, netlist: Path, build: Path) -> LvsResult:
         return failed(f"netgen exited with status {status}; see {log}")
     if not report.is_file():
         return failed(f"netgen wrote no report; see {log}")
-    matched, summary = parse_report(report.read_text(errors="replace"))
-    return LvsResult(cell, matched, report, summary)
+    return finished(*parse_report(report.read_text(errors="replace")))
+
+
+def write_record(path: Path, cell: str, digest: str, matched: bool, summary: str) -> None:
+    partial = path.with_name(path.name + ".partial")
+    record = {"cell": cell, "netlist_sha256": digest, "matched": matched, "summary": summary}
+    partial.write_text(json.dumps(record, indent=2) + "\n")
+    partial.replace(path)
+
+
+def require_match(build: Path, netlist: Path) -> None:
+    """Refuse an extracted netlist unless lase lvs matched exactly its present bytes."""
+    netlist = Path(netlist)
+    cell = netlist.name.removesuffix(".spice")
+    folder = Path(build) / "lvs" / cell
+    record = folder / RECORD
+    try:
+        result = json.loads(record.read_bytes())
+    except FileNotFoundError:
+        raise LaseError(f"{cell}: no lase lvs result in {record}; run lase lvs first") from None
+    except OSError as error:
+        raise LaseError(f"cannot read {record}: {error.strerror}") from None
+    except ValueError:
+        result = None
+    if (
+        not isinstance(result, dict)
+        or any(not isinstance(result.get(key), kind) for key, kind in RECORD_FIELDS.items())
+        or result["cell"] != cell
+        or not re.fullmatch(r"[0-9a-f]{64}", result["netlist_sha256"])
+    ):
+        raise LaseError(f"{cell}: the lase lvs result {record} is garbled; run lase lvs again")
+    try:
+        data = netlist.read_bytes()
+    except OSError as error:
+        raise LaseError(f"cannot read {netlist}: {error.strerror}") from None
+    if hashlib.sha256(data).hexdigest() != result["netlist_sha256"]:
+        raise LaseError(f"{cell}: {netlist} changed since lase lvs compared it; run lase lvs again")
+    if not result["matched"]:
+        report = folder / "report.txt"
+        summary = " ".join(result["summary"].split())
+        raise LaseError(
+            f"{cell}: lase lvs found that it differs from the kit, {summary} "
+            f"Report: {report if report.is_file() else record}"
+        )
 
 
 def run(args) -> int:
@@ -196,7 +343,8 @@ def run(args) -> int:
             print(f"{name}: match")
         else:
             failures.append(name)
-            print(f"{name}: mismatch, {result.summary} Report: {result.report}")
+            where = f" Report: {result.report}" if result.report.is_file() else ""
+            print(f"{name}: mismatch, {result.summary}{where}")
     sys.stdout.flush()
     if failures:
         raise LaseError(f"{len(failures)} of {len(netlists)} cells differ from the kit's SPICE netlist: {' '.join(failures)}")

@@ -1,20 +1,27 @@
 import dataclasses
+import hashlib
+import json
 import os
 import re
 import shutil
 import stat
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from lase import lvs as lase_lvs
 from lase.cli import main
 from lase.errors import LaseError
 from lase.kits import get_kit
-from lase.lvs import compare, parse_report, read_subcircuits, reference_netlist
+from lase.lvs import (
+    compare, parse_report, read_extracted, read_subcircuits, reference_netlist, require_match, write_record,
+)
 
 FAULT = Path(__file__).parent / "faults" / "nor4_1_nmos_length.py"
+EDITS = tomllib.loads((Path(__file__).parent / "cases" / "lvs_edits.toml").read_text())
 NOR4 = "sky130_fd_sc_hd__nor4_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 A2111OI = "sky130_fd_sc_hd__a2111oi_2"
@@ -99,12 +106,179 @@ def edit(netlist, old, new):
     netlist.write_text(text.replace(old, new, 1))
 
 
+def apply_edit(netlist, case):
+    data = netlist.read_bytes()
+    if case["edit"] == "cut_in_half":
+        netlist.write_bytes(data[:len(data) // 2])
+        return
+    lines = data.decode().splitlines(keepends=True)
+    heads = [line.split()[0].lower() if line.split() else "" for line in lines]
+    if case["edit"] == "remove_statement":
+        assert heads.count(case["statement"]) == 1
+        del lines[heads.index(case["statement"])]
+    elif case["edit"] == "swap_ports":
+        index = heads.index(".subckt")
+        words = lines[index].split()
+        first, second = (words.index(port, 2) for port in case["ports"])
+        words[first], words[second] = words[second], words[first]
+        lines[index] = " ".join(words) + "\n"
+    elif case["edit"] in ("remove_parameters", "set_parameter"):
+        index = [line.split()[:1] for line in lines].index([case["device"]])
+        words = lines[index].split()
+        keys = [word.partition("=")[0] for word in words]
+        if case["edit"] == "remove_parameters":
+            assert all(key in keys for key in case["parameters"])
+            words = [word for word, key in zip(words, keys) if key not in case["parameters"]]
+        else:
+            words[keys.index(case["parameter"])] = f"{case['parameter']}={case['value']}"
+        lines[index] = " ".join(words) + "\n"
+    else:
+        raise ValueError(f"unknown edit {case['edit']} in lvs_edits.toml")
+    netlist.write_text("".join(lines))
+
+
+def record_of(build, cell):
+    return json.loads((build / "lvs" / cell / "result.json").read_text())
+
+
+def sha256(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def netlist_of(build, kit, cell):
+    return build / "extracted" / f"{kit.full_name(cell)}.spice"
+
+
 @pytest.mark.tools
 def test_clean_extractions_pass(kit, capsys, build):
     status, out, err = lvs(capsys, build)
     assert status == 0, err
     assert out == [reference_line(kit), "a2111oi_2: match", "ebufn_2: match", "nor4_1: match"]
     assert (build / "lvs" / NOR4 / "report.txt").is_file()
+    for cell in (A2111OI, EBUFN, NOR4):
+        netlist = build / "extracted" / f"{cell}.spice"
+        assert (build / "lvs" / cell / "netlist.spice").read_bytes() == netlist.read_bytes()
+        assert record_of(build, cell) == {
+            "cell": cell, "netlist_sha256": sha256(netlist), "matched": True, "summary": "Circuits match uniquely.",
+        }
+        require_match(build, netlist)
+
+
+@pytest.mark.tools
+def test_netgen_compares_the_copy(kit, build):
+    netlist = build / "extracted" / f"{NOR4}.spice"
+    assert compare(kit, netlist, build).matched
+    log = (build / "lvs" / NOR4 / "netgen.log").read_text()
+    assert f"Reading netlist file netlist.spice for netlist.spice {NOR4}" in log
+    assert str(netlist) not in log
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("case", EDITS["fails"], ids=[case["name"] for case in EDITS["fails"]])
+def test_edited_netlist_fails(kit, capsys, build, case):
+    netlist = netlist_of(build, kit, case["cell"])
+    apply_edit(netlist, case)
+    status, out, err = lvs(capsys, build)
+    assert status == 1
+    assert len(err) == 1 and err[0].endswith(f"1 of 3 cells differ from the kit's SPICE netlist: {case['cell']}")
+    lines = {line.split(":")[0]: line for line in out[1:]}
+    line = lines.pop(case["cell"])
+    assert line.startswith(f"{case['cell']}: mismatch, ") and case["summary"] in line
+    assert all(other.endswith(": match") for other in lines.values())
+    folder = build / "lvs" / kit.full_name(case["cell"])
+    record = record_of(build, kit.full_name(case["cell"]))
+    assert record["matched"] is False and case["summary"] in record["summary"]
+    assert record["netlist_sha256"] == sha256(netlist) == sha256(folder / "netlist.spice")
+    if case.get("parse"):
+        assert "Parse error in" in line and not (folder / "report.txt").exists()
+    with pytest.raises(LaseError) as raised:
+        require_match(build, netlist)
+    message = str(raised.value)
+    assert "lase lvs found that it differs from the kit" in message and case["summary"] in message
+    assert "\n" not in message
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize(
+    "case", EDITS["changed_after_match"], ids=[case["name"] for case in EDITS["changed_after_match"]]
+)
+def test_netlist_changed_after_a_match_is_refused(kit, build, case):
+    netlist = netlist_of(build, kit, case["cell"])
+    assert compare(kit, netlist, build).matched
+    require_match(build, netlist)
+    apply_edit(netlist, case)
+    with pytest.raises(LaseError, match="changed since lase lvs compared it; run lase lvs again"):
+        require_match(build, netlist)
+    result = compare(kit, netlist, build)
+    assert not result.matched and case["summary"] in result.summary
+    with pytest.raises(LaseError) as raised:
+        require_match(build, netlist)
+    message = str(raised.value)
+    assert "differs from the kit" in message and case["summary"] in message
+    assert message.endswith(f"Report: {result.report}")
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize(
+    "body, message",
+    [("exit 1", "status 1"), ("exit 0", "no report"), ("exec sleep 20", "ran longer than 1 s")],
+)
+def test_unfinished_compare_leaves_no_record(kit, build, tmp_path, monkeypatch, body, message):
+    netlist = build / "extracted" / f"{NOR4}.spice"
+    assert compare(kit, netlist, build).matched
+    monkeypatch.setattr(lase_lvs, "NETGEN_TIMEOUT", 1)
+    monkeypatch.setenv("PATH", fake_tool(tmp_path / "bin", "netgen", body))
+    result = compare(kit, netlist, build)
+    assert not result.matched and message in result.summary
+    assert not (build / "lvs" / NOR4 / "result.json").exists()
+    with pytest.raises(LaseError, match="run lase lvs first"):
+        require_match(build, netlist)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda text: "",
+        lambda text: text[:len(text) // 2],
+        lambda text: "\x00\x07 garbled ###",
+        lambda text: "[]",
+        lambda text: json.dumps({key: value for key, value in json.loads(text).items() if key != "summary"}),
+        lambda text: json.dumps(json.loads(text) | {"matched": "true"}),
+        lambda text: json.dumps(json.loads(text) | {"matched": 1}),
+        lambda text: json.dumps(json.loads(text) | {"netlist_sha256": json.loads(text)["netlist_sha256"][:63]}),
+        lambda text: json.dumps(json.loads(text) | {"netlist_sha256": json.loads(text)["netlist_sha256"].upper()}),
+        lambda text: json.dumps(json.loads(text) | {"cell": EBUFN}),
+    ],
+    ids=[
+        "empty", "cut", "not_json", "list", "no_summary", "matched_text", "matched_number", "short_hash",
+        "upper_case_hash", "other_cell",
+    ],
+)
+def test_garbled_record_is_refused(kit, build, garble):
+    netlist = build / "extracted" / f"{NOR4}.spice"
+    assert compare(kit, netlist, build).matched
+    record = build / "lvs" / NOR4 / "result.json"
+    record.write_text(garble(record.read_text()))
+    with pytest.raises(LaseError, match="is garbled; run lase lvs again"):
+        require_match(build, netlist)
+
+
+def test_netlist_without_lvs_result_is_refused(tmp_path):
+    netlist = tmp_path / "extracted" / f"{NOR4}.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(f".subckt {NOR4} A Y\n.ends\n")
+    with pytest.raises(LaseError, match=f"^{NOR4}: no lase lvs result in .*; run lase lvs first$"):
+        require_match(tmp_path, netlist)
+
+
+def test_unreadable_netlist_leaves_no_record(kit, tmp_path):
+    record = tmp_path / "lvs" / NOR4 / "result.json"
+    record.parent.mkdir(parents=True)
+    write_record(record, NOR4, "0" * 64, True, "Circuits match uniquely.")
+    result = compare(kit, tmp_path / "extracted" / f"{NOR4}.spice", tmp_path)
+    assert not result.matched and "cannot read" in result.summary
+    assert not record.exists()
 
 
 @pytest.mark.tools
@@ -277,7 +451,7 @@ def test_missing_netgen_fails(kit, tmp_path, monkeypatch):
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True)
     netlist = build / "extracted" / f"{NOR4}.spice"
-    netlist.write_text(f".subckt {NOR4} A Y\n.ends\n")
+    netlist.write_text(f".subckt {NOR4} A B C D VGND VNB VPB VPWR Y\n.ends\n")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LaseError, match="netgen is not on PATH"):
         compare(kit, netlist, build)
@@ -288,7 +462,7 @@ def test_netlist_of_another_cell_fails(kit, tmp_path):
     netlist.parent.mkdir()
     netlist.write_text(".subckt sky130_fd_sc_hd__nor2_1 A B Y\n.ends\n")
     result = compare(kit, netlist, tmp_path)
-    assert not result.matched and "no .subckt" in result.summary
+    assert not result.matched and f"expects only .subckt {NOR4}" in result.summary
 
 
 def test_cell_outside_the_reference_fails(kit, tmp_path):
@@ -365,3 +539,82 @@ def test_reference_refuses_a_loop_of_calls(tmp_path, text):
 def test_garbled_reference_fails(tmp_path, text, message):
     with pytest.raises(LaseError, match=message):
         read_subcircuits(write_spice(tmp_path, text))
+
+
+NOR4_PORTS = "A B C D VGND VNB VPB VPWR Y"
+
+
+@pytest.mark.parametrize(
+    "ports",
+    ["B A C D VGND VNB VPB VPWR Y", "A B C D VGND VNB VPB VPWR", "A B C D VGND VNB VPB VPWR Y Z"],
+    ids=["swapped", "one_missing", "one_extra"],
+)
+def test_port_order_is_checked_before_netgen(kit, tmp_path, monkeypatch, ports):
+    netlist = tmp_path / "extracted" / f"{NOR4}.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(f".subckt {NOR4} {ports}\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = compare(kit, netlist, tmp_path)
+    assert not result.matched
+    assert result.summary == f"The .subckt line lists the ports as {ports}, the kit CDL as {NOR4_PORTS}."
+    assert record_of(tmp_path, NOR4)["netlist_sha256"] == sha256(netlist)
+    with pytest.raises(LaseError, match=f"{NOR4}: lase lvs found that it differs from the kit, The .subckt line"):
+        require_match(tmp_path, netlist)
+
+
+def test_extracted_netlist_is_read():
+    text = (
+        "* extracted\n"
+        "\n"
+        ".SUBCKT cell A\n"
+        "+ B\n"
+        "X0 A B m\n"
+        "X1 A B\n"
+        "+ m w=650000u l=1e-6 m=2meg\n"
+        "M0 A B A B m w=.5\n"
+        "C0 A B 0\n"
+        "c1 A B 1.5e-3F\n"
+        ".ends cell\n"
+        "* end\n"
+    )
+    assert read_extracted(text.encode(), Path("cell.spice"), "cell") == ("A", "B")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (b"", "cell.spice: holds no .subckt cell"),
+        (b"* nothing\n", "holds no .subckt cell"),
+        (b".subckt cell A\n.ends", "cell.spice:2: the last line has no end of line"),
+        (b".subckt cell A\n.ends\n\xff\n", "cell.spice:3: the byte at offset 21 is not UTF-8"),
+        (b"+ A\n.subckt cell A\n.ends\n", "cell.spice:1: continuation line"),
+        (b".subckt cell A\n* note\n+ B\n.ends\n", "cell.spice:3: continuation line"),
+        (b".subckt cell A\n\n+ B\n.ends\n", "cell.spice:3: continuation line"),
+        (b".subckt cell A\nX0 A B m\n", "subcircuit cell has no .ends"),
+        (b".subckt cell A\n.ends\n.subckt other B\n.ends\n", "cell.spice:3: statement after the .ends"),
+        (b".subckt cell A\n.ends\n.end\n", "cell.spice:3: statement after the .ends"),
+        (b"X0 A B m\n.subckt cell A\n.ends\n", "cell.spice:1: statement outside subcircuit cell"),
+        (b".subckt other A\n.ends\n", "cell.spice:1: .subckt other where lase lvs expects only .subckt cell"),
+        (b".subckt\n.ends\n", "expects only .subckt cell"),
+        (b".subckt cell\n.ends\n", ".subckt cell has no ports"),
+        (b".subckt cell A B A\n.ends\n", "port A is listed twice"),
+        (b".subckt cell A\n.subckt cell A\n.ends\n", "cell.spice:2: .subckt inside subcircuit cell"),
+        (b".subckt cell A\n.ends other\n", ".ends line not understood"),
+        (b".subckt cell A\n.ends cell cell\n", ".ends line not understood"),
+        (b".subckt cell A\nR0 A B 10\n.ends\n", "cell.spice:2: statement R0 not understood"),
+        (b".subckt cell A\n.include models\n.ends\n", "statement .include not understood"),
+        (b".subckt cell A\nC0 A B\n.ends\n", "capacitor not understood"),
+        (b".subckt cell A\nC0 A B 1f 2\n.ends\n", "capacitor not understood"),
+        (b".subckt cell A\nC0 A B 1x\n.ends\n", "capacitor not understood"),
+        (b".subckt cell A\nX0 m w=1\n.ends\n", "device X0 not understood"),
+        (b".subckt cell A\nM0 A B A m w=1\n.ends\n", "device M0 not understood"),
+        (b".subckt cell A\nM0 A B A B A m w=1\n.ends\n", "device M0 not understood"),
+        (b".subckt cell A\nX0 A B m w=0.6x\n.ends\n", "parameter w=0.6x of device X0 not understood"),
+        (b".subckt cell A\nX0 A B m w=\n.ends\n", "parameter w= of device X0"),
+        (b".subckt cell A\nX0 A B m w=1 l\n.ends\n", "parameter l of device X0"),
+        (b".subckt cell A\nX0 A B m =1\n.ends\n", "parameter =1 of device X0"),
+    ],
+)
+def test_unparsed_extracted_netlist_fails(text, message):
+    with pytest.raises(LaseError, match=re.escape(message)):
+        read_extracted(text, Path("cell.spice"), "cell")
