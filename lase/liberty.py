@@ -11,6 +11,7 @@ from liberty.types import Attribute, EscapedString, Group, WithUnit
 
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
+from lase.logic import parse_expression
 
 FRAGMENT_LIMIT = 50_000
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
@@ -23,7 +24,6 @@ PG_TYPES = (
     "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell",
 )
 BIAS_ROLES = {"primary_power": "nwell", "primary_ground": "pwell"}
-EXPRESSION = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[01!'&|^*+()\s]")
 
 
 @dataclass
@@ -67,11 +67,11 @@ def _parse(text: str, source) -> Group:
     return library
 
 
-def _single(group: Group, name: str):
+def _single(group: Group, name: str, where: str | None = None):
     values = group.get_attributes(name)
     if len(values) != 1:
         found = "no" if not values else f"{len(values)}"
-        raise LaseError(f"{_label(group)} has {found} {name} attribute, expected one")
+        raise LaseError(f"{where or _label(group)} has {found} {name} attribute, expected one")
     return values[0]
 
 
@@ -96,6 +96,26 @@ def _written(value: float, what: str) -> float:
     if not _is_number(value):
         raise LaseError(f"{what} is {value}, not a finite number")
     return float(f"{value:.10g}")
+
+
+def _shown(value) -> str:
+    if isinstance(value, EscapedString):
+        return f"{value} in quotes"
+    if isinstance(value, WithUnit):
+        return f"{value} with a unit"
+    return str(value)
+
+
+def _check_leakage(value, where: str, name: str):
+    if not _is_number(value) or value < 0:
+        raise LaseError(f"{where} has {name} {_shown(value)}, not a finite number at or above zero")
+
+
+def _check_area(value, where: str):
+    if not _is_number(value):
+        raise LaseError(f"{where} has area {_shown(value)}, not a finite number")
+    if value <= 0:
+        raise LaseError(f"{where} has area {value}, which is not positive")
 
 
 def read_header(kit: Kit) -> Group:
@@ -186,54 +206,54 @@ def pg_pins(kit: Kit) -> list:
     return pins
 
 
-def _check_expression(expression: str, names: set, what: str):
-    position = 0
-    while position < len(expression):
-        match = EXPRESSION.match(expression, position)
-        if match is None:
-            raise LaseError(f"{what} {expression!r} has an unexpected character at {position}")
-        token = match[0]
-        if (token[0].isalpha() or token[0] == "_") and token not in names:
-            raise LaseError(f"{what} {expression!r} names {token}, which is not a pin of the cell")
-        position = match.end()
-    if not expression.strip():
-        raise LaseError(f"{what} is empty")
+def _check_expression(expression, names: set, where: str, name: str):
+    # The parser reads an unquoted expression as plain text, so both kinds of string are taken.
+    if isinstance(expression, (str, EscapedString)):
+        expression = _text(expression)
+    try:
+        parsed = parse_expression(expression)
+    except LaseError as error:
+        raise LaseError(f"{where} {name}: {error}") from None
+    unknown = sorted(parsed.names() - names)
+    if unknown:
+        pins = "a pin" if len(unknown) == 1 else "pins"
+        raise LaseError(f'{where} has {name} "{expression}", which names {", ".join(unknown)}, not {pins} of the cell')
 
 
 def _primary(cell: CellData, pg_type: str) -> str:
     names = [pin[0] for pin in cell.pg_pins if pin[1] == pg_type]
     if len(names) != 1:
-        raise LaseError(f"{cell.name} has {len(names)} pg pins of type {pg_type}, expected one")
+        raise LaseError(f"cell {cell.name} has {len(names)} pg_pin groups of pg_type {pg_type}, expected one")
     return names[0]
 
 
 def _pg_pin_group(cell: CellData, pin: tuple, voltage_names: set) -> Group:
     if len(pin) != 4:
-        raise LaseError(f"{cell.name}: pg pin {pin} is not (name, pg_type, voltage_name, related_bias_pin)")
+        raise LaseError(f"cell {cell.name} pg_pin {pin} is not (name, pg_type, voltage_name, related_bias_pin)")
     name, pg_type, voltage_name, bias = pin
     if pg_type not in PG_TYPES:
-        raise LaseError(f"{cell.name}: pg pin {name} has unknown pg_type {pg_type}")
+        raise LaseError(f"cell {cell.name} pg_pin {name} has unknown pg_type {pg_type}")
     if voltage_name not in voltage_names:
-        raise LaseError(f"{cell.name}: pg pin {name} uses voltage {voltage_name}, which the header's voltage_map lacks")
+        raise LaseError(f"cell {cell.name} pg_pin {name} uses voltage {voltage_name}, which the voltage_map lacks")
     attributes = [Attribute("pg_type", EscapedString(pg_type)), Attribute("voltage_name", EscapedString(voltage_name))]
     if bias is not None:
         if bias not in {other[0] for other in cell.pg_pins} or bias == name:
-            raise LaseError(f"{cell.name}: pg pin {name} names {bias} as bias pin, which is not another pg pin")
+            raise LaseError(f"cell {cell.name} pg_pin {name} names {bias} as bias pin, which is not another pg_pin")
         attributes.append(Attribute("related_bias_pin", EscapedString(bias)))
     return Group("pg_pin", [EscapedString(name)], attributes)
 
 
 def _pin_group(cell: CellData, pin: PinData, names: set, power: str, ground: str) -> Group:
     if pin.direction not in DIRECTIONS:
-        raise LaseError(f"{cell.name}: pin {pin.name} has unknown direction {pin.direction}")
+        raise LaseError(f"cell {cell.name} pin {pin.name} has unknown direction {pin.direction}")
     attributes = [Attribute("direction", EscapedString(pin.direction))]
     for key in ("function", "three_state"):
         expression = getattr(pin, key)
         if expression is None:
             continue
         if pin.direction == "input":
-            raise LaseError(f"{cell.name}: input pin {pin.name} has a {key}")
-        _check_expression(expression, names, f"{cell.name} pin {pin.name} {key}")
+            raise LaseError(f"cell {cell.name} input pin {pin.name} has a {key}")
+        _check_expression(expression, names, f"cell {cell.name} pin {pin.name}", key)
         attributes.append(Attribute(key, EscapedString(expression)))
     attributes.append(Attribute("related_power_pin", EscapedString(power)))
     attributes.append(Attribute("related_ground_pin", EscapedString(ground)))
@@ -243,28 +263,31 @@ def _pin_group(cell: CellData, pin: PinData, names: set, power: str, ground: str
 def cell_group(header: Group, cell: CellData) -> Group:
     if not cell.name:
         raise LaseError("a cell has no name")
-    area = _written(cell.area, f"{cell.name} area")
-    if area <= 0:
-        raise LaseError(f"{cell.name} area is {area}, not positive")
+    where = f"cell {cell.name}"
+    _check_area(cell.area, where)
+    area = _written(cell.area, f"{where} area")
     names = [pin.name for pin in cell.pins]
     if len(set(names)) != len(names) or not names:
-        raise LaseError(f"{cell.name} has no pins or a pin listed twice: {names}")
+        raise LaseError(f"{where} has no pins or a pin listed twice: {names}")
     power = _primary(cell, "primary_power")
     ground = _primary(cell, "primary_ground")
     voltage_names = {_text(value[0]) for value in header.get_attributes("voltage_map") if value}
 
     # leakage states
     if not cell.leakage:
-        raise LaseError(f"{cell.name} has no leakage state")
-    whens = [when for when, _ in cell.leakage]
-    if len(set(whens)) != len(whens):
-        raise LaseError(f"{cell.name} lists a leakage state twice")
+        raise LaseError(f"{where} has no leakage state")
     states = []
-    for when, watts in cell.leakage:
-        _check_expression(when, set(names), f"{cell.name} state")
+    seen = {}
+    for index, (when, watts) in enumerate(cell.leakage):
+        group = f"{where} leakage_power[{index}]"
+        _check_expression(when, set(names), group, "when")
+        if when in seen:
+            raise LaseError(f'{where} lists when "{when}" twice, in leakage_power[{seen[when]}] and [{index}]')
+        seen[when] = index
+        group += f' when "{when}"'
         if not _is_number(watts) or watts < 0:
-            raise LaseError(f"{cell.name} state {when} has leakage {watts} W, not a finite number at or above zero")
-        value = _written(to_leakage_units(watts, header), f"{cell.name} state {when} leakage")
+            raise LaseError(f"{group} has leakage {watts!r}, not a finite number of watts at or above zero")
+        value = _written(to_leakage_units(watts, header), f"{group} value")
         states.append(Group("leakage_power", [], [
             Attribute("when", EscapedString(when)),
             Attribute("related_pg_pin", EscapedString(power)),
@@ -274,7 +297,7 @@ def cell_group(header: Group, cell: CellData) -> Group:
 
     attributes = [
         Attribute("area", area),
-        Attribute("cell_leakage_power", _written(to_leakage_units(mean, header), f"{cell.name} leakage")),
+        Attribute("cell_leakage_power", _written(to_leakage_units(mean, header), f"{where} cell_leakage_power")),
     ]
     groups = states
     groups += [_pg_pin_group(cell, pin, voltage_names) for pin in cell.pg_pins]
@@ -291,8 +314,18 @@ def library_text(library: Group, generator_note: str) -> str:
 def write_library(library: Group, path: Path, generator_note: str) -> str:
     text = library_text(library, generator_note)
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    try:
+        if path.is_dir():
+            raise LaseError(f"cannot write Liberty {path}, which is a folder")
+        folder = next(parent for parent in path.parents if parent.exists())
+        if not folder.is_dir():
+            raise LaseError(f"cannot write Liberty {path}, because {folder} is a file")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(text)
+        partial.replace(path)
+    except OSError as error:
+        raise LaseError(f"cannot write Liberty {path}: {error.strerror or error}") from None
     return text
 
 
@@ -308,7 +341,10 @@ def write_fragment(header: Group, cell: CellData, path: Path, generator_note: st
     if header.get_groups("cell"):
         raise LaseError(f"the header {_label(header)} already holds cells")
     library = copy.deepcopy(header)
-    library.groups.append(cell_group(header, cell))
+    try:
+        library.groups.append(cell_group(header, cell))
+    except LaseError as error:
+        raise LaseError(f"{path}: {error}") from None
     text = library_text(library, generator_note)
     size = len(text.encode())
     if size > FRAGMENT_LIMIT:
@@ -378,6 +414,49 @@ def differences(first: Group, second: Group, cells: bool = True) -> list:
     return found
 
 
+def _check_cell(cell: Group, path: Path) -> str:
+    if len(cell.args) != 1:
+        raise LaseError(f"{path} holds a cell without a single name")
+    name = _text(cell.args[0])
+    where = f"{path}: cell {name}"
+    _check_area(_single(cell, "area", where), where)
+    _check_leakage(_single(cell, "cell_leakage_power", where), where, "cell_leakage_power")
+
+    # pins
+    pins = []
+    for index, pin in enumerate(cell.get_groups("pin")):
+        if not pin.args:
+            raise LaseError(f"{where} pin[{index}] has no name")
+        pins += [_text(argument) for argument in pin.args]
+    if len(set(pins)) != len(pins) or not pins:
+        raise LaseError(f"{where} has no pins or a pin listed twice: {pins}")
+    for pin in cell.get_groups("pin"):
+        label = f"{where} pin {', '.join(_text(argument) for argument in pin.args)}"
+        for key in ("function", "three_state"):
+            expressions = pin.get_attributes(key)
+            if len(expressions) > 1:
+                raise LaseError(f"{label} has {len(expressions)} {key} attributes, expected at most one")
+            for expression in expressions:
+                _check_expression(expression, set(pins), label, key)
+
+    # leakage states
+    states = cell.get_groups("leakage_power")
+    if not states:
+        raise LaseError(f"{where} has no leakage_power group")
+    seen = {}
+    for index, state in enumerate(states):
+        group = f"{where} leakage_power[{index}]"
+        when = _single(state, "when", group)
+        _check_expression(when, set(pins), group, "when")
+        when = _text(when)
+        if when in seen:
+            raise LaseError(f'{where} lists when "{when}" twice, in leakage_power[{seen[when]}] and [{index}]')
+        seen[when] = index
+        group += f' when "{when}"'
+        _check_leakage(_single(state, "value", group), group, "value")
+    return name
+
+
 def merge(fragments: list, out: Path, generator_note: str | None = None, library_name: str | None = None) -> Group:
     if not fragments:
         raise LaseError("no fragment to merge")
@@ -394,9 +473,7 @@ def merge(fragments: list, out: Path, generator_note: str | None = None, library
         if found:
             raise LaseError(f"{first_path} and {path} differ: {found[0]}")
         for cell in library.get_groups("cell"):
-            if not cell.args:
-                raise LaseError(f"{path} holds a cell without a name")
-            name = _text(cell.args[0])
+            name = _check_cell(cell, path)
             if name in owners:
                 places = f"twice in {path}" if owners[name] == path else f"in both {owners[name]} and {path}"
                 raise LaseError(f"cell {name} is {places}")

@@ -1,16 +1,20 @@
 import argparse
 import copy
 import dataclasses
+import errno
 import math
+import os
 import re
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 import pytest
 from liberty.parser import LibertyParser
 from liberty.types import Attribute, Define, EscapedString, Group
 
-from lase import liberty
+from lase import cli, liberty
 from lase.errors import LaseError
 from lase.kits import get_kit
 from lase.liberty import (
@@ -578,6 +582,138 @@ def test_merge_command_with_files(fragments, tmp_path):
         run_merge([*map(str, fragments)])
     with pytest.raises(LaseError, match="no fragment"):
         run_merge(["-o", str(out)])
+
+
+# faulty fragments
+
+FAULTS = tomllib.loads((Path(__file__).parent / "cases" / "liberty_faults.toml").read_text())
+FIXTURES = {"nor2": nor2, "ebufn": ebufn}
+CORNER = "tt_025C_1v80"
+
+
+def by_name(fault):
+    return fault["name"]
+
+
+def faulty_fragments(kit, header, folder, fault):
+    paths = {}
+    for key, make in FIXTURES.items():
+        cell = make(kit)
+        paths[key] = folder / f"{cell.name}.lib"
+        write_fragment(header, cell, paths[key], NOTE)
+    faulty = paths[fault["cell"]]
+    text = faulty.read_text()
+    assert text.count(fault["find"]) == 1
+    faulty.write_text(text.replace(fault["find"], fault["replace"]))
+    return list(paths.values()), faulty
+
+
+def faulty_cell(kit, fault):
+    cell = nor2(kit)
+    if "state" in fault:
+        when, watts = cell.leakage[fault["state"]]
+        cell.leakage[fault["state"]] = (fault.get("when", when), fault.get("leakage", watts))
+    if "pin" in fault:
+        index = [pin.name for pin in cell.pins].index(fault["pin"])
+        cell.pins[index] = dataclasses.replace(cell.pins[index], function=fault["function"])
+    return cell
+
+
+def assert_names(error, path, cell, fault):
+    message = str(error.value)
+    assert "\n" not in message
+    for part in (str(path), f"cell {cell}", fault["group"], fault["shows"]):
+        assert part in message
+
+
+@pytest.mark.parametrize("fault", FAULTS["merge"], ids=by_name)
+def test_merge_command_refuses_a_faulty_fragment(kit, header, tmp_path, fault):
+    paths, faulty = faulty_fragments(kit, header, tmp_path / "fragments", fault)
+    out = tmp_path / "merged.lib"
+    out.write_text("an earlier library\n")
+    with pytest.raises(LaseError) as error:
+        run_merge([*map(str, paths), "-o", str(out)])
+    assert_names(error, faulty, FIXTURES[fault["cell"]](kit).name, fault)
+    assert out.read_text() == "an earlier library\n"
+
+
+@pytest.mark.parametrize("fault", FAULTS["merge"], ids=by_name)
+def test_merge_command_by_corner_refuses_a_faulty_fragment(kit, header, tmp_path, fault):
+    build = tmp_path / "build"
+    _, faulty = faulty_fragments(kit, header, build / "fragments" / CORNER, fault)
+    with pytest.raises(LaseError) as error:
+        run_merge(["--build", str(build), "--corner", CORNER])
+    assert_names(error, faulty, FIXTURES[fault["cell"]](kit).name, fault)
+    assert not (build / "lib").exists()
+
+
+@pytest.mark.parametrize("fault", FAULTS["merge_accepted"], ids=by_name)
+def test_merge_command_takes_an_edge_value(kit, header, tmp_path, fault):
+    paths, _ = faulty_fragments(kit, header, tmp_path / "fragments", fault)
+    out = tmp_path / "merged.lib"
+    assert run_merge([*map(str, paths), "-o", str(out)]) == 0
+    assert len(read_library(out).get_groups("cell")) == 2
+    assert fault["replace"] in out.read_text()
+
+
+@pytest.mark.parametrize("fault", FAULTS["fragment"], ids=by_name)
+def test_fragment_names_the_faulty_group(kit, header, tmp_path, fault):
+    cell = faulty_cell(kit, fault)
+    path = tmp_path / "nor2.lib"
+    with pytest.raises(LaseError) as error:
+        write_fragment(header, cell, path, NOTE)
+    assert_names(error, path, cell.name, fault)
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("fault", FAULTS["fragment_accepted"], ids=by_name)
+def test_fragment_takes_an_edge_value(kit, header, tmp_path, fault):
+    path = tmp_path / "nor2.lib"
+    write_fragment(header, faulty_cell(kit, fault), path, NOTE)
+    state = only_cell(read_library(path)).get_groups("leakage_power")[fault["state"]]
+    assert state.get_attribute("value") == fault["leakage"]
+
+
+def merge_command(argv, capsys):
+    code = cli.main(["merge", *argv])
+    return code, capsys.readouterr().err.splitlines()
+
+
+def test_merge_command_refuses_a_folder_as_output(fragments, tmp_path, capsys):
+    out = tmp_path / "lib"
+    out.mkdir()
+    code, errors = merge_command([*map(str, fragments), "-o", str(out)], capsys)
+    assert (code, errors) == (1, [f"lase merge: cannot write Liberty {out}, which is a folder"])
+    assert list(out.iterdir()) == []
+
+
+def test_merge_command_refuses_an_output_under_a_file(fragments, tmp_path, capsys):
+    notes = tmp_path / "notes.txt"
+    notes.write_text("notes\n")
+    out = notes / "lib" / "merged.lib"
+    code, errors = merge_command([*map(str, fragments), "-o", str(out)], capsys)
+    assert (code, errors) == (1, [f"lase merge: cannot write Liberty {out}, because {notes} is a file"])
+    assert notes.read_text() == "notes\n"
+
+
+def test_merge_command_refuses_an_output_it_may_not_write(fragments, tmp_path, capsys, monkeypatch):
+    # Refuse the write in Python, because the tests may run as root, who writes through any file mode.
+    def refuse(self, *args, **kwargs):
+        raise PermissionError(errno.EACCES, os.strerror(errno.EACCES), str(self))
+
+    monkeypatch.setattr(Path, "write_text", refuse)
+    out = tmp_path / "lib" / "merged.lib"
+    code, errors = merge_command([*map(str, fragments), "-o", str(out)], capsys)
+    assert (code, errors) == (1, [f"lase merge: cannot write Liberty {out}: Permission denied"])
+    assert not out.exists()
+
+
+def test_fragment_refuses_a_folder_as_output(kit, header, tmp_path):
+    path = tmp_path / "nor2.lib"
+    path.mkdir()
+    with pytest.raises(LaseError, match="which is a folder"):
+        write_fragment(header, nor2(kit), path, NOTE)
+    assert list(path.iterdir()) == []
 
 
 # OpenSTA and Yosys
