@@ -1,3 +1,4 @@
+import fcntl
 import functools
 import hashlib
 import json
@@ -6,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,7 +16,7 @@ import numpy as np
 from tqdm import tqdm
 
 from lase.errors import LaseError
-from lase.tools import run_logged
+from lase.tools import run_logged, stop_tools
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|doAnalyses:", re.I)
@@ -58,11 +60,13 @@ def read_raw(path: Path) -> list:
             line = data[position:end].decode("ascii", "replace")
             position = end + 1
             if line.startswith("Variables:"):
-                count = int(header.get("no. variables", "-1"))
-                if count < 1:
+                count = header.get("no. variables", "")
+                if not count.isdigit() or int(count) < 1:
                     raise LaseError(f"raw file {path}: no variable count before the variable list")
-                for _ in range(count):
+                for _ in range(int(count)):
                     end = data.find(b"\n", position)
+                    if end < 0:
+                        raise LaseError(f"raw file {path}: variable list is cut short")
                     words = data[position:end].decode("ascii", "replace").split()
                     position = end + 1
                     if len(words) < 3:
@@ -180,15 +184,51 @@ def _environment(home: Path) -> dict:
     return environment
 
 
+def _file_hash(path: Path) -> str:
+    with path.open("rb") as stream:
+        return hashlib.file_digest(stream, "sha256").hexdigest()
+
+
+def _read_cache(deck: Deck, folder: Path) -> list:
+    """The plots of a finished run folder; LaseError says why the folder cannot be trusted."""
+    done = folder / "done.json"
+    if not done.exists():
+        raise LaseError("done.json is missing")
+    try:
+        record = json.loads(done.read_text())
+    except OSError as error:
+        raise LaseError(f"done.json cannot be read ({error.strerror})") from None
+    except ValueError:
+        raise LaseError("done.json does not parse") from None
+    if not isinstance(record, dict) or not isinstance(record.get("raw_sha256"), str):
+        raise LaseError("done.json holds no hash of the raw file")
+    try:
+        digest = _file_hash(folder / deck.raw)
+    except OSError as error:
+        raise LaseError(f"{deck.raw} cannot be read ({error.strerror})") from None
+    if digest != record["raw_sha256"]:
+        raise LaseError(f"{deck.raw} does not match the hash in done.json")
+    return _check(deck, folder)
+
+
 def run_deck(deck: Deck, cache: Path) -> RunResult:
     cache.mkdir(parents=True, exist_ok=True)
     key = deck.key(cache)
+    # Two runs on one build folder may need the same deck, such as the gate current deck of cells with
+    # the same models, so each run folder is used under a lock file beside it that is never replaced.
+    with (cache / f"{key}.lock").open("a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_locked(deck, cache, key)
+
+
+def _run_locked(deck: Deck, cache: Path, key: str) -> RunResult:
     folder = cache / key
     done = folder / "done.json"
-    if done.exists():
-        plots = _check(deck, folder)
-        return RunResult(deck, folder, key, plots, True)
     if folder.exists():
+        try:
+            return RunResult(deck, folder, key, _read_cache(deck, folder), True)
+        except LaseError as error:
+            tqdm.write(f"lase: cache entry {folder} of deck {deck.name} is run again because {error}", file=sys.stderr)
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     for name, source in deck.copies.items():
@@ -204,7 +244,8 @@ def run_deck(deck: Deck, cache: Path) -> RunResult:
         if ERROR_LINE.search(line):
             raise LaseError(f"ngspice error in {folder / 'deck.sp'}: {line.strip()}; log {log}")
     plots = _check(deck, folder)
-    done.write_text(json.dumps({"deck": deck.name, "plots": len(plots)}))
+    record = {"deck": deck.name, "raw": deck.raw, "plots": len(plots), "raw_sha256": _file_hash(folder / deck.raw)}
+    done.write_text(json.dumps(record, indent=1))
     return RunResult(deck, folder, key, plots, False)
 
 
@@ -227,13 +268,37 @@ def _check(deck: Deck, folder: Path) -> list:
 
 
 def run_decks(decks: list, cache: Path, label: str = "ngspice", workers: int | None = None) -> list:
-    """Run decks in parallel, one ngspice process and one thread each, in the order given."""
+    """Run decks in parallel, one ngspice process and one thread each, in the order given.
+
+    A failed deck or an interrupt cancels the decks not yet started, stops the running ngspice
+    processes and is raised again.
+    """
     workers = workers or os.cpu_count() or 1
     results = [None] * len(decks)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_deck, deck, cache): index for index, deck in enumerate(decks)}
+    stopping = threading.Event()
+
+    def run(deck):
+        # A worker takes the next deck before the main thread can cancel it, so a failure also stops here.
+        if stopping.is_set():
+            return None
+        try:
+            return run_deck(deck, cache)
+        except BaseException:
+            stopping.set()
+            raise
+
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = {pool.submit(run, deck): index for index, deck in enumerate(decks)}
         with tqdm(total=len(decks), desc=label, unit="deck", file=sys.stderr, leave=True) as bar:
             for future in as_completed(futures):
                 results[futures[future]] = future.result()
                 bar.update(1)
+    except BaseException:
+        stopping.set()
+        pool.shutdown(wait=False, cancel_futures=True)
+        with stop_tools():
+            pool.shutdown(wait=True)
+        raise
+    pool.shutdown()
     return results

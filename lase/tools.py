@@ -1,19 +1,73 @@
 import shutil
 import subprocess
+import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from lase.errors import LaseError
+
+STOP_GRACE = 2.0
+
+_lock = threading.Lock()
+_running = set()
+_stopped = False
 
 
 def run_logged(command: list, folder: Path, log: Path, timeout: float | None, environment: dict | None = None) -> int | None:
     """Run a tool in its folder with its output in a log; None when it ran past the time-out."""
     if shutil.which(command[0]) is None:
         raise LaseError(f"{command[0]} is not on PATH")
-    try:
-        with Path(log).open("w") as output:
-            return subprocess.run(
+    with Path(log).open("w") as output:
+        # Start under the lock, so that a tool is either refused here or seen by stop_tools.
+        with _lock:
+            if _stopped:
+                raise LaseError(f"{command[0]} was not started in {folder} because the run is being stopped")
+            process = subprocess.Popen(
                 command, cwd=folder, stdin=subprocess.DEVNULL, stdout=output,
-                stderr=subprocess.STDOUT, timeout=timeout, env=environment,
-            ).returncode
-    except subprocess.TimeoutExpired:
-        return None
+                stderr=subprocess.STDOUT, env=environment,
+            )
+            _running.add(process)
+        try:
+            return process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            return None
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        finally:
+            with _lock:
+                _running.discard(process)
+
+
+def _stop(processes: list, grace: float) -> None:
+    for process in processes:
+        process.terminate()
+    deadline = time.monotonic() + grace
+    for process in processes:
+        try:
+            process.wait(timeout=max(deadline - time.monotonic(), 0))
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+
+
+@contextmanager
+def stop_tools(grace: float = STOP_GRACE):
+    """Stop every tool that run_logged started, and start no new one until the block ends.
+
+    Each tool gets SIGTERM and, if it still runs after the grace time, SIGKILL.
+    """
+    global _stopped
+    with _lock:
+        _stopped = True
+        processes = list(_running)
+    try:
+        _stop(processes, grace)
+        yield
+    finally:
+        with _lock:
+            _stopped = False

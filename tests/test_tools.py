@@ -1,0 +1,67 @@
+import threading
+import time
+
+import pytest
+
+from lase.errors import LaseError
+from lase.tools import run_logged, stop_tools
+
+
+def wait_for_line(log, text, tries=400):
+    for _ in range(tries):
+        if log.exists() and text in log.read_text():
+            return
+        time.sleep(0.02)
+    pytest.fail(f"{text!r} never appeared in {log}")
+
+
+def start_in_thread(command, folder, log, timeout=None):
+    outcome = {}
+
+    def target():
+        try:
+            outcome["status"] = run_logged(command, folder, log, timeout)
+        except BaseException as error:
+            outcome["error"] = error
+
+    thread = threading.Thread(target=target)
+    thread.start()
+    return thread, outcome
+
+
+def test_status_and_log(tmp_path):
+    log = tmp_path / "tool.log"
+    assert run_logged(["sh", "-c", "echo hello; echo oops >&2; exit 3"], tmp_path, log, None) == 3
+    assert log.read_text().split() == ["hello", "oops"]
+
+
+def test_time_out_returns_none(tmp_path):
+    assert run_logged(["sleep", "30"], tmp_path, tmp_path / "tool.log", 0.2) is None
+
+
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(LaseError, match="not on PATH"):
+        run_logged(["no-such-tool-lase"], tmp_path, tmp_path / "tool.log", None)
+
+
+def test_stop_tools_terminates_and_refuses_new_starts(tmp_path):
+    log = tmp_path / "tool.log"
+    thread, outcome = start_in_thread(["sh", "-c", "echo started; exec sleep 30"], tmp_path, log)
+    wait_for_line(log, "started")
+    with stop_tools():
+        thread.join(timeout=30)
+        assert not thread.is_alive()
+        assert outcome == {"status": -15}
+        with pytest.raises(LaseError, match="being stopped"):
+            run_logged(["true"], tmp_path, tmp_path / "refused.log", None)
+    assert run_logged(["true"], tmp_path, tmp_path / "again.log", None) == 0
+
+
+def test_stop_tools_kills_a_tool_that_ignores_terminate(tmp_path):
+    log = tmp_path / "tool.log"
+    thread, outcome = start_in_thread(["sh", "-c", "trap '' TERM; echo started; exec sleep 30"], tmp_path, log)
+    wait_for_line(log, "started")
+    with stop_tools(grace=0.2):
+        thread.join(timeout=30)
+    assert not thread.is_alive()
+    assert outcome == {"status": -9}
