@@ -13,12 +13,12 @@ $(BIN)/lase: pyproject.toml
 
 sample: $(BIN)/lase
 	$(BIN)/lase extract $(SEED)
+	$(BIN)/lase lvs
 	$(BIN)/lase leak --corner tt --temp 25,110 $(SAMPLE)
 
 test: $(BIN)/lase
 	$(BIN)/python -m pytest -q
 	$(MAKE) sample
-	$(BIN)/lase lvs
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/lase.toml
 
 bench: $(BIN)/lase

@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import re
 import sys
 
 from lase.errors import LaseError
@@ -10,6 +11,8 @@ COMMANDS = {
     "leak": ("lase.leakage", "simulate every leakage state and write Liberty fragments"),
     "merge": ("lase.liberty", "join one corner's fragments into a library"),
 }
+NUMBER_OPTIONS = ("--temp", "--vdd")
+NEGATIVE = re.compile(r"-[0-9.]")
 
 
 def build_parser(command: str | None = None, first_pass: bool = False) -> argparse.ArgumentParser:
@@ -31,14 +34,34 @@ def build_parser(command: str | None = None, first_pass: bool = False) -> argpar
     return parser
 
 
+def attach_negative_values(argv: list) -> list:
+    """Write `--temp -40,25` as `--temp=-40,25`, because argparse takes a word that starts with a minus for an option."""
+    joined = []
+    words = iter(argv)
+    for word in words:
+        if word in NUMBER_OPTIONS:
+            value = next(words, None)
+            if value is not None and NEGATIVE.match(value):
+                joined.append(f"{word}={value}")
+                continue
+            joined += [word] if value is None else [word, value]
+            continue
+        joined.append(word)
+    return joined
+
+
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
+    argv = attach_negative_values(sys.argv[1:] if argv is None else list(argv))
     known, _ = build_parser(first_pass=True).parse_known_args(argv)
     args = build_parser(known.command).parse_args(argv)
     try:
         return args.run(args) or 0
     except LaseError as error:
         print(f"lase {args.command}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"lase {args.command}: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
         print(f"lase {args.command}: interrupted", file=sys.stderr)

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from lase import kitcheck, liberty, states
+from lase import kitcheck, liberty, logic, lvs, states
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
 from lase.spice import Deck, run_decks
+from lase.store import Store
 from lase.views import read_cdl, read_lef_areas
 
 GMIN = 1e-18
@@ -21,7 +22,8 @@ KIT_BOUND = 0.30
 OPEN_RESISTANCE = 1e30
 HOLD_RESISTANCE = 1.0
 SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2"]
-TEXT_COLUMNS = ("state", "when", "condition", "function", "three_state")
+PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
+POWER_PARTS = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output")
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
 
@@ -38,7 +40,7 @@ def add_arguments(parser) -> None:
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to characterise (default: the sample cells)")
     parser.add_argument("--corner", default="tt", help="process corner of the models (default: %(default)s)")
     parser.add_argument("--temp", default="25,110", help="temperatures in C, comma separated (default: %(default)s)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: the kit's nominal voltage)")
+    parser.add_argument("--vdd", help="supply in V (default: the kit's nominal voltage)")
     parser.add_argument("--reports", default="reports", help="folder of the kit comparison report (default: %(default)s)")
     parser.add_argument(
         "--from-store",
@@ -47,14 +49,25 @@ def add_arguments(parser) -> None:
     )
 
 
+def plain_number(text: str, option: str) -> float:
+    """A number written as plain decimals, such as -40, 1.8 or .5; Python's own float() also takes 1_8, inf and nan."""
+    if not PLAIN_NUMBER.fullmatch(text.strip()):
+        raise LaseError(f"{option} takes plain decimal numbers, not {text.strip()!r}")
+    return float(text)
+
+
 def parse_temperatures(text: str) -> list:
-    try:
-        values = [float(word) for word in text.split(",") if word.strip()]
-    except ValueError:
-        raise LaseError(f"--temp takes numbers separated by commas, not {text!r}") from None
-    if not values or len(set(values)) != len(values):
+    values = [plain_number(word, "--temp") for word in text.split(",")]
+    if len(set(values)) != len(values):
         raise LaseError(f"--temp needs distinct temperatures, got {text!r}")
     return values
+
+
+def parse_supply(text: str) -> float:
+    vdd = plain_number(text, "--vdd")
+    if vdd <= 0:
+        raise LaseError(f"--vdd must be positive, got {text}")
+    return vdd
 
 
 def template(name: str) -> str:
@@ -83,6 +96,21 @@ def conditions(outputs: list) -> list:
     return names
 
 
+def netlist_ports(netlist: Path, cell) -> list:
+    """The ports of the cell's .subckt line in the netlist, which must be the CDL's pins in any order."""
+    try:
+        data = Path(netlist).read_bytes()
+    except OSError as error:
+        raise LaseError(f"cannot read netlist {netlist}: {error.strerror}") from None
+    ports = list(lvs.read_extracted(data, netlist, cell.name))
+    if sorted(ports) != sorted(cell.ports):
+        raise LaseError(
+            f"{netlist} gives {cell.name} the ports {' '.join(ports)}, "
+            f"where the kit's CDL has {' '.join(cell.ports)}"
+        )
+    return ports
+
+
 def leakage_deck(kit: Kit, process: str, cell, netlist: Path, voltages: dict, vdd: float, temperatures: list) -> CellJob:
     inputs = cell.pins("input")
     outputs = cell.pins("output")
@@ -96,7 +124,8 @@ def leakage_deck(kit: Kit, process: str, cell, netlist: Path, voltages: dict, vd
     # the open instance's fA currents in the shared matrix (a2111oi_2 at 25 C).
     for output in outputs:
         lines += [f"rhold_{output} {output} hold_{output} {OPEN_RESISTANCE:g}", f"vhold_{output} hold_{output} 0 0"]
-    lines.append(f"x1 {' '.join(cell.ports)} {cell.name}")
+    # the instance follows the port order of the netlist it includes, whatever the CDL's order
+    lines.append(f"x1 {' '.join(netlist_ports(netlist, cell))} {cell.name}")
     sweep = []
     manifest = []
     cell_states = states.combinational_states(inputs)
@@ -164,7 +193,6 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> 
                     plots[(temperature, GMIN, state.label, condition)], condition, cell, roles, voltages, state, vdd
                 )
             check = _terminals(plots[(temperature, GMIN_CHECK, state.label, "open")], "open", cell, roles, voltages, state, vdd)
-            shift = gmin_shift(measured["open"]["power_total"], check["power_total"])
             for condition, terminals in measured.items():
                 row = {
                     "kit": kit.name,
@@ -181,16 +209,51 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> 
                 }
                 if condition == "open":
                     row["power_total_gmin_check"] = check["power_total"]
-                    row["gmin_shift"] = shift
-                    row["below_floor"] = below_floor(shift)
                     for output in outputs:
                         voltage = terminals[f"v_{output}"]
-                        held = measured[f"{states.opposite_rail(voltage, vdd)}_{output}"][f"i_{output}"]
-                        row[f"level_{output}"] = states.output_level(voltage, vdd, held)
-                        row[f"held_{output}"] = held
+                        row[f"held_{output}"] = measured[f"{states.opposite_rail(voltage, vdd)}_{output}"][f"i_{output}"]
+                    row.update(derived(row, cell.pins("input"), outputs, place(row)))
                 row["cache_key"] = result.key
                 rows.append(row)
     return rows
+
+
+def place(row, source: Path | None = None, line: int = 0) -> str:
+    """Where a row stands, for messages: cell, state, temperature and supply, and its line in the store."""
+    where = f"{row['cell']} state {row['when']} at {row['temperature']:g} C and {row['vdd']:g} V"
+    if source is not None and line > 0:
+        where += f" ({source} line {line})"
+    return where
+
+
+def derived(row, inputs: list, outputs: list, where: str) -> dict:
+    """The gmin shift, floor flag and output levels of an open row, from its measured figures.
+
+    A fresh row and a row read back from the store pass the same checks here before either reaches Liberty.
+    """
+    needed = ["vdd", "power_total", "power_total_gmin_check", *POWER_PARTS]
+    needed += [f"in_{pin}" for pin in inputs] + [c for o in outputs for c in (f"v_{o}", f"held_{o}")]
+    for column in needed:
+        value = row.get(column)
+        if value is None or isinstance(value, str) or not np.isfinite(value):
+            raise LaseError(f"{where}: {column} is {'missing' if value is None else value}, not a finite number")
+    bits = {pin: row[f"in_{pin}"] for pin in inputs}
+    if any(bit not in (0, 1) for bit in bits.values()):
+        raise LaseError(f"{where}: input bits {bits} are not all 0 or 1")
+    expected = logic.when_string({pin: int(bit) for pin, bit in bits.items()})
+    if row["when"] != expected:
+        raise LaseError(f"{where}: the when string does not match the input bits, which give {expected}")
+    total = sum(row[part] for part in POWER_PARTS)
+    if abs(total - row["power_total"]) > 1e-9 * abs(total):
+        raise LaseError(f"{where}: power_total {row['power_total']:.6g} W is not the sum of its parts, {total:.6g} W")
+    shift = gmin_shift(row["power_total"], row["power_total_gmin_check"])
+    figures = {"gmin_shift": shift, "below_floor": below_floor(shift)}
+    for output in outputs:
+        try:
+            figures[f"level_{output}"] = states.output_level(row[f"v_{output}"], row["vdd"], row[f"held_{output}"])
+        except LaseError as error:
+            raise LaseError(f"{where}: output {output} {error}") from None
+    return figures
 
 
 def gmin_shift(total: float, total_check: float) -> float:
@@ -227,33 +290,6 @@ def _terminals(plot, condition: str, cell, roles: dict, voltages: dict, state, v
         terminals[f"power_{name}"] = value
     terminals["power_total"] = sum(parts.values())
     return terminals
-
-
-def read_csv(path: Path) -> pd.DataFrame:
-    """Read the store with state labels and output levels as text, so that 0010 and 1 keep their form."""
-    try:
-        columns = pd.read_csv(path, nrows=0).columns
-    except (OSError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
-        raise LaseError(f"cannot read results store {path}: {error}") from None
-    text = {c: str for c in columns if c in TEXT_COLUMNS or c.startswith("level_")}
-    return pd.read_csv(path, dtype=text, keep_default_na=False, na_values=[""])
-
-
-def upsert(path: Path, fresh: pd.DataFrame, keys: list, order: list) -> pd.DataFrame:
-    """Write rows into a store file, replacing the rows that share their keys and keeping the rest."""
-    if path.exists():
-        old = read_csv(path)
-        done = set(fresh[keys].itertuples(index=False, name=None))
-        keep = [key not in done for key in old[keys].itertuples(index=False, name=None)]
-        fresh = pd.concat([old[keep], fresh], ignore_index=True)
-    fresh = fresh.sort_values(order, kind="stable")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fresh.to_csv(path, index=False)
-    return fresh
-
-
-def write_store(path: Path, rows: list) -> pd.DataFrame:
-    return upsert(path, pd.DataFrame(rows), ["kit", "cell", "corner"], ["kit", "cell", "corner", "condition", "state"])
 
 
 def device_models(netlists: list) -> dict:
@@ -350,15 +386,32 @@ def load_cells(kit: Kit, names: list, build: Path) -> list:
     return cells
 
 
-def read_store(path: Path, kit: Kit, cells: list, corners: list) -> pd.DataFrame:
-    if not path.exists():
+def select(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list, corners: list) -> pd.DataFrame:
+    if frame is None:
         raise LaseError(f"results store {path} does not exist; run lase leak without --from-store first")
-    frame = read_csv(path)
     frame = frame[(frame["kit"] == kit.name) & frame["cell"].isin(cells) & frame["corner"].isin(corners)]
     for cell in cells:
         for corner in corners:
             if frame[(frame["cell"] == cell) & (frame["corner"] == corner)].empty:
                 raise LaseError(f"results store {path} holds no point of {cell} at {corner}")
+    return frame
+
+
+def checked(frame: pd.DataFrame, cells: list, path: Path) -> pd.DataFrame:
+    """The rows with every derived figure of the open rows computed again from the measured ones.
+
+    The index of a row read from the store file is its line there, and fresh rows have 0.
+    """
+    lines = [int(line) for line in frame.index]
+    frame = frame.reset_index(drop=True)
+    for cell, _ in cells:
+        inputs, outputs = cell.pins("input"), cell.pins("output")
+        for index, row in frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")].iterrows():
+            for column, value in derived(row, inputs, outputs, place(row, path, lines[index])).items():
+                if column not in frame:
+                    frame[column] = None
+                frame[column] = frame[column].astype(object)
+                frame.at[index, column] = value
     return frame
 
 
@@ -381,57 +434,63 @@ def run(args) -> int:
     header = liberty.read_header(kit)
     nominal_temperature = float(header.get_attribute("nom_temperature"))
     nominal_voltage = float(header.get_attribute("nom_voltage"))
-    vdd = nominal_voltage if args.vdd is None else args.vdd
-    if vdd <= 0:
-        raise LaseError(f"--vdd must be positive, got {vdd}")
+    vdd = nominal_voltage if args.vdd is None else parse_supply(args.vdd)
     if nominal_temperature not in temperatures:
         raise LaseError(
             f"functions are derived at the nominal temperature {nominal_temperature:g} C; include it in --temp"
         )
-    names = args.cells or SAMPLE_CELLS
+    names = list(dict.fromkeys(kit.full_name(name) for name in args.cells or SAMPLE_CELLS))
     cells = load_cells(kit, names, build)
     voltages = supply_voltages(kit, header, vdd)
     corners = [corner_name(args.corner, t, vdd) for t in temperatures]
-    store = build / "results" / "leakage.csv"
-
-    if not args.from_store:
-        jobs = [leakage_deck(kit, args.corner, cell, netlist, voltages, vdd, temperatures) for cell, netlist in cells]
-        models = device_models([netlist for _, netlist in cells])
-        gate = gate_current_deck(kit, args.corner, models, vdd, nominal_temperature)
-        results = run_decks([job.deck for job in jobs] + [gate], build / "cache", label="leakage decks")
-        gate_frame, largest = gate_current_report(models, results[-1])
-        (build / "results").mkdir(parents=True, exist_ok=True)
-        gate_frame.to_csv(build / "results" / "gate_current.csv", index=False)
-        verdict = "none" if largest == 0.0 else f"largest {largest:.3g} A"
-        print(f"gate current of the loaded models ({', '.join(sorted(models))}): {verdict}")
-        rows = []
-        for job, result in zip(jobs, results):
-            rows += measure(kit, args.corner, job, result, voltages, vdd)
-        write_store(store, rows)
-        cached = sum(result.cached for result in results)
-        print(f"{len(results)} decks, {cached} from the cache; results in {store}")
-
-    frame = read_store(store, kit, [cell.name for cell, _ in cells], corners)
-    report_floor(frame)
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
-    functions = {}
-    for cell, _ in cells:
-        inputs, outputs = cell.pins("input"), cell.pins("output")
-        rows = frame[frame["cell"] == cell.name]
-        nominal = truth_tables(rows[rows["corner"] == nominal_corner], inputs, outputs)
-        functions[cell.name] = states.derive_functions(inputs, nominal)
-        for corner, temperature in zip(corners, temperatures):
-            other = truth_tables(rows[rows["corner"] == corner], inputs, outputs)
-            for output in outputs:
-                states.check_levels(output, temperature, nominal[output], other[output])
-    write_functions(build / "results" / "functions.csv", kit, functions)
+    fresh = None if args.from_store else simulate(kit, args.corner, cells, voltages, vdd, temperatures, nominal_temperature, build)
 
-    if nominal_corner in kit.liberty:
-        excluded = compare_with_kit(kit, args, header, frame, cells, nominal_corner, Path(args.reports), build)
-    else:
-        excluded = earlier_verdicts(build / "results" / "kitcheck.csv", kit, [cell.name for cell, _ in cells])
-    write_libraries(kit, args, header, frame, cells, functions, excluded, temperatures, vdd, build)
+    # Every store file is read, checked and staged under one lock, and nothing reaches a file until
+    # every check has passed, so a run that fails leaves the store and the libraries as they were.
+    with Store(build / "results") as store:
+        if fresh is not None:
+            rows, gate_frame = fresh
+            store.stage("leakage.csv", pd.DataFrame(rows, index=[0] * len(rows)))
+            store.stage("gate_current.csv", gate_frame)
+        path = store.path("leakage.csv")
+        frame = select(store.read("leakage.csv"), path, kit, names, corners)
+        frame = checked(frame, cells, path)
+        report_floor(frame)
+        functions = cell_functions(frame, cells, corners, temperatures, nominal_corner, vdd)
+        store.stage("functions.csv", function_frame(kit, functions))
+        comparisons = []
+        if nominal_corner in kit.liberty:
+            comparisons = compare_with_kit(kit, header, frame, cells, nominal_corner)
+            summary, excluded = kit_verdicts(kit, comparisons, nominal_corner)
+            store.stage("kitcheck.csv", summary)
+        else:
+            excluded = earlier_verdicts(store.read("kitcheck.csv"), store.path("kitcheck.csv"), kit, names)
+        libraries = prepare_libraries(kit, args.corner, frame, cells, functions, excluded, temperatures, vdd)
+        store.commit()
+        if comparisons:
+            write_kit_report(kit, comparisons, nominal_corner, Path(args.reports), path)
+        write_libraries(kit, libraries, build, f"written by lase leak from {path}")
     return 0
+
+
+def simulate(kit, process, cells, voltages, vdd, temperatures, nominal_temperature, build) -> tuple:
+    """Rows of every state of the cells and the gate current report, from one run of their decks."""
+    for _, netlist in cells:
+        lvs.require_match(build, netlist)
+    jobs = [leakage_deck(kit, process, cell, netlist, voltages, vdd, temperatures) for cell, netlist in cells]
+    models = device_models([netlist for _, netlist in cells])
+    gate = gate_current_deck(kit, process, models, vdd, nominal_temperature)
+    results = run_decks([job.deck for job in jobs] + [gate], build / "cache", label="leakage decks")
+    gate_frame, largest = gate_current_report(models, results[-1])
+    verdict = "none" if largest == 0.0 else f"largest {largest:.3g} A"
+    print(f"gate current of the loaded models ({', '.join(sorted(models))}): {verdict}")
+    rows = []
+    for job, result in zip(jobs, results):
+        rows += measure(kit, process, job, result, voltages, vdd)
+    cached = sum(result.cached for result in results)
+    print(f"{len(results)} decks, {cached} from the cache")
+    return rows, gate_frame
 
 
 def report_floor(frame: pd.DataFrame) -> None:
@@ -446,17 +505,38 @@ def report_floor(frame: pd.DataFrame) -> None:
         )
 
 
-def write_functions(path: Path, kit: Kit, functions: dict) -> None:
+def cell_functions(frame, cells, corners, temperatures, nominal_corner, vdd) -> dict:
+    """Functions from the nominal truth table of each cell, checked against every other corner."""
+    functions = {}
+    for cell, _ in cells:
+        inputs, outputs = cell.pins("input"), cell.pins("output")
+        rows = frame[frame["cell"] == cell.name]
+        nominal = truth_tables(rows[rows["corner"] == nominal_corner], inputs, outputs)
+        try:
+            functions[cell.name] = states.derive_functions(inputs, nominal)
+        except LaseError as error:
+            raise LaseError(f"{cell.name} at {nominal_corner}: {error}") from None
+        for corner, temperature in zip(corners, temperatures):
+            other = truth_tables(rows[rows["corner"] == corner], inputs, outputs)
+            for output in outputs:
+                try:
+                    states.check_levels(output, temperature, nominal[output], other[output])
+                except LaseError as error:
+                    raise LaseError(f"{cell.name} at {vdd:g} V: {error}") from None
+    return functions
+
+
+def function_frame(kit: Kit, functions: dict) -> pd.DataFrame:
     rows = [
         {"kit": kit.name, "cell": cell, "pin": f.pin, "function": f.function, "three_state": f.three_state or ""}
         for cell, pins in functions.items()
         for f in pins.values()
     ]
-    upsert(path, pd.DataFrame(rows), ["kit", "cell"], ["kit", "cell", "pin"])
+    return pd.DataFrame(rows)
 
 
-def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: Path, build: Path) -> dict:
-    """Compare each cell with the shipped tables at the nominal corner; return the cells left out with their medians."""
+def compare_with_kit(kit, header, frame, cells, nominal_corner) -> list:
+    """Compare each cell with the shipped tables at the nominal corner."""
     lib_path = kit.liberty_path(nominal_corner)
     scale = liberty.leakage_scale(header)
     comparisons = []
@@ -472,15 +552,11 @@ def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: P
             cell_states.append(kitcheck.State(label=row["when"], values=values, power=row["power_total"] / scale))
         shipped = kitcheck.shipped_leakage(lib_path, cell.name)
         comparisons.append(kitcheck.compare_cell(cell.name, cell_states, shipped))
-    short = nominal_corner.rsplit("_", 1)[0]
-    note = (
-        f"Written by lase leak from {build / 'results' / 'leakage.csv'} at {nominal_corner}, "
-        f"extracted netlists, against the shipped {lib_path.name}."
-    )
-    reports.mkdir(parents=True, exist_ok=True)
-    kitcheck.write_report(
-        comparisons, KIT_BOUND, reports / f"kit_{short}.md", reports / f"kit_{short}.png", note
-    )
+    return comparisons
+
+
+def kit_verdicts(kit: Kit, comparisons: list, nominal_corner: str) -> tuple:
+    """The rows of kitcheck.csv and the cells left out, with their medians."""
     summary = []
     excluded = {}
     for comparison in comparisons:
@@ -495,41 +571,50 @@ def compare_with_kit(kit, args, header, frame, cells, nominal_corner, reports: P
             + ("within" if passed else "over")
             + f" {KIT_BOUND:.0%}"
         )
-    upsert(build / "results" / "kitcheck.csv", pd.DataFrame(summary), ["kit", "cell"], ["kit", "cell"])
-    return excluded
+    return pd.DataFrame(summary), excluded
 
 
-def earlier_verdicts(path: Path, kit: Kit, cells: list) -> dict:
+def write_kit_report(kit: Kit, comparisons: list, nominal_corner: str, reports: Path, store: Path) -> None:
+    lib_path = kit.liberty_path(nominal_corner)
+    short = nominal_corner.rsplit("_", 1)[0]
+    note = (
+        f"Written by lase leak from {store} at {nominal_corner}, "
+        f"extracted netlists, against the shipped {lib_path.name}."
+    )
+    reports.mkdir(parents=True, exist_ok=True)
+    kitcheck.write_report(comparisons, KIT_BOUND, reports / f"kit_{short}.md", reports / f"kit_{short}.png", note)
+
+
+def earlier_verdicts(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list) -> dict:
     """Cells left out by the kit comparison of an earlier run at the nominal corner, with their medians."""
     missing = f"run lase leak at the kit's nominal voltage first, so that every cell has a kit comparison in {path}"
-    if not path.exists():
+    if frame is None:
         raise LaseError(f"no kit comparison at this supply; {missing}")
-    frame = pd.read_csv(path)
     frame = frame[frame["kit"] == kit.name]
     excluded = {}
     for cell in cells:
         rows = frame[frame["cell"] == cell]
         if rows.empty:
             raise LaseError(f"{cell} has no kit comparison; {missing}")
-        median = float(rows["median_error"].iloc[-1])
+        median = rows["median_error"].iloc[-1]
+        if not np.isfinite(median):
+            raise LaseError(f"{cell} has no median in {path}; {missing}")
         if median > KIT_BOUND:
-            excluded[cell] = median
+            excluded[cell] = float(median)
         print(f"kit comparison {cell}: median {median:.1%} from {path}")
     return excluded
 
 
-def write_libraries(kit, args, header, frame, cells, functions, excluded, temperatures, vdd, build) -> None:
+def prepare_libraries(kit, process, frame, cells, functions, excluded, temperatures, vdd) -> list:
+    """Every fragment of the run as (corner, header, cell data or None for a cell left out), checked before any is written."""
     areas = read_lef_areas(kit.path(kit.lef))
+    prepared = []
     for temperature in temperatures:
-        corner = corner_name(args.corner, temperature, vdd)
-        corner_header = liberty.corner_header(kit, args.corner, temperature, vdd)
-        folder = build / "fragments" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        written = []
+        corner = corner_name(process, temperature, vdd)
+        corner_header = liberty.corner_header(kit, process, temperature, vdd)
         for cell, _ in cells:
-            fragment = folder / f"{cell.name}.lib"
             if cell.name in excluded:
-                fragment.unlink(missing_ok=True)
+                prepared.append((corner, corner_header, cell.name, None))
                 continue
             rows = frame[(frame["cell"] == cell.name) & (frame["corner"] == corner) & (frame["condition"] == "open")]
             low = rows[rows["below_floor"].astype(bool)]
@@ -560,9 +645,22 @@ def write_libraries(kit, args, header, frame, cells, functions, excluded, temper
                 pg_pins=liberty.pg_pins(kit),
                 leakage=[(row["when"], row["power_total"]) for _, row in rows.iterrows()],
             )
-            liberty.write_fragment(
-                corner_header, data, fragment, f"written by lase leak from {build / 'results' / 'leakage.csv'}"
-            )
+            liberty.cell_group(corner_header, data)
+            prepared.append((corner, corner_header, cell.name, data))
+    return prepared
+
+
+def write_libraries(kit, prepared: list, build: Path, note: str) -> None:
+    for corner in dict.fromkeys(entry[0] for entry in prepared):
+        folder = build / "fragments" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        written = []
+        for _, corner_header, name, data in (entry for entry in prepared if entry[0] == corner):
+            fragment = folder / f"{name}.lib"
+            if data is None:
+                fragment.unlink(missing_ok=True)
+                continue
+            liberty.write_fragment(corner_header, data, fragment, note)
             written.append(fragment)
         if not written:
             print(f"no library at {corner}: every cell was left out", file=sys.stderr)

@@ -60,7 +60,7 @@ def output_level(voltage: float, vdd: float, held_current: float) -> str:
     if voltage >= (1 - DRIVEN_BAND) * vdd:
         return "1"
     raise LaseError(
-        f"output rests at {voltage:.4g} V, outside the {DRIVEN_BAND:.0%} band of a rail, "
+        f"rests at {voltage:.4g} V, outside the {DRIVEN_BAND:.0%} band of a rail, "
         f"and draws {abs(held_current):.3g} A when held at the opposite rail"
     )
 

@@ -32,14 +32,13 @@ def main() -> int:
         build = Path(scratch) / "build"
         reports = Path(scratch) / "reports"
         rows.append(("extraction of the six seed cells", *timed([lase, "--build", str(build), "extract", *SEED], ROOT)))
+        rows.append(("lase lvs of the six seed cells", *timed([lase, "--build", str(build), "lvs"], ROOT)))
         leak = [lase, "--build", str(build), "leak", "--temp", "25,110", "--reports", str(reports), *SAMPLE]
         rows.append(("leakage of the five sample cells, empty cache", *timed(leak, ROOT)))
         rows.append(("the same, every deck from the cache", *timed(leak, ROOT)))
-        rows.append(("lase lvs of the six seed cells", *timed([lase, "--build", str(build), "lvs"], ROOT)))
     steps = [
         ("pytest", [str(BIN / "python"), "-m", "pytest", "-q", "-p", "no:cacheprovider"]),
-        ("make sample (extraction and leakage, cache as left by earlier runs)", ["make", "sample"]),
-        ("lase lvs", [lase, "lvs"]),
+        ("make sample (extraction, LVS and leakage, cache as left by earlier runs)", ["make", "sample"]),
         ("signoff run signoff/lase.toml", ["signoff", "run", "signoff/lase.toml"]),
     ]
     environment_path = f"{BIN}:{os.environ.get('PATH', '')}"

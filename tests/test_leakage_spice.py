@@ -1,10 +1,11 @@
 import pytest
 
-from lase import leakage, liberty
+from lase import leakage, liberty, lvs
 from lase.errors import LaseError
 from lase.extract import extract_cell
 from lase.kits import get_kit
 from lase.spice import Deck, run_deck
+from lase.store import read_table
 
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
@@ -17,8 +18,9 @@ def kit():
 @pytest.fixture(scope="module")
 def build(tmp_path_factory, kit):
     folder = tmp_path_factory.mktemp("build")
-    for cell in ("nor4_1", "ebufn_2"):
-        extract_cell(kit, kit.full_name(cell), folder)
+    for cell in ("nor4_1", "ebufn_2", "clkinv_8"):
+        netlist = extract_cell(kit, kit.full_name(cell), folder)
+        assert lvs.compare(kit, netlist, folder).matched
     return folder
 
 
@@ -98,7 +100,6 @@ def test_leak_refuses_missing_netlist(kit, tmp_path):
 
 def test_leak_writes_one_group_per_state_and_refuses_a_flagged_state(kit, build, tmp_path):
     from lase.cli import main
-    from lase.leakage import read_csv
 
     reports = tmp_path / "reports"
     assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports)]) == 0
@@ -107,7 +108,7 @@ def test_leak_writes_one_group_per_state_and_refuses_a_flagged_state(kit, build,
     groups = cell.get_groups("leakage_power")
     assert len(groups) == 4
     assert {str(g["related_pg_pin"]).strip('"') for g in groups} == {"VPWR"}
-    store = read_csv(build / "results" / "leakage.csv")
+    store = read_table(build / "results" / "leakage.csv")
     opened = store[(store["corner"] == "tt_110C_1v80") & (store["condition"] == "open")]
     values = {str(g["when"]).strip('"'): float(g["value"]) for g in groups}
     for _, row in opened.iterrows():
@@ -115,12 +116,13 @@ def test_leak_writes_one_group_per_state_and_refuses_a_flagged_state(kit, build,
     assert float(cell["cell_leakage_power"]) == pytest.approx(opened["power_total"].mean() / 1e-9, rel=1e-6)
     assert (reports / "kit_tt_025C.md").exists() and (reports / "kit_tt_025C.png").exists()
 
-    flagged = store.copy()
-    index = flagged[(flagged["corner"] == "tt_110C_1v80") & (flagged["condition"] == "open")].index[0]
-    flagged.loc[index, "below_floor"] = True
-    flagged.loc[index, "gmin_shift"] = 0.02
-    flagged.to_csv(build / "results" / "leakage.csv", index=False)
-    assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports), "--from-store"]) == 1
+    # the flag is computed again from the stored check total, just past and just inside 1%
+    index = store[(store["corner"] == "tt_110C_1v80") & (store["condition"] == "open")].index[0]
+    for factor, status in ((1.0101, 1), (1.0099, 0)):
+        flagged = store.copy()
+        flagged.loc[index, "power_total_gmin_check"] = flagged.loc[index, "power_total"] / factor
+        flagged.to_csv(build / "results" / "leakage.csv", index=False)
+        assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports), "--from-store"]) == status
     store.to_csv(build / "results" / "leakage.csv", index=False)
     assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports), "--from-store"]) == 0
 
