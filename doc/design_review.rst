@@ -2,9 +2,9 @@
 Design review table
 ===================
 
-This table follows every finding of the design review of the lase plan, the findings made while building, and the cases of the second review of the plan. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
+This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, and the cases of the probe of the landed build. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
 
-Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells followed by ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
+Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, and ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
 
 Design review of the lase plan
 ==============================
@@ -247,3 +247,93 @@ The figures of C2 come from the sample run, nor4_1's state ``A&B&!C&!D`` at ``tt
      - n-well current returning through the on NMOS, with the channel current
 
 The stack is nor4_1's four ``pfet_01v8_hvt`` in series with VPWR at its source end, so the channel current is the 0.429 fA of VPWR. VGND's current is about 125 times larger, because nearly all of it is n-well current.
+
+Cases from the probe of the landed build
+========================================
+
+A probe of the first landed build, with bad inputs and faults tried as a new user would, found paths on which a wrong number or a wrong function reached a Liberty file or the results store with exit status 0, and a store that lost rows when two runs shared a build folder. Rows B1 to B15 are its cases. Each has tests, with their inputs in ``tests/cases/``. The rows F1 and F5 named below are those of the review of the revised plan in the design review of the lase plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 20 26 25
+
+   * - No.
+     - Case
+     - Seen
+     - Fix
+     - Covered by
+   * - B1
+     - Ports A and TE_B swapped on the ``.subckt`` line of ebufn_2's extracted netlist.
+     - ``lase lvs`` matched, because netgen matches pins by name, and ``lase leak`` wrote ``function : "(TE_B)"`` and ``three_state : "(A)"``.
+     - ``lase lvs`` fails on a port order other than the CDL's and names both. The leakage deck instantiates the cell in the order of the netlist's own ``.subckt`` line, and refuses a netlist whose port names differ from the CDL's.
+     - ``tests/test_lvs.py::test_edited_netlist_fails[ebufn_2_ports_swapped]``, ``tests/test_lvs.py::test_port_order_is_checked_before_netgen``, ``tests/test_leak_repairs.py::test_ports_swapped_on_the_subckt_line``, which also derives ``(A)`` and ``(TE_B)`` from a deck of the swapped netlist, ``tests/test_leakage_store.py::test_netlist_ports_follow_the_subckt_line``, ``tests/test_leakage_store.py::test_netlist_ports_refuse_other_names_naming_both``.
+   * - B2
+     - ``w=`` and ``l=`` removed from one nor4_1 device.
+     - ``lase lvs`` failed, but ``lase leak nor4_1`` simulated and stored the netlist.
+     - ``lase lvs`` writes a record with the SHA-256 of the content it compared, and ``lase leak`` refuses a netlist without a passing record for its present bytes. ``make sample`` runs ``lase lvs`` between extraction and leakage (F5).
+     - ``tests/test_lvs.py::test_edited_netlist_fails[nor4_1_device_without_sizes]``, ``tests/test_lvs.py::test_netlist_changed_after_a_match_is_refused``, ``tests/test_lvs.py::test_netlist_without_lvs_result_is_refused``, ``tests/test_lvs.py::test_garbled_record_is_refused``, ``tests/test_lvs.py::test_unfinished_compare_leaves_no_record``, ``tests/test_leak_repairs.py::test_a_netlist_that_fails_lvs_is_not_simulated``, ``tests/test_leak_repairs.py::test_a_netlist_changed_after_lvs_is_not_simulated``, ``tests/test_leak_repairs.py::test_a_netlist_without_an_lvs_result_is_not_simulated``, and the sample run.
+   * - B3
+     - ``.ends`` removed, or the netlist cut in half.
+     - ``lase lvs`` matched.
+     - ``lase lvs`` reads the netlist with its own reader before netgen and fails with a parse message.
+     - ``tests/test_lvs.py::test_edited_netlist_fails[nor4_1_without_ends]``, ``tests/test_lvs.py::test_edited_netlist_fails[nor4_1_cut_in_half]``, ``tests/test_lvs.py::test_unparsed_extracted_netlist_fails``.
+   * - B4
+     - Two ``lase leak`` runs at once on one build folder, on different cells.
+     - Rows were lost in 8 of 17 trials, and once a junk row of 22 fields was kept by later clean runs.
+     - One lock on ``build/results/.lock``, never replaced, held over every store read and write of a run. Each store file is replaced whole through a temporary file. A second run waits and says so. A row that does not parse fails the next read (F1).
+     - ``tests/test_store.py::test_every_locked_write_of_two_processes_is_kept`` (two processes of 200 locked read-modify-writes each), ``tests/test_store.py::test_a_lock_on_the_replaced_store_file_loses_rows`` with the deliberate test bug ``tests/faults/store_lock_on_replaced_file.patch`` applied to a copy, the signoff fault ``store_lock_on_replaced_file``, ``tests/test_store.py::test_the_lock_file_is_never_replaced``, ``tests/test_store.py::test_a_second_run_waits_for_the_lock_and_says_so``, ``tests/test_store.py::test_a_row_with_another_field_count_fails_the_next_read``, ``tests/test_leak_repairs.py::test_two_runs_at_once_on_one_build_keep_every_row`` (three repeats of ebufn_2 and clkinv_8 at once).
+   * - B5
+     - ``lase leak ebufn_2 ebufn_2``.
+     - Rows were doubled in ``leakage.csv`` and ``kitcheck.csv``.
+     - Names are taken once, short and full names alike.
+     - ``tests/test_leak_repairs.py::test_a_cell_named_twice_is_run_once``.
+   * - B6
+     - ``--temp 25,400``, which then fails the function check.
+     - 60 rows at ``tt_400C_1v80`` stayed in the store.
+     - A run stages every store file and fragment and writes nothing until every check has passed.
+     - ``tests/test_leak_repairs.py::test_a_run_that_fails_its_function_check_stores_nothing``, ``tests/test_store.py::test_nothing_reaches_a_file_before_commit``.
+   * - B7
+     - One raw value scaled by 1.008 in the cache.
+     - Accepted.
+     - ``done.json`` holds the SHA-256 of the raw file. A mismatch, or a cache entry that fails its checks, is removed and run again once.
+     - ``tests/test_spice.py::test_done_record_holds_raw_hash``, ``tests/test_spice.py::test_scaled_raw_value_is_run_again``, ``tests/test_spice.py::test_damaged_cache_entry_is_run_again`` (a garbled, old, unreadable or missing ``done.json``, a missing, cut or NaN raw file), ``tests/test_spice.py::test_fresh_run_failure_after_rerun_still_fails``, ``tests/test_spice.py::test_fresh_ngspice_failure_leaves_no_done_record``. Two runs that need one deck at once share it under a lock file, ``tests/test_spice.py::test_one_deck_run_twice_at_once_is_simulated_once``.
+   * - B8
+     - A stored power set to 1e-3 W, then ``--from-store``.
+     - Exit 0 and ``value : 1000000.0`` in the library.
+     - The gmin shift and flag, the output levels and the sum of the power parts are computed again from the stored figures before a row reaches Liberty, as for a fresh row.
+     - ``tests/test_leak_repairs.py::test_from_store_refuses_a_stored_power_out_of_step_with_its_check``, ``tests/test_leak_repairs.py::test_from_store_refuses_a_stored_power_that_is_not_the_sum_of_its_parts``, ``tests/test_leakage_spice.py::test_leak_writes_one_group_per_state_and_refuses_a_flagged_state`` (check totals just past and just inside 1%), ``tests/test_leakage_store.py::test_a_stored_row_gets_its_figures_computed_again``, ``tests/test_leakage_store.py::test_a_stored_power_far_from_its_check_is_flagged_with_its_line``.
+   * - B9
+     - A stored power set to ``nan`` or a word.
+     - A traceback.
+     - The store reader is strict and fails in one line naming the file, line and column.
+     - ``tests/test_leak_repairs.py::test_from_store_names_file_line_and_column_of_a_garbled_value``, ``tests/test_store.py::test_a_stored_power_that_is_not_a_number_fails_naming_file_line_and_column``.
+   * - B10
+     - ``lase merge`` of a fragment with ``value : -5.0``, ``nan`` or a word, or a ``function`` naming a pin that the cell lacks.
+     - Exit 0.
+     - Merge checks every cell of every fragment before writing, and the fragment writer parses every expression. Each refusal names the file, cell and group.
+     - ``tests/test_liberty.py::test_merge_command_refuses_a_faulty_fragment``, ``tests/test_liberty.py::test_merge_command_by_corner_refuses_a_faulty_fragment``, ``tests/test_liberty.py::test_merge_command_takes_an_edge_value``, ``tests/test_liberty.py::test_fragment_names_the_faulty_group``, ``tests/test_liberty.py::test_fragment_takes_an_edge_value``, with the edits in ``tests/cases/liberty_faults.toml``.
+   * - B11
+     - ``--temp 25,nan``, ``--vdd inf``, ``--vdd 1_8``.
+     - A traceback, or a corner named for 18 V.
+     - Only plain decimal numbers are taken, with a one-line error otherwise.
+     - ``tests/test_leakage_store.py::test_temperatures_refuse_anything_else``, ``tests/test_leakage_store.py::test_supply_refuses_anything_but_a_positive_plain_decimal``, ``tests/test_leakage_store.py::test_leak_refuses_a_garbled_number_in_one_line``.
+   * - B12
+     - ``--temp -40,25``.
+     - An argparse usage error, status 2.
+     - A value of ``--temp`` or ``--vdd`` that starts with a minus sign is attached to its option before argparse reads it.
+     - ``tests/test_leakage_store.py::test_negative_values_stay_with_their_option``, ``tests/test_leakage_store.py::test_leak_takes_a_negative_temperature_as_a_value``, ``tests/test_leakage_store.py::test_temperatures_in_plain_decimals``.
+   * - B13
+     - A build folder that cannot be written, or ``-o`` naming a folder.
+     - A traceback.
+     - A file error is reported in one line with its path, and the Liberty writer refuses a folder or a path under a file.
+     - ``tests/test_leakage_store.py::test_a_build_folder_that_cannot_be_written_fails_in_one_line``, ``tests/test_liberty.py::test_merge_command_refuses_a_folder_as_output``, ``tests/test_liberty.py::test_merge_command_refuses_an_output_under_a_file``, ``tests/test_liberty.py::test_merge_command_refuses_an_output_it_may_not_write``. The tests run as root, which may write a read-only folder, so the refusal is planted in the test rather than set by file modes.
+   * - B14
+     - SIGINT with more decks than cores.
+     - The queued decks still ran, and the command exited 22 s later.
+     - Queued decks are cancelled at once and running ngspice processes are stopped, on an interrupt and on the failure of any deck.
+     - ``tests/test_interrupt.py::test_interrupt_cancels_queued_decks_and_stops_ngspice`` and ``tests/test_interrupt.py::test_failed_deck_cancels_queued_decks_and_stops_ngspice``, with six decks on two workers and a stand-in for ngspice, ``tests/test_tools.py::test_stop_tools_terminates_and_refuses_new_starts``, ``tests/test_tools.py::test_stop_tools_kills_a_tool_that_ignores_terminate``. ngspice in batch mode ignores SIGINT, so lase stops it with SIGTERM, and with SIGKILL after 2 s.
+   * - B15
+     - ``--vdd 5``.
+     - "output rests at 3.384 V" with no cell, state or temperature.
+     - Every level and function error names the cell, state, temperature and supply.
+     - ``tests/test_leak_repairs.py::test_a_level_error_names_cell_state_temperature_and_supply``, which gives "sky130_fd_sc_hd__ebufn_2 state !A&TE_B at 25 C and 5 V: output Z rests at 3.384 V", ``tests/test_leakage_store.py::test_a_bad_row_names_cell_state_temperature_supply_and_line``.

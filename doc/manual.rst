@@ -25,11 +25,11 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - ``build/extracted/CELL.spice``
    * - layout check
      - ``lase lvs``
-     - every netlist in ``build/extracted/``, kit SPICE netlist, kit netgen setup
-     - ``build/lvs/CELL/report.txt``, exit status 1 on any mismatch
+     - every netlist in ``build/extracted/``, kit SPICE netlist and CDL, kit netgen setup
+     - ``build/lvs/CELL/report.txt`` and ``result.json`` with the netlist's SHA-256, exit status 1 on any mismatch
    * - leakage
      - ``lase leak``
-     - extracted netlists, kit CDL and LEF, shipped tt Liberty header, device models
+     - extracted netlists with a passing LVS record, kit CDL and LEF, shipped tt Liberty header, device models
      - results store in ``build/results/``, Liberty fragments in ``build/fragments/``
    * - pin functions
      - part of ``lase leak``
@@ -93,7 +93,7 @@ Every command takes two options before the command name.
      - ``build``
      - build folder
 
-An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. An interrupt exits with status 130.
+An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. A file that cannot be read or written, such as a build folder without write permission, is reported the same way with its path. An interrupt stops the command's ngspice runs and exits with status 130 (see Cache and runner).
 
 lase extract
 ------------
@@ -105,16 +105,37 @@ A run fails, naming its log, when Magic exits non-zero, runs longer than 300 s, 
 lase lvs
 --------
 
-``lase lvs`` has no options of its own. It compares every netlist in ``build/extracted/`` with the kit's SPICE netlist by netgen, whether or not the cell enters a library, so that a netlist changed after extraction is caught. The reference is the cell's subcircuit and every subcircuit it calls. The setup script sources the kit's netgen setup, ignores the parasitic capacitors, and sets the width and length tolerance of every device model to 1e-6 in place of the kit setup's 1%. Sizes are drawn on a 5 nm grid, so any real difference is far larger than this tolerance.
+``lase lvs`` has no options of its own. It compares every netlist in ``build/extracted/`` with the kit's SPICE netlist, whether or not the cell enters a library, so that a netlist changed after extraction is caught. ``make sample`` runs it between ``lase extract`` and ``lase leak``.
 
-Each cell's reference, setup, log and report are written to ``build/lvs/CELL/``. A cell matches only when the report's final result is exactly "Circuits match uniquely." and the report holds no mismatch or property error. The command prints ``CELL: match`` or ``CELL: mismatch`` with the first property error and the report's path, and exits with status 1 when any cell differs. A missing netgen, a run longer than 300 s, a non-zero exit, a missing report and a report without a final result each count as a mismatch or fail the command.
+For each cell it first removes the cell's earlier record and report, then copies the netlist's bytes to ``build/lvs/CELL/netlist.spice`` and takes their SHA-256. Every check below reads that copy, so the hash is that of exactly the content compared.
 
-In the ``lase lvs`` run that followed the sample run, all six seed cells matched.
+.. list-table:: Checks of lase lvs, in order
+   :header-rows: 1
+   :widths: 25 75
+
+   * - check
+     - a mismatch when
+   * - kit
+     - the cell is in neither the kit's SPICE netlist nor its CDL
+   * - parse
+     - lase's own reader finds a statement it does not understand, a last line without an end of line (a file cut short), a second subcircuit, a statement outside the subcircuit, or no ``.ends``. The summary is ``Parse error in FILE:LINE: reason``.
+   * - port order
+     - the ports of the ``.subckt`` line differ in name or order from the CDL's. netgen matches pins by name, so it cannot see two swapped ports, while the leakage deck and signoff connect the cell by position. The summary names both orders.
+   * - netgen
+     - the report's final result is not exactly "Circuits match uniquely.", or the report holds a mismatch or a property error
+
+netgen compares the copy with the cell's subcircuit and every subcircuit it calls. The setup script sources the kit's netgen setup, ignores the parasitic capacitors, and sets the width and length tolerance of every device model to 1e-6 in place of the kit setup's 1%. Sizes are drawn on a 5 nm grid, so any real difference is far larger than this tolerance.
+
+Each cell's copy, reference, setup, log and report are written to ``build/lvs/CELL/``. When the comparison finishes, pass or fail, lase writes ``build/lvs/CELL/result.json`` with the cell, the SHA-256, the verdict and the summary. A missing netgen, a run longer than 300 s, a non-zero exit and a missing report fail the cell and leave no record. The command prints ``CELL: match`` or ``CELL: mismatch`` with the summary, and the report's path where netgen wrote one, and exits with status 1 when any cell differs.
+
+Every command that simulates an extracted netlist reads the record first and refuses the netlist, in one line naming the cell, when the record is missing or garbled, when it holds another hash than the netlist's present bytes, or when it records a mismatch.
+
+In the sample run ``lase lvs`` matched all six seed cells.
 
 lase leak
 ---------
 
-``lase leak [CELL...]`` simulates every state of each cell at every temperature, writes the results store, derives the pin functions, compares each cell with the kit, and writes Liberty for the cells that pass. With no cell named it runs the five sample cells nor4_1, a2111oi_2, mux2i_1, clkinv_8 and ebufn_2.
+``lase leak [CELL...]`` simulates every state of each cell at every temperature, writes the results store, derives the pin functions, compares each cell with the kit, and writes Liberty for the cells that pass. With no cell named it runs the five sample cells nor4_1, a2111oi_2, mux2i_1, clkinv_8 and ebufn_2. A cell named twice, short or full, is run once.
 
 .. list-table:: Options of lase leak
    :header-rows: 1
@@ -131,18 +152,22 @@ lase leak
      - process, which selects the section of the model library
    * - ``--temp``
      - ``25,110``
-     - temperatures in C, distinct and separated by commas. The nominal temperature of the shipped header must be among them.
+     - temperatures in C, distinct and separated by commas, such as ``-40,25``. The nominal temperature of the shipped header must be among them.
    * - ``--vdd``
      - the header's ``nom_voltage``
-     - supply in V
+     - supply in V, above zero
    * - ``--reports``
      - ``reports``
      - folder of the kit comparison report
    * - ``--from-store``
      - off
-     - write Liberty from ``build/results/`` without simulating. Every cell and corner must be in the store.
+     - write Liberty from ``build/results/`` without simulating. Every cell and corner must be in the store, and every stored row passes the checks of a fresh one (see Checks of a stored value).
 
-A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. The command refuses a cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a storage element, because latch states are not built yet. It also refuses an unknown cell and a cell without an extracted netlist.
+Temperatures and the supply are taken only as plain decimal numbers, such as ``-40``, ``1.8`` or ``.5``. An exponent, ``inf``, ``nan`` and Python's digit separator (``1_8``, which Python's own number reader takes as 18) are refused in one line. A negative temperature is taken as a value, although it starts with a minus sign.
+
+A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). The command refuses a cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a storage element, because latch states are not built yet. It also refuses an unknown cell and a cell without an extracted netlist.
+
+A run is all or nothing. Every file that it writes to the results store, and every fragment, is prepared and checked first, and nothing is written until every check has passed (see Results store). A run that fails, on a level or function check, a flagged state that would enter Liberty or a refused value, therefore leaves the store, the fragments and the libraries as they were. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
 
 The kit comparison runs only at a corner for which the kit ships Liberty, which for sky130_fd_sc_hd is tt at 25 C and 1.8 V. At another supply ``lase leak`` takes each cell's verdict from ``build/results/kitcheck.csv``, written by an earlier run at the nominal voltage, and fails for a cell that has no verdict there.
 
@@ -165,6 +190,27 @@ lase merge
      - join ``build/fragments/NAME/*.lib`` into ``build/lib/NAME/KIT__NAME.lib``. It takes neither files nor ``-o``.
 
 Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``.
+
+Every cell of every fragment is checked before anything is written, and a refusal names the file, the cell and the group, such as ``leakage_power[3] when "A&B"`` or ``pin Y``.
+
+.. list-table:: Cell checks of lase merge
+   :header-rows: 1
+   :widths: 35 65
+
+   * - item
+     - refused when
+   * - ``area``
+     - missing, repeated, not a number or not above zero
+   * - ``cell_leakage_power`` and each ``leakage_power`` ``value``
+     - missing, repeated, negative, or not a plain finite number. liberty-parser reads ``nan``, ``inf`` and a word as text, a quoted value as a string and ``1nW`` as a number with a unit, and each is refused.
+   * - ``when``, ``function``, ``three_state``
+     - not a Liberty expression, or naming a pin that the cell lacks
+   * - ``leakage_power`` groups
+     - none, a group without ``when``, or one ``when`` written twice
+   * - ``pin`` groups
+     - none, a pin without a name, or one name written twice
+
+The output is written to a temporary file beside it and then renamed, so a failed write leaves an earlier library whole. ``-o`` naming a folder, or a path under a file, is refused in one line.
 
 Leakage method
 ==============
@@ -287,7 +333,7 @@ An output's level in a state is read from its open voltage and from the current 
    * - open voltage at least 90% of VDD
      - ``1``
    * - any other
-     - the command fails, giving the voltage and current
+     - the command fails, giving the cell, state, temperature and supply, the voltage and the current
 
 The current rule comes first because the voltage of a floating output depends on temperature and may rest inside the 10% band (see Three-state output).
 
@@ -295,6 +341,8 @@ Pin functions
 -------------
 
 The function of every output is derived from the truth table of the open states at the nominal temperature, which is the shipped header's ``nom_temperature`` of 25 C. It is the minimum sum of products, fewest products first and then fewest literals, with the floating states as don't-cares. An output that floats in some states gets ``three_state``, the minimum sum of products of those states. An output that floats in every state fails the command. At every other temperature each state's level must equal its level at the nominal temperature, or the command fails naming the output, state and temperature.
+
+A function error names the cell, the output, the state where one applies, the temperature and the supply, such as "sky130_fd_sc_hd__ebufn_2 at 1.8 V: output Z is 0 in state 01 at 400 C but Z at the nominal temperature".
 
 Pin directions come from the kit's CDL, with the supply pins taken out, and areas from the kit's LEF. The comparison of derived functions with the kit's Verilog models is not built yet.
 
@@ -330,7 +378,7 @@ Pin directions come from the kit's CDL, with the supply pins taken out, and area
 Results store
 =============
 
-The results store is a set of CSV files in ``build/results/``. A new run of a cell at a corner replaces that cell's rows at that corner and keeps every other row.
+The results store is a set of CSV files in ``build/results/``. A new run of a cell at a corner replaces that cell's rows at that corner and keeps every other row. A run that fails stores nothing.
 
 .. list-table:: Columns of leakage.csv
    :header-rows: 1
@@ -372,7 +420,45 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
    * - ``kitcheck.csv``
      - ``kit``, ``cell``, ``corner``, ``median_error``, ``passed`` of every cell compared with the kit, the latest comparison of each cell
    * - ``gate_current.csv``
-     - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``, ``gate_source`` of each device model, biased on and off
+     - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``, ``gate_source`` of each device model, biased on and off, the latest run of each model
+
+Lock and replacement
+--------------------
+
+A run takes an exclusive lock on ``build/results/.lock`` before it reads any store file and holds it until its last fragment and library are written. The lock file is never replaced. A second run on the same build folder prints "waiting for another run to release build/results/.lock" once and waits, so two runs on one build folder take turns and neither loses a row. Runs simulate before they take the lock, so their ngspice decks still run side by side.
+
+Under the lock, a run reads each store file, puts its fresh rows in place of the rows they replace, and keeps the result in memory. It writes nothing until every check of the run has passed. Each file is then written whole to a temporary file beside it, ``.NAME.PID.partial``, and renamed over the old one, so a reader sees either the old file or the new one.
+
+A lock on a store file itself does not hold. The rename gives the path a new file, and a run that then opens the path locks the new file while another still holds the old one. In the review of the revised lase plan, two processes making 200 read-modify-writes each kept 274 to 293 of 400 rows that way. ``tests/test_store.py`` applies a deliberate test bug that moves the lock onto ``leakage.csv`` to a copy of the package, and the same two-process test then lost rows.
+
+Reading
+-------
+
+Every store file is read strictly. A row whose field count differs from the header's, a value in a number column that is not a plain finite number (``nan``, ``inf``, a word, ``1_8``), a flag other than ``True`` or ``False``, and a blank key each fail the read in one line that names the file, the line and the column, such as "build/results/leakage.csv line 36 column power_total: 'nan' is not a finite number". State labels, ``when`` strings and output levels are read as text, so ``0010`` and ``1`` keep their form.
+
+Checks of a stored value
+------------------------
+
+Before any open row reaches the function check, the kit comparison or Liberty, its derived figures are computed again from its measured figures, whether it was measured by this run or read back with ``--from-store``.
+
+.. list-table:: Checks of each open row
+   :header-rows: 1
+   :widths: 40 60
+
+   * - check
+     - on failure
+   * - every measured figure it needs is a finite number
+     - the command fails, naming the column
+   * - every input bit is 0 or 1, and the ``when`` string is the one that the bits give
+     - the command fails
+   * - ``power_total`` is the sum of the five power parts, within 1e-9 of the sum
+     - the command fails
+   * - the gmin shift and ``below_floor``, from ``power_total`` and ``power_total_gmin_check``
+     - the stored shift and flag are replaced, and a flagged state fails the command if it would enter Liberty
+   * - each output's level, from ``v_OUT``, ``held_OUT`` and the supply
+     - the stored level is replaced, and a voltage outside the bands fails the command
+
+Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because it moves by far more than 1% against its check total.
 
 Liberty output
 ==============
@@ -445,7 +531,11 @@ Cache and runner
 
 The runner in ``lase/spice.py`` starts ``ngspice -b deck.sp`` for each deck in a run folder of its own, ``build/cache/KEY/``. KEY is the SHA-256 of the deck text, the content of every file copied beside the deck, the content of every file that the deck includes, followed through nested includes, and the ngspice version line. A changed netlist or model file therefore changes the key. A deck names its netlist relative to its run folder, so a copy of the project in another place hits the same cache.
 
-Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Decks run in parallel, one ngspice process each, at most as many at once as the machine has cores. A folder holding ``done.json`` is a finished run and is read again without simulating. A folder without it is removed and run afresh.
+Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Decks run in parallel, one ngspice process each, at most as many at once as the machine has cores. A run folder is used under the lock file ``build/cache/KEY.lock``, which is never replaced, so two commands that need the same deck at once, such as two ``lase leak`` runs whose cells use the same device models, simulate it once and share it.
+
+A finished run writes ``done.json`` with the deck's name, the raw file's name, the plot count and the SHA-256 of the raw file. A run folder is read again without simulating only when its ``done.json`` parses, holds that hash, the raw file matches it, and the raw file passes the checks of a fresh run. Otherwise the runner prints one line naming the folder and the reason, such as "does not match the hash in done.json", removes the folder and runs the deck again, once. A corrupt entry is therefore rerun, never failed again and again, and a fresh run that fails still fails the command.
+
+An interrupt, or the failure of any deck, cancels the decks not yet started and stops the ngspice processes that are running, with SIGTERM and after 2 s SIGKILL, before the command exits. ngspice in batch mode ignores SIGINT, so the runner stops it itself. A stopped run leaves no ``done.json``, so the next command runs it again.
 
 .. list-table:: Failure rules
    :header-rows: 1

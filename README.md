@@ -26,9 +26,9 @@ make sample
 make test
 ```
 
-`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1) and runs `lase leak --corner tt --temp 25,110` on the five sample cells, which are the seed cells without the latch.
+`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, and runs `lase leak --corner tt --temp 25,110` on the five sample cells, which are the seed cells without the latch.
 
-`make test` does the same set-up and then runs the tests with pytest, the sample build, `lase lvs`, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
+`make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
 `make bench` times the leakage of the sample cells with an empty cache and again from the cache, and each step of `make test`, and writes `reports/bench.md`.
 
@@ -39,20 +39,20 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | command | reads | writes |
 | --- | --- | --- |
 | `lase extract CELL...` | kit layout, Magic start-up file, kit CDL | `build/extracted/CELL.spice`, Magic's files in `build/extract/CELL/` |
-| `lase lvs` | every netlist in `build/extracted/`, kit SPICE netlist, kit netgen setup | `build/lvs/CELL/report.txt`, and exits with status 1 on any mismatch |
-| `lase leak [CELL...]` | extracted netlists, kit CDL and LEF, header and leakage tables of the shipped tt Liberty, device models | results store, Liberty fragments and libraries, kit comparison report |
+| `lase lvs` | every netlist in `build/extracted/`, kit SPICE netlist and CDL, kit netgen setup | `build/lvs/CELL/report.txt` and `result.json`, and exits with status 1 on any mismatch |
+| `lase leak [CELL...]` | extracted netlists with a passing `lase lvs` result, kit CDL and LEF, header and leakage tables of the shipped tt Liberty, device models | results store, Liberty fragments and libraries, kit comparison report |
 | `lase merge FRAGMENT... -o OUT` | Liberty fragments of one corner | one Liberty library |
 | `lase merge --corner NAME` | `build/fragments/NAME/*.lib` | `build/lib/NAME/KIT__NAME.lib` |
 
-`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating. With no cell named it runs the five sample cells.
+`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the five sample cells. It refuses a netlist that `lase lvs` has not matched in its present form, and a run that fails stores nothing. Two runs on one build folder take turns on the lock `build/results/.lock`.
 
 ## Outputs
 
 | path | content |
 | --- | --- |
 | `build/extracted/CELL.spice` | extracted netlist with parasitic capacitance, ports in the CDL's order |
-| `build/lvs/CELL/` | netgen report, reference subcircuit, setup and log |
-| `build/cache/KEY/` | deck, copied netlist, raw file and log of one ngspice run |
+| `build/lvs/CELL/` | compared copy of the netlist, netgen report, reference subcircuit, setup and log, and `result.json` with the verdict and the netlist's SHA-256 |
+| `build/cache/KEY/` | deck, copied netlist, raw file, log and `done.json` with the raw file's SHA-256, of one ngspice run |
 | `build/results/leakage.csv` | one row per cell, state, corner and output condition, with every terminal's current and the power parts |
 | `build/results/functions.csv` | derived function and `three_state` of every output |
 | `build/results/kitcheck.csv` | kit comparison median of each cell and whether it passed |
