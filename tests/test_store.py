@@ -186,8 +186,13 @@ def test_a_second_run_waits_for_the_lock_and_says_so(tmp_path):
 
 
 def concurrent_writes(project: Path, folder: Path) -> pd.DataFrame:
-    """Two processes of the given project copy, each making WRITES locked read-modify-writes on one store."""
-    stored(folder, [row("seed", "c", "0", 1.0)])
+    """Two processes of the given project copy, each making WRITES locked read-modify-writes on one store.
+
+    The first row is written without the store, so that a copy with a deliberate test bug in the
+    store still starts from the same file.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    pd.DataFrame([row("seed", "c", "0", 1.0)]).to_csv(folder / "leakage.csv", index=False)
     environment = dict(os.environ, PYTHONPATH=str(project))
     workers = [
         subprocess.Popen(
