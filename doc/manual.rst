@@ -4,7 +4,7 @@ lase reference manual
 
 lase characterises the state-dependent leakage of standard cells and writes it as Liberty. This manual describes the parts that are built. The parts of the plan that are not built yet stand on the pending list, ``signoff/pending``, one row each, and CI prints that list before every run.
 
-Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells followed by ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
+Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, and ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left. Both were last run by ``.ci/run`` on a clean clone, and gave the kit medians, libraries and signoff items quoted here.
 
 Design
 ======
@@ -584,7 +584,7 @@ The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signe
      - ebufn_2's leakage items at both corners
    * - faults
      - pass
-     - 2 of 2 caught
+     - 3 of 3 caught
 
 The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. signoff compares leakage only roughly, and the finer check, the per-state second simulation, is not built yet.
 
@@ -606,8 +606,12 @@ A fault's build never simulates. It edits a source or a built file, and rewrites
      - the first ``nfet_01v8`` of nor4_1's extracted netlist has its length doubled, from 0.15 to 0.3
      - ``tests/faults/nor4_1_nmos_length.py``
      - ``lase lvs``, which prints ``nor4_1: mismatch`` and exits with status 1. It was caught in the signoff run.
+   * - ``store_lock_on_replaced_file``
+     - the results store's lock taken on ``leakage.csv``, the file that each commit replaces, instead of on ``.lock``
+     - ``tests/faults/store_lock_on_replaced_file.patch`` applied to ``lase/store.py`` in a copy
+     - ``tests/test_store.py::test_every_locked_write_of_two_processes_is_kept``, which then prints "rows kept" with fewer rows than were written. It was caught in the signoff run.
 
-nor4_1's four NMOS are in parallel and its PMOS form the stack, so the length fault sits on one of the parallel NMOS. It is caught although nor4_1 is in no library, because ``lase lvs`` reads every extracted netlist. The third planned fault, a swapped pair of ``when`` strings caught by the second simulation, is not built yet.
+nor4_1's four NMOS are in parallel and its PMOS form the stack, so the length fault sits on one of the parallel NMOS. It is caught although nor4_1 is in no library, because ``lase lvs`` reads every extracted netlist. The planned fault of a swapped pair of ``when`` strings, caught by the second simulation, is not built yet.
 
 Special cases
 =============

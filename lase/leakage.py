@@ -45,12 +45,12 @@ def add_arguments(parser) -> None:
     parser.add_argument(
         "--from-store",
         action="store_true",
-        help="write Liberty from build/results without simulating; every point must be in the store",
+        help="write Liberty from build/results without simulating, after the checks of a fresh run",
     )
 
 
 def plain_number(text: str, option: str) -> float:
-    """A number written as plain decimals, such as -40, 1.8 or .5; Python's own float() also takes 1_8, inf and nan."""
+    """A number in plain decimals, such as -40, 1.8 or .5. Python's float() would also take 1_8, inf and nan."""
     if not PLAIN_NUMBER.fullmatch(text.strip()):
         raise LaseError(f"{option} takes plain decimal numbers, not {text.strip()!r}")
     return float(text)
@@ -243,6 +243,7 @@ def derived(row, inputs: list, outputs: list, where: str) -> dict:
     expected = logic.when_string({pin: int(bit) for pin, bit in bits.items()})
     if row["when"] != expected:
         raise LaseError(f"{where}: the when string does not match the input bits, which give {expected}")
+    # The total is the sum of these parts in this order and the store keeps every digit, so any real difference is an edit.
     total = sum(row[part] for part in POWER_PARTS)
     if abs(total - row["power_total"]) > 1e-9 * abs(total):
         raise LaseError(f"{where}: power_total {row['power_total']:.6g} W is not the sum of its parts, {total:.6g} W")

@@ -72,7 +72,7 @@ def _value(kind: str, text: str, path: Path, line: int, column: str):
 
 
 def read_table(path: Path, name: str | None = None) -> pd.DataFrame:
-    """Read one store file strictly; the index of the frame is each row's line in the file."""
+    """Read one store file strictly. The index of the frame is the line of each row in the file."""
     path = Path(path)
     layout = table(name or path.name)
     try:
@@ -171,7 +171,7 @@ class Store:
         return read_table(path, name) if path.exists() else None
 
     def stage(self, name: str, fresh: pd.DataFrame) -> pd.DataFrame:
-        """Put fresh rows in place of the rows they replace; nothing reaches the file before commit."""
+        """Put fresh rows in place of the rows they replace. Nothing reaches the file before commit."""
         merged = upsert(self.read(name), fresh, name)
         self._staged[name] = merged
         return merged
