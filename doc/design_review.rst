@@ -92,7 +92,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - high
      - Its model loads alone take about 240 s of CPU for six cells at three corners, and each fault reruns part of it in a copy.
      - A budget of 900 s of CPU with the fault copies. Fault builds never simulate, and the unit fault is narrowed to one cell's leakage items.
-     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store`` and that of ``nor4_1_nmos_length`` edits the netlist, so neither simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The benchmark run (``make bench``, the benchmark report) timed the whole signoff run with both fault copies at about 15 s of wall time and 24 s of CPU, for one written cell.
+     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store``, that of ``nor4_1_nmos_length`` edits the netlist, and ``store_lock_on_replaced_file`` has no build and runs one unit test, so none simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The benchmark run (``make bench``, the benchmark report) timed the whole signoff run with its three fault copies at about 33 s of wall time and 52 s of CPU, for one written cell.
    * - R13
      - The flattened estimate run has no size bound.
      - medium
@@ -134,7 +134,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - measurement
      - 32 states took 0.8 s after a model load of 7.7 s, against 25 s for the deck with one instance per state.
      - The loop is the method.
-     - The leakage deck is the loop, run by every test in ``tests/test_leakage_spice.py`` and by the sample run. The benchmark run gave about 71 s of CPU for the five sample cells at two temperatures and two gmin values with an empty cache, six model loads included. A one-instance-per-state deck was not run again.
+     - The leakage deck is the loop, run by every test in ``tests/test_leakage_spice.py`` and by the sample run. The benchmark run gave about 61 s of CPU for the five sample cells at two temperatures and two gmin values with an empty cache, six model loads included. A one-instance-per-state deck was not run again.
    * - P5
      - ``option temp=110`` in a loop against ``.temp 110``.
      - measurement

@@ -7,10 +7,10 @@ CPU time is that of the command and all its children. Each ngspice run uses one 
 
 | step | wall s | CPU s |
 | --- | ---: | ---: |
-| extraction of the six seed cells | 1.0 | 4.6 |
-| leakage of the five sample cells, empty cache | 20.1 | 71.3 |
-| the same, every deck from the cache | 7.6 | 9.2 |
-| lase lvs of the six seed cells | 0.6 | 0.5 |
+| extraction of the six seed cells | 1.1 | 4.6 |
+| lase lvs of the six seed cells | 0.5 | 0.4 |
+| leakage of the five sample cells, empty cache | 16.9 | 60.5 |
+| the same, every deck from the cache | 6.5 | 8.1 |
 
 The architecture plans 60 s of CPU for the leakage of six cells with one model load per cell deck.
 
@@ -20,8 +20,7 @@ The steps of `make test` as run here. The pip install of a fresh `.ci/run` is no
 
 | step | wall s | CPU s |
 | --- | ---: | ---: |
-| pytest | 82.2 | 84.1 |
-| make sample (extraction and leakage, cache as left by earlier runs) | 8.6 | 13.8 |
-| lase lvs | 0.4 | 0.4 |
-| signoff run signoff/lase.toml | 14.2 | 22.0 |
-| sum | 105.4 | 120.3 |
+| pytest | 132.7 | 193.6 |
+| make sample (extraction, LVS and leakage, cache as left by earlier runs) | 20.4 | 68.7 |
+| signoff run signoff/lase.toml | 32.7 | 52.3 |
+| sum | 185.8 | 314.6 |
