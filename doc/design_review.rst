@@ -326,7 +326,7 @@ A probe of the first landed build, with bad inputs and faults tried as a new use
      - A build folder that cannot be written, or ``-o`` naming a folder.
      - A traceback.
      - A file error is reported in one line with its path, and the Liberty writer refuses a folder or a path under a file.
-     - ``tests/test_leakage_store.py::test_a_build_folder_that_cannot_be_written_fails_in_one_line``, ``tests/test_liberty.py::test_merge_command_refuses_a_folder_as_output``, ``tests/test_liberty.py::test_merge_command_refuses_an_output_under_a_file``, ``tests/test_liberty.py::test_merge_command_refuses_an_output_it_may_not_write``. The tests run as root, which may write a read-only folder, so the refusal is planted in the test rather than set by file modes.
+     - ``tests/test_leakage_store.py::test_a_build_folder_that_cannot_be_written_fails_in_one_line``, ``tests/test_liberty.py::test_merge_command_refuses_a_folder_as_output``, ``tests/test_liberty.py::test_merge_command_refuses_an_output_under_a_file``, ``tests/test_liberty.py::test_merge_command_refuses_an_output_it_may_not_write``, ``tests/test_leak_repairs.py::test_a_report_folder_that_cannot_be_written_leaves_the_store_as_it_was``. The tests run as root, which may write a read-only folder, so the refusal is planted in the test rather than set by file modes.
    * - B14
      - SIGINT with more decks than cores.
      - The queued decks still ran, and the command exited 22 s later.

@@ -167,7 +167,7 @@ Temperatures and the supply are taken only as plain decimal numbers, such as ``-
 
 A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). The command refuses a cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a storage element, because latch states are not built yet. It also refuses an unknown cell and a cell without an extracted netlist.
 
-A run is all or nothing. Every file that it writes to the results store, and every fragment, is prepared and checked first, and nothing is written until every check has passed (see Results store). A run that fails, on a level or function check, a flagged state that would enter Liberty or a refused value, therefore leaves the store, the fragments and the libraries as they were. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
+A run is all or nothing. Every file that it writes to the results store, and every fragment, is prepared and checked first, and nothing is written until every check has passed (see Results store). A run that fails, on a level or function check, a flagged state that would enter Liberty or a refused value, therefore leaves the store, the fragments and the libraries as they were. The kit comparison report is written just before the store, so a ``--reports`` folder that cannot be written leaves the store as it was too. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
 
 The kit comparison runs only at a corner for which the kit ships Liberty, which for sky130_fd_sc_hd is tt at 25 C and 1.8 V. At another supply ``lase leak`` takes each cell's verdict from ``build/results/kitcheck.csv``, written by an earlier run at the nominal voltage, and fails for a cell that has no verdict there.
 

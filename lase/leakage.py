@@ -405,14 +405,17 @@ def checked(frame: pd.DataFrame, cells: list, path: Path) -> pd.DataFrame:
     """
     lines = [int(line) for line in frame.index]
     frame = frame.reset_index(drop=True)
+    figures = {}
     for cell, _ in cells:
         inputs, outputs = cell.pins("input"), cell.pins("output")
         for index, row in frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")].iterrows():
-            for column, value in derived(row, inputs, outputs, place(row, path, lines[index])).items():
-                if column not in frame:
-                    frame[column] = None
-                frame[column] = frame[column].astype(object)
-                frame.at[index, column] = value
+            figures[index] = derived(row, inputs, outputs, place(row, path, lines[index]))
+    for column in dict.fromkeys(column for values in figures.values() for column in values):
+        merged = frame[column].astype(object) if column in frame else pd.Series(None, index=frame.index, dtype=object)
+        for index, values in figures.items():
+            if column in values:
+                merged.at[index] = values[column]
+        frame[column] = merged
     return frame
 
 
@@ -468,9 +471,10 @@ def run(args) -> int:
         else:
             excluded = earlier_verdicts(store.read("kitcheck.csv"), store.path("kitcheck.csv"), kit, names)
         libraries = prepare_libraries(kit, args.corner, frame, cells, functions, excluded, temperatures, vdd)
-        store.commit()
+        # the report goes first, so that a --reports that cannot be written leaves the store as it was
         if comparisons:
             write_kit_report(kit, comparisons, nominal_corner, Path(args.reports), path)
+        store.commit()
         write_libraries(kit, libraries, build, f"written by lase leak from {path}")
     return 0
 

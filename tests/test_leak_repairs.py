@@ -144,6 +144,16 @@ def test_a_level_error_names_cell_state_temperature_and_supply(build, capsys):
     assert snapshot(build) == before
 
 
+def test_a_report_folder_that_cannot_be_written_leaves_the_store_as_it_was(build, capsys):
+    (build / "results" / "functions.csv").unlink()
+    blocker = build / "blocker"
+    blocker.write_text("")
+    before = snapshot(build)
+    assert main(["--build", str(build), "leak", "--reports", str(blocker), "clkinv_8"]) == 1
+    assert one_line(capsys) == f"lase leak: {blocker}: File exists"
+    assert snapshot(build) == before
+
+
 def edit_store(build, cell, corner, state, values):
     frame = store(build)
     index = frame[(frame["cell"] == cell) & (frame["corner"] == corner) & (frame["state"] == state) & (frame["condition"] == "open")].index
