@@ -1,8 +1,8 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
-SAMPLE := nor4_1 a2111oi_2 mux2i_1 clkinv_8 ebufn_2
-SEED := $(SAMPLE) dlxtp_1
+SAMPLE := nor4_1 a2111oi_2 mux2i_1 clkinv_8 ebufn_2 dlxtp_1
+SEED := $(SAMPLE)
 
 .PHONY: sample test bench
 

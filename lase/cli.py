@@ -10,6 +10,7 @@ COMMANDS = {
     "lvs": ("lase.lvs", "compare every extracted netlist with the kit's SPICE netlist by netgen"),
     "leak": ("lase.leakage", "simulate every leakage state and write Liberty fragments"),
     "merge": ("lase.liberty", "join one corner's fragments into a library"),
+    "verify": ("lase.verify", "simulate every state of the written libraries again from their when strings"),
 }
 NUMBER_OPTIONS = ("--temp", "--vdd")
 NEGATIVE = re.compile(r"-[0-9.]")

@@ -21,11 +21,14 @@ FLOOR_SHIFT = 0.01
 KIT_BOUND = 0.30
 OPEN_RESISTANCE = 1e30
 HOLD_RESISTANCE = 1.0
-SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2"]
+SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2", "dlxtp_1"]
 PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
 POWER_PARTS = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output")
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
+
+
+LATCH_VARIABLES = ("IQ", "IQ_N")
 
 
 @dataclass
@@ -34,6 +37,7 @@ class CellJob:
     netlist: Path
     states: list
     deck: Deck
+    latch: states.Latch | None = None
 
 
 def add_arguments(parser) -> None:
@@ -111,7 +115,13 @@ def netlist_ports(netlist: Path, cell) -> list:
     return ports
 
 
-def leakage_deck(kit: Kit, process: str, cell, netlist: Path, voltages: dict, vdd: float, temperatures: list) -> CellJob:
+def leakage_deck(
+    kit: Kit, process: str, cell, netlist: Path, voltages: dict, vdd: float, temperatures: list,
+    latch: states.Latch | None = None, stored: int | None = None,
+) -> CellJob:
+    """The deck of a cell's states; a latch takes one deck per stored value, set by a nodeset on its storage nodes."""
+    if (latch is None) != (stored is None):
+        raise LaseError(f"{cell.name}: a latch deck needs a stored value, and only a latch takes one")
     inputs = cell.pins("input")
     outputs = cell.pins("output")
     other = [p for p in cell.ports if p not in voltages and p not in inputs and p not in outputs]
@@ -126,9 +136,14 @@ def leakage_deck(kit: Kit, process: str, cell, netlist: Path, voltages: dict, vd
         lines += [f"rhold_{output} {output} hold_{output} {OPEN_RESISTANCE:g}", f"vhold_{output} hold_{output} 0 0"]
     # the instance follows the port order of the netlist it includes, whatever the CDL's order
     lines.append(f"x1 {' '.join(netlist_ports(netlist, cell))} {cell.name}")
+    # Each op starts afresh from the nodeset, so every state of this deck finds the stored value again.
+    if latch is None:
+        cell_states = states.combinational_states(inputs)
+    else:
+        lines.append(latch.nodeset(stored, vdd))
+        cell_states = latch.states(inputs, stored)
     sweep = []
     manifest = []
-    cell_states = states.combinational_states(inputs)
     for temperature in temperatures:
         sweep.append(f"option temp={temperature:g}")
         for gmin in (GMIN, GMIN_CHECK):
@@ -164,8 +179,9 @@ def leakage_deck(kit: Kit, process: str, cell, netlist: Path, voltages: dict, vd
     )
     vectors = [f"i(v{pin})" for pin in list(voltages) + inputs]
     vectors += [f"v({pin})" for pin in outputs] + [f"i(vhold_{pin})" for pin in outputs]
+    name = f"leakage {cell.name} {vdd:g} V" + ("" if latch is None else f" stored {stored}")
     deck = Deck(
-        name=f"leakage {cell.name} {vdd:g} V",
+        name=name,
         text=text,
         copies={"cell.spice": netlist},
         raw="leakage.raw",
@@ -173,7 +189,7 @@ def leakage_deck(kit: Kit, process: str, cell, netlist: Path, voltages: dict, vd
         vectors=tuple(vectors),
         manifest=manifest,
     )
-    return CellJob(cell, netlist, cell_states, deck)
+    return CellJob(cell, netlist, cell_states, deck, latch)
 
 
 def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> list:
@@ -203,6 +219,7 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> 
                     "vdd": vdd,
                     "state": state.label,
                     "when": state.when,
+                    "stored": state.stored,
                     "condition": condition,
                     **{f"in_{pin}": bit for pin, bit in state.values.items()},
                     **terminals,
@@ -212,7 +229,7 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> 
                     for output in outputs:
                         voltage = terminals[f"v_{output}"]
                         row[f"held_{output}"] = measured[f"{states.opposite_rail(voltage, vdd)}_{output}"][f"i_{output}"]
-                    row.update(derived(row, cell.pins("input"), outputs, place(row)))
+                    row.update(derived(row, cell.pins("input"), outputs, place(row), job.latch))
                 row["cache_key"] = result.key
                 rows.append(row)
     return rows
@@ -226,10 +243,11 @@ def place(row, source: Path | None = None, line: int = 0) -> str:
     return where
 
 
-def derived(row, inputs: list, outputs: list, where: str) -> dict:
+def derived(row, inputs: list, outputs: list, where: str, latch: states.Latch | None = None) -> dict:
     """The gmin shift, floor flag and output levels of an open row, from its measured figures.
 
     A fresh row and a row read back from the store pass the same checks here before either reaches Liberty.
+    A latch row must also find its output at the stored value.
     """
     needed = ["vdd", "power_total", "power_total_gmin_check", *POWER_PARTS]
     needed += [f"in_{pin}" for pin in inputs] + [c for o in outputs for c in (f"v_{o}", f"held_{o}")]
@@ -240,7 +258,17 @@ def derived(row, inputs: list, outputs: list, where: str) -> dict:
     bits = {pin: row[f"in_{pin}"] for pin in inputs}
     if any(bit not in (0, 1) for bit in bits.values()):
         raise LaseError(f"{where}: input bits {bits} are not all 0 or 1")
-    expected = logic.when_string({pin: int(bit) for pin, bit in bits.items()})
+    stored = row.get("stored")
+    if stored is not None and not isinstance(stored, str) and np.isnan(stored):
+        stored = None
+    if latch is None and stored is not None:
+        raise LaseError(f"{where}: a stored value {stored} in a cell without storage")
+    if latch is not None and stored not in (0, 1):
+        raise LaseError(f"{where}: stored value is {stored}, not 0 or 1")
+    output = None if latch is None else latch.output
+    expected = states.stored_when(
+        {pin: int(bit) for pin, bit in bits.items()}, output, None if stored is None else int(stored)
+    )
     if row["when"] != expected:
         raise LaseError(f"{where}: the when string does not match the input bits, which give {expected}")
     # The total is the sum of these parts in this order and the store keeps every digit, so any real difference is an edit.
@@ -254,6 +282,11 @@ def derived(row, inputs: list, outputs: list, where: str) -> dict:
             figures[f"level_{output}"] = states.output_level(row[f"v_{output}"], row["vdd"], row[f"held_{output}"])
         except LaseError as error:
             raise LaseError(f"{where}: output {output} {error}") from None
+    if latch is not None and figures[f"level_{latch.output}"] != str(int(stored)):
+        raise LaseError(
+            f"{where}: {latch.output} is at {row[f'v_{latch.output}']:.4g} V, level {figures[f'level_{latch.output}']}, "
+            f"where the stored value is {int(stored)}"
+        )
     return figures
 
 
@@ -370,11 +403,6 @@ def load_cells(kit: Kit, names: list, build: Path) -> list:
         full = kit.full_name(name)
         if full not in cdl:
             raise LaseError(f"unknown cell {name!r} in kit {kit.name}")
-        entry = table.get(kit.short_name(full))
-        if entry is not None:
-            raise LaseError(
-                f"{full} is a {entry.get('kind', 'sequential')} cell; leakage states of storage elements are not built yet"
-            )
         netlist = build / "extracted" / f"{full}.spice"
         if not netlist.exists():
             raise LaseError(f"no extracted netlist {netlist}; run lase extract {kit.short_name(full)} first")
@@ -385,6 +413,22 @@ def load_cells(kit: Kit, names: list, build: Path) -> list:
         directions = {pin: "supply" if pin in kit.power_pins else d for pin, d in cell.directions.items()}
         cells.append((replace(cell, directions=directions), netlist))
     return cells
+
+
+def find_latches(kit: Kit, cells: list) -> dict:
+    """The latches among the cells, from the kit's cell table, each checked against its netlist."""
+    table = states.cell_table(kit.name)
+    latches = {}
+    for cell, netlist in cells:
+        entry = table.get(kit.short_name(cell.name))
+        if entry is None:
+            continue
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            raise LaseError(f"cannot read netlist {netlist}: {error.strerror}") from None
+        latches[cell.name] = states.latch_entry(cell, entry, text)
+    return latches
 
 
 def select(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list, corners: list) -> pd.DataFrame:
@@ -398,7 +442,7 @@ def select(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list, corner
     return frame
 
 
-def checked(frame: pd.DataFrame, cells: list, path: Path) -> pd.DataFrame:
+def checked(frame: pd.DataFrame, cells: list, path: Path, latches: dict) -> pd.DataFrame:
     """The rows with every derived figure of the open rows computed again from the measured ones.
 
     The index of a row read from the store file is its line there, and fresh rows have 0.
@@ -409,7 +453,7 @@ def checked(frame: pd.DataFrame, cells: list, path: Path) -> pd.DataFrame:
     for cell, _ in cells:
         inputs, outputs = cell.pins("input"), cell.pins("output")
         for index, row in frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")].iterrows():
-            figures[index] = derived(row, inputs, outputs, place(row, path, lines[index]))
+            figures[index] = derived(row, inputs, outputs, place(row, path, lines[index]), latches.get(cell.name))
     for column in dict.fromkeys(column for values in figures.values() for column in values):
         merged = frame[column].astype(object) if column in frame else pd.Series(None, index=frame.index, dtype=object)
         for index, values in figures.items():
@@ -445,10 +489,13 @@ def run(args) -> int:
         )
     names = list(dict.fromkeys(kit.full_name(name) for name in args.cells or SAMPLE_CELLS))
     cells = load_cells(kit, names, build)
+    latches = find_latches(kit, cells)
     voltages = supply_voltages(kit, header, vdd)
     corners = [corner_name(args.corner, t, vdd) for t in temperatures]
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
-    fresh = None if args.from_store else simulate(kit, args.corner, cells, voltages, vdd, temperatures, nominal_temperature, build)
+    fresh = None
+    if not args.from_store:
+        fresh = simulate(kit, args.corner, cells, latches, voltages, vdd, temperatures, nominal_temperature, build)
 
     # Every store file is read, checked and staged under one lock, and nothing reaches a file until
     # every check has passed, so a run that fails leaves the store and the libraries as they were.
@@ -459,9 +506,9 @@ def run(args) -> int:
             store.stage("gate_current.csv", gate_frame)
         path = store.path("leakage.csv")
         frame = select(store.read("leakage.csv"), path, kit, names, corners)
-        frame = checked(frame, cells, path)
+        frame = checked(frame, cells, path, latches)
         report_floor(frame)
-        functions = cell_functions(frame, cells, corners, temperatures, nominal_corner, vdd)
+        functions = cell_functions(frame, cells, latches, corners, temperatures, nominal_corner, vdd)
         store.stage("functions.csv", function_frame(kit, functions))
         comparisons = []
         if nominal_corner in kit.liberty:
@@ -470,7 +517,7 @@ def run(args) -> int:
             store.stage("kitcheck.csv", summary)
         else:
             excluded = earlier_verdicts(store.read("kitcheck.csv"), store.path("kitcheck.csv"), kit, names)
-        libraries = prepare_libraries(kit, args.corner, frame, cells, functions, excluded, temperatures, vdd)
+        libraries = prepare_libraries(kit, args.corner, frame, cells, latches, functions, excluded, temperatures, vdd)
         # the report goes first, so that a --reports that cannot be written leaves the store as it was
         if comparisons:
             write_kit_report(kit, comparisons, nominal_corner, Path(args.reports), path)
@@ -479,11 +526,18 @@ def run(args) -> int:
     return 0
 
 
-def simulate(kit, process, cells, voltages, vdd, temperatures, nominal_temperature, build) -> tuple:
+def simulate(kit, process, cells, latches, voltages, vdd, temperatures, nominal_temperature, build) -> tuple:
     """Rows of every state of the cells and the gate current report, from one run of their decks."""
     for _, netlist in cells:
         lvs.require_match(build, netlist)
-    jobs = [leakage_deck(kit, process, cell, netlist, voltages, vdd, temperatures) for cell, netlist in cells]
+    jobs = []
+    for cell, netlist in cells:
+        latch = latches.get(cell.name)
+        if latch is None:
+            jobs.append(leakage_deck(kit, process, cell, netlist, voltages, vdd, temperatures))
+            continue
+        for stored in (0, 1):
+            jobs.append(leakage_deck(kit, process, cell, netlist, voltages, vdd, temperatures, latch, stored))
     models = device_models([netlist for _, netlist in cells])
     gate = gate_current_deck(kit, process, models, vdd, nominal_temperature)
     results = run_decks([job.deck for job in jobs] + [gate], build / "cache", label="leakage decks")
@@ -510,11 +564,21 @@ def report_floor(frame: pd.DataFrame) -> None:
         )
 
 
-def cell_functions(frame, cells, corners, temperatures, nominal_corner, vdd) -> dict:
-    """Functions from the nominal truth table of each cell, checked against every other corner."""
+def cell_functions(frame, cells, latches, corners, temperatures, nominal_corner, vdd) -> dict:
+    """Functions from the nominal truth table of each cell, checked against every other corner.
+
+    A latch's output takes the stored value from the cell table, and each of its rows has already been
+    checked to find the output there.
+    """
     functions = {}
     for cell, _ in cells:
         inputs, outputs = cell.pins("input"), cell.pins("output")
+        latch = latches.get(cell.name)
+        if latch is not None:
+            if outputs != [latch.output]:
+                raise LaseError(f"{cell.name}: outputs {outputs} besides the latch output {latch.output} are not built")
+            functions[cell.name] = {latch.output: states.PinFunction(latch.output, LATCH_VARIABLES[0], None)}
+            continue
         rows = frame[frame["cell"] == cell.name]
         nominal = truth_tables(rows[rows["corner"] == nominal_corner], inputs, outputs)
         try:
@@ -610,7 +674,7 @@ def earlier_verdicts(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: li
     return excluded
 
 
-def prepare_libraries(kit, process, frame, cells, functions, excluded, temperatures, vdd) -> list:
+def prepare_libraries(kit, process, frame, cells, latches, functions, excluded, temperatures, vdd) -> list:
     """Every fragment of the run as (corner, header, cell data or None for a cell left out), checked before any is written."""
     areas = read_lef_areas(kit.path(kit.lef))
     prepared = []
@@ -649,10 +713,17 @@ def prepare_libraries(kit, process, frame, cells, functions, excluded, temperatu
                 pins=pins,
                 pg_pins=liberty.pg_pins(kit),
                 leakage=[(row["when"], row["power_total"]) for _, row in rows.iterrows()],
+                latch=latch_group(latches.get(cell.name)),
             )
             liberty.cell_group(corner_header, data)
             prepared.append((corner, corner_header, cell.name, data))
     return prepared
+
+
+def latch_group(latch: states.Latch | None):
+    if latch is None:
+        return None
+    return liberty.LatchData(LATCH_VARIABLES, data_in=latch.data_in, enable=latch.enable)
 
 
 def write_libraries(kit, prepared: list, build: Path, note: str) -> None:

@@ -32,6 +32,14 @@ class PinData:
     direction: str
     function: str | None = None
     three_state: str | None = None
+    capacitance: tuple | None = None
+
+
+@dataclass
+class LatchData:
+    variables: tuple
+    data_in: str
+    enable: str
 
 
 @dataclass
@@ -41,6 +49,7 @@ class CellData:
     pins: list
     pg_pins: list
     leakage: list
+    latch: LatchData | None = None
 
 
 class Difference(NamedTuple):
@@ -196,6 +205,17 @@ def to_leakage_units(watts: float, header: Group) -> float:
     return watts / leakage_scale(header)
 
 
+def capacitance_scale(header: Group) -> float:
+    """The farads of one capacitive_load_unit, which the header gives as a number and a unit, such as (1.0, "pf")."""
+    value = _single(header, "capacitive_load_unit")
+    if not isinstance(value, list) or len(value) != 2 or not _is_number(value[0]) or value[0] <= 0:
+        raise LaseError(f"{_label(header)}: capacitive_load_unit {_show(value)} is not a positive number and a unit")
+    unit = _text(value[1])
+    if not unit.lower().endswith("f"):
+        raise LaseError(f"{_label(header)}: capacitive_load_unit {unit} is not a unit of capacitance")
+    return float(value[0]) * unit_scale(f"1{unit}")
+
+
 def pg_pins(kit: Kit) -> list:
     """The kit's supplies as (name, pg_type, voltage_name, related_bias_pin), the wells biasing the primary rails."""
     by_role = {supply.role: supply for supply in kit.supplies}
@@ -243,10 +263,28 @@ def _pg_pin_group(cell: CellData, pin: tuple, voltage_names: set) -> Group:
     return Group("pg_pin", [EscapedString(name)], attributes)
 
 
-def _pin_group(cell: CellData, pin: PinData, names: set, power: str, ground: str) -> Group:
+def _capacitances(cell: CellData, pin: PinData, header: Group) -> list:
+    where = f"cell {cell.name} pin {pin.name}"
+    if not isinstance(pin.capacitance, tuple) or len(pin.capacitance) != 2:
+        raise LaseError(f"{where} capacitance {pin.capacitance!r} is not a rise and a fall value")
+    for edge, farads in zip(("rise", "fall"), pin.capacitance):
+        if not _is_number(farads) or farads <= 0:
+            raise LaseError(f"{where} has {edge} capacitance {farads!r}, not a positive finite number of farads")
+    scale = capacitance_scale(header)
+    rise, fall = (farads / scale for farads in pin.capacitance)
+    return [
+        Attribute("capacitance", _written((rise + fall) / 2, f"{where} capacitance")),
+        Attribute("rise_capacitance", _written(rise, f"{where} rise_capacitance")),
+        Attribute("fall_capacitance", _written(fall, f"{where} fall_capacitance")),
+    ]
+
+
+def _pin_group(cell: CellData, pin: PinData, names: set, power: str, ground: str, header: Group) -> Group:
     if pin.direction not in DIRECTIONS:
         raise LaseError(f"cell {cell.name} pin {pin.name} has unknown direction {pin.direction}")
     attributes = [Attribute("direction", EscapedString(pin.direction))]
+    if pin.capacitance is not None:
+        attributes += _capacitances(cell, pin, header)
     for key in ("function", "three_state"):
         expression = getattr(pin, key)
         if expression is None:
@@ -272,6 +310,13 @@ def cell_group(header: Group, cell: CellData) -> Group:
     power = _primary(cell, "primary_power")
     ground = _primary(cell, "primary_ground")
     voltage_names = {_text(value[0]) for value in header.get_attributes("voltage_map") if value}
+    variables = set()
+    if cell.latch is not None:
+        variables = set(cell.latch.variables)
+        if len(variables) != 2 or variables & set(names):
+            raise LaseError(f"{where} latch variables {cell.latch.variables} are not two names apart from the pins")
+        for key in ("data_in", "enable"):
+            _check_expression(getattr(cell.latch, key), set(names), f"{where} latch", key)
 
     # leakage states
     if not cell.leakage:
@@ -301,7 +346,12 @@ def cell_group(header: Group, cell: CellData) -> Group:
     ]
     groups = states
     groups += [_pg_pin_group(cell, pin, voltage_names) for pin in cell.pg_pins]
-    groups += [_pin_group(cell, pin, set(names), power, ground) for pin in cell.pins]
+    if cell.latch is not None:
+        groups.append(Group("latch", [EscapedString(name) for name in cell.latch.variables], [
+            Attribute("data_in", EscapedString(cell.latch.data_in)),
+            Attribute("enable", EscapedString(cell.latch.enable)),
+        ]))
+    groups += [_pin_group(cell, pin, set(names) | variables, power, ground, header) for pin in cell.pins]
     return Group("cell", [EscapedString(cell.name)], attributes, groups)
 
 
@@ -430,6 +480,17 @@ def _check_cell(cell: Group, path: Path) -> str:
         pins += [_text(argument) for argument in pin.args]
     if len(set(pins)) != len(pins) or not pins:
         raise LaseError(f"{where} has no pins or a pin listed twice: {pins}")
+
+    # storage
+    variables = set()
+    for latch in cell.get_groups("latch"):
+        names = [_text(argument) for argument in latch.args]
+        if len(names) != 2 or len(set(names)) != 2 or set(names) & set(pins) or variables:
+            raise LaseError(f"{where} latch {names} does not name two variables apart from the pins, once")
+        variables = set(names)
+        for key in ("data_in", "enable"):
+            _check_expression(_single(latch, key, f"{where} latch"), set(pins), f"{where} latch", key)
+
     for pin in cell.get_groups("pin"):
         label = f"{where} pin {', '.join(_text(argument) for argument in pin.args)}"
         for key in ("function", "three_state"):
@@ -437,7 +498,14 @@ def _check_cell(cell: Group, path: Path) -> str:
             if len(expressions) > 1:
                 raise LaseError(f"{label} has {len(expressions)} {key} attributes, expected at most one")
             for expression in expressions:
-                _check_expression(expression, set(pins), label, key)
+                _check_expression(expression, set(pins) | variables, label, key)
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            values = pin.get_attributes(key)
+            if len(values) > 1:
+                raise LaseError(f"{label} has {len(values)} {key} attributes, expected at most one")
+            for value in values:
+                if not _is_number(value) or value <= 0:
+                    raise LaseError(f"{label} has {key} {_shown(value)}, not a positive finite number")
 
     # leakage states
     states = cell.get_groups("leakage_power")

@@ -17,6 +17,8 @@ CELL_TABLES = Path(__file__).resolve().parent.parent / "cells"
 class State:
     inputs: tuple
     bits: tuple
+    output: str | None = None
+    stored: int | None = None
 
     @property
     def values(self) -> dict:
@@ -24,17 +26,75 @@ class State:
 
     @property
     def when(self) -> str:
-        return logic.when_string(self.values)
+        return stored_when(self.values, self.output, self.stored)
 
     @property
     def label(self) -> str:
-        return "".join(str(bit) for bit in self.bits)
+        bits = "".join(str(bit) for bit in self.bits)
+        return bits if self.stored is None else f"{bits}_{self.stored}"
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A latch from the cell table: its pins and the two storage nodes, the first of which carries Q."""
+
+    enable: str
+    data_in: str
+    output: str
+    nodes: tuple
+
+    def nodeset(self, stored: int, vdd: float, instance: str = "x1") -> str:
+        levels = (vdd, 0.0) if stored else (0.0, vdd)
+        return ".nodeset " + " ".join(
+            f"v({instance}.{node})={level:.6g}" for node, level in zip(self.nodes, levels)
+        )
+
+    def states(self, inputs: list, stored: int) -> list:
+        """The states a deck holding this stored value sweeps: GATE low with either data, and GATE high with the data equal to it."""
+        if sorted(inputs) != sorted((self.enable, self.data_in)):
+            raise LaseError(f"latch pins {self.data_in} and {self.enable} are not the cell's inputs {inputs}")
+        chosen = []
+        for bits in itertools.product((0, 1), repeat=len(inputs)):
+            values = dict(zip(inputs, bits))
+            if values[self.enable] == 0 or values[self.data_in] == stored:
+                chosen.append(State(tuple(inputs), bits, self.output, stored))
+        return chosen
+
+
+def stored_when(values: dict, output: str | None, stored: int | None) -> str:
+    """The when string of a state; a latch state also names its output at the stored value, as the kit writes it."""
+    if (output is None) != (stored is None):
+        raise LaseError(f"a stored value needs its output pin, got output {output!r} and value {stored!r}")
+    if output is None:
+        return logic.when_string(values)
+    return logic.when_string({**values, output: stored})
 
 
 def combinational_states(inputs: list) -> list:
     if not inputs:
         raise LaseError("a cell with no input has no leakage states to sweep")
     return [State(tuple(inputs), bits) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def latch_entry(cell, entry: dict, netlist_text: str) -> Latch:
+    """The cell table's latch entry, checked against the cell's pins and the netlist's nodes."""
+    where = f"cell table entry of {cell.name}"
+    if entry.get("kind") != "latch":
+        raise LaseError(f"{where} is a {entry.get('kind')!r} cell; only latches are built")
+    try:
+        latch = Latch(entry["enable"], entry["data_in"], entry["output"], tuple(entry["storage_nodes"]))
+    except KeyError as error:
+        raise LaseError(f"{where} has no {error.args[0]}") from None
+    for name, direction in ((latch.enable, "input"), (latch.data_in, "input"), (latch.output, "output")):
+        if cell.directions.get(name) != direction:
+            raise LaseError(f"{where} names {name} as an {direction}, which the cell's CDL does not")
+    if len(latch.nodes) != 2 or len(set(latch.nodes)) != 2:
+        raise LaseError(f"{where} needs two distinct storage nodes, got {list(latch.nodes)}")
+    nodes = set(netlist_text.split())
+    for node in latch.nodes:
+        if node not in nodes:
+            raise LaseError(f"{where} names storage node {node}, which the netlist does not hold")
+    return latch
 
 
 def cell_table(kit_name: str) -> dict:

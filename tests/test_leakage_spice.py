@@ -1,6 +1,8 @@
+from dataclasses import replace
+
 import pytest
 
-from lase import leakage, liberty, lvs
+from lase import leakage, liberty, lvs, states
 from lase.errors import LaseError
 from lase.extract import extract_cell
 from lase.kits import get_kit
@@ -18,7 +20,7 @@ def kit():
 @pytest.fixture(scope="module")
 def build(tmp_path_factory, kit):
     folder = tmp_path_factory.mktemp("build")
-    for cell in ("nor4_1", "ebufn_2", "clkinv_8"):
+    for cell in ("nor4_1", "ebufn_2", "clkinv_8", "dlxtp_1"):
         netlist = extract_cell(kit, kit.full_name(cell), folder)
         assert lvs.compare(kit, netlist, folder).matched
     return folder
@@ -83,9 +85,58 @@ def test_nor4_state_power_equals_sum_of_sources(kit, build, voltages):
     assert abs(total_current) < 1e-3 * row["i_VPB"]
 
 
-def test_leak_refuses_latch(kit, build):
-    with pytest.raises(LaseError, match="not built yet"):
-        leakage.load_cells(kit, ["dlxtp_1"], build)
+def latch_jobs(kit, build, voltages, temperatures, latch=None):
+    cells = leakage.load_cells(kit, ["dlxtp_1"], build)
+    [(cdl, netlist)] = cells
+    latch = latch or leakage.find_latches(kit, cells)[cdl.name]
+    jobs = [leakage.leakage_deck(kit, "tt", cdl, netlist, voltages, 1.8, temperatures, latch, stored) for stored in (0, 1)]
+    return jobs, [run_deck(job.deck, build / "cache") for job in jobs]
+
+
+def test_latch_holds_both_stored_values_at_25_and_110_c(kit, build, voltages):
+    jobs, results = latch_jobs(kit, build, voltages, [25.0, 110.0])
+    rows = [row for job, result in zip(jobs, results) for row in leakage.measure(kit, "tt", job, result, voltages, 1.8)]
+    opened = [row for row in rows if row["condition"] == "open"]
+    assert len(opened) == 12
+    assert {(row["temperature"], row["when"]) for row in opened} == {
+        (temperature, when)
+        for temperature in (25.0, 110.0)
+        for when in ("!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE&Q")
+    }
+    for row in opened:
+        assert row["level_Q"] == str(row["stored"])
+        assert abs(row["v_Q"] - 1.8 * row["stored"]) < 0.01
+
+
+def test_latch_with_its_nodeset_reversed_holds_the_other_value_and_fails_the_run(kit, build, voltages):
+    cells = leakage.load_cells(kit, ["dlxtp_1"], build)
+    latch = leakage.find_latches(kit, cells)[cells[0][0].name]
+    reversed_latch = replace(latch, nodes=latch.nodes[::-1])
+    jobs, results = latch_jobs(kit, build, voltages, [25.0], reversed_latch)
+    for job, result, stored in zip(jobs, results, (0, 1)):
+        held = [
+            plot["v(q)"][0]
+            for entry, plot in zip(job.deck.manifest, result.plots)
+            if entry["condition"] == "open" and entry["state"][1] == "0"
+        ]
+        assert len(held) == 4
+        assert all(abs(voltage - 1.8 * (1 - stored)) < 0.01 for voltage in held)
+        with pytest.raises(LaseError, match=f"where the stored value is {stored}"):
+            leakage.measure(kit, "tt", job, result, voltages, 1.8)
+
+
+def test_latch_entry_must_name_nodes_of_the_netlist(kit, build):
+    cells = leakage.load_cells(kit, ["dlxtp_1"], build)
+    cell, netlist = cells[0]
+    entry = {"kind": "latch", "enable": "GATE", "data_in": "D", "output": "Q", "storage_nodes": ["a_560_47#", "a_1_1#"]}
+    with pytest.raises(LaseError, match="storage node a_1_1#, which the netlist does not hold"):
+        states.latch_entry(cell, entry, netlist.read_text())
+    with pytest.raises(LaseError, match="names D as an output"):
+        states.latch_entry(cell, {**entry, "output": "D"}, netlist.read_text())
+    with pytest.raises(LaseError, match="has no storage_nodes"):
+        states.latch_entry(cell, {k: v for k, v in entry.items() if k != "storage_nodes"}, netlist.read_text())
+    with pytest.raises(LaseError, match="only latches are built"):
+        states.latch_entry(cell, {**entry, "kind": "flip_flop"}, netlist.read_text())
 
 
 def test_leak_refuses_unknown_cell(kit, build):

@@ -3,7 +3,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from lase import leakage
+from lase import leakage, states
 from lase.cli import attach_negative_values, main
 from lase.errors import LaseError
 from lase.kits import get_kit
@@ -84,7 +84,7 @@ def test_a_stored_row_gets_its_figures_computed_again():
     frame = small_store()
     frame.loc[3, "below_floor"] = True
     frame.loc[3, "level_Y"] = "0"
-    frame = leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"))
+    frame = leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
     opened = frame[frame["condition"] == "open"]
     assert list(opened["below_floor"]) == [False, False]
     assert list(opened["level_Y"]) == ["1", "0"]
@@ -93,7 +93,7 @@ def test_a_stored_row_gets_its_figures_computed_again():
 def test_a_stored_power_far_from_its_check_is_flagged_with_its_line():
     frame = small_store()
     frame.loc[3, ["power_total", "power_nwell"]] = [1e-3, 1e-3 - 1.8e-12]
-    frame = leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"))
+    frame = leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
     assert list(frame[frame["condition"] == "open"]["below_floor"]) == [True, False]
 
 
@@ -210,3 +210,40 @@ def test_netlist_ports_refuse_other_names_naming_both(tmp_path):
     netlist.write_text("* nothing\n")
     with pytest.raises(LaseError, match="holds no .subckt sky130_fd_sc_hd__demo_inv"):
         leakage.netlist_ports(netlist, INVERTER)
+
+
+LATCH = states.Latch(enable="GATE", data_in="D", output="Q", nodes=("a_560_47#", "a_713_21#"))
+
+
+def latch_row(**changes):
+    values = {
+        "cell": "sky130_fd_sc_hd__dlxtp_1", "temperature": 25.0, "vdd": 1.8, "when": "D&!GATE&Q", "stored": 1.0,
+        "in_D": 1.0, "in_GATE": 0.0, "v_Q": 1.8, "held_Q": -1e-4, "power_total": 8e-12, "power_total_gmin_check": 8e-12,
+        "power_channel": 1e-12, "power_nwell": 7e-12, "power_pwell": 0.0, "power_gate": 0.0, "power_output": 0.0,
+    }
+    values.update(changes)
+    return values
+
+
+def test_a_latch_row_is_checked_for_its_stored_value():
+    figures = leakage.derived(latch_row(), ["D", "GATE"], ["Q"], "here", LATCH)
+    assert figures["level_Q"] == "1"
+    with pytest.raises(LaseError, match="level 0, where the stored value is 1"):
+        leakage.derived(latch_row(v_Q=0.0, held_Q=1e-4), ["D", "GATE"], ["Q"], "here", LATCH)
+    with pytest.raises(LaseError, match="level 1, where the stored value is 0"):
+        leakage.derived(latch_row(stored=0.0, when="D&!GATE&!Q"), ["D", "GATE"], ["Q"], "here", LATCH)
+    with pytest.raises(LaseError, match="stored value is None, not 0 or 1"):
+        leakage.derived(latch_row(stored=float("nan")), ["D", "GATE"], ["Q"], "here", LATCH)
+    with pytest.raises(LaseError, match="does not match the input bits, which give D&!GATE&Q"):
+        leakage.derived(latch_row(when="D&!GATE&!Q"), ["D", "GATE"], ["Q"], "here", LATCH)
+    with pytest.raises(LaseError, match="a stored value 1.0 in a cell without storage"):
+        leakage.derived(latch_row(), ["D", "GATE"], ["Q"], "here")
+
+
+def test_a_latch_deck_sweeps_the_states_of_its_stored_value():
+    chosen = {stored: [state.when for state in LATCH.states(["D", "GATE"], stored)] for stored in (0, 1)}
+    assert chosen == {0: ["!D&!GATE&!Q", "!D&GATE&!Q", "D&!GATE&!Q"], 1: ["!D&!GATE&Q", "D&!GATE&Q", "D&GATE&Q"]}
+    assert LATCH.nodeset(1, 1.8) == ".nodeset v(x1.a_560_47#)=1.8 v(x1.a_713_21#)=0"
+    assert LATCH.nodeset(0, 1.8) == ".nodeset v(x1.a_560_47#)=0 v(x1.a_713_21#)=1.8"
+    with pytest.raises(LaseError, match="are not the cell's inputs"):
+        LATCH.states(["D", "EN"], 0)

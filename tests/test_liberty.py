@@ -810,3 +810,97 @@ def test_opensta_reports_each_state_total(kit, header, tmp_path):
         total = [line.split() for line in output.splitlines() if line.startswith("Total ")]
         assert len(total) == 1
         assert float(total[0][3]) == pytest.approx(watts, rel=1e-6)
+
+
+LATCH_LEAKAGE = [("!D&!GATE&!Q", 9.8e-12), ("!D&!GATE&Q", 5.7e-12), ("!D&GATE&!Q", 9.7e-12),
+                 ("D&!GATE&!Q", 1.23e-11), ("D&!GATE&Q", 8.2e-12), ("D&GATE&Q", 8.1e-12)]
+
+
+def latch(kit, variables=("IQ", "IQ_N"), function="IQ"):
+    pins = [PinData("D", "input"), PinData("GATE", "input"), PinData("Q", "output", function)]
+    return CellData(
+        "sky130_fd_sc_hd__dlxtp_1", 15.0, pins, pg_pins(kit), list(LATCH_LEAKAGE),
+        latch=liberty.LatchData(variables, data_in="D", enable="GATE"),
+    )
+
+
+def test_latch_group_and_its_stored_output_are_written_and_merged(kit, header, tmp_path):
+    fragment = tmp_path / "dlxtp_1.lib"
+    write_fragment(header, latch(kit), fragment, NOTE)
+    merged = merge([fragment], tmp_path / "lib.lib")
+    cell = only_cell(merged)
+    [group] = cell.get_groups("latch")
+    assert [str(argument) for argument in group.args] == ['"IQ"', '"IQ_N"']
+    assert str(group["data_in"]) == '"D"' and str(group["enable"]) == '"GATE"'
+    [q] = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == '"Q"']
+    assert str(q["function"]) == '"IQ"'
+    assert sorted(str(state["when"]) for state in cell.get_groups("leakage_power")) == sorted(
+        f'"{when}"' for when, _ in LATCH_LEAKAGE
+    )
+
+
+@pytest.mark.parametrize("variables, function, message", [
+    (("IQ", "IQ_N"), "IQX", "names IQX, not a pin"),
+    (("IQ", "Q"), "IQ", "are not two names apart from the pins"),
+    (("IQ",), "IQ", "are not two names apart from the pins"),
+])
+def test_latch_group_refuses_bad_variables(kit, header, variables, function, message):
+    with pytest.raises(LaseError, match=message):
+        cell_group(header, latch(kit, variables, function))
+
+
+def test_merge_refuses_a_latch_variable_named_like_a_pin(kit, header, tmp_path):
+    fragment = tmp_path / "dlxtp_1.lib"
+    write_fragment(header, latch(kit), fragment, NOTE)
+    fragment.write_text(fragment.read_text().replace('latch ("IQ", "IQ_N")', 'latch ("IQ", "D")'))
+    with pytest.raises(LaseError, match="does not name two variables apart from the pins"):
+        merge([fragment], tmp_path / "lib.lib")
+
+
+def pin_capacitances(cell, pin_name):
+    [pin] = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == f'"{pin_name}"']
+    return tuple(float(pin[key]) for key in ("rise_capacitance", "fall_capacitance", "capacitance"))
+
+
+@pytest.mark.parametrize("rise, fall", [(2.5e-15, 1.5e-15), (1.5e-15, 2.5e-15)])
+def test_rise_and_fall_capacitance_land_in_their_attributes(kit, header, tmp_path, rise, fall):
+    cell = nor2(kit)
+    cell.pins[0].capacitance = (rise, fall)
+    fragment = tmp_path / "nor2.lib"
+    write_fragment(header, cell, fragment, NOTE)
+    written = only_cell(merge([fragment], tmp_path / "lib.lib"))
+    # the header's capacitive_load_unit is 1 pf
+    assert pin_capacitances(written, "A") == pytest.approx((rise * 1e12, fall * 1e12, (rise + fall) / 2 * 1e12))
+    assert "capacitance" not in {attribute.name for pin in written.get_groups("pin")[1:] for attribute in pin.attributes}
+
+
+@pytest.mark.parametrize("capacitance, message", [
+    ((0.0, 1e-15), "rise capacitance 0.0, not a positive"),
+    ((1e-15, float("nan")), "fall capacitance nan"),
+    ((1e-15,), "is not a rise and a fall value"),
+])
+def test_capacitance_must_be_two_positive_values(kit, header, capacitance, message):
+    cell = nor2(kit)
+    cell.pins[0].capacitance = capacitance
+    with pytest.raises(LaseError, match=message):
+        cell_group(header, cell)
+
+
+def test_capacitance_scale_reads_the_header_unit(header):
+    assert liberty.capacitance_scale(header) == pytest.approx(1e-12)
+    changed = copy.deepcopy(header)
+    changed["capacitive_load_unit"] = [1.0, EscapedString("ff")]
+    assert liberty.capacitance_scale(changed) == pytest.approx(1e-15)
+    changed["capacitive_load_unit"] = [1.0, EscapedString("nW")]
+    with pytest.raises(LaseError, match="not a unit of capacitance"):
+        liberty.capacitance_scale(changed)
+
+
+def test_merge_refuses_a_negative_capacitance(kit, header, tmp_path):
+    cell = nor2(kit)
+    cell.pins[0].capacitance = (2e-15, 1e-15)
+    fragment = tmp_path / "nor2.lib"
+    write_fragment(header, cell, fragment, NOTE)
+    fragment.write_text(fragment.read_text().replace("rise_capacitance : 0.002;", "rise_capacitance : -0.002;"))
+    with pytest.raises(LaseError, match="rise_capacitance -0.002, not a positive finite number"):
+        merge([fragment], tmp_path / "lib.lib")
