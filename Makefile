@@ -15,6 +15,7 @@ sample: $(BIN)/lase
 	$(BIN)/lase extract $(SEED)
 	$(BIN)/lase lvs
 	$(BIN)/lase leak --corner tt --temp 25,110 $(SAMPLE)
+	$(BIN)/lase verify --corner tt
 
 test: $(BIN)/lase
 	$(BIN)/python -m pytest -q

@@ -4,7 +4,7 @@ Design review table
 
 This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, and the cases of the probe of the landed build. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
 
-Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, and ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
+Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
 
 Design review of the lase plan
 ==============================
@@ -26,7 +26,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - high
      - In dlxtp_1, after a 1 is written, altering GATE to 0 and running ``op`` gave Q=1.44 V at 25 C but 2e-8 V at 110 C. A DC sweep of GATE lost Q at 0.81 V at 110 C, and moving D with GATE=0 flipped Q at the first step.
      - One deck per stored value, with ``.nodeset`` on the two storage nodes that the cell table names, and Q checked in every state.
-     - Not built yet (``lase:liberty:sky130_fd_sc_hd__dlxtp_1/*/present``). The cell table names the nodes ``a_560_47#`` and ``a_713_21#``. ``lase leak`` refuses the latch, ``tests/test_leakage_spice.py::test_leak_refuses_latch``.
+     - ``tests/test_leakage_spice.py::test_latch_holds_both_stored_values_at_25_and_110_c``, ``tests/test_leakage_spice.py::test_latch_with_its_nodeset_reversed_holds_the_other_value_and_fails_the_run``, ``tests/test_leakage_spice.py::test_latch_entry_must_name_nodes_of_the_netlist``, ``tests/test_leakage_store.py::test_a_latch_row_is_checked_for_its_stored_value``, ``tests/test_leakage_store.py::test_a_latch_deck_sweeps_the_states_of_its_stored_value``, and for the second simulation ``tests/test_verify.py::test_latch_library_passes_and_both_stored_values_hold`` and ``tests/test_verify.py::test_latch_with_reversed_nodeset_fails_on_q``. In the sample run all 12 states at 25 C and 110 C found Q within 1 mV of the stored value's rail, and dlxtp_1 entered both libraries with a kit median of 29.4%.
    * - R2
      - A gmin of 1e-15 S distorts the 25 C states.
      - high
@@ -38,7 +38,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - high
      - A cell with a VPWR group of 1.0 nW and a VPB group of 0.5 nW for one ``when`` gave 1.0 nW in ``report_power`` with ``set_case_analysis``. For nor4_1's ``!A&!B&!C&D``, VPB carries 99.7% of the power.
      - One group per state, with ``related_pg_pin`` the primary power pin and the total from all sources as its value. The split by terminal stays in the results store.
-     - ``tests/test_liberty.py::test_one_leakage_group_per_state``, ``tests/test_liberty.py::test_opensta_reports_each_state_total`` on a fragment with test values, ``tests/test_leakage_spice.py::test_leak_writes_one_group_per_state_and_refuses_a_flagged_state`` on ebufn_2's measured states. In the sample run VPB carried 99.7% of ``!A&!B&!C&D`` as well. The ``report_power`` check of measured states is not built yet (``plan:opensta-report-power``).
+     - ``tests/test_report_power.py::test_ebufn_every_state_agrees`` and ``tests/test_report_power.py::test_nor4_every_state_agrees`` run ``report_power`` with ``set_case_analysis`` on every state of ebufn_2 and nor4_1, measured by the test's own ``lase leak`` run, and every state agreed with its stored total within 0.1%. ``tests/test_report_power.py::test_nwell_groups_are_dropped`` moves the n-well part into groups related to VPB and sees ``!A&!B&!C&D`` lose 99.7%. Also ``tests/test_liberty.py::test_one_leakage_group_per_state`` and ``tests/test_liberty.py::test_opensta_reports_each_state_total`` on a fragment with test values.
    * - R4
      - The n-well current was named junction leakage.
      - medium
@@ -86,7 +86,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - high
      - 68 states at three corners make 204 starts of 7 s, 24 minutes of CPU, repeated in signoff's fault copies.
      - One deck per cell and corner, with states set from the written ``when`` strings and ``reset`` before each ``op``. Decks name their files relative to the run folder, so copies hit the cache.
-     - Not built yet (``plan:second-simulation``). The leakage deck names its netlist relative to the run folder, and ``tests/test_spice.py::test_changed_netlist_changes_key`` covers the cache key. F3 binds this design.
+     - ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``, ``tests/test_verify.py::test_temperature_lost_to_reset_fails``, ``tests/test_verify.py::test_clean_library_passes``, ``tests/test_verify.py::test_exchanged_when_strings_are_caught``, ``tests/test_verify.py::test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not``, ``tests/test_verify.py::test_exchanged_when_strings_give_the_same_deck``, and the fault ``swapped_when``, caught in the signoff run. The benchmark report gives the CPU time of the second simulation.
    * - R12
      - signoff was budgeted at one minute.
      - high
@@ -104,7 +104,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - medium
      - 276 transients take 0.6 s each. A transient with abstol 1e-18 A fails at its first point.
      - One deck per cell and pin that saves only the source current, with the default abstol and gmin in transients and a budget row of its own.
-     - Not built yet (``plan:capacitance``). Only the leakage and gate current decks set abstol to 1e-18 A.
+     - ``tests/test_capacitance.py::test_decks_set_neither_abstol_nor_gmin``, ``tests/test_capacitance.py::test_transient_with_leakage_abstol_fails_at_its_first_point``, ``tests/test_capacitance.py::test_deck_raw_holds_only_time_and_the_ramp_current``, ``tests/test_capacitance.py::test_ideal_capacitors_within_one_percent``. The benchmark report has a row for the capacitance decks.
    * - R15
      - The whole CI was budgeted at 15 minutes.
      - medium
@@ -128,7 +128,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - measurement
      - ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` are zero in the combined models.
      - The documents say that gate leakage was not measured on sky130.
-     - The gate current report of the sample run gave zero ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` for ``nfet_01v8`` and ``pfet_01v8_hvt``, on and off. ``tests/test_leakage_spice.py::test_gate_current_report_reads_every_terminal``, and ``tests/test_leakage_spice.py::test_gate_current_report_sees_a_gate_leak``, which puts a 1e12 ohm resistor on a gate and finds its 1.8 pA.
+     - The gate current report of the sample run gave zero ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` for ``nfet_01v8``, ``pfet_01v8_hvt`` and ``special_nfet_01v8``, on and off, and the reference manual says that gate leakage was not measured on sky130. ``tests/test_leakage_spice.py::test_gate_current_report_reads_every_terminal``, and ``tests/test_leakage_spice.py::test_gate_current_report_sees_a_gate_leak``, which puts a 1e12 ohm resistor on a gate and finds its 1.8 pA.
    * - P4
      - An ``alter`` and ``op`` loop against one instance per state.
      - measurement
@@ -176,7 +176,7 @@ Findings made while building
      - A second instance with its output held spoils the open instance's convergence.
      - With the open instance and an instance holding its output in one deck, a2111oi_2 at 25 C gave state totals near -1e-7 W, and the gmin check flagged 13 states. The held instance's currents of up to milliamperes share the matrix with the open instance's femtoampere currents.
      - One instance per deck, with each output held through a resistor that is altered between 1e30 ohm and 1 ohm.
-     - The sample run, in which every state of the five sample cells moved by less than 0.3% between 1e-18 and 1e-21 S. ``tests/test_leakage_spice.py::test_nor4_states_pass_the_gmin_check``, ``tests/test_leakage_spice.py::test_ebufn_disabled_states_float_at_both_temperatures``.
+     - The sample run, in which every state of the six seed cells moved by less than 0.3% between 1e-18 and 1e-21 S. ``tests/test_leakage_spice.py::test_nor4_states_pass_the_gmin_check``, ``tests/test_leakage_spice.py::test_ebufn_disabled_states_float_at_both_temperatures``.
    * - F2
      - The kit's CDL cannot serve as the LVS reference.
      - The CDL of a2111oi_2 writes each two-finger stack as devices of m=2 that share one inner node, while the layout keeps two separate stacks. Against the CDL, netgen reported "Netlists do not match".
@@ -185,8 +185,8 @@ Findings made while building
    * - F3
      - ngspice's ``reset`` returns the temperature to 27 C.
      - In a deck of its own, a2111oi_2 with A1=0, A2=1, B1=1, C1=1 and D1=0 took 0.1347 pA from VGND at 25 C before a ``reset`` and 0.1412 pA after it, the value at 27 C, the models' nominal temperature. An earlier ``option temp`` is dropped.
-     - The second simulation must set the temperature again after each ``reset``. The leakage deck runs no ``reset``.
-     - Not built yet (``plan:second-simulation``).
+     - The second simulation sets the temperature again after each ``reset``, and a thermometer element records the temperature of each ``op``. The leakage deck runs no ``reset``.
+     - ``tests/test_verify.py::test_temperature_lost_to_reset_fails``, in which a deck with its ``option temp`` lines removed ran at 27 C and failed, and ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``.
    * - F4
      - liberty-parser 0.0.29 does not build on lark.
      - Its Liberty parser is a lexer and parser of its own, where the lase architecture assumed lark. lark is still installed with it and is used only by its boolean function module.

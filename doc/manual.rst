@@ -4,7 +4,7 @@ lase reference manual
 
 lase characterises the state-dependent leakage of standard cells and writes it as Liberty. This manual describes the parts that are built. The parts of the plan that are not built yet stand on the pending list, ``signoff/pending``, one row each, and CI prints that list before every run.
 
-Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, and ``lase leak --corner tt --temp 25,110`` of the five sample cells. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left. Both were last run by ``.ci/run`` on a clean clone, and gave the kit medians, libraries and signoff items quoted here.
+Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left. Both were last run by ``.ci/run`` on a clean clone, and gave the kit medians, libraries and signoff items quoted here.
 
 Design
 ======
@@ -35,6 +35,10 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - part of ``lase leak``
      - results store
      - ``build/results/functions.csv``
+   * - pin capacitance
+     - part of ``lase leak``
+     - extracted netlists, pin functions
+     - ``build/results/capacitance.csv``
    * - kit comparison
      - part of ``lase leak``
      - results store, shipped tt 25 C leakage tables
@@ -43,8 +47,12 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - ``lase merge``, also run by ``lase leak``
      - fragments of one corner
      - ``build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib``
+   * - second simulation
+     - ``lase verify``
+     - written libraries, extracted netlists with a passing LVS record, device models, cell table
+     - ``build/verify/states.csv``, exit status 1 on any state that misses
 
-Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. Pin capacitance, latch states, the per-state second simulation, the Liberty tools ``parse``, ``subset`` and ``write``, ``minstate``, ``fit``, ``predict``, ``scale`` and ``estimate`` are planned stages that are not built yet.
+Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. The Liberty tools ``parse``, ``subset`` and ``write``, ``minstate``, ``fit``, ``predict``, ``scale`` and ``estimate`` are planned stages that are not built yet.
 
 Kit record
 ----------
@@ -135,7 +143,7 @@ In the sample run ``lase lvs`` matched all six seed cells.
 lase leak
 ---------
 
-``lase leak [CELL...]`` simulates every state of each cell at every temperature, writes the results store, derives the pin functions, compares each cell with the kit, and writes Liberty for the cells that pass. With no cell named it runs the five sample cells nor4_1, a2111oi_2, mux2i_1, clkinv_8 and ebufn_2. A cell named twice, short or full, is run once.
+``lase leak [CELL...]`` simulates every state of each cell at every temperature, writes the results store, derives the pin functions, compares each cell with the kit, and writes Liberty for the cells that pass. With no cell named it runs the six seed cells nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1. A cell named twice, short or full, is run once.
 
 .. list-table:: Options of lase leak
    :header-rows: 1
@@ -145,7 +153,7 @@ lase leak
      - default
      - meaning
    * - ``CELL...``
-     - the sample cells
+     - the six seed cells
      - cells to characterise, each with an extracted netlist
    * - ``--corner``
      - ``tt``
@@ -165,7 +173,9 @@ lase leak
 
 Temperatures and the supply are taken only as plain decimal numbers, such as ``-40``, ``1.8`` or ``.5``. An exponent, ``inf``, ``nan`` and Python's digit separator (``1_8``, which Python's own number reader takes as 18) are refused in one line. A negative temperature is taken as a value, although it starts with a minus sign.
 
-A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). The command refuses a cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a storage element, because latch states are not built yet. It also refuses an unknown cell and a cell without an extracted netlist.
+A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). A cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a latch is swept through its latch states (see Latch). The command refuses a cell listed there as another kind of storage element, an unknown cell and a cell without an extracted netlist.
+
+Besides the leakage decks, every run measures the capacitance of every input, and of every three-state output in the states where it floats (see Pin capacitance). With ``--from-store`` the capacitance comes from ``build/results/capacitance.csv`` and every pin that Liberty needs must be there.
 
 A run is all or nothing. Every file that it writes to the results store, and every fragment, is prepared and checked first, and nothing is written until every check has passed (see Results store). A run that fails, on a level or function check, a flagged state that would enter Liberty or a refused value, therefore leaves the store, the fragments and the libraries as they were. The kit comparison report is written just before the store, so a ``--reports`` folder that cannot be written leaves the store as it was too. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
 
@@ -212,6 +222,32 @@ Every cell of every fragment is checked before anything is written, and a refusa
 
 The output is written to a temporary file beside it and then renamed, so a failed write leaves an earlier library whole. ``-o`` naming a folder, or a path under a file, is refused in one line.
 
+lase verify
+-----------
+
+``lase verify [LIBRARY...]`` is the second simulation. It simulates every state of every cell in the written libraries again, from the ``when`` strings read back from each file, and compares each state's power with the Liberty value. With no library named it reads every ``build/lib/*/*.lib``. ``make sample`` runs it after ``lase leak``, so CI fails on a miss.
+
+.. list-table:: Options of lase verify
+   :header-rows: 1
+   :widths: 25 75
+
+   * - option
+     - meaning
+   * - ``LIBRARY...``
+     - Liberty files to check, by default every ``build/lib/*/*.lib``
+   * - ``--corner``
+     - process, which selects the section of the model library (default ``tt``). A library whose corner name holds another process is refused.
+
+Everything the deck needs comes from the library and not from the leakage code. The temperature is the header's ``nom_temperature``, which must equal that of the default operating conditions. Each supply takes the voltage that the ``voltage_map`` gives its pg pin's ``voltage_name``, and an input held high takes the voltage of the primary power pin. Values are converted with the header's ``leakage_power_unit``. Each cell's netlist is ``build/extracted/CELL.spice`` and needs a passing LVS record for its present content.
+
+Each ``when`` string is parsed and must be true for exactly one assignment of the cell's inputs, and for a latch also of its output, which names the stored value. A string that sets no state or several, two strings that set the same state, a state of the cell that no group names, and a group whose ``related_pg_pin`` is not the primary power pin each fail the command.
+
+Each cell at each corner gets one deck, which loads the models once. The deck runs the states in the order of their input bits, not in the order of the file, so a library whose ``when`` strings are exchanged gives the same deck and is judged from the cache. Before each ``op`` it runs ``reset``, then sets the temperature with ``option temp`` and every source with ``alter``, because ``reset`` drops both (see Reset hazard). A thermometer element, a behavioural source whose voltage is the simulation temperature, records the temperature at which each ``op`` ran, and a state that ran at another temperature than the corner's fails the command. gmin and abstol are those of the leakage deck. Outputs are left open, as for the value written to Liberty. A latch takes one deck per stored value, because a ``.nodeset`` holds for every analysis of a run (see Latch), and its output must rest within 10% of the stored value's rail in every state.
+
+The power of a state is the sum of V times I over every source, as in the leakage deck. A state agrees when the simulated power differs from the Liberty value by at most 1% of the Liberty value or by 1e-18 A times the supply, whichever is larger. The command prints one line per cell and corner with the count of states and the worst relative error, writes every state with both values to ``build/verify/states.csv``, and exits with status 1 on any miss, printing ``miss:`` with the cell, corner, ``when`` string, both values and the error for each.
+
+In the sample run ``lase verify`` checked the 20 states of ebufn_2 and dlxtp_1 at ``tt_025C_1v80`` and ``tt_110C_1v80``. The worst error was 0.0022%, for dlxtp_1's ``!D&!GATE&Q`` at 25 C.
+
 Leakage method
 ==============
 
@@ -219,6 +255,8 @@ States
 ------
 
 A state of a combinational cell is one assignment of its inputs, so a cell with N inputs has 2^N states. Its label is the input bits in the CDL's input order, such as ``1100`` for nor4_1 with A=1, B=1, C=0 and D=0, and its ``when`` string is the full minterm in the kit's style, ``A&B&!C&!D``.
+
+A state of a latch is an assignment of its inputs and of its stored value. dlxtp_1 has six, GATE=1 with D=0 and D=1, and GATE=0 with D=0 and D=1 for each stored value. Its label adds the stored value after the input bits, such as ``10_1`` for D=1, GATE=0 and a stored 1, and its ``when`` string names the output at the stored value, ``D&!GATE&Q``, as the kit's own library does.
 
 The leakage deck
 ----------------
@@ -281,6 +319,8 @@ In the sample run no state was flagged. The largest shift of each cell's open st
      - 0.015%
    * - ebufn_2
      - 0.007%
+   * - dlxtp_1
+     - 0.003%
 
 Power and its parts
 -------------------
@@ -375,6 +415,83 @@ Pin directions come from the kit's CDL, with the supply pins taken out, and area
      - ``(A)``
      - ``(TE_B)``
 
+A latch's output is not derived. dlxtp_1's Q takes the function ``IQ`` of its ``latch`` group from the cell table, and every one of its states must find Q at the stored value (see Latch).
+
+Pin capacitance
+===============
+
+The capacitance of a pin is the charge that an ideal ramp source delivers into it over one edge, divided by the swing. It is measured for rise and fall separately, in every side state, which is every assignment of the cell's other inputs, and for a latch with each stored value. A three-state output is measured in the states where it floats, so ebufn_2's Z is measured with TE_B=1 and A at 0 and at 1.
+
+Each pin of a cell gets one transient deck, and a latch's pin one deck per stored value, with the latch's ``.nodeset``. The deck loads the models once, sets the other inputs by DC sources, leaves every other output open, and loops over the temperatures and the side states inside ``.control``. It saves only the ramp source's current.
+
+.. list-table:: Capacitance deck settings
+   :header-rows: 1
+   :widths: 30 70
+
+   * - setting
+     - value
+   * - ramp
+     - 0 V to VDD in 100 ps from 0.1 ns, back to 0 V in 100 ps from 2.1 ns, run to 4.1 ns
+   * - time step
+     - ``tran 5p 4.1n 0 5p``, at most 5 ps
+   * - abstol, gmin, reltol
+     - ngspice defaults. An abstol of 1e-18 A, the leakage deck's value, stops a transient at its first point.
+   * - saved vector
+     - the ramp source's current
+   * - threads
+     - one per ngspice run
+
+The charge of each edge is the trapezoidal integral of the source's current from the start of that edge to the start of the next, 2 ns later. A node that the edge cuts off behind a transistor that turns off goes on moving by subthreshold current, so the pin current decays slowly and a longer window adds a little charge. The window is therefore part of the definition, and each row keeps the share of its charge that came in the last half of its window as ``tail``. A share over 5%, which a driven pin or a steady current gives, fails the command, as does an edge that delivers no positive charge. In the sample run the largest share was 1.4%, on ebufn_2's Z.
+
+Liberty gets ``rise_capacitance`` and ``fall_capacitance`` as the means over the side states, and ``capacitance`` as the mean of the two, in the header's ``capacitive_load_unit``.
+
+.. list-table:: Pin capacitance in the sample run, tt_025C_1v80, fF
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - cell
+     - pin
+     - rise
+     - fall
+     - capacitance
+   * - nor4_1
+     - A, B, C, D
+     - 2.256, 2.298, 2.175, 1.787
+     - 2.256, 2.279, 2.151, 1.784
+     - 2.256, 2.288, 2.163, 1.785
+   * - a2111oi_2
+     - A1, A2, B1, C1, D1
+     - 4.572, 4.232, 4.244, 4.296, 3.425
+     - 4.565, 4.211, 4.243, 4.271, 3.421
+     - 4.568, 4.222, 4.244, 4.283, 3.423
+   * - mux2i_1
+     - A0, A1, S
+     - 2.062, 2.235, 4.812
+     - 2.079, 2.251, 4.805
+     - 2.070, 2.243, 4.809
+   * - clkinv_8
+     - A
+     - 22.147
+     - 22.153
+     - 22.150
+   * - ebufn_2
+     - A, TE_B, Z
+     - 2.004, 4.173, 4.809
+     - 2.005, 4.178, 4.582
+     - 2.004, 4.176, 4.696
+   * - dlxtp_1
+     - D, GATE
+     - 2.044, 1.982
+     - 2.045, 1.983
+     - 2.044, 1.983
+
+Rise and fall differ little, because an edge between two DC states moves the same charge both ways unless it leaves a node at another voltage than where it started. ebufn_2's Z with A=1 differs most, because its fall leaves an inner node of the disabled driver near the threshold voltage. At 110 C the values were 0% to 7% higher.
+
+Second method
+-------------
+
+The AC admittance at mid-rail checks one pin. The pin is held at VDD/2 with 1 V of AC on it, and its capacitance is the imaginary part of the source's current over 2 pi f at 1 MHz, where every pin swept was flat within 0.05% from 300 kHz to 3 MHz. For ebufn_2's A with TE_B=1 it gave 2.051 fF against 2.004 fF by the ramp, 2.3% apart, within the 10% bound (``tests/test_capacitance.py::test_transient_against_admittance_at_mid_rail``). At mid-rail an input whose stage is switching carries Miller gain, and gate and junction capacitance vary with bias, so the two methods agree only on a pin whose stage has already switched at VDD/2. Runs of the same comparison on other pins found nor4_1's A with B=1 9.2% apart, clkinv_8's A by 19% and ebufn_2's Z by 13% and 17.5%, and these pins are not used for the check.
+
 Results store
 =============
 
@@ -392,6 +509,8 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
      - the corner and its parts
    * - ``state``, ``when``
      - state label and ``when`` string
+   * - ``stored``
+     - a latch state's stored value, empty for a combinational cell
    * - ``condition``
      - ``open``, or ``hold0_OUT`` or ``hold1_OUT`` for an output OUT held at 0 V or VDD
    * - ``in_PIN``
@@ -421,6 +540,8 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
      - ``kit``, ``cell``, ``corner``, ``median_error``, ``passed`` of every cell compared with the kit, the latest comparison of each cell
    * - ``gate_current.csv``
      - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``, ``gate_source`` of each device model, biased on and off, the latest run of each model
+   * - ``capacitance.csv``
+     - ``kit``, ``cell``, ``corner``, ``process``, ``temperature``, ``vdd``, ``pin``, ``side``, ``stored``, ``edge``, ``charge`` in C, ``swing`` in V, ``capacitance`` in F, ``tail`` and ``cache_key`` of every edge of every measured pin in every side state
 
 Lock and replacement
 --------------------
@@ -449,7 +570,9 @@ Before any open row reaches the function check, the kit comparison or Liberty, i
      - on failure
    * - every measured figure it needs is a finite number
      - the command fails, naming the column
-   * - every input bit is 0 or 1, and the ``when`` string is the one that the bits give
+   * - every input bit is 0 or 1, and the ``when`` string is the one that the bits give, with the stored value of a latch
+     - the command fails
+   * - a latch row has a stored value of 0 or 1 and its output at that level, and a combinational row has none
      - the command fails
    * - ``power_total`` is the sum of the five power parts, within 1e-9 of the sum
      - the command fails
@@ -458,7 +581,7 @@ Before any open row reaches the function check, the kit comparison or Liberty, i
    * - each output's level, from ``v_OUT``, ``held_OUT`` and the supply
      - the stored level is replaced, and a voltage outside the bands fails the command
 
-Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because it moves by far more than 1% against its check total.
+Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. Capacitance rows pass the checks of a fresh run too. Each must hold a finite positive charge, swing and capacitance, the capacitance must be the charge over the swing, every side state must have both edges, and every input and three-state output of every cell must have rows at every corner that Liberty is written for. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because it moves by far more than 1% against its check total.
 
 Liberty output
 ==============
@@ -481,14 +604,25 @@ Each cell at each corner is written as a fragment of at most 50,000 bytes, whose
      - one group per state, with the state's ``when``, ``related_pg_pin`` VPWR, and the total power from all sources as its ``value``
    * - ``pg_pin``
      - VPWR (``primary_power``, bias pin VPB), VGND (``primary_ground``, bias pin VNB), VPB (``nwell``), VNB (``pwell``)
+   * - ``latch``
+     - for a latch, the variables ``IQ`` and ``IQ_N`` with ``data_in`` and ``enable`` from the cell table
    * - ``pin``
-     - direction, and for an output its ``function`` and ``three_state``, with ``related_power_pin`` VPWR and ``related_ground_pin`` VGND
+     - direction, ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` for an input or a three-state output, and for an output its ``function`` and ``three_state``, with ``related_power_pin`` VPWR and ``related_ground_pin`` VGND
 
-Values are in the header's ``leakage_power_unit`` (1 nW for sky130_fd_sc_hd) with ten significant digits. Every group names the primary power pin and carries the total, because OpenSTA 3.1 sums only groups whose pin is primary power and would drop a group related to VPB without a word. The split by terminal stays in the results store. Pin capacitance and timing arcs are not written yet.
+Values are in the header's ``leakage_power_unit`` (1 nW for sky130_fd_sc_hd) with ten significant digits. Every group names the primary power pin and carries the total, because OpenSTA 3.1 sums only groups whose pin is primary power and would drop a group related to VPB without a word. The split by terminal stays in the results store. Capacitance is in the header's ``capacitive_load_unit`` (1 pF). Timing arcs are not written yet.
 
-The writer refuses a cell with no state, a ``when`` written twice, an expression that names a pin the cell lacks, a negative or non-finite value, a non-positive area, and a fragment over the size limit.
+The writer refuses a cell with no state, a ``when`` written twice, an expression that names a pin the cell lacks, a negative or non-finite value, a capacitance that is not a positive rise and fall pair, latch variables that are not two names apart from the pins, a non-positive area, and a fragment over the size limit. Merge refuses the same in a fragment it reads.
 
-In the sample run the libraries of ``tt_025C_1v80`` and ``tt_110C_1v80`` each held ebufn_2 alone, the only sample cell within the kit comparison bound.
+In the sample run the libraries of ``tt_025C_1v80`` and ``tt_110C_1v80`` each held ebufn_2 and dlxtp_1, the two seed cells within the kit comparison bound.
+
+Power in OpenSTA
+----------------
+
+``lase/decks/leakage_power.tcl`` checks that OpenSTA's ``report_power`` reads a written library's leakage as lase means it. ``lase/reportpower.py`` writes a one-cell Verilog netlist, with the cell's pins as ports, and a list of states with their totals from the results store, not from the library, and runs ``sta`` on the script. For each state the script sets every input with ``set_case_analysis``, checks that each value reached the instance pin, reads the design's total leakage from ``report_power -format json -digits 10``, and compares it with the state's total within 0.1%. It prints one line per state and exits with status 1 on any miss. The wrapper fails on an unparsed line, a missing state or summary, or an exit status that disagrees with the lines.
+
+OpenSTA 3.1 does not compute the power again after ``unset_case_analysis`` alone, so the script reads the power only after every input of the next state is set. With an input left unset it reports ``cell_leakage_power`` rather than a state.
+
+``tests/test_report_power.py`` runs it on every state of ebufn_2, from the library that ``lase leak`` writes, and of nor4_1, from a library that the test writes from the store with lase's writer, since nor4_1 is left out of the product libraries. In its runs every state of both cells agreed within 1e-7, which fits OpenSTA holding power in single precision. With each state's n-well part moved into a group related to VPB, ``report_power`` gave nor4_1's ``!A&!B&!C&D`` 8.23e-15 W against 2.708e-12 W, so 99.7% was dropped, and 15 of the 16 states failed.
 
 Kit comparison
 ==============
@@ -525,6 +659,12 @@ The error of a state is its total less the shipped value, relative to the shippe
      - 4
      - 22.8%
      - yes
+   * - dlxtp_1
+     - 6
+     - 29.4%
+     - yes
+
+dlxtp_1's median lies 0.6 points inside the bound, and its worst state, ``D&!GATE&!Q``, is 43.0% above the shipped value.
 
 Cache and runner
 ================
@@ -575,18 +715,18 @@ The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signe
      - the locked limits file is unchanged and included
    * - logic
      - pass
-     - ebufn_2's Z at both corners
+     - ebufn_2's Z and dlxtp_1's Q at both corners
    * - liberty
      - open
-     - the four cells left out by the kit comparison, dlxtp_1, and the corner ``tt_085C_1v65`` with no library, all on the pending list
+     - the four cells left out by the kit comparison and the corner ``tt_085C_1v65`` with no library, all on the pending list
    * - arcs
      - pass
-     - ebufn_2's leakage items at both corners
+     - 21 items, the leakage and input capacitance of ebufn_2 and dlxtp_1 at both corners
    * - faults
      - pass
-     - 3 of 3 caught
+     - 4 of 4 caught
 
-The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. signoff compares leakage only roughly, and the finer check, the per-state second simulation, is not built yet.
+The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. For ebufn_2's A at the same corner it printed "capacitance is 2.004 fF; charge over swing in ngspice is 2.003 to 2.005 fF". signoff compares leakage and capacitance only within a factor of 1.35. The finer check of leakage is ``lase verify``. signoff does not measure ebufn_2's Z, whose capacitance is checked by no second method.
 
 A fault's build never simulates. It edits a source or a built file, and rewrites Liberty from the results store where Liberty is involved.
 
@@ -606,12 +746,16 @@ A fault's build never simulates. It edits a source or a built file, and rewrites
      - the first ``nfet_01v8`` of nor4_1's extracted netlist has its length doubled, from 0.15 to 0.3
      - ``tests/faults/nor4_1_nmos_length.py``
      - ``lase lvs``, which prints ``nor4_1: mismatch`` and exits with status 1. It was caught in the signoff run.
+   * - ``swapped_when``
+     - the ``when`` strings of each cell's lowest and highest leakage states exchanged by the Liberty writer
+     - ``tests/faults/swapped_when.patch`` applied to ``lase/liberty.py`` in a copy, then ``lase leak --from-store``
+     - ``lase verify``, which then prints "states miss 1%" and exits with status 1. It was caught in the signoff run.
    * - ``store_lock_on_replaced_file``
      - the results store's lock taken on ``leakage.csv``, the file that each commit replaces, instead of on ``.lock``
      - ``tests/faults/store_lock_on_replaced_file.patch`` applied to ``lase/store.py`` in a copy
      - ``tests/test_store.py::test_every_locked_write_of_two_processes_is_kept``, which then prints "rows kept" with fewer rows than were written. It was caught in the signoff run.
 
-nor4_1's four NMOS are in parallel and its PMOS form the stack, so the length fault sits on one of the parallel NMOS. It is caught although nor4_1 is in no library, because ``lase lvs`` reads every extracted netlist. The planned fault of a swapped pair of ``when`` strings, caught by the second simulation, is not built yet.
+nor4_1's four NMOS are in parallel and its PMOS form the stack, so the length fault sits on one of the parallel NMOS. It is caught although nor4_1 is in no library, because ``lase lvs`` reads every extracted netlist. The swapped pair is caught because ``lase verify`` sets each state from the written ``when`` string, not from the writer's table. Its deck runs the states in bit order, so the copy's decks are those of the clean build and come from the cache.
 
 Special cases
 =============
@@ -656,14 +800,18 @@ At 110 C both rest voltages lie inside the 10% band of a rail, so a voltage rule
 Gate current
 ------------
 
-``lase leak`` reports whether the loaded models produce any gate current. It biases each device model found in the extracted netlists fully on and fully off at the nominal temperature, at the width and length of its first use, reads ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` from the operating point, and writes them with the gate source's current to ``build/results/gate_current.csv``. In the sample run all of them were zero for ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt``, on and off. The sky130 combined models produce no gate current, so gate leakage was not measured on sky130. The gate part of the power covers input sources all the same, for kits whose models have gate current.
+``lase leak`` reports whether the loaded models produce any gate current. It biases each device model found in the extracted netlists fully on and fully off at the nominal temperature, at the width and length of its first use, reads ``igs``, ``igd``, ``igb``, ``igcs`` and ``igcd`` from the operating point, and writes them with the gate source's current to ``build/results/gate_current.csv``. In the gate current report of the sample run, ``build/results/gate_current.csv``, all of them and the gate source's current were zero for ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8_hvt`` and ``sky130_fd_pr__special_nfet_01v8``, on and off. The sky130 combined models produce no gate current, so gate leakage was not measured on sky130. The gate part of the power covers input sources all the same, for kits whose models have gate current.
 
 Reset hazard
 ------------
 
-ngspice's ``reset`` returns the temperature to 27 C, the models' nominal temperature, and drops an earlier ``option temp``. In a deck of its own on the same machine, a2111oi_2 with A1=0, A2=1, B1=1, C1=1 and D1=0 took 0.1347 pA from VGND at 25 C before a ``reset`` and 0.1412 pA after it, the value at 27 C. The leakage deck runs no ``reset``. The per-state second simulation, which runs ``reset`` before each ``op``, must set the temperature again after each ``reset``.
+ngspice's ``reset`` returns the temperature to 27 C, the models' nominal temperature, and drops an earlier ``option temp``. In a deck of its own on the same machine, a2111oi_2 with A1=0, A2=1, B1=1, C1=1 and D1=0 took 0.1347 pA from VGND at 25 C before a ``reset`` and 0.1412 pA after it, the value at 27 C. The leakage deck runs no ``reset``. ``lase verify``, which runs ``reset`` before each ``op``, sets the temperature again after each ``reset`` and records the temperature of each ``op`` with a thermometer element. A ``.nodeset`` and the deck's ``.option gmin`` survive ``reset``.
 
-Storage elements
-----------------
+Latch
+-----
 
-The cell table ``cells/sky130_fd_sc_hd.toml`` lists storage elements and their storage nodes only. ``lase leak`` refuses a cell listed there, so dlxtp_1 is extracted and checked by ``lase lvs`` but not characterised. Latch states are on the pending list.
+The cell table ``cells/sky130_fd_sc_hd.toml`` lists storage elements and their storage nodes only. dlxtp_1's entry gives its kind, ``latch``, its ``enable`` GATE, its ``data_in`` D, its ``output`` Q, and its storage nodes ``a_560_47#`` and ``a_713_21#``, the names in the extracted netlist. The first node rests at Q's level and the second at its complement. ``lase leak`` refuses an entry whose pins are not the cell's inputs and output, or whose nodes the netlist does not hold.
+
+A latch cannot be swept through its hold states by ``alter`` and ``op``, because each ``op`` starts afresh, nor by a DC sweep, in which the solver loses the stored 1. Each stored value therefore gets a deck of its own, with ``.nodeset`` on the two storage nodes, which every ``op`` of the run starts from. The deck of a stored value sweeps the three states that hold it: GATE=0 with D=0 and D=1, and GATE=1 with D equal to the stored value. Q is read in every state, and a state whose Q is not at the stored value fails the command. A ``.nodeset`` holds for every analysis of a run, so the capacitance decks and the second simulation also take one deck per stored value.
+
+In the sample run every one of dlxtp_1's 12 states at 25 C and 110 C found Q within 1 mV of its rail. ``tests/test_leakage_spice.py::test_latch_with_its_nodeset_reversed_holds_the_other_value_and_fails_the_run`` swaps the two nodes, finds Q at the other rail in every hold state, and sees the command fail.

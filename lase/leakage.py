@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from lase import kitcheck, liberty, logic, lvs, states
+from lase import capacitance, kitcheck, liberty, logic, lvs, states
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
 from lase.spice import Deck, run_decks
@@ -501,9 +501,10 @@ def run(args) -> int:
     # every check has passed, so a run that fails leaves the store and the libraries as they were.
     with Store(build / "results") as store:
         if fresh is not None:
-            rows, gate_frame = fresh
+            rows, gate_frame, capacitance_rows = fresh
             store.stage("leakage.csv", pd.DataFrame(rows, index=[0] * len(rows)))
             store.stage("gate_current.csv", gate_frame)
+            store.stage("capacitance.csv", pd.DataFrame(capacitance_rows))
         path = store.path("leakage.csv")
         frame = select(store.read("leakage.csv"), path, kit, names, corners)
         frame = checked(frame, cells, path, latches)
@@ -517,7 +518,12 @@ def run(args) -> int:
             store.stage("kitcheck.csv", summary)
         else:
             excluded = earlier_verdicts(store.read("kitcheck.csv"), store.path("kitcheck.csv"), kit, names)
-        libraries = prepare_libraries(kit, args.corner, frame, cells, latches, functions, excluded, temperatures, vdd)
+        capacitances = pin_capacitances(
+            store.read("capacitance.csv"), store.path("capacitance.csv"), kit, cells, functions, corners
+        )
+        libraries = prepare_libraries(
+            kit, args.corner, frame, cells, latches, functions, capacitances, excluded, temperatures, vdd
+        )
         # the report goes first, so that a --reports that cannot be written leaves the store as it was
         if comparisons:
             write_kit_report(kit, comparisons, nominal_corner, Path(args.reports), path)
@@ -527,12 +533,19 @@ def run(args) -> int:
 
 
 def simulate(kit, process, cells, latches, voltages, vdd, temperatures, nominal_temperature, build) -> tuple:
-    """Rows of every state of the cells and the gate current report, from one run of their decks."""
+    """Rows of every state of the cells, the gate current report and the capacitance rows of every measured pin.
+
+    The inputs' capacitance decks run beside the leakage decks. A three-state output is measured in the
+    states where it floats, which the fresh leakage rows give, so its decks run after them.
+    """
     for _, netlist in cells:
         lvs.require_match(build, netlist)
     jobs = []
+    inputs = []
     for cell, netlist in cells:
         latch = latches.get(cell.name)
+        pins = capacitance.measured_pins(cell)
+        inputs += capacitance.capacitance_decks(kit, process, cell, netlist, voltages, vdd, temperatures, pins, latch)
         if latch is None:
             jobs.append(leakage_deck(kit, process, cell, netlist, voltages, vdd, temperatures))
             continue
@@ -540,16 +553,51 @@ def simulate(kit, process, cells, latches, voltages, vdd, temperatures, nominal_
             jobs.append(leakage_deck(kit, process, cell, netlist, voltages, vdd, temperatures, latch, stored))
     models = device_models([netlist for _, netlist in cells])
     gate = gate_current_deck(kit, process, models, vdd, nominal_temperature)
-    results = run_decks([job.deck for job in jobs] + [gate], build / "cache", label="leakage decks")
-    gate_frame, largest = gate_current_report(models, results[-1])
+    decks = [job.deck for job in jobs] + [gate] + [job.deck for job in inputs]
+    results = run_decks(decks, build / "cache", label="leakage and capacitance decks")
+    gate_frame, largest = gate_current_report(models, results[len(jobs)])
     verdict = "none" if largest == 0.0 else f"largest {largest:.3g} A"
     print(f"gate current of the loaded models ({', '.join(sorted(models))}): {verdict}")
     rows = []
     for job, result in zip(jobs, results):
         rows += measure(kit, process, job, result, voltages, vdd)
-    cached = sum(result.cached for result in results)
-    print(f"{len(results)} decks, {cached} from the cache")
-    return rows, gate_frame
+
+    # three-state outputs
+    corners = [corner_name(process, temperature, vdd) for temperature in temperatures]
+    nominal_corner = corner_name(process, nominal_temperature, vdd)
+    functions = cell_functions(pd.DataFrame(rows), cells, latches, corners, temperatures, nominal_corner, vdd)
+    outputs = []
+    for cell, netlist in cells:
+        floating = {pin: function.three_state for pin, function in functions[cell.name].items() if function.three_state}
+        if floating:
+            pins = {pin: sides for pin, sides in capacitance.measured_pins(cell, floating).items() if pin in floating}
+            outputs += capacitance.capacitance_decks(kit, process, cell, netlist, voltages, vdd, temperatures, pins)
+    output_results = run_decks([job.deck for job in outputs], build / "cache", label="three-state output decks") if outputs else []
+    capacitance_rows = []
+    for job, result in zip(inputs + outputs, results[len(jobs) + 1 :] + output_results):
+        capacitance_rows += capacitance.measure(job, result)
+    every = results + output_results
+    print(f"{len(every)} decks, {sum(result.cached for result in every)} from the cache")
+    return rows, gate_frame, capacitance_rows
+
+
+def pin_capacitances(frame, path: Path, kit: Kit, cells: list, functions: dict, corners: list) -> dict:
+    """Rise and fall capacitance of every input and three-state output of the cells at each corner, in farads."""
+    missing = f"run lase leak without --from-store first, so that {path} holds them"
+    if frame is None:
+        raise LaseError(f"results store {path} does not exist; {missing}")
+    names = [cell.name for cell, _ in cells]
+    frame = frame[(frame["kit"] == kit.name) & frame["cell"].isin(names) & frame["corner"].isin(corners)]
+    figures = capacitance.pin_figures(frame) if not frame.empty else {}
+    chosen = {}
+    for cell, _ in cells:
+        pins = cell.pins("input") + [pin for pin, function in functions[cell.name].items() if function.three_state]
+        for corner in corners:
+            for pin in pins:
+                if (cell.name, corner, pin) not in figures:
+                    raise LaseError(f"no capacitance of {cell.name} pin {pin} at {corner}; {missing}")
+                chosen[(cell.name, corner, pin)] = figures[(cell.name, corner, pin)][:2]
+    return chosen
 
 
 def report_floor(frame: pd.DataFrame) -> None:
@@ -674,7 +722,7 @@ def earlier_verdicts(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: li
     return excluded
 
 
-def prepare_libraries(kit, process, frame, cells, latches, functions, excluded, temperatures, vdd) -> list:
+def prepare_libraries(kit, process, frame, cells, latches, functions, capacitances, excluded, temperatures, vdd) -> list:
     """Every fragment of the run as (corner, header, cell data or None for a cell left out), checked before any is written."""
     areas = read_lef_areas(kit.path(kit.lef))
     prepared = []
@@ -705,6 +753,7 @@ def prepare_libraries(kit, process, frame, cells, latches, functions, excluded, 
                         direction,
                         function=function.function if function else None,
                         three_state=function.three_state if function else None,
+                        capacitance=capacitances.get((cell.name, corner, pin)),
                     )
                 )
             data = liberty.CellData(

@@ -47,6 +47,11 @@ TABLES = {
         keys=("kit", "cell"), order=("kit", "cell"), text=("kit", "cell", "corner"), flags=("passed",)
     ),
     "gate_current.csv": Table(keys=("model", "bias"), order=("model", "bias"), text=("model", "bias")),
+    "capacitance.csv": Table(
+        keys=("kit", "cell", "corner"),
+        order=("kit", "cell", "corner", "pin", "stored", "side", "edge"),
+        text=("kit", "cell", "corner", "process", "pin", "side", "edge", "cache_key"),
+    ),
 }
 
 

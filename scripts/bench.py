@@ -6,10 +6,15 @@ import tempfile
 import time
 from pathlib import Path
 
+from lase import capacitance, leakage, liberty
+from lase.kits import corner_name, get_kit
+from lase.spice import run_decks
+from lase.store import read_table
+
 ROOT = Path(__file__).resolve().parent.parent
 BIN = Path(sys.executable).parent
-SAMPLE = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2"]
-SEED = SAMPLE + ["dlxtp_1"]
+TEMPERATURES = [25.0, 110.0]
+SEED = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2", "dlxtp_1"]
 
 
 def timed(command: list, cwd: Path) -> tuple:
@@ -25,6 +30,65 @@ def timed(command: list, cwd: Path) -> tuple:
     return wall, cpu
 
 
+def timed_decks(decks: list, cache: Path) -> tuple:
+    """Run decks in this process and return the wall time and the CPU time of their ngspice runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.perf_counter()
+    results = run_decks(decks, cache, label="bench")
+    wall = time.perf_counter() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if any(result.cached for result in results):
+        sys.exit("bench: a deck came from the cache, so its CPU time would be missed")
+    return wall, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def deck_groups(build: Path) -> list:
+    """The leakage decks of the combinational cells and of the latch, and the inputs' capacitance decks."""
+    kit = get_kit("sky130_fd_sc_hd")
+    voltages = leakage.supply_voltages(kit, liberty.read_header(kit), 1.8)
+    cells = leakage.load_cells(kit, [kit.full_name(name) for name in SEED], build)
+    latches = leakage.find_latches(kit, cells)
+    combinational, latch_decks, pins = [], [], []
+    for cell, netlist in cells:
+        latch = latches.get(cell.name)
+        arguments = (kit, "tt", cell, netlist, voltages, 1.8, TEMPERATURES)
+        if latch is None:
+            combinational.append(leakage.leakage_deck(*arguments).deck)
+        else:
+            latch_decks += [leakage.leakage_deck(*arguments, latch, stored).deck for stored in (0, 1)]
+        jobs = capacitance.capacitance_decks(*arguments, capacitance.measured_pins(cell), latch)
+        pins += [job.deck for job in jobs]
+    return [
+        (f"leakage decks of the five combinational cells ({len(combinational)} decks)", combinational),
+        (f"latch decks of dlxtp_1, one per stored value ({len(latch_decks)} decks)", latch_decks),
+        (f"capacitance decks of every input, one per cell and pin ({len(pins)} decks)", pins),
+    ]
+
+
+def every_cell_library(build: Path, folder: Path) -> list:
+    """Libraries of all six cells from the store, none left out, so that the second simulation is timed on six cells."""
+    kit = get_kit("sky130_fd_sc_hd")
+    cells = leakage.load_cells(kit, [kit.full_name(name) for name in SEED], build)
+    latches = leakage.find_latches(kit, cells)
+    corners = [corner_name("tt", temperature, 1.8) for temperature in TEMPERATURES]
+    path = build / "results" / "leakage.csv"
+    frame = leakage.select(read_table(path), path, kit, [cell.name for cell, _ in cells], corners)
+    frame = leakage.checked(frame, cells, path, latches)
+    functions = leakage.cell_functions(frame, cells, latches, corners, TEMPERATURES, corners[0], 1.8)
+    stored = read_table(build / "results" / "capacitance.csv")
+    capacitances = leakage.pin_capacitances(stored, build / "results" / "capacitance.csv", kit, cells, functions, corners)
+    prepared = leakage.prepare_libraries(kit, "tt", frame, cells, latches, functions, capacitances, {}, TEMPERATURES, 1.8)
+    libraries = []
+    for corner in corners:
+        fragments = []
+        for _, header, name, data in (entry for entry in prepared if entry[0] == corner):
+            fragments.append(folder / corner / f"{name}.lib")
+            liberty.write_fragment(header, data, fragments[-1], "written by scripts/bench.py for timing only")
+        libraries.append(folder / f"{corner}.lib")
+        liberty.merge(fragments, libraries[-1])
+    return libraries
+
+
 def main() -> int:
     lase = str(BIN / "lase")
     rows = []
@@ -33,12 +97,19 @@ def main() -> int:
         reports = Path(scratch) / "reports"
         rows.append(("extraction of the six seed cells", *timed([lase, "--build", str(build), "extract", *SEED], ROOT)))
         rows.append(("lase lvs of the six seed cells", *timed([lase, "--build", str(build), "lvs"], ROOT)))
-        leak = [lase, "--build", str(build), "leak", "--temp", "25,110", "--reports", str(reports), *SAMPLE]
-        rows.append(("leakage of the five sample cells, empty cache", *timed(leak, ROOT)))
+        for name, decks in deck_groups(build):
+            rows.append((f"{name}, empty cache", *timed_decks(decks, build / "cache")))
+        leak = [lase, "--build", str(build), "leak", "--temp", "25,110", "--reports", str(reports), *SEED]
+        rows.append(("lase leak of the six cells, the decks above from the cache", *timed(leak, ROOT)))
         rows.append(("the same, every deck from the cache", *timed(leak, ROOT)))
+        verify = [lase, "--build", str(build), "verify"]
+        rows.append(("lase verify of the written libraries, empty cache", *timed(verify, ROOT)))
+        libraries = every_cell_library(build, Path(scratch) / "every")
+        every = [*verify, *map(str, libraries)]
+        rows.append(("lase verify of all six cells at two corners, empty cache", *timed(every, ROOT)))
     steps = [
         ("pytest", [str(BIN / "python"), "-m", "pytest", "-q", "-p", "no:cacheprovider"]),
-        ("make sample (extraction, LVS and leakage, cache as left by earlier runs)", ["make", "sample"]),
+        ("make sample (extraction, LVS, leakage and the second simulation, cache as left by earlier runs)", ["make", "sample"]),
         ("signoff run signoff/lase.toml", ["signoff", "run", "signoff/lase.toml"]),
     ]
     environment_path = f"{BIN}:{os.environ.get('PATH', '')}"
@@ -58,7 +129,10 @@ def main() -> int:
     lines += [f"| {name} | {wall:.1f} | {cpu:.1f} |" for name, wall, cpu in rows]
     lines += [
         "",
-        "The architecture plans 60 s of CPU for the leakage of six cells with one model load per cell deck.",
+        "The architecture plans 60 s of CPU for the leakage of six cells, 210 s for the capacitance decks and 150 s for the",
+        "second simulation of six cells at two corners. The second simulation of all six cells reads libraries that the",
+        "benchmark writes from the store with no cell left out, for timing only. Decks run as many at once as there are",
+        "cores, so the CPU time of a group includes the slowing of each run by the others.",
         "",
         "## Continuous integration",
         "",

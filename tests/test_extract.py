@@ -7,16 +7,10 @@ import pytest
 from lase.cli import main
 from lase.errors import LaseError
 from lase.extract import device_lines, extract_cell, order_ports, sort_capacitors
-from lase.kits import get_kit
 from lase.views import read_cdl
 
 NOR4 = "sky130_fd_sc_hd__nor4_1"
 NOR4_PORTS = ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130_fd_sc_hd")
 
 
 def fake_tool(folder, name, body):

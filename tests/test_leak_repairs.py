@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -10,7 +9,6 @@ import pytest
 from lase import leakage, liberty, lvs
 from lase.cli import main
 from lase.extract import extract_cell
-from lase.kits import get_kit
 from lase.spice import run_deck
 from lase.store import read_table
 from test_lvs import EDITS, apply_edit
@@ -21,11 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 REPEATS = 3
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130_fd_sc_hd")
 
 
 @pytest.fixture(scope="module")

@@ -2,10 +2,8 @@ from dataclasses import replace
 
 import pytest
 
-from lase import leakage, liberty, lvs, states
+from lase import leakage, liberty, states
 from lase.errors import LaseError
-from lase.extract import extract_cell
-from lase.kits import get_kit
 from lase.spice import Deck, run_deck
 from lase.store import read_table
 
@@ -13,22 +11,8 @@ pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130_fd_sc_hd")
-
-
-@pytest.fixture(scope="module")
-def build(tmp_path_factory, kit):
-    folder = tmp_path_factory.mktemp("build")
-    for cell in ("nor4_1", "ebufn_2", "clkinv_8", "dlxtp_1"):
-        netlist = extract_cell(kit, kit.full_name(cell), folder)
-        assert lvs.compare(kit, netlist, folder).matched
-    return folder
-
-
-@pytest.fixture(scope="module")
-def voltages(kit):
-    return leakage.supply_voltages(kit, liberty.read_header(kit), 1.8)
+def build(extracted):
+    return extracted("nor4_1", "ebufn_2", "clkinv_8", "dlxtp_1")
 
 
 def measured(kit, build, voltages, cell, temperatures):

@@ -247,3 +247,48 @@ def test_a_latch_deck_sweeps_the_states_of_its_stored_value():
     assert LATCH.nodeset(0, 1.8) == ".nodeset v(x1.a_560_47#)=0 v(x1.a_713_21#)=1.8"
     with pytest.raises(LaseError, match="are not the cell's inputs"):
         LATCH.states(["D", "EN"], 0)
+
+
+BUFFER = CdlCell(
+    "sky130_fd_sc_hd__demo_ebufn",
+    ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"),
+    {"A": "input", "TE_B": "input", "Z": "output", **{pin: "supply" for pin in ("VGND", "VNB", "VPB", "VPWR")}},
+    (),
+)
+BUFFER_FUNCTIONS = {BUFFER.name: {"Z": PinFunction("Z", "(A)", "(TE_B)")}}
+
+
+def capacitance_rows(pins, corner="tt_025C_1v80", rise=2e-15, fall=1e-15):
+    rows = []
+    for pin in pins:
+        for edge, farads in (("rise", rise), ("fall", fall)):
+            rows.append({
+                "kit": KIT.name, "cell": BUFFER.name, "corner": corner, "pin": pin, "side": "A", "stored": None,
+                "edge": edge, "charge": farads * 1.8, "swing": 1.8, "capacitance": farads,
+            })
+    return pd.DataFrame(rows)
+
+
+def test_pin_capacitances_take_inputs_and_three_state_outputs():
+    frame = capacitance_rows(["A", "TE_B", "Z"])
+    chosen = leakage.pin_capacitances(frame, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+    assert chosen == {(BUFFER.name, "tt_025C_1v80", pin): (2e-15, 1e-15) for pin in ("A", "TE_B", "Z")}
+
+
+@pytest.mark.parametrize("pins, corners, missing", [
+    (["A", "TE_B"], ["tt_025C_1v80"], "pin Z at tt_025C_1v80"),
+    (["A", "Z"], ["tt_025C_1v80"], "pin TE_B at tt_025C_1v80"),
+    (["A", "TE_B", "Z"], ["tt_025C_1v80", "tt_110C_1v80"], "pin A at tt_110C_1v80"),
+])
+def test_pin_capacitances_fail_on_a_pin_without_rows(pins, corners, missing):
+    with pytest.raises(LaseError, match=f"no capacitance of {BUFFER.name} {missing}; run lase leak without --from-store"):
+        leakage.pin_capacitances(capacitance_rows(pins), Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, corners)
+
+
+def test_pin_capacitances_fail_without_a_store_file_or_on_a_garbled_row():
+    with pytest.raises(LaseError, match="capacitance.csv does not exist"):
+        leakage.pin_capacitances(None, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+    frame = capacitance_rows(["A", "TE_B", "Z"])
+    frame.loc[2, "capacitance"] = 4e-15
+    with pytest.raises(LaseError, match="is not charge over swing"):
+        leakage.pin_capacitances(frame, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])

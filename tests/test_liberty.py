@@ -16,7 +16,6 @@ from liberty.types import Attribute, Define, EscapedString, Group
 
 from lase import cli, liberty
 from lase.errors import LaseError
-from lase.kits import get_kit
 from lase.liberty import (
     FRAGMENT_LIMIT, CellData, PinData, cell_group, corner_header, differences, leakage_scale, merge,
     pg_pins, read_header, read_library, to_leakage_units, unit_scale, write_fragment, write_library,
@@ -25,11 +24,6 @@ from lase.liberty import (
 NOTE = "written by lase leak from build/results/leakage.csv"
 NOR2_LEAKAGE = [("!A&!B", 2.113e-12), ("!A&B", 4.871e-12), ("A&!B", 3.905e-12), ("A&B", 7.62e-13)]
 EBUFN_LEAKAGE = [("!A&!TE_B", 5.25e-12), ("!A&TE_B", 1.875e-12), ("A&!TE_B", 3.4e-12), ("A&TE_B", 9.1e-13)]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130_fd_sc_hd")
 
 
 @pytest.fixture(scope="module")

@@ -15,7 +15,6 @@ import pytest
 from lase import lvs as lase_lvs
 from lase.cli import main
 from lase.errors import LaseError
-from lase.kits import get_kit
 from lase.lvs import (
     compare, parse_report, read_extracted, read_subcircuits, reference_netlist, require_match, write_record,
 )
@@ -48,11 +47,6 @@ sky130_fd_pr__nfet_01v8:0 vs. sky130_fd_pr__nfet_01v8:0:
 Final result: Circuits match uniquely.
 Property errors were found.
 """
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130_fd_sc_hd")
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,14 @@
+* lase admittance of {cell} pin {pin} at {bias} V
+.lib {models} {section}
+.include {netlist}
+.temp {temperature}
+
+{instances}
+
+.control
+set filetype=binary
+save {vector}
+ac lin 1 {frequency} {frequency}
+write admittance.raw
+.endc
+.end

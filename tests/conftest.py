@@ -1,0 +1,29 @@
+import pytest
+
+from lase import leakage, liberty, lvs
+from lase.extract import extract_cell
+from lase.kits import get_kit
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return get_kit("sky130_fd_sc_hd")
+
+
+@pytest.fixture(scope="session")
+def voltages(kit):
+    return leakage.supply_voltages(kit, liberty.read_header(kit), 1.8)
+
+
+@pytest.fixture(scope="session")
+def extracted(kit, tmp_path_factory):
+    """A fresh build folder with the named cells extracted, each matched by LVS."""
+
+    def build(*cells):
+        folder = tmp_path_factory.mktemp("build")
+        for cell in cells:
+            netlist = extract_cell(kit, kit.full_name(cell), folder)
+            assert lvs.compare(kit, netlist, folder).matched
+        return folder
+
+    return build

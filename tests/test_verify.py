@@ -1,0 +1,433 @@
+import csv
+import functools
+import re
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from lase import liberty, spice, states, verify
+from lase.cli import main
+from lase.errors import LaseError
+from lase.spice import Deck, run_deck
+from lase.views import read_lef_areas
+
+pytestmark = [pytest.mark.spice, pytest.mark.tools]
+
+CASES = Path(__file__).parent / "cases" / "verify"
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+CORNERS = {25.0: "tt_025C_1v80", 110.0: "tt_110C_1v80"}
+GROUP = re.compile(r'when : "([^"]*)";(\s*related_pg_pin : "[^"]*";\s*value : )([^;]+);')
+
+
+@pytest.fixture(scope="module")
+def build(extracted):
+    return extracted("ebufn_2", "dlxtp_1")
+
+
+@pytest.fixture(scope="module")
+def written(build, tmp_path_factory):
+    """The libraries that lase leak writes for ebufn_2, by corner."""
+    reports = tmp_path_factory.mktemp("reports")
+    assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports)]) == 0
+    return {corner: build / "lib" / corner / f"sky130_fd_sc_hd__{corner}.lib" for corner in CORNERS.values()}
+
+
+@pytest.fixture(autouse=True)
+def two_runs_at_a_time(monkeypatch):
+    monkeypatch.setattr(verify, "run_decks", functools.partial(spice.run_decks, workers=2))
+
+
+def run_cli(capsys, build, *arguments):
+    status = main(["--build", str(build), "verify", *map(str, arguments)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def leakage_values(path) -> dict:
+    [cell] = liberty.read_library(path).get_groups("cell")
+    return {str(g["when"]).strip('"'): float(g["value"]) for g in cell.get_groups("leakage_power")}
+
+
+def scaled(text: str, when: str, factor: float) -> str:
+    def edit(match):
+        if match.group(1) != when:
+            return match.group(0)
+        return f'when : "{when}";{match.group(2)}{float(match.group(3)) * factor!r};'
+
+    result, count = GROUP.subn(edit, text)
+    assert count >= 1 and result != text
+    return result
+
+
+def exchanged(text: str, first: str, second: str) -> str:
+    marker = 'when : "exchanged"'
+    assert marker not in text
+    return (
+        text.replace(f'when : "{first}"', marker)
+        .replace(f'when : "{second}"', f'when : "{first}"')
+        .replace(marker, f'when : "{second}"')
+    )
+
+
+def edited_copy(source: Path, folder: Path, text: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / source.name
+    path.write_text(text)
+    return path
+
+
+def states_csv(build) -> list:
+    with (build / "verify" / "states.csv").open() as stream:
+        return list(csv.DictReader(stream))
+
+
+# the comparison
+
+def test_bound_just_past_and_inside_one_percent():
+    assert verify.within(1.0099e-10, 1e-10, 1.8)
+    assert not verify.within(1.0101e-10, 1e-10, 1.8)
+    assert verify.within(0.9901e-10, 1e-10, 1.8)
+    assert not verify.within(0.9899e-10, 1e-10, 1.8)
+
+
+def test_bound_just_past_and_inside_the_current_floor():
+    # 1e-18 A at 1.8 V is 1.8e-18 W, which is larger than 1% of 2e-18 W
+    assert verify.within(2e-18 + 1.79e-18, 2e-18, 1.8)
+    assert not verify.within(2e-18 + 1.81e-18, 2e-18, 1.8)
+    assert verify.within(2e-18 - 1.79e-18, 2e-18, 1.8)
+    assert not verify.within(2e-18 - 1.81e-18, 2e-18, 1.8)
+    assert verify.within(2e-18 + 1.81e-18, 2e-18, 1.9)
+
+
+def test_bound_refuses_values_that_are_not_numbers():
+    for values in ((float("nan"), 1e-12, 1.8), (1e-12, float("inf"), 1.8), (1e-12, 1e-12, None)):
+        with pytest.raises(LaseError, match="not a finite number"):
+            verify.within(*values)
+
+
+def test_worst_state_in_both_orders():
+    def result(when, simulated):
+        return verify.StateResult(Path("x.lib"), "c", "tt_025C_1v80", when, 1e-12, simulated, 1.8)
+
+    states_found = [result("A", 1.001e-12), result("!A", 1.004e-12), result("B", 0.998e-12)]
+    assert verify.worst(states_found).when == "!A"
+    assert verify.worst(list(reversed(states_found))).when == "!A"
+    below = [result("A", 0.997e-12), result("B", 1.002e-12)]
+    assert verify.worst(below).when == "A"
+    assert verify.worst(list(reversed(below))).when == "A"
+    with pytest.raises(LaseError):
+        verify.worst([])
+
+
+# states from when strings
+
+def test_when_string_sets_exactly_one_state():
+    assert verify.state_values("A&!TE_B", ["A", "TE_B"]) == {"A": 1, "TE_B": 0}
+    assert verify.state_values("!TE_B&A", ["A", "TE_B"]) == {"A": 1, "TE_B": 0}
+    assert verify.state_values("D&!GATE&Q", ["D", "GATE", "Q"]) == {"D": 1, "GATE": 0, "Q": 1}
+
+
+@pytest.mark.parametrize(
+    "when, problem",
+    [
+        ("A", "matches 2 states"),
+        ("A&!A&TE_B", "matches no state"),
+        ("A&!TE_B&X", "names X"),
+        ("A&&TE_B", "cannot parse"),
+    ],
+)
+def test_when_string_that_sets_no_single_state_fails(when, problem):
+    with pytest.raises(LaseError, match=problem):
+        verify.state_values(when, ["A", "TE_B"])
+
+
+def test_latch_states_leave_out_a_transparent_latch_that_disagrees_with_its_data():
+    storage = states.Latch(enable="GATE", data_in="D", output="Q", nodes=("a_560_47#", "a_713_21#"))
+    found = {tuple(row.values()) for row in verify.expected_states(["D", "GATE"], storage)}
+    assert found == {(0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (1, 1, 1)}
+    assert len(verify.expected_states(["A", "TE_B"], None)) == 4
+
+
+# written libraries
+
+def test_clean_library_passes(build, written, capsys):
+    status, out, err = run_cli(capsys, build)
+    assert status == 0, err
+    assert "ebufn_2 at tt_025C_1v80: 4 states checked" in out
+    assert "ebufn_2 at tt_110C_1v80: 4 states checked" in out
+    assert "all 8 states of 2 cells in 2 libraries within 1% or 1e-18 A" in out
+    rows = states_csv(build)
+    assert len(rows) == 8
+    assert {row["corner"] for row in rows} == set(CORNERS.values())
+    assert all(row["passed"] == "True" for row in rows)
+    assert max(float(row["error"]) for row in rows) < 0.01
+
+
+def test_exchanged_when_strings_are_caught(build, written, tmp_path, capsys):
+    path = written["tt_110C_1v80"]
+    values = leakage_values(path)
+    pairs = [(a, b) for a in values for b in values if a < b]
+    first, second = max(pairs, key=lambda pair: abs(values[pair[0]] / values[pair[1]] - 1))
+    assert abs(values[first] / values[second] - 1) > 0.01
+    copy = edited_copy(path, tmp_path / "exchanged", exchanged(path.read_text(), first, second))
+    status, _, err = run_cli(capsys, build, copy)
+    assert status == 1
+    for when in (first, second):
+        assert f'ebufn_2 at tt_110C_1v80, when "{when}": Liberty' in err
+    assert "2 of 4 states miss" in err
+
+
+def test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not(build, written, tmp_path, capsys):
+    path = written["tt_025C_1v80"]
+    when = "A&!TE_B"
+    cases = ((1.02, 1, "high"), (1 / 1.02, 1, "low"), (1.005, 0, "close"), (0.995, 0, "close_low"))
+    for factor, status, folder in cases:
+        copy = edited_copy(path, tmp_path / folder, scaled(path.read_text(), when, factor))
+        found, _, err = run_cli(capsys, build, copy)
+        assert found == status, (factor, err)
+        if status:
+            assert f'when "{when}"' in err and "1 of 4 states miss" in err
+            assert re.search(r"error (1\.9\d*|2(\.0\d*)?)%", err)
+
+
+def test_missing_state_fails(build, written, tmp_path, capsys):
+    path = written["tt_025C_1v80"]
+    text = re.sub(r'\s*leakage_power \(\) \{\s*when : "A&TE_B";[^}]*\}', "", path.read_text())
+    copy = edited_copy(path, tmp_path / "short", text)
+    status, _, err = run_cli(capsys, build, copy)
+    assert status == 1
+    assert "no leakage_power group for the state A&TE_B" in err
+
+
+@pytest.mark.parametrize(
+    "new_when, problem",
+    [
+        ("A", "matches 2 states"),
+        ("A&!A&TE_B", "matches no state"),
+        ("A&TE_B", 'lists when "A&TE_B" twice'),
+        ("TE_B&A", 'has when "TE_B&A" and "A&TE_B", which set the same state A&TE_B'),
+    ],
+)
+def test_when_string_in_a_library_that_sets_no_single_state_fails(build, written, tmp_path, capsys, new_when, problem):
+    path = written["tt_025C_1v80"]
+    text = path.read_text().replace('when : "A&!TE_B"', f'when : "{new_when}"')
+    copy = edited_copy(path, tmp_path / "when", text)
+    status, _, err = run_cli(capsys, build, copy)
+    assert status == 1
+    assert problem in err
+
+
+def test_garbled_library_fails(build, written, tmp_path, capsys):
+    path = written["tt_025C_1v80"]
+    text = path.read_text()
+    copy = edited_copy(path, tmp_path / "garbled", text[: len(text) // 2])
+    status, _, err = run_cli(capsys, build, copy)
+    assert status == 1
+    assert "cannot parse Liberty" in err
+    status, _, err = run_cli(capsys, build, tmp_path / "none.lib")
+    assert status == 1 and "cannot read Liberty" in err
+
+
+def test_library_value_that_is_not_a_number_fails(build, written, tmp_path, capsys):
+    path = written["tt_025C_1v80"]
+    copy = edited_copy(path, tmp_path / "word", GROUP.sub(r'when : "\1";\2"many";', path.read_text(), count=1))
+    status, _, err = run_cli(capsys, build, copy)
+    assert status == 1
+    assert "not a finite number" in err
+
+
+def test_no_library_fails(tmp_path, capsys):
+    status, _, err = run_cli(capsys, tmp_path)
+    assert status == 1
+    assert "no library" in err
+
+
+def test_missing_netlist_and_missing_lvs_record_fail(build, written, tmp_path, capsys):
+    path = written["tt_025C_1v80"]
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    status, _, err = run_cli(capsys, bare, path)
+    assert status == 1 and "no extracted netlist" in err
+
+    unchecked = tmp_path / "unchecked"
+    (unchecked / "extracted").mkdir(parents=True)
+    shutil.copy(build / "extracted" / f"{EBUFN}.spice", unchecked / "extracted")
+    status, _, err = run_cli(capsys, unchecked, path)
+    assert status == 1 and "no lase lvs result" in err
+
+    shutil.copytree(build / "lvs" / EBUFN, unchecked / "lvs" / EBUFN)
+    netlist = unchecked / "extracted" / f"{EBUFN}.spice"
+    netlist.write_text(netlist.read_text().replace("w=", "w=2*", 1))
+    status, _, err = run_cli(capsys, unchecked, path)
+    assert status == 1 and "changed since lase lvs" in err
+
+
+def test_other_process_corner_fails(build, written, capsys):
+    status, _, err = run_cli(capsys, build, written["tt_025C_1v80"], "--corner", "ss")
+    assert status == 1
+    assert "name the process with --corner" in err
+
+
+# the deck
+
+def plan_of(kit, build, path):
+    [plan] = verify.plan_libraries(kit, "tt", [path], build)
+    return plan
+
+
+def control_lines(text: str) -> list:
+    block = text[text.index(".control") : text.index(".endc")]
+    return [line.strip() for line in block.splitlines()[1:] if line.strip()]
+
+
+def test_deck_loads_models_once_and_sets_every_state_after_reset(kit, build, written):
+    plan = plan_of(kit, build, written["tt_110C_1v80"])
+    [(deck, keys)] = plan.decks
+    text = deck.text
+    assert len([line for line in text.splitlines() if line.lower().startswith(".lib ")]) == 1
+    assert ".option gmin=1e-18 abstol=1e-18" in text
+    assert ".temp" not in text.lower()
+    assert deck.plots == 4 and len(keys) == 4
+    lines = control_lines(text)
+    assert lines[:2] == ["set filetype=binary", "set appendwrite"]
+    steps = lines[2:]
+    sources = ["VGND", "VNB", "VPB", "VPWR", "A", "TE_B"]
+    assert len(steps) == 4 * (2 + len(sources) + 2)
+    size = len(steps) // 4
+    for number, key in enumerate(keys):
+        state = steps[number * size : (number + 1) * size]
+        assert state[:2] == ["reset", "option temp=110"]
+        assert [line.split()[1] for line in state[2:-2]] == [f"v{pin}" for pin in sources]
+        assert state[-2:] == ["op", "write verify.raw"]
+        values = dict(zip(plan.names, key))
+        high = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0, "VNB": 0, "A": 1.8 * values["A"], "TE_B": 1.8 * values["TE_B"]}
+        assert state[2:-2] == [f"alter v{pin} dc={high[pin]:g}" for pin in sources]
+
+
+def test_exchanged_when_strings_give_the_same_deck(kit, build, written, tmp_path):
+    path = written["tt_110C_1v80"]
+    copy = edited_copy(path, tmp_path / "exchanged", exchanged(path.read_text(), "A&!TE_B", "!A&TE_B"))
+    assert plan_of(kit, build, copy).decks[0][0].text == plan_of(kit, build, path).decks[0][0].text
+
+
+def test_temperature_lost_to_reset_fails(kit, build, written):
+    # In ngspice 45 reset drops option temp, so this deck runs at 27 C and the thermometer shows it.
+    plan = plan_of(kit, build, written["tt_110C_1v80"])
+    [(deck, keys)] = plan.decks
+    text = deck.text.replace("option temp=110\n", "")
+    assert "option temp" not in text
+    result = run_deck(replace(deck, text=text), build / "cache")
+    with pytest.raises(LaseError, match="ran at 27 C instead of 110 C"):
+        verify.measure(plan, keys, result)
+
+
+# the latch
+
+def latch_library(kit, folder: Path, temperature: float, powers: dict) -> Path:
+    header = liberty.corner_header(kit, "tt", temperature, 1.8)
+    cell = liberty.CellData(
+        name=LATCH,
+        area=read_lef_areas(kit.path(kit.lef))[LATCH],
+        pins=[liberty.PinData("D", "input"), liberty.PinData("GATE", "input"), liberty.PinData("Q", "output")],
+        pg_pins=liberty.pg_pins(kit),
+        leakage=list(powers.items()),
+    )
+    corner = CORNERS[temperature]
+    path = folder / corner / f"sky130_fd_sc_hd__{corner}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_fragment(header, cell, path, "dlxtp_1 from a deck with one instance per stored value")
+    return path
+
+
+@pytest.fixture(scope="module")
+def latch_libraries(kit, build, tmp_path_factory):
+    """dlxtp_1 libraries at 25 and 110 C from a deck that holds both stored values side by side and never resets."""
+    steps = []
+    plotted = []
+    for temperature in CORNERS:
+        steps.append(f"option temp={temperature:g}")
+        for data_one, gate, data_zero in ((0, 0, 0), (1, 0, 1), (1, 1, 0)):
+            steps += [
+                f"alter v1D dc={1.8 * data_one:g}",
+                f"alter v1GATE dc={1.8 * gate:g}",
+                f"alter v0D dc={1.8 * data_zero:g}",
+                f"alter v0GATE dc={1.8 * gate:g}",
+                "op",
+                "write latch.raw",
+            ]
+            plotted.append((temperature, {1: (data_one, gate), 0: (data_zero, gate)}))
+    text = (CASES / "dlxtp_1_two_instances.sp").read_text().format(
+        models=kit.path(kit.models), section=kit.model_section("tt"), high="1.8", sweep="\n".join(steps)
+    )
+    vectors = [f"i(v{s}{pin})" for s in "10" for pin in ("VPWR", "VPB", "D", "GATE")] + ["v(1q)", "v(0q)"]
+    deck = Deck("dlxtp_1 two instances", text, {"cell.spice": build / "extracted" / f"{LATCH}.spice"}, "latch.raw",
+                len(plotted), tuple(vectors))
+    result = run_deck(deck, build / "cache")
+    powers = {temperature: {} for temperature in CORNERS}
+    for (temperature, inputs), plot in zip(plotted, result.plots):
+        assert float(plot["v(1q)"][0]) > 0.9 * 1.8 and float(plot["v(0q)"][0]) < 0.1 * 1.8
+        for stored, (data, gate) in inputs.items():
+            power = 1.8 * -(float(plot[f"i(v{stored}VPWR)"][0]) + float(plot[f"i(v{stored}VPB)"][0]))
+            power += 1.8 * data * -float(plot[f"i(v{stored}D)"][0]) + 1.8 * gate * -float(plot[f"i(v{stored}GATE)"][0])
+            when = f"{'' if data else '!'}D&{'' if gate else '!'}GATE&{'' if stored else '!'}Q"
+            powers[temperature][when] = power
+    folder = tmp_path_factory.mktemp("latch")
+    return {CORNERS[t]: latch_library(kit, folder, t, powers[t]) for t in CORNERS}
+
+
+def test_latch_decks_set_the_stored_value_by_nodeset(kit, build, latch_libraries):
+    plan = plan_of(kit, build, latch_libraries["tt_025C_1v80"])
+    assert plan.names == ["D", "GATE", "Q"]
+    assert len(plan.states) == 6
+    assert len(plan.decks) == 2
+    nodesets = {
+        0: ".nodeset v(x1.a_560_47#)=0 v(x1.a_713_21#)=1.8",
+        1: ".nodeset v(x1.a_560_47#)=1.8 v(x1.a_713_21#)=0",
+    }
+    for deck, keys in plan.decks:
+        stored = {key[2] for key in keys}
+        assert len(stored) == 1
+        [lines] = [[line for line in deck.text.splitlines() if line.startswith(".nodeset")]]
+        assert lines == [nodesets[stored.pop()]]
+        assert len(keys) == 3 and deck.plots == 3
+        assert "v(Q)" in deck.vectors
+        steps = control_lines(deck.text)
+        assert steps.count("reset") == steps.count("op") == 3
+
+
+def test_latch_library_passes_and_both_stored_values_hold(build, latch_libraries, capsys):
+    status, out, err = run_cli(capsys, build, *latch_libraries.values())
+    assert status == 0, err
+    assert "dlxtp_1 at tt_025C_1v80: 6 states checked" in out
+    assert "dlxtp_1 at tt_110C_1v80: 6 states checked" in out
+    rows = states_csv(build)
+    assert len(rows) == 12
+    for row in rows:
+        stored = 0 if row["when"].endswith("!Q") else 1
+        assert abs(float(row["stored_output_V"]) - 1.8 * stored) < 0.18, row
+
+
+def test_latch_with_reversed_nodeset_fails_on_q(kit, build, latch_libraries, capsys, monkeypatch):
+    table = states.cell_table(kit.name)
+    entry = dict(table["dlxtp_1"], storage_nodes=list(reversed(table["dlxtp_1"]["storage_nodes"])))
+    monkeypatch.setattr(verify.states, "cell_table", lambda name: {**table, "dlxtp_1": entry})
+    status, _, err = run_cli(capsys, build, latch_libraries["tt_110C_1v80"])
+    assert status == 1
+    assert "miss 1% or 1e-18 A and the stored value" in err
+    for when in ("!D&!GATE&Q", "D&!GATE&Q", "!D&!GATE&!Q", "D&!GATE&!Q"):
+        line = next(line for line in err.splitlines() if f'when "{when}"' in line)
+        assert "Q rests at" in line
+
+
+def test_latch_when_without_stored_value_fails(kit, build, latch_libraries, tmp_path):
+    path = latch_libraries["tt_025C_1v80"]
+    copy = edited_copy(path, tmp_path / "no_q", path.read_text().replace('when : "D&!GATE&Q"', 'when : "D&!GATE"'))
+    with pytest.raises(LaseError, match='when "D&!GATE" matches 2 states'):
+        verify.plan_libraries(kit, "tt", [copy], build)
+    impossible = path.read_text().replace('when : "D&GATE&Q"', 'when : "D&GATE&!Q"')
+    copy = edited_copy(path, tmp_path / "impossible", impossible)
+    with pytest.raises(LaseError, match="not a state that the latch can hold"):
+        verify.plan_libraries(kit, "tt", [copy], build)
