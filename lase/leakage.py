@@ -26,8 +26,6 @@ PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
 POWER_PARTS = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output")
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
-
-
 LATCH_VARIABLES = ("IQ", "IQ_N")
 
 
@@ -397,7 +395,6 @@ def gate_current_report(models: dict, result) -> tuple:
 
 def load_cells(kit: Kit, names: list, build: Path) -> list:
     cdl = read_cdl(kit.path(kit.cdl))
-    table = states.cell_table(kit.name)
     cells = []
     for name in names:
         full = kit.full_name(name)
@@ -572,7 +569,9 @@ def simulate(kit, process, cells, latches, voltages, vdd, temperatures, nominal_
         if floating:
             pins = {pin: sides for pin, sides in capacitance.measured_pins(cell, floating).items() if pin in floating}
             outputs += capacitance.capacitance_decks(kit, process, cell, netlist, voltages, vdd, temperatures, pins)
-    output_results = run_decks([job.deck for job in outputs], build / "cache", label="three-state output decks") if outputs else []
+    output_results = []
+    if outputs:
+        output_results = run_decks([job.deck for job in outputs], build / "cache", label="three-state output decks")
     capacitance_rows = []
     for job, result in zip(inputs + outputs, results[len(jobs) + 1 :] + output_results):
         capacitance_rows += capacitance.measure(job, result)

@@ -50,7 +50,7 @@ class Latch:
         )
 
     def states(self, inputs: list, stored: int) -> list:
-        """The states a deck holding this stored value sweeps: GATE low with either data, and GATE high with the data equal to it."""
+        """The states that hold this stored value: enable low with either data, and enable high with the data equal to it."""
         if sorted(inputs) != sorted((self.enable, self.data_in)):
             raise LaseError(f"latch pins {self.data_in} and {self.enable} are not the cell's inputs {inputs}")
         chosen = []

@@ -1,5 +1,6 @@
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -14,6 +15,7 @@ from lase.store import read_table
 ROOT = Path(__file__).resolve().parent.parent
 BIN = Path(sys.executable).parent
 TEMPERATURES = [25.0, 110.0]
+WORKERS = 2
 SEED = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2", "dlxtp_1"]
 
 
@@ -34,7 +36,7 @@ def timed_decks(decks: list, cache: Path) -> tuple:
     """Run decks in this process and return the wall time and the CPU time of their ngspice runs."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
-    results = run_decks(decks, cache, label="bench")
+    results = run_decks(decks, cache, label="bench", workers=WORKERS)
     wall = time.perf_counter() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if any(result.cached for result in results):
@@ -89,6 +91,19 @@ def every_cell_library(build: Path, folder: Path) -> list:
     return libraries
 
 
+def sample_in_copy(scratch: Path) -> list:
+    """The command of make sample in a copy of the tracked files, with this virtual environment and no build folder."""
+    copy = scratch / "lase"
+    tracked = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    for name in tracked.decode().split("\0"):
+        if name:
+            (copy / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, copy / name)
+    (copy / ".venv").symlink_to(ROOT / ".venv")
+    # make is told that the environment is up to date, so that it never installs lase again from the copy
+    return ["make", "-o", ".venv/bin/lase", "sample"]
+
+
 def main() -> int:
     lase = str(BIN / "lase")
     rows = []
@@ -103,18 +118,16 @@ def main() -> int:
         rows.append(("lase leak of the six cells, the decks above from the cache", *timed(leak, ROOT)))
         rows.append(("the same, every deck from the cache", *timed(leak, ROOT)))
         verify = [lase, "--build", str(build), "verify"]
-        rows.append(("lase verify of the written libraries, empty cache", *timed(verify, ROOT)))
         libraries = every_cell_library(build, Path(scratch) / "every")
         every = [*verify, *map(str, libraries)]
-        rows.append(("lase verify of all six cells at two corners, empty cache", *timed(every, ROOT)))
-    steps = [
-        ("pytest", [str(BIN / "python"), "-m", "pytest", "-q", "-p", "no:cacheprovider"]),
-        ("make sample (extraction, LVS, leakage and the second simulation, cache as left by earlier runs)", ["make", "sample"]),
-        ("signoff run signoff/lase.toml", ["signoff", "run", "signoff/lase.toml"]),
-    ]
-    environment_path = f"{BIN}:{os.environ.get('PATH', '')}"
-    os.environ["PATH"] = environment_path
-    ci = [(name, *timed(command, ROOT)) for name, command in steps]
+        rows.append(("lase verify of all six cells at two corners (14 decks), empty cache", *timed(every, ROOT)))
+        rows.append(("lase verify of the written libraries, every deck from the cache", *timed(verify, ROOT)))
+    os.environ["PATH"] = f"{BIN}:{os.environ.get('PATH', '')}"
+    ci = [("pytest", *timed([str(BIN / "python"), "-m", "pytest", "-q", "-p", "no:cacheprovider"], ROOT))]
+    with tempfile.TemporaryDirectory() as scratch:
+        command = sample_in_copy(Path(scratch))
+        ci.append(("make sample in a copy with an empty build folder", *timed(command, Path(scratch) / "lase")))
+    ci.append(("signoff run signoff/lase.toml", *timed(["signoff", "run", "signoff/lase.toml"], ROOT)))
     lines = [
         "# Benchmark",
         "",
@@ -131,12 +144,15 @@ def main() -> int:
         "",
         "The architecture plans 60 s of CPU for the leakage of six cells, 210 s for the capacitance decks and 150 s for the",
         "second simulation of six cells at two corners. The second simulation of all six cells reads libraries that the",
-        "benchmark writes from the store with no cell left out, for timing only. Decks run as many at once as there are",
-        "cores, so the CPU time of a group includes the slowing of each run by the others.",
+        "benchmark writes from the store with no cell left out, for timing only. The deck groups run two decks at once,",
+        f"as on the two cores of CI. The commands run as many at once as this machine has cores, {os.cpu_count()}, so their",
+        "CPU time includes the slowing of each run by the others and is larger than that of the same runs two at a time.",
         "",
         "## Continuous integration",
         "",
-        "The steps of `make test` as run here. The pip install of a fresh `.ci/run` is not part of this run.",
+        "The steps of `make test` as run here. The pip install of a fresh `.ci/run` is not part of this run. The sample",
+        "build runs in a copy with an empty build folder, as on a clean clone. pytest and signoff run in the project,",
+        "signoff on the build folder as earlier runs left it.",
         "",
         "| step | wall s | CPU s |",
         "| --- | ---: | ---: |",

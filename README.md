@@ -7,7 +7,7 @@ lase characterises the state-dependent leakage of standard cells and writes it a
 | requirement | used by |
 | --- | --- |
 | Python 3.11 | lase itself |
-| ngspice 45 | `lase leak` |
+| ngspice 45 | `lase leak`, `lase verify` |
 | Magic 8.3 | `lase extract` |
 | netgen | `lase lvs` |
 | OpenSTA (`sta`) | the `report_power` check, tests and sign-off |

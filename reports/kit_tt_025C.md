@@ -11,6 +11,7 @@ Each lase state is matched to the shipped `leakage_power` group whose `when` hol
 | sky130_fd_sc_hd__mux2i_1 | 8 | 35.9% | `A0&A1&!S` | +132.6% | fail |
 | sky130_fd_sc_hd__clkinv_8 | 2 | 166.7% | `A` | +243.6% | fail |
 | sky130_fd_sc_hd__ebufn_2 | 4 | 22.8% | `!A&!TE_B` | +36.4% | pass |
+| sky130_fd_sc_hd__dlxtp_1 | 6 | 29.4% | `D&!GATE&!Q` | +43.0% | pass |
 
 Cells that miss the bound are left out of every written library: sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__clkinv_8.
 
