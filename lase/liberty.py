@@ -61,7 +61,7 @@ class Difference(NamedTuple):
         return f"{self.path} is {self.first} against {self.second}"
 
 
-def _text(value) -> str:
+def text_value(value) -> str:
     return value.value if isinstance(value, EscapedString) else str(value)
 
 
@@ -76,7 +76,7 @@ def _parse(text: str, source) -> Group:
     return library
 
 
-def _single(group: Group, name: str, where: str | None = None):
+def single_attribute(group: Group, name: str, where: str | None = None):
     values = group.get_attributes(name)
     if len(values) != 1:
         found = "no" if not values else f"{len(values)}"
@@ -84,25 +84,25 @@ def _single(group: Group, name: str, where: str | None = None):
     return values[0]
 
 
-def _number(group: Group, name: str) -> float:
-    value = _single(group, name)
-    if not _is_number(value):
-        raise LaseError(f"{_label(group)}: {name} is {value}, not a number")
+def number_attribute(group: Group, name: str, where: str | None = None) -> float:
+    value = single_attribute(group, name, where)
+    if not is_finite_number(value):
+        raise LaseError(f"{where or _label(group)} has {name} {_shown(value)}, not a finite number")
     return float(value)
 
 
 def _label(group: Group) -> str:
     if group.args:
-        return f"{group.group_name} {_text(group.args[0])}"
+        return f"{group.group_name} {text_value(group.args[0])}"
     return group.group_name
 
 
-def _is_number(value) -> bool:
+def is_finite_number(value) -> bool:
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _written(value: float, what: str) -> float:
-    if not _is_number(value):
+    if not is_finite_number(value):
         raise LaseError(f"{what} is {value}, not a finite number")
     return float(f"{value:.10g}")
 
@@ -116,12 +116,12 @@ def _shown(value) -> str:
 
 
 def _check_leakage(value, where: str, name: str):
-    if not _is_number(value) or value < 0:
+    if not is_finite_number(value) or value < 0:
         raise LaseError(f"{where} has {name} {_shown(value)}, not a finite number at or above zero")
 
 
 def _check_area(value, where: str):
-    if not _is_number(value):
+    if not is_finite_number(value):
         raise LaseError(f"{where} has area {_shown(value)}, not a finite number")
     if value <= 0:
         raise LaseError(f"{where} has area {value}, which is not positive")
@@ -139,22 +139,22 @@ def read_header(kit: Kit) -> Group:
 
 def corner_header(kit: Kit, process: str, temperature: float, vdd: float) -> Group:
     kit.model_section(process)
-    if not (_is_number(vdd) and vdd > 0 and _is_number(temperature)):
+    if not (is_finite_number(vdd) and vdd > 0 and is_finite_number(temperature)):
         raise LaseError(f"corner at {temperature} C and {vdd} V is not a finite temperature and a positive supply")
     corner = corner_name(process, temperature, vdd)
     header = read_header(kit)
-    nominal_voltage = _number(header, "nom_voltage")
-    _number(header, "nom_temperature")
-    conditions_name = _text(_single(header, "default_operating_conditions"))
+    nominal_voltage = number_attribute(header, "nom_voltage")
+    number_attribute(header, "nom_temperature")
+    conditions_name = text_value(single_attribute(header, "default_operating_conditions"))
     conditions = [
         group for group in header.get_groups("operating_conditions")
-        if group.args and _text(group.args[0]) == conditions_name
+        if group.args and text_value(group.args[0]) == conditions_name
     ]
     if len(conditions) != 1:
         raise LaseError(f"{_label(header)} has {len(conditions)} operating_conditions groups named {conditions_name}")
     conditions = conditions[0]
-    _number(conditions, "voltage")
-    _number(conditions, "temperature")
+    number_attribute(conditions, "voltage")
+    number_attribute(conditions, "temperature")
     voltage_maps = [attribute for attribute in header.attributes if attribute.name == "voltage_map"]
     if not voltage_maps:
         raise LaseError(f"{_label(header)} has no voltage_map")
@@ -170,7 +170,7 @@ def corner_header(kit: Kit, process: str, temperature: float, vdd: float) -> Gro
     header["nom_temperature"] = float(temperature)
     header["nom_voltage"] = float(vdd)
     for attribute in voltage_maps:
-        if not isinstance(attribute.value, list) or len(attribute.value) != 2 or not _is_number(attribute.value[1]):
+        if not isinstance(attribute.value, list) or len(attribute.value) != 2 or not is_finite_number(attribute.value[1]):
             raise LaseError(f"{_label(header)}: voltage_map {attribute.value} is not a name and a voltage")
         name, value = attribute.value
         if math.isclose(value, nominal_voltage, rel_tol=1e-9):
@@ -180,7 +180,7 @@ def corner_header(kit: Kit, process: str, temperature: float, vdd: float) -> Gro
 
 def unit_scale(text, base: str | None = None) -> float:
     """The value of a Liberty unit such as "1nW" or "1pf" in SI units; with base, the unit must be that one."""
-    match = UNIT.fullmatch(_text(text))
+    match = UNIT.fullmatch(text_value(text))
     if match is None:
         raise LaseError(f"unit {text} is not a number followed by a unit")
     number, letters = float(match[1]), match[2]
@@ -198,7 +198,7 @@ def unit_scale(text, base: str | None = None) -> float:
 
 
 def leakage_scale(header: Group) -> float:
-    return unit_scale(_single(header, "leakage_power_unit"), base="W")
+    return unit_scale(single_attribute(header, "leakage_power_unit"), base="W")
 
 
 def to_leakage_units(watts: float, header: Group) -> float:
@@ -207,10 +207,10 @@ def to_leakage_units(watts: float, header: Group) -> float:
 
 def capacitance_scale(header: Group) -> float:
     """The farads of one capacitive_load_unit, which the header gives as a number and a unit, such as (1.0, "pf")."""
-    value = _single(header, "capacitive_load_unit")
-    if not isinstance(value, list) or len(value) != 2 or not _is_number(value[0]) or value[0] <= 0:
+    value = single_attribute(header, "capacitive_load_unit")
+    if not isinstance(value, list) or len(value) != 2 or not is_finite_number(value[0]) or value[0] <= 0:
         raise LaseError(f"{_label(header)}: capacitive_load_unit {_show(value)} is not a positive number and a unit")
-    unit = _text(value[1])
+    unit = text_value(value[1])
     if not unit.lower().endswith("f"):
         raise LaseError(f"{_label(header)}: capacitive_load_unit {unit} is not a unit of capacitance")
     return float(value[0]) * unit_scale(f"1{unit}")
@@ -229,7 +229,7 @@ def pg_pins(kit: Kit) -> list:
 def _check_expression(expression, names: set, where: str, name: str):
     # The parser reads an unquoted expression as plain text, so both kinds of string are taken.
     if isinstance(expression, (str, EscapedString)):
-        expression = _text(expression)
+        expression = text_value(expression)
     try:
         parsed = parse_expression(expression)
     except LaseError as error:
@@ -268,7 +268,7 @@ def _capacitances(cell: CellData, pin: PinData, header: Group) -> list:
     if not isinstance(pin.capacitance, tuple) or len(pin.capacitance) != 2:
         raise LaseError(f"{where} capacitance {pin.capacitance!r} is not a rise and a fall value")
     for edge, farads in zip(("rise", "fall"), pin.capacitance):
-        if not _is_number(farads) or farads <= 0:
+        if not is_finite_number(farads) or farads <= 0:
             raise LaseError(f"{where} has {edge} capacitance {farads!r}, not a positive finite number of farads")
     scale = capacitance_scale(header)
     rise, fall = (farads / scale for farads in pin.capacitance)
@@ -309,7 +309,7 @@ def cell_group(header: Group, cell: CellData) -> Group:
         raise LaseError(f"{where} has no pins or a pin listed twice: {names}")
     power = _primary(cell, "primary_power")
     ground = _primary(cell, "primary_ground")
-    voltage_names = {_text(value[0]) for value in header.get_attributes("voltage_map") if value}
+    voltage_names = {text_value(value[0]) for value in header.get_attributes("voltage_map") if value}
     variables = set()
     if cell.latch is not None:
         variables = set(cell.latch.variables)
@@ -330,7 +330,7 @@ def cell_group(header: Group, cell: CellData) -> Group:
             raise LaseError(f'{where} lists when "{when}" twice, in leakage_power[{seen[when]}] and [{index}]')
         seen[when] = index
         group += f' when "{when}"'
-        if not _is_number(watts) or watts < 0:
+        if not is_finite_number(watts) or watts < 0:
             raise LaseError(f"{group} has leakage {watts!r}, not a finite number of watts at or above zero")
         value = _written(to_leakage_units(watts, header), f"{group} value")
         states.append(Group("leakage_power", [], [
@@ -467,32 +467,32 @@ def differences(first: Group, second: Group, cells: bool = True) -> list:
 def _check_cell(cell: Group, path: Path) -> str:
     if len(cell.args) != 1:
         raise LaseError(f"{path} holds a cell without a single name")
-    name = _text(cell.args[0])
+    name = text_value(cell.args[0])
     where = f"{path}: cell {name}"
-    _check_area(_single(cell, "area", where), where)
-    _check_leakage(_single(cell, "cell_leakage_power", where), where, "cell_leakage_power")
+    _check_area(single_attribute(cell, "area", where), where)
+    _check_leakage(single_attribute(cell, "cell_leakage_power", where), where, "cell_leakage_power")
 
     # pins
     pins = []
     for index, pin in enumerate(cell.get_groups("pin")):
         if not pin.args:
             raise LaseError(f"{where} pin[{index}] has no name")
-        pins += [_text(argument) for argument in pin.args]
+        pins += [text_value(argument) for argument in pin.args]
     if len(set(pins)) != len(pins) or not pins:
         raise LaseError(f"{where} has no pins or a pin listed twice: {pins}")
 
     # storage
     variables = set()
     for latch in cell.get_groups("latch"):
-        names = [_text(argument) for argument in latch.args]
+        names = [text_value(argument) for argument in latch.args]
         if len(names) != 2 or len(set(names)) != 2 or set(names) & set(pins) or variables:
             raise LaseError(f"{where} latch {names} does not name two variables apart from the pins, once")
         variables = set(names)
         for key in ("data_in", "enable"):
-            _check_expression(_single(latch, key, f"{where} latch"), set(pins), f"{where} latch", key)
+            _check_expression(single_attribute(latch, key, f"{where} latch"), set(pins), f"{where} latch", key)
 
     for pin in cell.get_groups("pin"):
-        label = f"{where} pin {', '.join(_text(argument) for argument in pin.args)}"
+        label = f"{where} pin {', '.join(text_value(argument) for argument in pin.args)}"
         for key in ("function", "three_state"):
             expressions = pin.get_attributes(key)
             if len(expressions) > 1:
@@ -504,7 +504,7 @@ def _check_cell(cell: Group, path: Path) -> str:
             if len(values) > 1:
                 raise LaseError(f"{label} has {len(values)} {key} attributes, expected at most one")
             for value in values:
-                if not _is_number(value) or value <= 0:
+                if not is_finite_number(value) or value <= 0:
                     raise LaseError(f"{label} has {key} {_shown(value)}, not a positive finite number")
 
     # leakage states
@@ -514,14 +514,14 @@ def _check_cell(cell: Group, path: Path) -> str:
     seen = {}
     for index, state in enumerate(states):
         group = f"{where} leakage_power[{index}]"
-        when = _single(state, "when", group)
+        when = single_attribute(state, "when", group)
         _check_expression(when, set(pins), group, "when")
-        when = _text(when)
+        when = text_value(when)
         if when in seen:
             raise LaseError(f'{where} lists when "{when}" twice, in leakage_power[{seen[when]}] and [{index}]')
         seen[when] = index
         group += f' when "{when}"'
-        _check_leakage(_single(state, "value", group), group, "value")
+        _check_leakage(single_attribute(state, "value", group), group, "value")
     return name
 
 
@@ -531,7 +531,7 @@ def merge(fragments: list, out: Path, generator_note: str | None = None, library
     fragments = [Path(path) for path in fragments]
     libraries = [(path, read_library(path)) for path in fragments]
     first_path, first = libraries[0]
-    if library_name is not None and _text(first.args[0] if first.args else "") != library_name:
+    if library_name is not None and text_value(first.args[0] if first.args else "") != library_name:
         raise LaseError(f"{first_path} holds library {_show(first.args)}, not {library_name}")
     merged = copy.deepcopy(first)
     merged.groups = [group for group in merged.groups if group.group_name != "cell"]

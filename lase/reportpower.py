@@ -39,25 +39,21 @@ class ReportPowerMiss(LaseError):
         self.rows = rows
 
 
-def _text(value) -> str:
-    return str(getattr(value, "value", value))
-
-
 def cell_pins(library: Path, cell: str) -> list:
     """The (name, direction) of each signal pin of a Liberty cell, in the order of its pin groups."""
     cells = liberty.read_library(library).get_groups("cell")
-    groups = [group for group in cells if group.args and _text(group.args[0]) == cell]
+    groups = [group for group in cells if group.args and liberty.text_value(group.args[0]) == cell]
     if len(groups) != 1:
         raise LaseError(f"{library} holds {len(groups)} cells named {cell}, expected one")
     pins = []
     for group in groups[0].get_groups("pin"):
         directions = group.get_attributes("direction")
-        names = [_text(argument) for argument in group.args]
-        if len(names) != 1 or len(directions) != 1 or _text(directions[0]) not in DIRECTIONS:
+        names = [liberty.text_value(argument) for argument in group.args]
+        if len(names) != 1 or len(directions) != 1 or liberty.text_value(directions[0]) not in DIRECTIONS:
             raise LaseError(f"{library}: cell {cell} pin {' '.join(names)} has no single name and direction of a port")
         if not PORT_NAME.fullmatch(names[0]):
             raise LaseError(f"{library}: cell {cell} pin {names[0]} is not a plain Verilog name")
-        pins.append((names[0], _text(directions[0])))
+        pins.append((names[0], liberty.text_value(directions[0])))
     if not any(direction == "input" for _, direction in pins):
         raise LaseError(f"{library}: cell {cell} has no input pin")
     return pins
@@ -84,7 +80,7 @@ def checked_states(states: list, inputs: list, cell: str) -> list:
             raise LaseError(f"{where} sets {sorted(bits)}, where the cell's inputs are {sorted(inputs)}")
         if any(bit not in (0, 1) for bit in bits.values()):
             raise LaseError(f"{where} sets {bits}, not every input to 0 or 1")
-        if isinstance(total, bool) or not isinstance(total, (int, float)) or not math.isfinite(total) or total <= 0:
+        if not liberty.is_finite_number(total) or total <= 0:
             raise LaseError(f"{where} has total {total!r}, not a positive number of watts")
         assignment = tuple(int(bits[pin]) for pin in inputs)
         if when in whens or assignment in assignments:

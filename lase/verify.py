@@ -1,11 +1,9 @@
 import csv
 import math
-import numbers
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.types import EscapedString
 
 from lase import liberty, logic, lvs, states
 from lase.errors import LaseError
@@ -109,14 +107,10 @@ def add_arguments(parser) -> None:
     parser.add_argument("--corner", default="tt", help="process corner of the models (default: %(default)s)")
 
 
-def _finite(value) -> bool:
-    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def within(simulated: float, liberty_value: float, supply: float) -> bool:
     """Whether a simulated state power agrees with its Liberty value within 1% or 1e-18 A at the supply."""
     for name, value in (("simulated", simulated), ("Liberty", liberty_value), ("supply", supply)):
-        if not _finite(value):
+        if not liberty.is_finite_number(value):
             raise LaseError(f"{name} value {value!r} is not a finite number")
     bound = max(TOLERANCE * abs(liberty_value), CURRENT_FLOOR * supply)
     return abs(simulated - liberty_value) <= bound
@@ -135,24 +129,6 @@ def worst(results: list) -> StateResult:
     return max(results, key=lambda result: result.error)
 
 
-def _text(value) -> str:
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def _single(group, name: str, where: str):
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise LaseError(f"{where} has {len(values) or 'no'} {name} attributes, expected one")
-    return values[0]
-
-
-def _number(group, name: str, where: str) -> float:
-    value = _single(group, name, where)
-    if not _finite(value):
-        raise LaseError(f"{where} has {name} {value}, not a finite number")
-    return float(value)
-
-
 def library_paths(build: Path, given: list) -> list:
     if given:
         return [Path(path) for path in given]
@@ -164,23 +140,23 @@ def library_paths(build: Path, given: list) -> list:
 
 def read_conditions(library, path: Path, process: str) -> Conditions:
     where = str(path)
-    temperature = _number(library, "nom_temperature", where)
-    name = _text(_single(library, "default_operating_conditions", where))
-    groups = [g for g in library.get_groups("operating_conditions") if g.args and _text(g.args[0]) == name]
+    temperature = liberty.number_attribute(library, "nom_temperature", where)
+    name = liberty.text_value(liberty.single_attribute(library, "default_operating_conditions", where))
+    groups = [g for g in library.get_groups("operating_conditions") if g.args and liberty.text_value(g.args[0]) == name]
     if len(groups) != 1:
         raise LaseError(f"{path} has {len(groups)} operating_conditions groups named {name}, expected one")
     label = f"{path} operating_conditions {name}"
-    operating_temperature = _number(groups[0], "temperature", label)
+    operating_temperature = liberty.number_attribute(groups[0], "temperature", label)
     if operating_temperature != temperature:
         raise LaseError(
             f"{path}: nom_temperature {temperature:g} C differs from the {operating_temperature:g} C of {name}"
         )
-    voltage = _number(groups[0], "voltage", label)
+    voltage = liberty.number_attribute(groups[0], "voltage", label)
     voltage_map = {}
     for entry in library.get_attributes("voltage_map"):
-        if not isinstance(entry, list) or len(entry) != 2 or not _finite(entry[1]):
+        if not isinstance(entry, list) or len(entry) != 2 or not liberty.is_finite_number(entry[1]):
             raise LaseError(f"{path}: voltage_map {entry} is not a name and a voltage")
-        key = _text(entry[0])
+        key = liberty.text_value(entry[0])
         if voltage_map.get(key, float(entry[1])) != float(entry[1]):
             raise LaseError(f"{path}: voltage_map gives {key} two voltages")
         voltage_map[key] = float(entry[1])
@@ -202,7 +178,7 @@ def read_conditions(library, path: Path, process: str) -> Conditions:
 def read_cell(group, conditions: Conditions) -> LibraryCell:
     if len(group.args) != 1:
         raise LaseError(f"{conditions.library} holds a cell without a single name")
-    name = _text(group.args[0])
+    name = liberty.text_value(group.args[0])
     where = f"{conditions.library}: cell {name}"
 
     # supplies
@@ -211,15 +187,15 @@ def read_cell(group, conditions: Conditions) -> LibraryCell:
     for pg_pin in group.get_groups("pg_pin"):
         if len(pg_pin.args) != 1:
             raise LaseError(f"{where} has a pg_pin without a single name")
-        pin = _text(pg_pin.args[0])
+        pin = liberty.text_value(pg_pin.args[0])
         label = f"{where} pg_pin {pin}"
-        voltage_name = _text(_single(pg_pin, "voltage_name", label))
+        voltage_name = liberty.text_value(liberty.single_attribute(pg_pin, "voltage_name", label))
         if voltage_name not in conditions.voltage_map:
             raise LaseError(f"{label} uses voltage {voltage_name}, which the voltage_map lacks")
         if pin in supplies:
             raise LaseError(f"{where} lists pg_pin {pin} twice")
         supplies[pin] = conditions.voltage_map[voltage_name]
-        if _text(_single(pg_pin, "pg_type", label)) == "primary_power":
+        if liberty.text_value(liberty.single_attribute(pg_pin, "pg_type", label)) == "primary_power":
             primary.append(pin)
     if len(primary) != 1:
         raise LaseError(f"{where} has {len(primary)} pg_pin groups of pg_type primary_power, expected one")
@@ -229,21 +205,21 @@ def read_cell(group, conditions: Conditions) -> LibraryCell:
     for pin in group.get_groups("pin"):
         if len(pin.args) != 1:
             raise LaseError(f"{where} has a pin group without a single name")
-        pin_name = _text(pin.args[0])
+        pin_name = liberty.text_value(pin.args[0])
         if pin_name in pins or pin_name in supplies:
             raise LaseError(f"{where} lists pin {pin_name} twice")
-        pins[pin_name] = _text(_single(pin, "direction", f"{where} pin {pin_name}"))
+        pins[pin_name] = liberty.text_value(liberty.single_attribute(pin, "direction", f"{where} pin {pin_name}"))
 
     # leakage states
     groups = []
     for index, state in enumerate(group.get_groups("leakage_power")):
         label = f"{where} leakage_power[{index}]"
-        when = _text(_single(state, "when", label))
+        when = liberty.text_value(liberty.single_attribute(state, "when", label))
         label += f' when "{when}"'
-        related = _text(_single(state, "related_pg_pin", label))
+        related = liberty.text_value(liberty.single_attribute(state, "related_pg_pin", label))
         if related != primary[0]:
             raise LaseError(f"{label} is related to {related}, not to the primary power pin {primary[0]}")
-        value = _number(state, "value", label)
+        value = liberty.number_attribute(state, "value", label)
         if value < 0:
             raise LaseError(f"{label} has the negative value {value}")
         groups.append((when, value * conditions.scale))
