@@ -16,6 +16,8 @@ sample: $(BIN)/lase
 	$(BIN)/lase lvs
 	$(BIN)/lase leak --corner tt --temp 25,110 $(SAMPLE)
 	$(BIN)/lase verify --corner tt
+	$(BIN)/lase parse --round-trip build/lib/*/*.lib build/fragments/*/*.lib
+	$(BIN)/lase map --pending signoff/pending
 
 test: $(BIN)/lase
 	$(BIN)/python -m pytest -q

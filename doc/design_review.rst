@@ -68,7 +68,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - high
      - With a library of ebufn_2 and dlxtp_1 alone, ``abc -liberty`` stops with "Library with only 0 cell classes cannot be used".
      - The mapping design is chosen from the functions that a library holds, and a library that maps no design is listed by name.
-     - Not built yet (``plan:yosys-mapping``). Yosys reads every written library, ``tests/test_liberty.py::test_yosys_reads_a_fragment``, ``tests/test_liberty.py::test_tools_read_a_merged_library``, and the signoff run's ``liberty`` items.
+     - ``lase map``, run by ``make sample`` on every written library. ``tests/test_mapping.py::test_library_of_ebufn_2_alone_maps_no_design`` is the case of this row. It refuses the library with the reason that ebufn_2's output is three-state, and ``tests/test_mapping.py::test_library_that_maps_no_design_passes_on_the_pending_list`` passes it only with its pending row. ``tests/test_mapping.py::test_latch_library_maps_the_transparent_latch`` maps a library of ebufn_2 and dlxtp_1 by ``dfflibmap``, and ``tests/test_mapping.py::test_complete_subset_maps_both_designs`` maps both designs with a subset of the shipped library. In the sample run both written libraries mapped ``transparent_latch`` to two dlxtp_1 and read cleanly in OpenSTA, so no library stands on the pending list for mapping. Yosys also reads every written library in ``tests/test_liberty.py::test_yosys_reads_a_fragment`` and ``tests/test_liberty.py::test_tools_read_a_merged_library``.
    * - R9
      - The sg13g2 kit breaks the power split, the header read and the kit match.
      - high
@@ -152,7 +152,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - measurement
      - A parse took 9.4 s and the trees were identical after a round trip. OpenSTA read the same file in 0.7 s.
      - liberty-parser is the parser, and its speed is a performance goal. lase parses only the shipped header and one shipped cell at a time.
-     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``. The round trip of the shipped library is not built yet (``plan:liberty-tools``). See F4.
+     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, and the round trip of the whole shipped library in ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing``, whose trees were identical. The parse and ``read_liberty`` times of the same file stand in the benchmark report. See F4.
    * - P8
      - The nor4_1 fault as first specified names a stacked NMOS.
      - measurement
@@ -221,7 +221,7 @@ Cases from the second review of the plan
    * - C3
      - The design estimate needs Liberty data for cells that are left out of every library, which are four of the five sample cells.
      - Derived functions are kept in ``build/results/functions.csv`` for every cell, whether or not it enters a library. Mapping uses a Liberty that holds functions only, and the OpenSTA figure is reported as unavailable for a design with left-out cells.
-     - The functions of every cell are built, and the sample run wrote all five sample cells to ``functions.csv``. The functions-only Liberty and the unavailable OpenSTA figure are not built yet (``plan:estimate``, ``plan:yosys-mapping``).
+     - The functions of every cell are built, and the sample run wrote all five sample cells to ``functions.csv``. The functions-only Liberty and the unavailable OpenSTA figure are not built yet (``plan:estimate``).
 
 The figures of C2 come from the sample run, nor4_1's state ``A&B&!C&!D`` at ``tt_025C_1v80`` with Y open. Y is low, and two of the four series PMOS are off, which is the case that ``lase predict`` models.
 

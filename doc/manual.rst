@@ -51,8 +51,16 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - ``lase verify``
      - written libraries, extracted netlists with a passing LVS record, device models, cell table
      - ``build/verify/states.csv``, exit status 1 on any state that misses
+   * - round trip
+     - ``lase parse --round-trip``
+     - written libraries and fragments
+     - nothing, exit status 1 on any difference
+   * - mapping
+     - ``lase map``
+     - written libraries, the mapping designs of ``tests/cases/mapping/``
+     - ``build/map/``, exit status 1 on a failed mapping or an unlisted library that maps nothing
 
-Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. The Liberty tools ``parse``, ``subset`` and ``write``, ``minstate``, ``fit``, ``predict``, ``scale`` and ``estimate`` are planned stages that are not built yet.
+Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. ``minstate``, ``fit``, ``predict``, ``scale`` and ``estimate`` are planned stages that are not built yet.
 
 Kit record
 ----------
@@ -222,6 +230,49 @@ Every cell of every fragment is checked before anything is written, and a refusa
 
 The output is written to a temporary file beside it and then renamed, so a failed write leaves an earlier library whole. ``-o`` naming a folder, or a path under a file, is refused in one line.
 
+lase parse, lase write and lase subset
+--------------------------------------
+
+These commands read any Liberty file with liberty-parser and write it back with the same writer as ``lase leak``.
+
+.. list-table:: Liberty file commands
+   :header-rows: 1
+   :widths: 35 65
+
+   * - command
+     - action
+   * - ``lase parse FILE...``
+     - prints the library name, the count of cells, attributes and defines, and the count of groups of each kind. ``--cells`` lists the cell names. ``--round-trip`` also writes each file into a temporary folder, parses the copy and compares the two trees, and removes the folder at the end.
+   * - ``lase write FILE -o OUT``
+     - writes the parsed file to ``OUT``, once its text parses back equal to the tree
+   * - ``lase subset FILE CELL... -o OUT``
+     - writes the header and the named cells, in the order of the file. A cell is named in full or by the part after ``__`` when one cell of the file ends so. A cell that the file does not hold fails the command, naming every such cell.
+
+Comments are not part of the tree and are not written, so ``write`` and ``subset`` refuse an output that is their own input. Every library that lase writes, these commands, ``lase leak`` and ``lase merge`` included, is parsed back from its text before the file is written, and a text that differs from the tree is not written.
+
+Two trees are compared group by group. Attributes are compared by name and then in order, groups by kind and then in order, and the defines of each group as a list. A value keeps its kind, so ``top`` and ``"top"`` differ, and numbers are compared as parsed. Each difference names its place, a group by its name where it has one and otherwise by its position among the groups of its kind, as in ``library.cell(sky130_fd_sc_hd__inv_1).pin(A).capacitance`` or ``library.cell(sky130_fd_sc_hd__nor2_1).leakage_power[2].when``.
+
+A parse is also checked against the text without the parser. Outside comments and strings, each ``name (...) {`` opens a group, each colon begins a simple attribute, each ``name (...)`` without a brace is a complex attribute or a define, and the counts of each kind must equal those of the tree. A parser that dropped a statement would fail here, where a round trip alone would not see it.
+
+A file that does not parse fails with its name and a line. Before the parser's own position, lase looks for an unclosed comment, a string not closed on its line, a brace that closes no group and a group still open at the end of the file, and names the line where each begins. A missing file and a file that is not text fail too.
+
+.. list-table:: The shipped tt library of sky130_fd_sc_hd in ``lase parse --round-trip``
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - count
+   * - cells
+     - 428
+   * - groups
+     - 25,874, of which 6,244 are ``leakage_power``
+   * - attributes
+     - 72,364, of which 41,658 are simple and 30,706 complex
+   * - defines
+     - 10
+
+These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. The times are in the benchmark report.
+
 lase verify
 -----------
 
@@ -247,6 +298,35 @@ Each cell at each corner gets one deck, which loads the models once. The deck ru
 The power of a state is the sum of V times I over every source, as in the leakage deck. A state agrees when the simulated power differs from the Liberty value by at most 1% of the Liberty value or by 1e-18 A times the supply, whichever is larger. The command prints one line per cell and corner with the count of states and the worst relative error, writes every state with both values to ``build/verify/states.csv``, and exits with status 1 on any miss, printing ``miss:`` with the cell, corner, ``when`` string, both values and the error for each.
 
 In the sample run ``lase verify`` checked the 20 states of ebufn_2 and dlxtp_1 at ``tt_025C_1v80`` and ``tt_110C_1v80``. The worst error was 0.0022%, for dlxtp_1's ``!D&!GATE&Q`` at 25 C.
+
+lase map
+--------
+
+``lase map [LIBRARY...]`` maps a small design with each written library by Yosys and reads the mapped netlist with the library in OpenSTA. With no library named it reads every ``build/lib/*/*.lib``. ``make sample`` runs it with ``--pending signoff/pending`` after the round trip of the written files.
+
+The designs are the project's own and are listed in ``tests/cases/mapping/designs.toml``, each with the kinds of cell it needs. A library maps every design whose needs it holds.
+
+.. list-table:: Mapping designs
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - design
+     - logic
+     - needs
+   * - ``transparent_latch``
+     - two transparent latches with a common positive gate
+     - ``latch``
+   * - ``comparator``
+     - two-bit magnitude comparator, greater and equal
+     - ``buffer``, ``inverter`` and ``two_input_gate``
+
+The kinds are read from each cell's Liberty groups. A ``latch`` has one ``latch`` group whose ``enable`` and ``data_in`` are single pins and an output whose function is the first latch variable. A ``buffer`` and an ``inverter`` have one input, and a ``two_input_gate`` is a two-input function with one or three of its four rows true, an AND or OR with any inversions. A cell marked ``dont_use``, a cell with a flip-flop or a state table, a three-state output or more than one output, and a latch of another form serve no design, and the reason is kept for the report. The comparator needs a buffer because abc's mapper crashes on a set without one (the lase design review, F2).
+
+Each mapping runs in ``build/map/LIBRARY/DESIGN/``. The Yosys script, ``lase/decks/mapping.ys``, reads the design, synthesises it flat, maps latches with ``dfflibmap`` where the design needs a latch and logic with ``abc -liberty`` where it needs combinational cells, and fails when any Yosys internal cell is left. Yosys keeps abc's converted library under ``TMPDIR``, so each run sets ``TMPDIR`` to its own folder. lase then reads the instances of ``mapped.v``, and every one must be a cell of the library. ``lase/decks/read_mapped.tcl`` reads the library and the netlist in OpenSTA, links the design and lists each instance with its cell. Any other line, a warning included, fails the command, and the instances that OpenSTA linked must be those of the netlist.
+
+A library that maps no design is printed with the reason, which names what each design lacks and why each cell serves none. The command then fails unless ``--pending`` names a pending list with the row ``mapping:LIBRARY``, and it fails too when a library that maps a design still stands on that list. ``build/map/mapping.csv`` holds one row per library and design, with the count of instances and their cells, or the reason.
+
+In the sample run both written libraries, of ebufn_2 and dlxtp_1, mapped ``transparent_latch`` to two dlxtp_1, and OpenSTA read both netlists with no warning. ebufn_2 serves no design, because abc does not map a three-state output, so the comparator was not mapped, and ``abc`` was not run. A library that holds ebufn_2 alone maps nothing and is refused unless listed, and a subset of the shipped library with inv_1, buf_1, nand2_1, nor2_1 and dlxtp_1 maps both designs, in ``tests/test_mapping.py``.
 
 Leakage method
 ==============

@@ -10,6 +10,10 @@ COMMANDS = {
     "lvs": ("lase.lvs", "compare every extracted netlist with the kit's SPICE netlist by netgen"),
     "leak": ("lase.leakage", "simulate every leakage state and write Liberty fragments"),
     "merge": ("lase.liberty", "join one corner's fragments into a library"),
+    "parse": ("lase.libertyfiles", "summarise Liberty files, and prove their round trip on request"),
+    "write": ("lase.libertyfiles", "write a parsed Liberty file back"),
+    "subset": ("lase.libertyfiles", "keep the header and the named cells of a Liberty file"),
+    "map": ("lase.mapping", "map a design chosen from each written library's functions by Yosys, and read it in OpenSTA"),
     "verify": ("lase.verify", "simulate every state of the written libraries again from their when strings"),
 }
 NUMBER_OPTIONS = ("--temp", "--vdd")
@@ -27,9 +31,11 @@ def build_parser(command: str | None = None, first_pass: bool = False) -> argpar
     for name, (module_name, summary) in COMMANDS.items():
         sub = commands.add_parser(name, help=summary, description=summary, add_help=not first_pass)
         if name == command:
+            # A module serving several commands names its parts after each.
             module = importlib.import_module(module_name)
-            module.add_arguments(sub)
-            sub.set_defaults(run=module.run)
+            add = getattr(module, f"add_{name}_arguments", None) or module.add_arguments
+            add(sub)
+            sub.set_defaults(run=getattr(module, f"run_{name}", None) or module.run)
         else:
             sub.add_argument("rest", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
     return parser

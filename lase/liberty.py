@@ -18,6 +18,7 @@ PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k
 BASE_UNITS = ("ohm", "W", "A", "s", "V", "f", "F")
 UNIT = re.compile(r"\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
 CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.MULTILINE)
+TOKEN = re.compile(r'/\*.*?\*/|/\*|"(?:[^"\\\n]|\\.)*"|"|[{}]', re.DOTALL)
 DIRECTIONS = ("input", "output", "inout", "internal")
 PG_TYPES = (
     "primary_power", "primary_ground", "backup_power", "backup_ground",
@@ -65,11 +66,52 @@ def text_value(value) -> str:
     return value.value if isinstance(value, EscapedString) else str(value)
 
 
-def _parse(text: str, source) -> Group:
+def _line_of(text: str, offset: int) -> int:
+    return text.count("\n", 0, offset) + 1
+
+
+def locate_fault(text: str):
+    """The line and kind of the first unclosed comment, string or group, or of a stray brace; None when there is none."""
+    opened = []
+    for match in TOKEN.finditer(text):
+        token = match.group()
+        if token == "/*":
+            return _line_of(text, match.start()), "a comment opened here is not closed"
+        if token == '"':
+            return _line_of(text, match.start()), "a string opened here is not closed on its line"
+        if token == "{":
+            opened.append(match.start())
+        elif token == "}":
+            if not opened:
+                return _line_of(text, match.start()), "this brace closes no group"
+            opened.pop()
+    if opened:
+        line = _line_of(text, opened[-1])
+        return line, "the group opened here is not closed at the end of the file"
+    return None
+
+
+def parse_text(text: str, source) -> Group:
     try:
         library = parse_liberty(text)
     except Exception as error:
-        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        fault = locate_fault(text)
+        if fault is not None:
+            line, reason = fault
+            raise LaseError(f"{source} line {line}: cannot parse Liberty, {reason}") from None
+        # The parser counts lines and positions from zero.
+        line = getattr(error, "line_num", None)
+        inner = getattr(error, "e", error)
+        if hasattr(inner, "expected") and hasattr(inner, "actual"):
+            found = "the end of the file" if inner.actual is None else repr(inner.actual)
+            reason = f"expected {inner.expected}, found {found}"
+        elif hasattr(inner, "literal"):
+            reason = f"{inner.literal!r} is not a value"
+        else:
+            reason = str(inner).splitlines()[0] if str(inner) else type(inner).__name__
+        if isinstance(line, int):
+            position = getattr(error, "char_num", 0) + 1
+            raise LaseError(f"{source} line {line + 1}: cannot parse Liberty at position {position} ({reason})") from None
         raise LaseError(f"{source}: cannot parse Liberty ({reason})") from None
     if library.group_name != "library":
         raise LaseError(f"{source}: the top group is {library.group_name}, not library")
@@ -134,7 +176,7 @@ def read_header(kit: Kit) -> Group:
     match = CELL_START.search(text)
     if match is None:
         raise LaseError(f"{path}: no cell group found")
-    return _parse(text[: match.start()] + "}\n", f"{path} header")
+    return parse_text(text[: match.start()] + "}\n", f"{path} header")
 
 
 def corner_header(kit: Kit, process: str, temperature: float, vdd: float) -> Group:
@@ -361,9 +403,14 @@ def library_text(library: Group, generator_note: str) -> str:
     return f"/* {generator_note} */\n{library}\n"
 
 
-def write_library(library: Group, path: Path, generator_note: str) -> str:
+def write_library(library: Group, path: Path, generator_note: str, check: bool = True) -> str:
+    """Write a library through a partial file; with check, only after its text parses back equal to the tree."""
     text = library_text(library, generator_note)
     path = Path(path)
+    if check:
+        found = differences(library, parse_text(text, f"the text written for {path}"))
+        if found:
+            raise LaseError(f"the text written for {path} parses back differently: {found[0]}")
     try:
         if path.is_dir():
             raise LaseError(f"cannot write Liberty {path}, which is a folder")
@@ -379,12 +426,17 @@ def write_library(library: Group, path: Path, generator_note: str) -> str:
     return text
 
 
-def read_library(path: Path) -> Group:
+def read_text(path: Path) -> str:
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise LaseError(f"cannot read Liberty {path}: {error.strerror}") from None
-    return _parse(text, path)
+        raise LaseError(f"cannot read Liberty {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise LaseError(f"cannot read Liberty {path}: not text ({error.reason} at byte {error.start})") from None
+
+
+def read_library(path: Path) -> Group:
+    return parse_text(read_text(path), path)
 
 
 def write_fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> Group:
@@ -447,14 +499,24 @@ def _compare(first: Group, second: Group, path: str, cells: bool, found: list):
         if kind == "cell" and not cells:
             continue
         ours, theirs = first.get_groups(kind), second.get_groups(kind)
+        labels = _group_labels(ours if len(ours) >= len(theirs) else theirs, kind)
         for index in range(max(len(ours), len(theirs))):
-            where = f"{path}.{kind}[{index}]"
+            where = f"{path}.{labels[index]}"
             if index >= len(ours) or index >= len(theirs):
                 one = f"{kind}{_show(ours[index].args)}" if index < len(ours) else None
                 other = f"{kind}{_show(theirs[index].args)}" if index < len(theirs) else None
                 found.append(Difference(where, _show(one), _show(other)))
             else:
                 _compare(ours[index], theirs[index], where, cells, found)
+
+
+def _group_labels(groups: list, kind: str) -> list:
+    """Each group as kind(name), or kind[index] where it has no name or shares its name with another of its kind."""
+    names = [", ".join(text_value(argument) for argument in group.args) for group in groups]
+    return [
+        f"{kind}({name})" if name and names.count(name) == 1 else f"{kind}[{index}]"
+        for index, name in enumerate(names)
+    ]
 
 
 def differences(first: Group, second: Group, cells: bool = True) -> list:
@@ -529,7 +591,13 @@ def merge(fragments: list, out: Path, generator_note: str | None = None, library
     if not fragments:
         raise LaseError("no fragment to merge")
     fragments = [Path(path) for path in fragments]
-    libraries = [(path, read_library(path)) for path in fragments]
+    libraries = []
+    for path in fragments:
+        library = read_library(path)
+        size = path.stat().st_size
+        if size > FRAGMENT_LIMIT:
+            raise LaseError(f"{path} is {size} bytes, over the fragment limit of {FRAGMENT_LIMIT}; merge joins fragments")
+        libraries.append((path, library))
     first_path, first = libraries[0]
     if library_name is not None and text_value(first.args[0] if first.args else "") != library_name:
         raise LaseError(f"{first_path} holds library {_show(first.args)}, not {library_name}")

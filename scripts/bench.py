@@ -91,6 +91,55 @@ def every_cell_library(build: Path, folder: Path) -> list:
     return libraries
 
 
+PARSE_PROGRAM = """
+import resource, sys, tempfile, time
+from pathlib import Path
+from liberty.parser import parse_liberty
+text = Path(sys.argv[1]).read_text()
+start = time.perf_counter()
+library = parse_liberty(text)
+parsed = time.perf_counter()
+peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+with tempfile.TemporaryDirectory() as folder:
+    (Path(folder) / "written.lib").write_text(str(library))
+    written = time.perf_counter()
+print(parsed - start, written - parsed, peak / 1024)
+"""
+PEAK_PROGRAM = """
+import resource, subprocess, sys
+status = subprocess.run(sys.argv[1:]).returncode
+print(resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss, file=sys.stderr)
+sys.exit(status)
+"""
+STA_PROGRAM = """
+set start [clock milliseconds]
+read_liberty $::env(LASE_LIBRARY)
+puts "read [expr {([clock milliseconds] - $start) / 1000.0}]"
+"""
+
+
+def liberty_figures(path: Path) -> dict:
+    """Parse and write times and peak memory of liberty-parser, and OpenSTA's read_liberty, on one file in one run."""
+    result = subprocess.run(
+        [str(BIN / "python"), "-c", PARSE_PROGRAM, str(path)], capture_output=True, text=True, check=True
+    )
+    parse, write, peak = (float(word) for word in result.stdout.split())
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "read.tcl"
+        deck.write_text(STA_PROGRAM)
+        environment = dict(os.environ, LASE_LIBRARY=str(path))
+        command = ["sta", "-no_init", "-no_splash", "-exit", str(deck)]
+        result = subprocess.run(
+            [str(BIN / "python"), "-c", PEAK_PROGRAM, *command], capture_output=True, text=True, check=True, env=environment,
+        )
+        lines = result.stdout.split()
+        if lines[:1] != ["read"] or len(lines) != 2:
+            sys.exit(f"bench: OpenSTA printed {result.stdout!r} reading {path}")
+        read = float(lines[1])
+        sta_peak = float(result.stderr.split()[-1]) / 1024
+    return {"parse": parse, "write": write, "peak": peak, "read": read, "sta_peak": sta_peak}
+
+
 def sample_in_copy(scratch: Path) -> list:
     """The command of make sample in a copy of the tracked files, with this virtual environment and no build folder."""
     copy = scratch / "lase"
@@ -122,6 +171,10 @@ def main() -> int:
         every = [*verify, *map(str, libraries)]
         rows.append(("lase verify of all six cells at two corners (14 decks), empty cache", *timed(every, ROOT)))
         rows.append(("lase verify of the written libraries, every deck from the cache", *timed(verify, ROOT)))
+    shipped = get_kit("sky130_fd_sc_hd")
+    shipped = shipped.liberty_path(shipped.nominal_liberty)
+    figures = liberty_figures(shipped)
+    round_trip = timed([lase, "parse", "--round-trip", str(shipped)], ROOT)
     os.environ["PATH"] = f"{BIN}:{os.environ.get('PATH', '')}"
     ci = [("pytest", *timed([str(BIN / "python"), "-m", "pytest", "-q", "-p", "no:cacheprovider"], ROOT))]
     with tempfile.TemporaryDirectory() as scratch:
@@ -147,6 +200,20 @@ def main() -> int:
         "benchmark writes from the store with no cell left out, for timing only. The deck groups run two decks at once,",
         f"as on the two cores of CI. The commands run as many at once as this machine has cores, {os.cpu_count()}, so their",
         "CPU time includes the slowing of each run by the others and is larger than that of the same runs two at a time.",
+        "",
+        "## Liberty",
+        "",
+        f"The shipped tt library of sky130_fd_sc_hd ({shipped.stat().st_size / 1e6:.1f} MB), read by liberty-parser in one",
+        "process and by OpenSTA in another, one after the other in the same run. Peak memory is the resident size of",
+        "each whole process, the Python interpreter and the file's text included.",
+        "",
+        "| step | s | peak MB |",
+        "| --- | ---: | ---: |",
+        f"| liberty-parser parse | {figures['parse']:.1f} | {figures['peak']:.0f} |",
+        f"| liberty-parser write | {figures['write']:.1f} | |",
+        f"| OpenSTA read_liberty | {figures['read']:.1f} | {figures['sta_peak']:.0f} |",
+        f"| parse over read_liberty | {figures['parse'] / figures['read']:.1f} times | |",
+        f"| lase parse --round-trip, wall and CPU | {round_trip[0]:.1f} and {round_trip[1]:.1f} | |",
         "",
         "## Continuous integration",
         "",

@@ -124,8 +124,8 @@ def test_corner_header_at_110C_changes_only_its_names_and_temperature(kit, shipp
     assert set(found) == {
         "library name",
         "library.default_operating_conditions",
-        "library.operating_conditions[0] name",
-        "library.operating_conditions[0].temperature",
+        "library.operating_conditions(tt_025C_1v80) name",
+        "library.operating_conditions(tt_025C_1v80).temperature",
         "library.nom_temperature",
     }
     assert corner.args == ["sky130_fd_sc_hd__tt_110C_1v80"]
@@ -148,9 +148,9 @@ def test_written_corner_header_at_110C_and_1v60(kit, shipped, tmp_path):
     assert found == {
         "library name",
         "library.default_operating_conditions",
-        "library.operating_conditions[0] name",
-        "library.operating_conditions[0].temperature",
-        "library.operating_conditions[0].voltage",
+        "library.operating_conditions(tt_025C_1v80) name",
+        "library.operating_conditions(tt_025C_1v80).temperature",
+        "library.operating_conditions(tt_025C_1v80).voltage",
         "library.nom_temperature",
         "library.nom_voltage",
     } | {f"library.voltage_map[{index}]" for index in raised}
@@ -428,7 +428,7 @@ def test_differences_find_a_missing_attribute_and_group(order):
     more = small_tree(nom_voltage=1.8, nom_temperature=25.0)
     more.groups.append(Group("wire_load", [EscapedString("small")]))
     one, other = [plain, more][::order]
-    assert {d.path for d in differences(one, other)} == {"library.nom_temperature", "library.wire_load[0]"}
+    assert {d.path for d in differences(one, other)} == {"library.nom_temperature", "library.wire_load(small)"}
 
 
 def test_differences_see_defines_names_and_quotes():
@@ -440,13 +440,13 @@ def test_differences_see_defines_names_and_quotes():
     assert [d.path for d in differences(one, other)] == ["library defines"]
     other = small_tree(mode=EscapedString("top"))
     other.groups[0].args = [EscapedString("slow")]
-    assert [d.path for d in differences(one, other)] == ["library.operating_conditions[0] name"]
+    assert [d.path for d in differences(one, other)] == ["library.operating_conditions(typ) name"]
 
 
 def test_differences_skip_cells_on_request():
     one, other = small_tree(), small_tree()
     other.groups.append(Group("cell", [EscapedString("x")]))
-    assert [d.path for d in differences(one, other)] == ["library.cell[0]"]
+    assert [d.path for d in differences(one, other)] == ["library.cell(x)"]
     assert differences(one, other, cells=False) == []
 
 
@@ -518,6 +518,17 @@ def test_merge_refuses_a_cell_twice(kit, header, fragments, tmp_path):
         merge(fragments + [again], tmp_path / "merged.lib")
     with pytest.raises(LaseError, match="twice"):
         merge([fragments[0], fragments[0]], tmp_path / "merged.lib")
+
+
+def test_merge_takes_a_fragment_at_the_size_limit_and_refuses_one_past_it(fragments, tmp_path):
+    text = fragments[0].read_text()
+    filler = FRAGMENT_LIMIT - len(text.encode()) - len("/*  */\n")
+    fragments[0].write_text(text + "/* " + "x" * filler + " */\n")
+    assert fragments[0].stat().st_size == FRAGMENT_LIMIT
+    merge(fragments, tmp_path / "merged.lib")
+    fragments[0].write_text(text + "/* " + "x" * (filler + 1) + " */\n")
+    with pytest.raises(LaseError, match=f"{FRAGMENT_LIMIT + 1} bytes, over the fragment limit"):
+        merge(fragments, tmp_path / "merged.lib")
 
 
 def test_merge_refuses_nothing_and_garbage(fragments, tmp_path):

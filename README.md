@@ -10,8 +10,8 @@ lase characterises the state-dependent leakage of standard cells and writes it a
 | ngspice 45 | `lase leak`, `lase verify` |
 | Magic 8.3 | `lase extract` |
 | netgen | `lase lvs` |
-| OpenSTA (`sta`) | the `report_power` check, tests and sign-off |
-| Yosys | tests and sign-off |
+| OpenSTA (`sta`) | `lase map`, the `report_power` check, tests and sign-off |
+| Yosys | `lase map`, tests and sign-off |
 | the process kit sky130A, in the folder named by `PDK_ROOT` | every command |
 | `signoff` | sign-off |
 
@@ -26,11 +26,11 @@ make sample
 make test
 ```
 
-`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, and checks every state of the written libraries by `lase verify`.
+`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, checks every state of the written libraries by `lase verify`, proves the round trip of every written library and fragment by `lase parse --round-trip`, and maps a design with each written library by `lase map`.
 
 `make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
-`make bench` times the leakage, latch and capacitance decks and the second simulation with an empty cache, `lase leak` from the cache, and each step of `make test`, and writes `reports/bench.md`.
+`make bench` times the leakage, latch and capacitance decks and the second simulation with an empty cache, `lase leak` from the cache, the parse and write of the shipped tt library beside OpenSTA's `read_liberty` of it, and each step of `make test`, and writes `reports/bench.md`.
 
 ## Commands
 
@@ -43,6 +43,10 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase leak [CELL...]` | extracted netlists with a passing `lase lvs` result, kit CDL and LEF, header and leakage tables of the shipped tt Liberty, device models | results store, Liberty fragments and libraries, kit comparison report |
 | `lase merge FRAGMENT... -o OUT` | Liberty fragments of one corner | one Liberty library |
 | `lase merge --corner NAME` | `build/fragments/NAME/*.lib` | `build/lib/NAME/KIT__NAME.lib` |
+| `lase parse FILE...` | Liberty files | a summary of each file, and with `--round-trip` a check that a written copy parses back equal |
+| `lase write FILE -o OUT` | one Liberty file | the parsed file written back, checked equal |
+| `lase subset FILE CELL... -o OUT` | one Liberty file | its header and the named cells |
+| `lase map [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), the designs of `tests/cases/mapping/` | `build/map/LIBRARY/DESIGN/` with Yosys's and OpenSTA's scripts, logs and mapped netlist, and `build/map/mapping.csv` |
 | `lase verify [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), extracted netlists with a passing `lase lvs` result, device models, cell table | `build/verify/states.csv`, and exits with status 1 on any state off its Liberty value by more than 1% or 1e-18 A |
 
 `lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form, and a run that fails stores nothing. Two runs on one build folder take turns on the lock `build/results/.lock`.
@@ -60,6 +64,7 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `build/results/gate_current.csv` | gate current of each device model, biased on and off |
 | `build/results/capacitance.csv` | charge and capacitance of every edge of every measured pin in every side state |
 | `build/verify/states.csv` | every state checked by `lase verify`, with its Liberty and simulated power |
+| `build/map/mapping.csv` | each library with the designs it maps and their cells, or the reason it maps none |
 | `build/fragments/CORNER/CELL.lib` | one cell at one corner |
 | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` | the library of one corner |
 | `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table and histogram of per-state error |
