@@ -203,7 +203,7 @@ def main() -> int:
         "",
         "## Liberty",
         "",
-        f"The shipped tt library of sky130_fd_sc_hd ({shipped.stat().st_size / 1e6:.1f} MB), read by liberty-parser in one",
+        f"The shipped tt library of sky130_fd_sc_hd ({shipped.stat().st_size / 1e6:.1f} MB) is read by liberty-parser in one",
         "process and by OpenSTA in another, one after the other in the same run. Peak memory is the resident size of",
         "each whole process, the Python interpreter and the file's text included.",
         "",

@@ -7,14 +7,14 @@ CPU time is that of the command and all its children. Each ngspice run uses one 
 
 | step | wall s | CPU s |
 | --- | ---: | ---: |
-| extraction of the six seed cells | 1.3 | 5.3 |
-| lase lvs of the six seed cells | 0.8 | 0.6 |
-| leakage decks of the five combinational cells (5 decks), empty cache | 31.1 | 54.8 |
-| latch decks of dlxtp_1, one per stored value (2 decks), empty cache | 9.5 | 18.0 |
-| capacitance decks of every input, one per cell and pin (19 decks), empty cache | 102.6 | 234.5 |
-| lase leak of the six cells, the decks above from the cache | 23.9 | 33.9 |
-| the same, every deck from the cache | 13.5 | 18.4 |
-| lase verify of all six cells at two corners (14 decks), empty cache | 22.9 | 134.9 |
+| extraction of the six seed cells | 1.0 | 4.5 |
+| lase lvs of the six seed cells | 0.6 | 0.5 |
+| leakage decks of the five combinational cells (5 decks), empty cache | 23.0 | 42.4 |
+| latch decks of dlxtp_1, one per stored value (2 decks), empty cache | 7.9 | 14.9 |
+| capacitance decks of every input, one per cell and pin (19 decks), empty cache | 94.0 | 205.7 |
+| lase leak of the six cells, the decks above from the cache | 25.1 | 35.6 |
+| the same, every deck from the cache | 12.8 | 17.7 |
+| lase verify of all six cells at two corners (14 decks), empty cache | 24.6 | 130.4 |
 | lase verify of the written libraries, every deck from the cache | 3.8 | 6.4 |
 
 The architecture plans 60 s of CPU for the leakage of six cells, 210 s for the capacitance decks and 150 s for the
@@ -22,6 +22,20 @@ second simulation of six cells at two corners. The second simulation of all six 
 benchmark writes from the store with no cell left out, for timing only. The deck groups run two decks at once,
 as on the two cores of CI. The commands run as many at once as this machine has cores, 8, so their
 CPU time includes the slowing of each run by the others and is larger than that of the same runs two at a time.
+
+## Liberty
+
+The shipped tt library of sky130_fd_sc_hd (12.8 MB) is read by liberty-parser in one
+process and by OpenSTA in another, one after the other in the same run. Peak memory is the resident size of
+each whole process, the Python interpreter and the file's text included.
+
+| step | s | peak MB |
+| --- | ---: | ---: |
+| liberty-parser parse | 9.0 | 188 |
+| liberty-parser write | 0.4 | |
+| OpenSTA read_liberty | 0.5 | 49 |
+| parse over read_liberty | 17.2 times | |
+| lase parse --round-trip, wall and CPU | 26.6 and 27.5 | |
 
 ## Continuous integration
 
@@ -31,7 +45,7 @@ signoff on the build folder as earlier runs left it.
 
 | step | wall s | CPU s |
 | --- | ---: | ---: |
-| pytest | 365.9 | 673.2 |
-| make sample in a copy with an empty build folder | 136.7 | 866.4 |
-| signoff run signoff/lase.toml | 34.3 | 82.3 |
-| sum | 536.9 | 1621.9 |
+| pytest | 501.9 | 862.0 |
+| make sample in a copy with an empty build folder | 142.7 | 837.8 |
+| signoff run signoff/lase.toml | 37.3 | 84.0 |
+| sum | 681.9 | 1783.9 |
