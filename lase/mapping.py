@@ -240,7 +240,9 @@ def map_design(library_path: Path, library_name: str, cells: set, design: Design
 
     # synthesis and mapping
     # Yosys keeps abc's converted library under TMPDIR, so each run keeps its own inside the run folder.
-    environment = dict(os.environ, TMPDIR=str((folder / "temporary").resolve()))
+    # With TERM unset, dumb or unknown to terminfo, Yosys 0.69 and the ABC process that it drives through
+    # pipes wait on each other without end, so the run names a terminal type that terminfo knows.
+    environment = dict(os.environ, TMPDIR=str((folder / "temporary").resolve()), TERM="vt100")
     log = folder / "yosys.log"
     status = run_logged(["yosys", "-s", SCRIPT], folder, log, TIMEOUT, environment)
     if status is None:

@@ -446,3 +446,16 @@ def test_verilog_syntax_error_message_quotes_the_yosys_error(kit, header, tmp_pa
     library = written(header, [dlxtp(kit)], tmp_path)
     _, _, errors = map_command(tmp_path, capsys, library, "--designs", broken_design)
     assert "ERROR: syntax error" in errors
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("terminal", [None, "dumb"])
+def test_comparator_maps_whatever_the_terminal(complete, tmp_path, capsys, monkeypatch, terminal):
+    # CI runs without a terminal type, where Yosys 0.69 and its ABC process once waited on each other.
+    if terminal is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", terminal)
+    code, _, errors = map_command(tmp_path, capsys, complete)
+    assert (code, errors) == (0, "")
+    assert {row["design"] for row in table(tmp_path)} == {"comparator", "transparent_latch"}
