@@ -322,7 +322,7 @@ The designs are the project's own and are listed in ``tests/cases/mapping/design
 
 The kinds are read from each cell's Liberty groups. A ``latch`` has one ``latch`` group whose ``enable`` and ``data_in`` are single pins and an output whose function is the first latch variable. A ``buffer`` and an ``inverter`` have one input, and a ``two_input_gate`` is a two-input function with one or three of its four rows true, an AND or OR with any inversions. A cell marked ``dont_use``, a cell with a flip-flop or a state table, a three-state output or more than one output, and a latch of another form serve no design, and the reason is kept for the report. The comparator needs a buffer because abc's mapper crashes on a set without one (the lase design review, F2).
 
-Each mapping runs in ``build/map/LIBRARY/DESIGN/``. The Yosys script, ``lase/decks/mapping.ys``, reads the design, synthesises it flat, maps latches with ``dfflibmap`` where the design needs a latch and logic with ``abc -liberty`` where it needs combinational cells, and fails when any Yosys internal cell is left. Yosys keeps abc's converted library under ``TMPDIR``, so each run sets ``TMPDIR`` to its own folder. With ``TERM`` unset, ``dumb`` or unknown to terminfo, Yosys 0.69 and the ABC process that it drives through pipes waited on each other without end, as in the first CI run of the comparator, so each run sets ``TERM`` to ``vt100``. ``tests/test_mapping.py::test_comparator_maps_whatever_the_terminal`` maps the comparator with ``TERM`` unset and ``dumb``, and both runs failed at the time-out without the setting. lase then reads the instances of ``mapped.v``, and every one must be a cell of the library. ``lase/decks/read_mapped.tcl`` reads the library and the netlist in OpenSTA, links the design and lists each instance with its cell. Any other line, a warning included, fails the command, and the instances that OpenSTA linked must be those of the netlist.
+Each mapping runs in ``build/map/LIBRARY/DESIGN/``. The Yosys script, ``lase/decks/mapping.ys``, reads the design, synthesises it flat, maps latches with ``dfflibmap`` where the design needs a latch and logic with ``abc -liberty`` where it needs combinational cells, and fails when any Yosys internal cell is left. Yosys keeps abc's converted library under ``TMPDIR``, so each run sets ``TMPDIR`` to its own folder. With ``TERM`` unset, ``dumb`` or unknown to terminfo, Yosys 0.69 and the ABC process that it drives through pipes waited on each other without end, so each run sets ``TERM`` to ``vt100``. ``tests/test_mapping.py::test_comparator_maps_whatever_the_terminal`` maps the comparator with ``TERM`` unset and ``dumb``, and both runs failed at the time-out without the setting. lase then reads the instances of ``mapped.v``, and every one must be a cell of the library. ``lase/decks/read_mapped.tcl`` reads the library and the netlist in OpenSTA, links the design and lists each instance with its cell. Any other line, a warning included, fails the command, and the instances that OpenSTA linked must be those of the netlist.
 
 A library that maps no design is printed with the reason, which names what each design lacks and why each cell serves none. The command then fails unless ``--pending`` names a pending list with the row ``mapping:LIBRARY``, and it fails too when a library that maps a design still stands on that list. ``build/map/mapping.csv`` holds one row per library and design, with the count of instances and their cells, or the reason.
 
