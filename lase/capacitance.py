@@ -6,7 +6,8 @@ import numpy as np
 import pandas as pd
 from scipy.integrate import cumulative_trapezoid
 
-from lase import leakage, logic, states
+from lase import logic, states
+from lase.decks import instance_line, template
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name
 from lase.spice import Deck
@@ -108,7 +109,7 @@ def _sources(cell, netlist: Path, voltages: dict, vdd: float, pin: str, excitati
     lines += [f"v{p} {p} 0 {vdd * side[p]:.6g}" for p in inputs if p != pin]
     lines.append(f"v{pin} {pin} 0 {excitation}")
     # outputs other than the measured pin are left open
-    lines.append(f"x1 {' '.join(leakage.netlist_ports(netlist, cell))} {cell.name}")
+    lines.append(instance_line(netlist, cell))
     return lines
 
 
@@ -140,7 +141,7 @@ def capacitance_decks(
                     sweep += [f"tran {STEP:.6g} {STOP:.6g} 0 {STEP:.6g}", "write capacitance.raw"]
                     manifest.append({"temperature": temperature, "side": side_name(values), "stored": stored})
             label = "" if stored is None else f" stored {stored}"
-            text = leakage.template("capacitance.sp").format(
+            text = template("capacitance.sp").format(
                 cell=cell.name,
                 pin=pin,
                 stored=label,
@@ -309,7 +310,7 @@ def admittance_deck(
     _check_sides(cell, pin, [side])
     bias = vdd / 2
     instances = _sources(cell, netlist, voltages, vdd, pin, f"dc {bias:.6g} ac 1", side)
-    text = leakage.template("admittance.sp").format(
+    text = template("admittance.sp").format(
         cell=cell.name,
         pin=pin,
         bias=f"{bias:g}",

@@ -1,13 +1,13 @@
 import re
 import sys
 from dataclasses import dataclass, replace
-from importlib import resources
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
 from lase import capacitance, kitcheck, liberty, logic, lvs, states
+from lase.decks import instance_line, template
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
 from lase.spice import Deck, run_decks
@@ -72,10 +72,6 @@ def parse_supply(text: str) -> float:
     return vdd
 
 
-def template(name: str) -> str:
-    return resources.files("lase").joinpath("decks", name).read_text()
-
-
 def supply_voltages(kit: Kit, header, vdd: float) -> dict:
     nominal = float(header.get_attribute("nom_voltage"))
     voltage_map = {}
@@ -98,21 +94,6 @@ def conditions(outputs: list) -> list:
     return names
 
 
-def netlist_ports(netlist: Path, cell) -> list:
-    """The ports of the cell's .subckt line in the netlist, which must be the CDL's pins in any order."""
-    try:
-        data = Path(netlist).read_bytes()
-    except OSError as error:
-        raise LaseError(f"cannot read netlist {netlist}: {error.strerror}") from None
-    ports = list(lvs.read_extracted(data, netlist, cell.name))
-    if sorted(ports) != sorted(cell.ports):
-        raise LaseError(
-            f"{netlist} gives {cell.name} the ports {' '.join(ports)}, "
-            f"where the kit's CDL has {' '.join(cell.ports)}"
-        )
-    return ports
-
-
 def leakage_deck(
     kit: Kit, process: str, cell, netlist: Path, voltages: dict, vdd: float, temperatures: list,
     latch: states.Latch | None = None, stored: int | None = None,
@@ -132,8 +113,7 @@ def leakage_deck(
     # the open instance's fA currents in the shared matrix (a2111oi_2 at 25 C).
     for output in outputs:
         lines += [f"rhold_{output} {output} hold_{output} {OPEN_RESISTANCE:g}", f"vhold_{output} hold_{output} 0 0"]
-    # the instance follows the port order of the netlist it includes, whatever the CDL's order
-    lines.append(f"x1 {' '.join(netlist_ports(netlist, cell))} {cell.name}")
+    lines.append(instance_line(netlist, cell))
     # Each op starts afresh from the nodeset, so every state of this deck finds the stored value again.
     if latch is None:
         cell_states = states.combinational_states(inputs)

@@ -4,12 +4,12 @@ import re
 import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
-from importlib import resources
 from pathlib import Path
 
 from liberty.types import Group
 
 from lase import liberty, logic
+from lase.decks import template
 from lase.errors import LaseError
 from lase.tools import run_logged
 
@@ -186,11 +186,11 @@ def _plain_path(path: Path) -> str:
 
 
 def script_text(design: Design, library: Path) -> str:
-    template = resources.files("lase").joinpath("decks", SCRIPT).read_text()
+    text = template(SCRIPT)
     library = _plain_path(library)
     sequential = f"dfflibmap -liberty {library}" if SEQUENTIAL_NEEDS & set(design.needs) else ""
     combinational = f"abc -liberty {library}" if set(design.needs) - SEQUENTIAL_NEEDS else ""
-    return template.format(
+    return text.format(
         design=_plain_path(design.file), top=design.top, library=library,
         sequential=sequential, combinational=combinational,
     )
@@ -234,7 +234,7 @@ def map_design(library_path: Path, library_name: str, cells: set, design: Design
     folder = Path(folder)
     (folder / "temporary").mkdir(parents=True, exist_ok=True)
     (folder / SCRIPT).write_text(script_text(design, library_path))
-    (folder / DECK).write_text(resources.files("lase").joinpath("decks", DECK).read_text())
+    (folder / DECK).write_text(template(DECK))
     mapped = folder / "mapped.v"
     mapped.unlink(missing_ok=True)
 

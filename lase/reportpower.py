@@ -2,10 +2,10 @@ import math
 import os
 import re
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
 from lase import liberty, logic
+from lase.decks import template
 from lase.errors import LaseError
 from lase.store import read_table
 from lase.tools import run_logged
@@ -130,7 +130,7 @@ def write_inputs(library: Path, cell: str, states: list, folder: Path) -> list:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cell.v").write_text(netlist_text(cell, pins))
         (folder / "states.txt").write_text(states_text(states))
-        (folder / DECK).write_text(resources.files("lase").joinpath("decks", DECK).read_text())
+        (folder / DECK).write_text(template(DECK))
     except OSError as error:
         raise LaseError(f"cannot write the report_power check into {folder}: {error.strerror or error}") from None
     return states

@@ -8,7 +8,8 @@ from pathlib import Path
 from lase import liberty, logic, lvs, states
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
-from lase.leakage import ABSTOL, GMIN, netlist_ports, template
+from lase.decks import netlist_ports, template
+from lase.leakage import ABSTOL, GMIN
 from lase.spice import Deck, run_decks
 from lase.views import read_cdl
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from lase import leakage, states
+from lase import decks, leakage, states
 from lase.cli import attach_negative_values, main
 from lase.errors import LaseError
 from lase.kits import get_kit
@@ -199,17 +199,17 @@ def test_a_build_folder_that_cannot_be_written_fails_in_one_line(tmp_path, capsy
 def test_netlist_ports_follow_the_subckt_line(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__demo_inv Y A VGND VNB VPB\n+ VPWR\nX0 Y A VGND VNB nfet w=1 l=1\n.ends\n")
-    assert leakage.netlist_ports(netlist, INVERTER) == ["Y", "A", "VGND", "VNB", "VPB", "VPWR"]
+    assert decks.netlist_ports(netlist, INVERTER) == ["Y", "A", "VGND", "VNB", "VPB", "VPWR"]
 
 
 def test_netlist_ports_refuse_other_names_naming_both(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".SUBCKT sky130_fd_sc_hd__demo_inv A B VGND VNB VPB VPWR\n.ends\n")
     with pytest.raises(LaseError, match="ports A B VGND VNB VPB VPWR, where the kit's CDL has A VGND VNB VPB VPWR Y"):
-        leakage.netlist_ports(netlist, INVERTER)
+        decks.netlist_ports(netlist, INVERTER)
     netlist.write_text("* nothing\n")
     with pytest.raises(LaseError, match="holds no .subckt sky130_fd_sc_hd__demo_inv"):
-        leakage.netlist_ports(netlist, INVERTER)
+        decks.netlist_ports(netlist, INVERTER)
 
 
 LATCH = states.Latch(enable="GATE", data_in="D", output="Q", nodes=("a_560_47#", "a_713_21#"))
