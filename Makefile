@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 SAMPLE := nor4_1 a2111oi_2 mux2i_1 clkinv_8 ebufn_2 dlxtp_1
 SEED := $(SAMPLE)
 
-.PHONY: sample test bench
+.PHONY: sample test bench liberty-samples
 
 $(BIN)/lase: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,3 +26,6 @@ test: $(BIN)/lase
 
 bench: $(BIN)/lase
 	$(BIN)/python scripts/bench.py
+
+liberty-samples: $(BIN)/lase
+	$(BIN)/python scripts/liberty_samples.py
