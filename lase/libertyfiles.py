@@ -13,6 +13,7 @@ from lase.errors import LaseError
 
 BLANK = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"', re.DOTALL)
 CALL = re.compile(r"([A-Za-z_][\w.]*)\s*\(([^(){};]*)\)\s*(\{)?")
+CELL_OR_BRACE = re.compile(r"(?<![\w.])(cell)\s*\([^(){};]*\)\s*\{|[{}]")
 LARGE = 1_000_000
 
 
@@ -29,9 +30,19 @@ class Census:
         return self.simple + self.complex
 
 
+def _blanked(match) -> str:
+    spaces = re.sub(r"[^\n]", " ", match.group())
+    return f'"{spaces[1:-1]}"' if match.group().startswith('"') else spaces
+
+
+def blank(text: str) -> str:
+    """The text with comments and the insides of strings made spaces, newlines kept, so offsets stay those of the text."""
+    return BLANK.sub(_blanked, text)
+
+
 def text_census(text: str) -> Census:
     """Count the statements of a Liberty text without its parser, from braces, colons and calls."""
-    plain = BLANK.sub(lambda match: '""' if match.group().startswith('"') else " ", text)
+    plain = blank(text)
     census = Census(simple=plain.count(":"))
     for match in CALL.finditer(plain):
         if match.group(3):
@@ -73,8 +84,39 @@ def compare_census(text: Census, tree: Census, source) -> None:
             )
 
 
+def cell_openings(text: str) -> list:
+    """The offsets of the cell groups that open directly inside the library group, in the order of the text."""
+    offsets = []
+    depth = 0
+    for match in CELL_OR_BRACE.finditer(blank(text)):
+        if match.group(1) and depth == 1:
+            offsets.append(match.start())
+        depth += -1 if match.group() == "}" else 1
+    return offsets
+
+
+def check_cells_once(library: Group, text: str, source) -> None:
+    """Fail on a cell that the library holds more than once, naming the lines where its groups begin."""
+    names = [", ".join(liberty.text_value(argument) for argument in cell.args) for cell in library.get_groups("cell")]
+    counts = Counter(names)
+    doubled = [name for name, count in counts.items() if count > 1]
+    if not doubled:
+        return
+    name = doubled[0]
+    # The census has matched the cell groups of the text with those of the parse, so the two lists pair up in order.
+    pairs = zip(cell_openings(text), names, strict=True)
+    lines = [str(liberty._line_of(text, offset)) for offset, other in pairs if other == name]
+    times = "twice" if len(lines) == 2 else f"{len(lines)} times"
+    others = len(doubled) - 1
+    more = "" if not others else f", and {others} other cell{'s are' if others > 1 else ' is'} held more than once"
+    raise LaseError(
+        f"{source}: cell {name} is held {times}, in the groups beginning on lines "
+        f"{', '.join(lines[:-1])} and {lines[-1]}{more}"
+    )
+
+
 def read_checked(path: Path) -> tuple:
-    """Parse a Liberty file and check its statement count against the text; returns the tree and its census."""
+    """Parse a Liberty file, check its statements against the text and that no cell is held twice; returns the tree and census."""
     path = Path(path)
     text = liberty.read_text(path)
     if len(text) > LARGE:
@@ -82,6 +124,7 @@ def read_checked(path: Path) -> tuple:
     library = liberty.parse_text(text, path)
     census = tree_census(library)
     compare_census(text_census(text), census, path)
+    check_cells_once(library, text, path)
     return library, census
 
 

@@ -255,3 +255,98 @@ def test_parse_summary_counts_groups_by_kind(written, capsys):
     rows = dict(re.findall(r"^    (\w+)\s+(\d+)$", out, re.MULTILINE))
     assert rows["cell"] == "2" and rows["leakage_power"] == "6" and rows["latch"] == "1" and rows["pin"] == "6"
     assert "cells       2" in out and "cell names" not in out
+
+
+# a cell held twice
+
+CASES = Path(__file__).resolve().parent / "cases" / "third_review"
+DOUBLED = CASES / "doubled_cell.lib"
+TWO_CELLS = CASES / "two_cells.lib"
+DOUBLED_MESSAGE = "cell sky130_fd_sc_hd__inv_1 is held twice, in the groups beginning on lines 4 and 28"
+STORE_LIBRARY = Path("lib") / "tt_025C_1v80" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.fixture
+def build(tmp_path):
+    """A build folder holding a store file, a fragment, a library and a mapping table."""
+    folder = tmp_path / "build"
+    for part in ("fragments/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib", str(STORE_LIBRARY)):
+        (folder / part).parent.mkdir(parents=True)
+        (folder / part).write_text(TWO_CELLS.read_text())
+    (folder / "results").mkdir()
+    (folder / "results" / "leakage.csv").write_text("kit,cell,corner\nsky130_fd_sc_hd,sky130_fd_sc_hd__inv_1,tt\n")
+    (folder / "map").mkdir()
+    (folder / "map" / "mapping.csv").write_text("library,file,design,instances,cells,reason\n")
+    return folder
+
+
+def snapshot(build):
+    """The content of every file of the store, the fragments, the libraries and the mapping table."""
+    files = {}
+    for part in ("results", "fragments", "lib"):
+        for path in sorted((build / part).rglob("*")):
+            if path.is_file():
+                files[str(path.relative_to(build))] = path.read_bytes()
+    table = build / "map" / "mapping.csv"
+    files["map/mapping.csv"] = table.read_bytes() if table.is_file() else None
+    return files
+
+
+def doubled_commands(build):
+    output = str(build / STORE_LIBRARY)
+    return {
+        "parse": ["parse", str(DOUBLED)],
+        "write": ["write", str(DOUBLED), "-o", output],
+        "subset": ["subset", str(DOUBLED), "nor2_1", "-o", output],
+    }
+
+
+@pytest.mark.parametrize("command", ["parse", "write", "subset"])
+def test_cell_held_twice_is_refused_naming_both_lines(build, capsys, command):
+    before = snapshot(build)
+    assert cli.main(doubled_commands(build)[command]) == 1
+    output = capsys.readouterr()
+    assert output.err == f"lase {command}: {DOUBLED}: {DOUBLED_MESSAGE}\n"
+    assert output.out == ""
+    assert snapshot(build) == before
+
+
+@pytest.mark.parametrize("command", ["parse", "write", "subset"])
+def test_library_of_two_different_cells_passes(build, tmp_path, capsys, command):
+    out = tmp_path / "out.lib"
+    argv = {
+        "parse": ["parse", "--round-trip", str(TWO_CELLS)],
+        "write": ["write", str(TWO_CELLS), "-o", str(out)],
+        "subset": ["subset", str(TWO_CELLS), "nor2_1", "inv_1", "-o", str(out)],
+    }[command]
+    assert cli.main(argv) == 0
+    assert capsys.readouterr().err == ""
+    if command != "parse":
+        assert differences(read_library(TWO_CELLS), read_library(out)) == []
+
+
+def test_cell_held_three_times_names_every_line(tmp_path):
+    path = tmp_path / "three.lib"
+    cell = 'cell (inv) {\n  area : 1;\n}\n'
+    path.write_text("library (three) {\n" + cell + "cell (buf) {\n}\n" + cell + cell + "}\n")
+    message = f"{path}: cell inv is held 3 times, in the groups beginning on lines 2, 7 and 10"
+    with pytest.raises(LaseError, match=f"^{re.escape(message)}$"):
+        read_checked(path)
+
+
+def test_second_doubled_cell_is_counted(tmp_path):
+    path = tmp_path / "two_doubled.lib"
+    path.write_text('library (x) {\ncell (buf) {\n}\ncell (inv) {\n}\ncell ("inv") {\n}\ncell (buf) {\n}\n}\n')
+    message = "cell buf is held twice, in the groups beginning on lines 2 and 8, and 1 other cell is held more than once"
+    with pytest.raises(LaseError, match=f"{re.escape(message)}$"):
+        read_checked(path)
+
+
+def test_cell_in_a_string_or_comment_moves_no_line(tmp_path):
+    path = tmp_path / "hidden.lib"
+    path.write_text(
+        'library (x) {\n  comment : "cell (inv) {\n }";\n  /* cell (inv) {\n  } */\n'
+        '  cell (inv) {\n  }\n  cell (inv) {\n  }\n}\n'
+    )
+    with pytest.raises(LaseError, match=r"cell inv is held twice, in the groups beginning on lines 6 and 8$"):
+        read_checked(path)
