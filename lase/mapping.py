@@ -21,6 +21,7 @@ NEEDS = {
     "two_input_gate": "a two-input gate of the AND or OR kind (one or three of its four rows true)",
 }
 SEQUENTIAL_NEEDS = {"latch"}
+STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank")
 SCRIPT = "mapping.ys"
 DECK = "read_mapped.tcl"
 TIMEOUT = 300.0
@@ -89,11 +90,25 @@ def read_designs(folder: Path = DESIGNS) -> list:
     return designs
 
 
-def _expression(group: Group, name: str, where: str):
+def _expression(group: Group, name: str, where: str, known: set):
+    """The group's expression of that name, or None; fails when it does not parse or names something the cell lacks."""
     values = group.get_attributes(name)
     if len(values) > 1:
         raise LaseError(f"{where} has {len(values)} {name} attributes")
-    return logic.parse_expression(liberty.text_value(values[0])) if values else None
+    if not values:
+        return None
+    text = liberty.text_value(values[0])
+    try:
+        expression = logic.parse_expression(text)
+    except logic.ExpressionError as error:
+        raise LaseError(
+            f'{where} has {name} "{text}", which does not parse: {error.problem} at position {error.position}'
+        ) from None
+    unknown = sorted(expression.names() - known)
+    if unknown:
+        names = "not a pin or state variable" if len(unknown) == 1 else "not pins or state variables"
+        raise LaseError(f'{where} has {name} "{text}", which names {", ".join(unknown)}, {names} of the cell')
+    return expression
 
 
 def _kind_of_function(function, inputs: list) -> str | None:
@@ -116,9 +131,6 @@ def classify(library: Group, source) -> Kinds:
             raise LaseError(f"{source} holds a cell without a single name")
         name = liberty.text_value(cell.args[0])
         where = f"{source}: cell {name}"
-        if any(str(liberty.text_value(value)).lower() == "true" for value in cell.get_attributes("dont_use")):
-            kinds.unused[name] = "marked dont_use"
-            continue
         pins = {}
         for pin in cell.get_groups("pin"):
             for argument in pin.args:
@@ -126,17 +138,33 @@ def classify(library: Group, source) -> Kinds:
                 pins[liberty.text_value(argument)] = (liberty.text_value(directions[0]) if len(directions) == 1 else None, pin)
         inputs = [pin for pin, (direction, _) in pins.items() if direction == "input"]
         outputs = [(pin, group) for pin, (direction, group) in pins.items() if direction in ("output", "inout")]
+
+        # functions of every pin
+        # A cell marked dont_use is checked too, because it stays in the library that Yosys reads.
+        variables = {
+            liberty.text_value(argument)
+            for kind in STORAGE_GROUPS for group in cell.get_groups(kind) for argument in group.args
+        }
+        functions = {}
+        for pin, (_, group) in pins.items():
+            functions[pin] = _expression(group, "function", f"{where} pin {pin}", set(pins) | variables)
+            _expression(group, "three_state", f"{where} pin {pin}", set(pins) | variables)
+
+        if any(str(liberty.text_value(value)).lower() == "true" for value in cell.get_attributes("dont_use")):
+            kinds.unused[name] = "marked dont_use"
+            continue
         if cell.get_groups("ff") or cell.get_groups("statetable"):
             kinds.unused[name] = "a flip-flop or state table, which no design needs"
             continue
         latches = cell.get_groups("latch")
         if latches:
             latch = latches[0]
-            variables = [liberty.text_value(argument) for argument in latch.args]
-            enable = _expression(latch, "enable", f"{where} latch")
-            data = _expression(latch, "data_in", f"{where} latch")
-            functions = [_expression(group, "function", f"{where} pin {pin}") for pin, group in outputs]
-            follows = any(isinstance(function, logic.Name) and function.name == variables[0] for function in functions)
+            stored = [liberty.text_value(argument) for argument in latch.args]
+            enable = _expression(latch, "enable", f"{where} latch", set(pins))
+            data = _expression(latch, "data_in", f"{where} latch", set(pins))
+            follows = bool(stored) and any(
+                isinstance(functions[pin], logic.Name) and functions[pin].name == stored[0] for pin, _ in outputs
+            )
             plain = isinstance(enable, logic.Name) and isinstance(data, logic.Name) and enable.name in inputs
             if len(latches) == 1 and plain and follows:
                 kinds.add("latch", name)
@@ -150,7 +178,7 @@ def classify(library: Group, source) -> Kinds:
         if group.get_attributes("three_state"):
             kinds.unused[name] = "a three-state output, which abc does not map"
             continue
-        function = _expression(group, "function", f"{where} pin {pin}")
+        function = functions[pin]
         if function is None:
             kinds.unused[name] = f"no function on output {pin}"
             continue

@@ -459,3 +459,105 @@ def test_comparator_maps_whatever_the_terminal(complete, tmp_path, capsys, monke
     code, _, errors = map_command(tmp_path, capsys, complete)
     assert (code, errors) == (0, "")
     assert {row["design"] for row in table(tmp_path)} == {"comparator", "transparent_latch"}
+
+
+# functions that do not parse or name what the cell lacks
+
+CASES_FOLDER = Path(__file__).resolve().parent / "cases" / "third_review"
+UNPARSED = CASES_FOLDER / "map_function_unparsed.lib"
+UNKNOWN_PIN = CASES_FOLDER / "map_function_unknown_pin.lib"
+EBUFN_ALONE = CASES_FOLDER / "map_ebufn_2_alone.lib"
+OLD_TABLE = "library,file,design,instances,cells,reason\nold,old.lib,comparator,3,inv_1x3,\n"
+
+
+@pytest.fixture
+def build(tmp_path):
+    """A build folder holding a store file, a fragment and a library, and a mapping table unless it is removed."""
+    folder = tmp_path / "build"
+    for part in ("fragments/tt_025C_1v80", "lib/tt_025C_1v80"):
+        (folder / part).mkdir(parents=True)
+        shutil.copy(EBUFN_ALONE, folder / part / f"{EBUFN}.lib")
+    (folder / "results").mkdir()
+    (folder / "results" / "leakage.csv").write_text("kit,cell,corner\nsky130_fd_sc_hd,sky130_fd_sc_hd__ebufn_2,tt\n")
+    (folder / "map").mkdir()
+    (folder / "map" / "mapping.csv").write_text(OLD_TABLE)
+    return folder
+
+
+def snapshot(build):
+    """The content of every file of the store, the fragments, the libraries and the mapping table."""
+    files = {}
+    for part in ("results", "fragments", "lib"):
+        for path in sorted((build / part).rglob("*")):
+            if path.is_file():
+                files[str(path.relative_to(build))] = path.read_bytes()
+    table = build / "map" / "mapping.csv"
+    files["map/mapping.csv"] = table.read_bytes() if table.is_file() else None
+    return files
+
+
+@pytest.mark.parametrize("library, cause", [
+    (UNPARSED, 'has function "(IQ&", which does not parse: expression ends where an operand is expected at position 4'),
+    (UNKNOWN_PIN, 'has function "IQ&NOPIN", which names NOPIN, not a pin or state variable of the cell'),
+], ids=["unparsed", "unknown_pin"])
+def test_faulty_function_fails_naming_file_cell_and_pin(build, tmp_path, capsys, library, cause):
+    before = snapshot(build)
+    code, _, errors = map_command(tmp_path, capsys, library)
+    assert code == 1
+    assert errors == f"lase map: {library}: cell {DLXTP} pin Q {cause}\n"
+    assert snapshot(build) == before
+
+
+def cell_text(function="IQ", three_state=None, enable="GATE", dont_use=False):
+    lines = ["library (one) {", "  cell (dlxtp) {"]
+    lines += ["    dont_use : true;"] if dont_use else []
+    lines += [f'    latch (IQ, IQ_N) {{ data_in : "D"; enable : "{enable}"; }}']
+    lines += ["    pin (D) { direction : input; }", "    pin (GATE) { direction : input; }"]
+    extra = f' three_state : "{three_state}";' if three_state else ""
+    lines += [f'    pin (Q) {{ direction : output; function : "{function}";{extra} }}', "  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (cell_text(function="IQ&NOPIN", dont_use=True), 'pin Q has function "IQ&NOPIN", which names NOPIN'),
+    (cell_text(function="!(D|NOPIN|OTHER)"), "which names NOPIN, OTHER, not pins or state variables of the cell"),
+    (cell_text(function="IQ|"), 'pin Q has function "IQ|", which does not parse'),
+    (cell_text(three_state="NOPIN"), 'pin Q has three_state "NOPIN", which names NOPIN'),
+    (cell_text(enable="GATE&"), 'latch has enable "GATE&", which does not parse'),
+    (cell_text(enable="IQ"), 'latch has enable "IQ", which names IQ, not a pin or state variable of the cell'),
+], ids=["dont_use_cell", "two_names", "unparsed", "three_state", "latch_enable_unparsed", "latch_enable_variable"])
+def test_classify_refuses_a_faulty_expression_naming_cell_and_pin(text, message):
+    with pytest.raises(LaseError, match=f"^one.lib: cell dlxtp .*{re.escape(message)}"):
+        mapping.classify(liberty.parse_text(text, "one.lib"), "one.lib")
+
+
+@pytest.mark.parametrize("function, kind", [
+    ("IQ", "latch"),
+    ("IQ_N", None),
+    ("D", None),
+    ("GATE&D", None),
+])
+def test_classify_takes_a_function_of_pins_and_state_variables(function, kind):
+    kinds = mapping.classify(liberty.parse_text(cell_text(function=function), "one.lib"), "one.lib")
+    if kind:
+        assert kinds.cells == {kind: ["dlxtp"]}
+    else:
+        assert kinds.cells == {} and "a latch without" in kinds.unused["dlxtp"]
+
+
+def test_gate_function_naming_another_output_is_taken():
+    text = (
+        'library (one) { cell (gate) { pin (A) { direction : input; } '
+        'pin (Y) { direction : output; function : "!A"; } pin (Z) { direction : output; function : "!Y"; } } }'
+    )
+    kinds = mapping.classify(liberty.parse_text(text, "one.lib"), "one.lib")
+    assert kinds.unused == {"gate": "2 outputs, where abc maps cells of one"}
+
+
+def test_gate_function_naming_an_absent_pin_fails():
+    text = (
+        'library (one) { cell (gate) { pin (A) { direction : input; } '
+        'pin (Y) { direction : output; function : "A&B"; } } }'
+    )
+    with pytest.raises(LaseError, match='^one.lib: cell gate pin Y has function "A&B", which names B, not a pin'):
+        mapping.classify(liberty.parse_text(text, "one.lib"), "one.lib")
