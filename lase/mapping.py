@@ -374,8 +374,9 @@ def run(args):
                 problems.append(f"{name} maps no design and has no pending row {key}")
         elif key in listed:
             problems.append(f"{name} maps a design but stands on the pending list as {key}")
-    write_table(rows, folder / "mapping.csv")
-    print(f"{len(libraries) - len(unmapped)} of {len(libraries)} libraries map a design; table {folder / 'mapping.csv'}")
+    # The table is written only by a run that passes, so a failed run leaves the last one as it was.
     if problems:
         raise LaseError("; ".join(problems))
+    write_table(rows, folder / "mapping.csv")
+    print(f"{len(libraries) - len(unmapped)} of {len(libraries)} libraries map a design; table {folder / 'mapping.csv'}")
     return 0

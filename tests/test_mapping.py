@@ -302,12 +302,11 @@ def test_library_name_of_the_header(header):
 def test_library_of_ebufn_2_alone_maps_no_design(kit, header, tmp_path, capsys):
     library = tmp_path / "ebufn_2.lib"
     write_fragment(header, ebufn(kit), library, NOTE)
-    code, _, errors = map_command(tmp_path, capsys, library)
+    code, output, errors = map_command(tmp_path, capsys, library)
     assert code == 1
     assert f"lase map: {LIBRARY} maps no design and has no pending row mapping:{LIBRARY}" in errors
-    [row] = table(tmp_path)
-    assert (row["library"], row["design"], row["instances"]) == (LIBRARY, "", "0")
-    assert f"{EBUFN} has a three-state output" in row["reason"]
+    assert f"{EBUFN} has a three-state output" in output
+    assert not (tmp_path / "build" / "map" / "mapping.csv").exists()
     assert not (tmp_path / "build" / "map" / "ebufn_2").exists()
 
 
@@ -382,10 +381,11 @@ def test_latch_library_maps_the_transparent_latch(kit, header, tmp_path, capsys)
 def test_mapped_library_on_the_pending_list_fails(kit, header, tmp_path, capsys):
     library = written(header, [ebufn(kit), dlxtp(kit)], tmp_path)
     listed = pending(tmp_path, f"mapping:{LIBRARY}  no cell for any design")
-    code, _, errors = map_command(tmp_path, capsys, library, "--pending", listed)
+    code, output, errors = map_command(tmp_path, capsys, library, "--pending", listed)
     assert code == 1
     assert f"{LIBRARY} maps a design but stands on the pending list as mapping:{LIBRARY}" in errors
-    assert table(tmp_path)[0]["design"] == "transparent_latch"
+    assert f"{LIBRARY}: transparent_latch mapped, 2 instances, {DLXTP}x2" in output.splitlines()
+    assert not (tmp_path / "build" / "map" / "mapping.csv").exists()
 
 
 def test_complete_subset_holds_every_need(complete):
@@ -561,3 +561,38 @@ def test_gate_function_naming_an_absent_pin_fails():
     )
     with pytest.raises(LaseError, match='^one.lib: cell gate pin Y has function "A&B", which names B, not a pin'):
         mapping.classify(liberty.parse_text(text, "one.lib"), "one.lib")
+
+
+# the mapping table of a failed run
+
+@pytest.mark.parametrize("old", [OLD_TABLE, None], ids=["old_table", "no_table"])
+def test_failed_run_leaves_the_mapping_table_as_it_was(build, tmp_path, capsys, old):
+    if old is None:
+        (build / "map" / "mapping.csv").unlink()
+    before = snapshot(build)
+    code, output, errors = map_command(tmp_path, capsys, EBUFN_ALONE)
+    assert code == 1
+    assert errors == f"lase map: {LIBRARY} maps no design and has no pending row mapping:{LIBRARY}\n"
+    assert f"{EBUFN} has a three-state output" in output
+    assert snapshot(build) == before
+
+
+def test_passing_run_writes_the_table_over_the_old_one(build, tmp_path, capsys):
+    listed = pending(tmp_path, f"mapping:{LIBRARY}  no cell for any design")
+    code, _, errors = map_command(tmp_path, capsys, EBUFN_ALONE, "--pending", listed)
+    assert (code, errors) == (0, "")
+    [row] = table(tmp_path)
+    assert (row["library"], row["file"], row["design"], row["instances"]) == (LIBRARY, str(EBUFN_ALONE), "", "0")
+
+
+@pytest.mark.tools
+def test_failed_run_after_a_mapped_library_keeps_the_last_table(complete, build, tmp_path, capsys):
+    code, _, errors = map_command(tmp_path, capsys, complete)
+    assert (code, errors) == (0, "")
+    before = snapshot(build)
+    assert len(table(tmp_path)) == 2
+    code, output, errors = map_command(tmp_path, capsys, complete, EBUFN_ALONE)
+    assert code == 1
+    assert errors == f"lase map: {LIBRARY} maps no design and has no pending row mapping:{LIBRARY}\n"
+    assert output.count("mapped, ") == 2
+    assert snapshot(build) == before
