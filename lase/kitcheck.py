@@ -27,6 +27,7 @@ _TOKEN = re.compile(
 )
 _UNIT = re.compile(r"\s*([0-9]+(?:\.[0-9]*)?)\s*([munpfa]?)W\s*")
 _PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+STORAGE_GROUPS = ("latch", "ff", "statetable", "latch_bank", "ff_bank")
 
 
 @dataclass(frozen=True)
@@ -124,8 +125,7 @@ def leakage_power_unit(lib_path: Path) -> tuple:
     return unit, float(match.group(1)) * _PREFIXES[match.group(2)]
 
 
-def shipped_leakage(lib_path: Path, cell: str) -> list:
-    """The (when, value) pairs of one cell's leakage_power groups, in the file's leakage_power_unit."""
+def _cell_group(lib_path: Path, cell: str):
     library = _library(lib_path)
     if cell not in library.cells:
         raise LaseError(f"Liberty {lib_path} has no cell {cell}")
@@ -135,8 +135,18 @@ def shipped_leakage(lib_path: Path, cell: str) -> list:
     groups = wrapped.get_groups("cell")
     if len(groups) != 1:
         raise LaseError(f"Liberty {lib_path}: cell {cell} did not parse as one group")
+    return groups[0]
+
+
+def storage_groups(lib_path: Path, cell: str) -> list:
+    """The groups of one cell that describe a stored value (latch, ff, statetable and their banks), in file order."""
+    return [group.group_name for group in _cell_group(lib_path, cell).groups if group.group_name in STORAGE_GROUPS]
+
+
+def shipped_leakage(lib_path: Path, cell: str) -> list:
+    """The (when, value) pairs of one cell's leakage_power groups, in the file's leakage_power_unit."""
     pairs = []
-    for number, group in enumerate(groups[0].get_groups("leakage_power"), start=1):
+    for number, group in enumerate(_cell_group(lib_path, cell).get_groups("leakage_power"), start=1):
         when = group.get("when")
         value = group.get("value")
         if when is None:

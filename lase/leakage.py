@@ -392,13 +392,26 @@ def load_cells(kit: Kit, names: list, build: Path) -> list:
     return cells
 
 
-def find_latches(kit: Kit, cells: list) -> dict:
-    """The latches among the cells, from the kit's cell table, each checked against its netlist."""
-    table = states.cell_table(kit.name)
+def find_latches(kit: Kit, cells: list, tables: Path = states.CELL_TABLES) -> dict:
+    """The latches among the cells, from the kit's cell table, each checked against its netlist.
+
+    A cell without an entry must not store a value, which the shipped nominal Liberty tells by a
+    latch, ff or statetable group. Without its entry such a cell would be swept as combinational,
+    and the run would fail only after its decks, on an output that rests between the rails.
+    """
+    table = states.cell_table(kit.name, tables)
     latches = {}
     for cell, netlist in cells:
-        entry = table.get(kit.short_name(cell.name))
+        short = kit.short_name(cell.name)
+        entry = table.get(short)
         if entry is None:
+            shipped = kit.liberty_path(kit.nominal_liberty)
+            groups = kitcheck.storage_groups(shipped, cell.name)
+            if groups:
+                raise LaseError(
+                    f"{cell.name} stores a value, as the {groups[0]} group of the shipped {shipped} shows, "
+                    f"and {table.lacks(short)} to name its storage nodes"
+                )
             continue
         try:
             text = Path(netlist).read_text()

@@ -79,6 +79,8 @@ def combinational_states(inputs: list) -> list:
 def latch_entry(cell, entry: dict, netlist_text: str) -> Latch:
     """The cell table's latch entry, checked against the cell's pins and the netlist's nodes."""
     where = f"cell table entry of {cell.name}"
+    if not isinstance(entry, dict):
+        raise LaseError(f"{where} is {entry!r}, not a table of its storage")
     if entry.get("kind") != "latch":
         raise LaseError(f"{where} is a {entry.get('kind')!r} cell; only latches are built")
     try:
@@ -97,14 +99,32 @@ def latch_entry(cell, entry: dict, netlist_text: str) -> Latch:
     return latch
 
 
-def cell_table(kit_name: str) -> dict:
-    path = CELL_TABLES / f"{kit_name}.toml"
+@dataclass(frozen=True)
+class CellTable:
+    """A kit's cell table: the file it was read from, which need not exist, and its entries by short cell name."""
+
+    path: Path
+    entries: dict
+
+    def get(self, name: str) -> dict | None:
+        return self.entries.get(name)
+
+    def lacks(self, name: str) -> str:
+        if not self.path.exists():
+            return f"there is no cell table {self.path}"
+        return f"the cell table {self.path} has no entry [{name}]"
+
+
+def cell_table(kit_name: str, folder: Path = CELL_TABLES) -> CellTable:
+    path = Path(folder) / f"{kit_name}.toml"
     if not path.exists():
-        return {}
+        return CellTable(path, {})
     try:
-        return tomllib.loads(path.read_text())
+        return CellTable(path, tomllib.loads(path.read_text()))
     except tomllib.TOMLDecodeError as error:
         raise LaseError(f"cell table {path}: {error}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LaseError(f"cannot read cell table {path}: {error}") from None
 
 
 def output_level(voltage: float, vdd: float, held_current: float) -> str:

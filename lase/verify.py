@@ -7,6 +7,7 @@ from pathlib import Path
 
 from lase import liberty, logic, lvs, states
 from lase.errors import LaseError
+from lase.kitcheck import STORAGE_GROUPS
 from lase.kits import Kit, corner_name, get_kit
 from lase.decks import netlist_ports, template
 from lase.leakage import ABSTOL, GMIN
@@ -254,14 +255,23 @@ def expected_states(inputs: list, storage: states.Latch | None) -> list:
     ]
 
 
-def read_storage(kit: Kit, table: dict, cell, netlist: Path) -> states.Latch | None:
-    entry = table.get(kit.short_name(cell.name))
+def read_storage(kit: Kit, table: states.CellTable, cell, netlist: Path, group, where: str) -> states.Latch | None:
+    """The latch of a library cell from the cell table; a cell whose group stores a value must have an entry."""
+    short = kit.short_name(cell.name)
+    entry = table.get(short)
     if entry is None:
+        stored = [part.group_name for part in group.groups if part.group_name in STORAGE_GROUPS]
+        if stored:
+            raise LaseError(f"{where}: the cell has a {stored[0]} group, and {table.lacks(short)} to name its storage nodes")
         return None
-    return states.latch_entry(cell, entry, netlist.read_text())
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise LaseError(f"cannot read netlist {netlist}: {error.strerror}") from None
+    return states.latch_entry(cell, entry, text)
 
 
-def plan_cell(kit: Kit, process: str, conditions: Conditions, group, build: Path, cdl: dict, table: dict) -> CellPlan:
+def plan_cell(kit: Kit, process: str, conditions: Conditions, group, build: Path, cdl: dict, table: states.CellTable) -> CellPlan:
     cell = read_cell(group, conditions)
     where = f"{cell.name} in {conditions.library}"
     if cell.name not in cdl:
@@ -287,7 +297,7 @@ def plan_cell(kit: Kit, process: str, conditions: Conditions, group, build: Path
         raise LaseError(f"{where}: the library's pins {cell.pins} are not the netlist's {netlist_pins}")
 
     # states from the when strings
-    storage = read_storage(kit, table, cdl[cell.name], netlist)
+    storage = read_storage(kit, table, cdl[cell.name], netlist, group, where)
     plan = CellPlan(process, conditions, cell, netlist, ports, inputs, storage, [])
     seen = {}
     for when, watts in cell.groups:

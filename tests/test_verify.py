@@ -412,8 +412,9 @@ def test_latch_library_passes_and_both_stored_values_hold(build, latch_libraries
 
 def test_latch_with_reversed_nodeset_fails_on_q(kit, build, latch_libraries, capsys, monkeypatch):
     table = states.cell_table(kit.name)
-    entry = dict(table["dlxtp_1"], storage_nodes=list(reversed(table["dlxtp_1"]["storage_nodes"])))
-    monkeypatch.setattr(verify.states, "cell_table", lambda name: {**table, "dlxtp_1": entry})
+    entry = dict(table.get("dlxtp_1"), storage_nodes=list(reversed(table.get("dlxtp_1")["storage_nodes"])))
+    reversed_table = replace(table, entries={**table.entries, "dlxtp_1": entry})
+    monkeypatch.setattr(verify.states, "cell_table", lambda name: reversed_table)
     status, _, err = run_cli(capsys, build, latch_libraries["tt_110C_1v80"])
     assert status == 1
     assert "miss 1% or 1e-18 A and the stored value" in err
