@@ -27,6 +27,7 @@ POWER_PARTS = ("power_channel", "power_nwell", "power_pwell", "power_gate", "pow
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
 LATCH_VARIABLES = ("IQ", "IQ_N")
+POINT = ("kit", "cell", "corner", "state", "condition")
 
 
 @dataclass
@@ -422,6 +423,7 @@ def find_latches(kit: Kit, cells: list, tables: Path = states.CELL_TABLES) -> di
 
 
 def select(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list, corners: list) -> pd.DataFrame:
+    """The rows of the cells at the corners, each point once. The index of the frame is the line of each row."""
     if frame is None:
         raise LaseError(f"results store {path} does not exist; run lase leak without --from-store first")
     frame = frame[(frame["kit"] == kit.name) & frame["cell"].isin(cells) & frame["corner"].isin(corners)]
@@ -429,14 +431,54 @@ def select(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list, corner
         for corner in corners:
             if frame[(frame["cell"] == cell) & (frame["corner"] == corner)].empty:
                 raise LaseError(f"results store {path} holds no point of {cell} at {corner}")
+    doubled = frame[frame.duplicated(list(POINT), keep=False)]
+    if not doubled.empty:
+        points = list(doubled[list(POINT)].itertuples(index=False, name=None))
+        lines = " and ".join(str(line) for line, point in zip(doubled.index, points) if point == points[0])
+        _, cell, corner, state, condition = points[0]
+        raise LaseError(
+            f"results store {path} lines {lines} hold the same point, {cell} at {corner} state {state} condition {condition}"
+        )
     return frame
+
+
+def every_point(frame: pd.DataFrame, cells: list, path: Path, latches: dict) -> None:
+    """Fail on a state and condition that a cell lacks at a corner of the frame, or holds though it is not one of the cell's."""
+    for cell, _ in cells:
+        inputs, outputs = cell.pins("input"), cell.pins("output")
+        latch = latches.get(cell.name)
+        if latch is None:
+            cell_states = states.combinational_states(inputs)
+        else:
+            cell_states = latch.states(inputs, 0) + latch.states(inputs, 1)
+        expected = {(state.label, condition): state.when for state in cell_states for condition in conditions(outputs)}
+        rows = frame[frame["cell"] == cell.name]
+        for corner, at_corner in rows.groupby("corner", sort=False):
+            found = dict(zip(zip(at_corner["state"], at_corner["condition"]), at_corner.index))
+            missing = [point for point in expected if point not in found]
+            if missing:
+                state, condition = missing[0]
+                more = f", and {len(missing) - 1} more of its rows" if len(missing) > 1 else ""
+                raise LaseError(
+                    f"results store {path} has no row of {cell.name} at {corner} state {state} "
+                    f"({expected[missing[0]]}) condition {condition}{more}; run lase leak without --from-store "
+                    "to measure it again"
+                )
+            for (state, condition), line in found.items():
+                if (state, condition) not in expected:
+                    raise LaseError(
+                        f"results store {path} line {line}: {cell.name} at {corner} has no state {state} "
+                        f"with condition {condition}"
+                    )
 
 
 def checked(frame: pd.DataFrame, cells: list, path: Path, latches: dict) -> pd.DataFrame:
     """The rows with every derived figure of the open rows computed again from the measured ones.
 
-    The index of a row read from the store file is its line there, and fresh rows have 0.
+    The index of a row read from the store file is its line there, and fresh rows have 0. Every state
+    and condition of each cell must be there, so that no state goes missing from Liberty.
     """
+    every_point(frame, cells, path, latches)
     lines = [int(line) for line in frame.index]
     frame = frame.reset_index(drop=True)
     figures = {}
@@ -580,16 +622,60 @@ def pin_capacitances(frame, path: Path, kit: Kit, cells: list, functions: dict, 
         raise LaseError(f"results store {path} does not exist; {missing}")
     names = [cell.name for cell, _ in cells]
     frame = frame[(frame["kit"] == kit.name) & frame["cell"].isin(names) & frame["corner"].isin(corners)]
-    figures = capacitance.pin_figures(frame) if not frame.empty else {}
-    chosen = {}
+    pins = {}
     for cell, _ in cells:
-        pins = cell.pins("input") + [pin for pin, function in functions[cell.name].items() if function.three_state]
+        floating = {pin: function.three_state for pin, function in functions[cell.name].items() if function.three_state}
+        sides = capacitance.measured_pins(cell, floating)
         for corner in corners:
-            for pin in pins:
-                if (cell.name, corner, pin) not in figures:
+            at_corner = frame[(frame["cell"] == cell.name) & (frame["corner"] == corner)]
+            for pin in cell.pins("input") + list(floating):
+                rows = at_corner[at_corner["pin"] == pin]
+                if rows.empty:
                     raise LaseError(f"no capacitance of {cell.name} pin {pin} at {corner}; {missing}")
-                chosen[(cell.name, corner, pin)] = figures[(cell.name, corner, pin)][:2]
-    return chosen
+                every_side(rows, path, f"{cell.name} pin {pin} at {corner}", sides[pin])
+                pins[(cell.name, corner, pin)] = rows
+            other = at_corner[~at_corner["pin"].isin(list(sides))]
+            if not other.empty:
+                raise LaseError(
+                    f"results store {path} line {other.index[0]}: {cell.name} pin {other['pin'].iloc[0]} at {corner} "
+                    "is neither an input nor a three-state output, whose capacitance lase measures"
+                )
+    try:
+        figures = capacitance.pin_figures(pd.concat(pins.values())) if pins else {}
+    except LaseError as error:
+        raise LaseError(f"results store {path}: {error}") from None
+    return {key: figures[key][:2] for key in pins}
+
+
+def every_side(rows: pd.DataFrame, path: Path, where: str, sides: list) -> None:
+    """Fail on a point (side state, stored value and edge) that a pin's capacitance rows lack, hold twice or should not hold.
+
+    The mean over side states would quietly take one fewer. A latch's pins are measured at both
+    stored values, so rows that give a stored value must give both for every side state.
+    """
+    stored = [None if value is None or value != value else value for value in rows["stored"]]
+    values = [None] if all(value is None for value in stored) else [0, 1]
+    expected = [
+        (capacitance.side_name(side), value, edge) for side in sides for value in values for edge in capacitance.EDGES
+    ]
+    points = list(zip(rows["side"], stored, rows["edge"]))
+
+    def named(point) -> str:
+        side, value, edge = point
+        return f"{where} side {side}" + ("" if value is None else f" stored {value:g}") + f" {edge}"
+
+    for point in points:
+        if points.count(point) > 1:
+            lines = " and ".join(str(line) for line, other in zip(rows.index, points) if other == point)
+            raise LaseError(f"results store {path} lines {lines} hold the same point, {named(point)}")
+        if point not in expected:
+            line = rows.index[points.index(point)]
+            raise LaseError(f"results store {path} line {line}: {named(point)} is not a point that lase measures")
+    for point in expected:
+        if point not in points:
+            raise LaseError(
+                f"results store {path} has no row of {named(point)}; run lase leak without --from-store to measure it again"
+            )
 
 
 def report_floor(frame: pd.DataFrame) -> None:

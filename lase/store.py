@@ -1,3 +1,4 @@
+import codecs
 import csv
 import fcntl
 import math
@@ -14,6 +15,7 @@ from lase.errors import LaseError
 LOCK_NAME = ".lock"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FLAGS = {"True": True, "False": False}
+BYTE_ORDER_MARKS = (codecs.BOM_UTF8, codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE, codecs.BOM_UTF32_LE, codecs.BOM_UTF32_BE)
 
 
 @dataclass(frozen=True)
@@ -81,6 +83,10 @@ def read_table(path: Path, name: str | None = None) -> pd.DataFrame:
     path = Path(path)
     layout = table(name or path.name)
     try:
+        with path.open("rb") as raw:
+            start = raw.read(len(codecs.BOM_UTF32_LE))
+        if start.startswith(BYTE_ORDER_MARKS):
+            raise LaseError(f"results store {path} starts with a byte order mark, which lase neither writes nor reads")
         with path.open(newline="") as handle:
             reader = csv.reader(handle, strict=True)
             header = next(reader, None)

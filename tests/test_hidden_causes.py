@@ -1,18 +1,24 @@
+import codecs
 import functools
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
 from lase import kitcheck, leakage, states, verify
 from lase.cli import main
 from lase.errors import LaseError
+from lase.store import read_table
 from test_leak_repairs import snapshot
+from test_leakage_store import BUFFER, BUFFER_FUNCTIONS, INVERTER, capacitance_rows, small_store
 
 pytestmark = [pytest.mark.tools]
 
 CASES = Path(__file__).parent / "cases" / "third_review"
+EDITS = tomllib.loads((CASES / "store_edits.toml").read_text())["edit"]
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 
@@ -137,3 +143,120 @@ def test_a_cell_table_entry_that_is_not_a_table_fails(kit, netlists, tmp_path):
     cells = leakage.load_cells(kit, [LATCH], netlists)
     with pytest.raises(LaseError, match="cell table entry of sky130_fd_sc_hd__dlxtp_1 is 'latch', not a table"):
         leakage.find_latches(kit, cells, folder)
+
+
+# damaged store files
+
+def edited(build, edit) -> None:
+    path = build / "results" / edit["file"]
+    lines = path.read_bytes().splitlines(keepends=True)
+    if edit["action"] == "byte_order_mark":
+        path.write_bytes(codecs.BOM_UTF8 + b"".join(lines))
+        return
+    header = lines[0].decode().rstrip("\n").split(",")
+    chosen = []
+    for row in edit["rows"]:
+        found = [
+            number for number, line in enumerate(lines[1:], start=1)
+            if all(line.decode().rstrip("\n").split(",")[header.index(column)] == value for column, value in row.items())
+        ]
+        assert len(found) == 1, (row, found)
+        chosen += found
+    for number in sorted(chosen, reverse=True):
+        if edit["action"] == "double":
+            lines.insert(number + 1, lines[number])
+        else:
+            assert edit["action"] == "delete", edit
+            del lines[number]
+    path.write_bytes(b"".join(lines))
+
+
+def test_the_store_as_written_passes(build, tmp_path, capsys):
+    assert run(build, "leak", "--from-store", "--reports", str(tmp_path / "reports"), "ebufn_2", "dlxtp_1") == 0
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("edit", EDITS, ids=[edit["name"] for edit in EDITS])
+def test_a_damaged_store_is_named_for_its_damage(build, tmp_path, capsys, edit):
+    edited(build, edit)
+    before = snapshot(build)
+    assert run(build, "leak", "--from-store", "--reports", str(tmp_path / "reports"), "ebufn_2", "dlxtp_1") == 1
+    assert one_line(capsys, "leak") == edit["message"].format(results=build / "results")
+    assert snapshot(build) == before
+
+
+@pytest.mark.parametrize(
+    "mark", [codecs.BOM_UTF8, codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE, codecs.BOM_UTF32_LE, codecs.BOM_UTF32_BE]
+)
+def test_every_byte_order_mark_is_named(tmp_path, mark):
+    path = tmp_path / "leakage.csv"
+    path.write_bytes(mark + (Path(__file__).parent / "cases" / "store" / "leakage_small.csv").read_bytes())
+    with pytest.raises(LaseError) as caught:
+        read_table(path)
+    assert str(caught.value) == f"results store {path} starts with a byte order mark, which lase neither writes nor reads"
+
+
+def test_two_bytes_of_the_mark_are_not_called_a_byte_order_mark(tmp_path):
+    path = tmp_path / "leakage.csv"
+    path.write_bytes(codecs.BOM_UTF8[:2] + (Path(__file__).parent / "cases" / "store" / "leakage_small.csv").read_bytes())
+    with pytest.raises(LaseError) as caught:
+        read_table(path)
+    assert str(path) in str(caught.value) and "byte order mark" not in str(caught.value)
+
+
+def test_select_names_both_lines_of_a_doubled_point(kit):
+    frame = small_store()
+    doubled = pd.concat([frame, frame.loc[[3]].set_axis([9])])
+    with pytest.raises(LaseError) as caught:
+        leakage.select(doubled, Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])
+    assert str(caught.value) == (
+        f"results store leakage.csv lines 3 and 9 hold the same point, {INVERTER.name} at tt_025C_1v80 state 0 condition open"
+    )
+    other = frame.loc[[3]].assign(condition="hold0_Y").set_axis([9])
+    with pytest.raises(LaseError, match="lines 5 and 9 hold the same point"):
+        leakage.select(pd.concat([frame, other]), Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])
+    assert len(leakage.select(frame, Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])) == 6
+
+
+def test_checked_names_a_state_the_cell_does_not_have():
+    frame = small_store()
+    stray = frame.loc[[3]].assign(state="2").set_axis([9])
+    with pytest.raises(LaseError) as caught:
+        leakage.checked(pd.concat([frame, stray]), [(INVERTER, None)], Path("leakage.csv"), {})
+    assert str(caught.value) == f"results store leakage.csv line 9: {INVERTER.name} at tt_025C_1v80 has no state 2 with condition open"
+
+
+@pytest.mark.parametrize("line, state, condition", [(2, "0", "hold1_Y"), (4, "1", "open"), (7, "1", "hold1_Y")])
+def test_checked_names_each_missing_row(line, state, condition):
+    frame = small_store().drop(index=line)
+    with pytest.raises(LaseError, match=f"has no row of {INVERTER.name} at tt_025C_1v80 state {state} .* condition {condition};"):
+        leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
+
+
+def test_capacitance_of_a_side_state_that_lase_does_not_measure_fails(kit):
+    frame = capacitance_rows(["A", "TE_B", "Z"]).set_axis(range(2, 14))
+    assert len(leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])) == 3
+    frame.loc[2, "side"] = "A"
+    with pytest.raises(LaseError) as caught:
+        leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+    assert str(caught.value) == (
+        f"results store capacitance.csv line 2: {BUFFER.name} pin A at tt_025C_1v80 side A rise is not a point that lase measures"
+    )
+
+
+def test_capacitance_rows_with_and_without_a_stored_value_fail(kit):
+    frame = capacitance_rows(["A", "TE_B", "Z"]).set_axis(range(2, 14))
+    frame.loc[2, "stored"] = 1.0
+    with pytest.raises(LaseError, match=f"line 3: {BUFFER.name} pin A at tt_025C_1v80 side !TE_B fall is not a point"):
+        leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+
+
+def test_capacitance_of_a_pin_that_lase_does_not_measure_fails(kit):
+    frame = capacitance_rows(["A", "TE_B", "Z"]).set_axis(range(2, 14))
+    frame = pd.concat([frame, frame.loc[[13]].assign(pin="VPWR").set_axis([14])])
+    with pytest.raises(LaseError) as caught:
+        leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+    assert str(caught.value) == (
+        f"results store capacitance.csv line 14: {BUFFER.name} pin VPWR at tt_025C_1v80 is neither an input nor a "
+        "three-state output, whose capacitance lase measures"
+    )

@@ -258,14 +258,18 @@ BUFFER = CdlCell(
 BUFFER_FUNCTIONS = {BUFFER.name: {"Z": PinFunction("Z", "(A)", "(TE_B)")}}
 
 
+BUFFER_SIDES = {"A": ["!TE_B", "TE_B"], "TE_B": ["!A", "A"], "Z": ["!A&TE_B", "A&TE_B"]}
+
+
 def capacitance_rows(pins, corner="tt_025C_1v80", rise=2e-15, fall=1e-15):
     rows = []
     for pin in pins:
-        for edge, farads in (("rise", rise), ("fall", fall)):
-            rows.append({
-                "kit": KIT.name, "cell": BUFFER.name, "corner": corner, "pin": pin, "side": "A", "stored": None,
-                "edge": edge, "charge": farads * 1.8, "swing": 1.8, "capacitance": farads,
-            })
+        for side in BUFFER_SIDES[pin]:
+            for edge, farads in (("rise", rise), ("fall", fall)):
+                rows.append({
+                    "kit": KIT.name, "cell": BUFFER.name, "corner": corner, "pin": pin, "side": side, "stored": None,
+                    "edge": edge, "charge": farads * 1.8, "swing": 1.8, "capacitance": farads,
+                })
     return pd.DataFrame(rows)
 
 

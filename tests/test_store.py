@@ -70,9 +70,9 @@ def test_store_replaces_a_cell_and_corner_and_keeps_the_rest(tmp_path):
 
 def test_reader_gives_each_row_its_line(tmp_path):
     frame = read_table(CASES / "leakage_small.csv", "leakage.csv")
-    assert list(frame.index) == [2, 3, 4]
+    assert list(frame.index) == [2, 3, 4, 5, 6, 7]
     assert frame["power_total"].dtype == float
-    assert list(frame["below_floor"]) == [None, False, False]
+    assert list(frame["below_floor"]) == [None, False, False, None, None, None]
 
 
 def test_values_round_trip_exactly(tmp_path):
