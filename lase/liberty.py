@@ -403,14 +403,26 @@ def library_text(library: Group, generator_note: str) -> str:
     return f"/* {generator_note} */\n{library}\n"
 
 
+def checked_text(library: Group, path: Path, generator_note: str) -> str:
+    """The text of a library for path, once it parses back equal to the tree."""
+    text = library_text(library, generator_note)
+    found = differences(library, parse_text(text, f"the text written for {path}"))
+    if found:
+        raise LaseError(f"the text written for {path} parses back differently: {found[0]}")
+    return text
+
+
 def write_library(library: Group, path: Path, generator_note: str, check: bool = True) -> str:
     """Write a library through a partial file; with check, only after its text parses back equal to the tree."""
-    text = library_text(library, generator_note)
     path = Path(path)
-    if check:
-        found = differences(library, parse_text(text, f"the text written for {path}"))
-        if found:
-            raise LaseError(f"the text written for {path} parses back differently: {found[0]}")
+    text = checked_text(library, path, generator_note) if check else library_text(library, generator_note)
+    write_text(text, path)
+    return text
+
+
+def write_text(text: str, path: Path) -> None:
+    """Write the text of a library through a partial file beside it."""
+    path = Path(path)
     try:
         if path.is_dir():
             raise LaseError(f"cannot write Liberty {path}, which is a folder")
@@ -423,7 +435,6 @@ def write_library(library: Group, path: Path, generator_note: str, check: bool =
         partial.replace(path)
     except OSError as error:
         raise LaseError(f"cannot write Liberty {path}: {error.strerror or error}") from None
-    return text
 
 
 def read_text(path: Path) -> str:
@@ -439,7 +450,8 @@ def read_library(path: Path) -> Group:
     return parse_text(read_text(path), path)
 
 
-def write_fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> Group:
+def fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> tuple:
+    """The tree and the checked text of one cell's fragment, written nowhere."""
     if header.get_groups("cell"):
         raise LaseError(f"the header {_label(header)} already holds cells")
     library = copy.deepcopy(header)
@@ -451,7 +463,20 @@ def write_fragment(header: Group, cell: CellData, path: Path, generator_note: st
     size = len(text.encode())
     if size > FRAGMENT_LIMIT:
         raise LaseError(f"the fragment of {cell.name} is {size} bytes, over the limit of {FRAGMENT_LIMIT}")
-    write_library(library, path, generator_note)
+    return library, checked_text(library, path, generator_note)
+
+
+def write_fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> Group:
+    library, text = fragment(header, cell, path, generator_note)
+    write_text(text, path)
+    return library
+
+
+def read_fragment(path: Path) -> Group:
+    library = read_library(path)
+    size = Path(path).stat().st_size
+    if size > FRAGMENT_LIMIT:
+        raise LaseError(f"{path} is {size} bytes, over the fragment limit of {FRAGMENT_LIMIT}; merge joins fragments")
     return library
 
 
@@ -542,6 +567,7 @@ def _check_cell(cell: Group, path: Path) -> str:
         pins += [text_value(argument) for argument in pin.args]
     if len(set(pins)) != len(pins) or not pins:
         raise LaseError(f"{where} has no pins or a pin listed twice: {pins}")
+    supplies = {text_value(argument) for group in cell.get_groups("pg_pin") for argument in group.args}
 
     # storage
     variables = set()
@@ -568,6 +594,12 @@ def _check_cell(cell: Group, path: Path) -> str:
             for value in values:
                 if not is_finite_number(value) or value <= 0:
                     raise LaseError(f"{label} has {key} {_shown(value)}, not a positive finite number")
+        for key in ("related_power_pin", "related_ground_pin"):
+            related = pin.get_attributes(key)
+            if len(related) > 1:
+                raise LaseError(f"{label} has {len(related)} {key} attributes, expected at most one")
+            for supply in related:
+                _check_supply(supply, supplies, label, key)
 
     # leakage states
     states = cell.get_groups("leakage_power")
@@ -583,28 +615,29 @@ def _check_cell(cell: Group, path: Path) -> str:
             raise LaseError(f'{where} lists when "{when}" twice, in leakage_power[{seen[when]}] and [{index}]')
         seen[when] = index
         group += f' when "{when}"'
+        _check_supply(single_attribute(state, "related_pg_pin", group), supplies, group, "related_pg_pin")
         _check_leakage(single_attribute(state, "value", group), group, "value")
     return name
 
 
-def merge(fragments: list, out: Path, generator_note: str | None = None, library_name: str | None = None) -> Group:
+def _check_supply(name, supplies: set, where: str, key: str):
+    if not isinstance(name, (str, EscapedString)):
+        raise LaseError(f"{where} has {key} {_shown(name)}, which is not a pg_pin of the cell")
+    if text_value(name) not in supplies:
+        raise LaseError(f'{where} has {key} "{text_value(name)}", which is not a pg_pin of the cell')
+
+
+def merged_library(fragments: list, library_name: str | None = None) -> Group:
+    """The library that joins parsed fragments, given as (path, tree) in the order of the merge, checked whole."""
     if not fragments:
         raise LaseError("no fragment to merge")
-    fragments = [Path(path) for path in fragments]
-    libraries = []
-    for path in fragments:
-        library = read_library(path)
-        size = path.stat().st_size
-        if size > FRAGMENT_LIMIT:
-            raise LaseError(f"{path} is {size} bytes, over the fragment limit of {FRAGMENT_LIMIT}; merge joins fragments")
-        libraries.append((path, library))
-    first_path, first = libraries[0]
+    first_path, first = fragments[0]
     if library_name is not None and text_value(first.args[0] if first.args else "") != library_name:
         raise LaseError(f"{first_path} holds library {_show(first.args)}, not {library_name}")
     merged = copy.deepcopy(first)
     merged.groups = [group for group in merged.groups if group.group_name != "cell"]
     owners = {}
-    for path, library in libraries:
+    for path, library in fragments:
         found = differences(first, library, cells=False)
         if found:
             raise LaseError(f"{first_path} and {path} differ: {found[0]}")
@@ -616,10 +649,40 @@ def merge(fragments: list, out: Path, generator_note: str | None = None, library
             owners[name] = path
             merged.groups.append(cell)
     if not owners:
-        raise LaseError(f"the fragments {', '.join(map(str, fragments))} hold no cell")
-    if generator_note is None:
-        generator_note = "written by lase merge from\n   " + "\n   ".join(str(path) for path in fragments)
-    write_library(merged, out, generator_note)
+        raise LaseError(f"the fragments {', '.join(str(path) for path, _ in fragments)} hold no cell")
+    return merged
+
+
+def merge_note(paths: list) -> str:
+    return "written by lase merge from\n   " + "\n   ".join(str(path) for path in paths)
+
+
+def check_output(out: Path, fragments: list) -> None:
+    """Refuse an output that is one of the fragments, or a library whose header differs from theirs."""
+    out = Path(out)
+    if not out.is_file():
+        return
+    for path, _ in fragments:
+        if out.samefile(path):
+            raise LaseError(f"output {out} is the input fragment {path}; name another output")
+    try:
+        existing = read_library(out)
+    except LaseError as error:
+        raise LaseError(f"output {out} is not a Liberty library that merge may replace: {error}") from None
+    first_path, first = fragments[0]
+    found = differences(existing, first, cells=False)
+    if found:
+        raise LaseError(f"output {out} is a library whose header differs from that of {first_path}: {found[0]}")
+
+
+def merge(fragments: list, out: Path, generator_note: str | None = None, library_name: str | None = None) -> Group:
+    if not fragments:
+        raise LaseError("no fragment to merge")
+    paths = [Path(path) for path in fragments]
+    libraries = [(path, read_fragment(path)) for path in paths]
+    merged = merged_library(libraries, library_name)
+    check_output(out, libraries)
+    write_library(merged, out, merge_note(paths) if generator_note is None else generator_note)
     return merged
 
 
