@@ -1,4 +1,5 @@
 import functools
+import io
 import itertools
 import math
 import os
@@ -12,6 +13,7 @@ from liberty.types import EscapedString
 
 from lase.errors import LaseError
 from lase.logic import parse_expression
+from lase.outputs import Outputs
 
 # Strings and comments are taken whole so that a brace or a cell header inside them is not read.
 # The lookahead on the first character makes the scan of a 13 MB library about a third faster.
@@ -274,7 +276,7 @@ def _markdown(comparisons: list, bound: float, histogram_link: str, run_note: st
     return "\n".join(lines)
 
 
-def _histogram(comparisons: list, bound: float, path: Path) -> None:
+def _histogram(comparisons: list, bound: float) -> bytes:
     import numpy
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
@@ -304,7 +306,9 @@ def _histogram(comparisons: list, bound: float, path: Path) -> None:
     axes.set_title("Per-state leakage error")
     axes.legend(fontsize="small")
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=120)
+    return image.getvalue()
 
 
 def _colour(index: int, count: int):
@@ -314,8 +318,8 @@ def _colour(index: int, count: int):
     return palette(index % palette.N)
 
 
-def write_report(comparisons, bound: float, markdown: Path, histogram: Path, run_note: str) -> None:
-    """Write the kit comparison as a Markdown table and a PNG histogram of per-state errors."""
+def render_report(comparisons, bound: float, markdown: Path, histogram: Path, run_note: str) -> tuple:
+    """The kit comparison as the text of a Markdown table and the bytes of a PNG histogram of per-state errors."""
     comparisons = list(comparisons)
     if not comparisons:
         raise LaseError("kit comparison report: no cell was compared")
@@ -323,13 +327,17 @@ def write_report(comparisons, bound: float, markdown: Path, histogram: Path, run
         raise LaseError(f"kit comparison report: bound {bound} is not a positive fraction")
     if not run_note or not run_note.strip():
         raise LaseError("kit comparison report: the note naming the run is empty")
-    markdown = Path(markdown)
-    histogram = Path(histogram)
-    link = os.path.relpath(histogram.resolve(), markdown.resolve().parent)
+    link = os.path.relpath(Path(histogram).resolve(), Path(markdown).resolve().parent)
+    return _markdown(comparisons, bound, link, run_note), _histogram(comparisons, bound)
+
+
+def write_report(comparisons, bound: float, markdown: Path, histogram: Path, run_note: str) -> None:
+    """Write the kit comparison report, both files or neither."""
+    text, image = render_report(comparisons, bound, markdown, histogram, run_note)
+    outputs = Outputs()
+    outputs.add(markdown, text)
+    outputs.add(histogram, image)
     try:
-        markdown.parent.mkdir(parents=True, exist_ok=True)
-        histogram.parent.mkdir(parents=True, exist_ok=True)
-        _histogram(comparisons, bound, histogram)
-        markdown.write_text(_markdown(comparisons, bound, link, run_note))
+        outputs.write()
     except OSError as error:
         raise LaseError(f"cannot write the kit comparison report: {error}") from None

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from lase.errors import LaseError
-from lase.kitcheck import State, compare_cell, leakage_power_unit, shipped_leakage, write_report
+from lase.kitcheck import State, compare_cell, leakage_power_unit, render_report, shipped_leakage, write_report
 from lase.kits import get_kit
 from lase.logic import parse_expression, truth_rows, when_string
 
@@ -290,3 +290,23 @@ def test_report_without_run_note_fails(tmp_path):
 def test_report_with_bad_bound_fails(tmp_path, bound):
     with pytest.raises(LaseError, match="bound"):
         write_report(comparisons(), bound, tmp_path / "r.md", tmp_path / "r.png", "run demo-1")
+
+
+def test_report_is_rendered_without_writing(tmp_path):
+    markdown = tmp_path / "reports" / "kit_demo.md"
+    histogram = tmp_path / "reports" / "kit_demo.png"
+    text, image = render_report(comparisons(), 0.30, markdown, histogram, "Figures from run demo-1.")
+    assert list(tmp_path.iterdir()) == []
+    write_report(comparisons(), 0.30, markdown, histogram, "Figures from run demo-1.")
+    assert (markdown.read_text(), histogram.read_bytes()) == (text, image)
+
+
+def test_report_that_cannot_be_written_leaves_both_files_as_they_were(tmp_path):
+    markdown = tmp_path / "kit_demo.md"
+    histogram = tmp_path / "kit_demo.png"
+    markdown.mkdir()
+    histogram.write_bytes(b"an earlier histogram")
+    with pytest.raises(LaseError, match=f"cannot write {markdown}, which is a folder"):
+        write_report(comparisons(), 0.30, markdown, histogram, "Figures from run demo-1.")
+    assert histogram.read_bytes() == b"an earlier histogram"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["kit_demo.md", "kit_demo.png"]
