@@ -10,6 +10,8 @@ from lase import capacitance, kitcheck, liberty, logic, lvs, states
 from lase.decks import instance_line, template
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
+from lase.outputs import Outputs
+from lase.signals import held
 from lase.spice import Deck, run_decks
 from lase.store import Store
 from lase.views import read_cdl, read_lef_areas
@@ -556,11 +558,24 @@ def run(args) -> int:
         libraries = prepare_libraries(
             kit, args.corner, frame, cells, latches, functions, capacitances, excluded, temperatures, vdd
         )
-        # the report goes first, so that a --reports that cannot be written leaves the store as it was
+        outputs = Outputs()
         if comparisons:
-            write_kit_report(kit, comparisons, nominal_corner, Path(args.reports), path)
-        store.commit()
-        write_libraries(kit, libraries, build, f"written by lase leak from {path}")
+            stored = store.read("leakage.csv")
+            every = report_comparisons(kit, header, stored, path, comparisons, nominal_corner, build)
+            add_kit_report(kit, every, nominal_corner, Path(args.reports), path, outputs)
+        messages = add_libraries(kit, libraries, build, f"written by lase leak from {path}", outputs)
+
+        # Once the first file is written the rest follow, and an interrupt takes effect after the last.
+        with held():
+            outputs.prepare()
+            try:
+                store.commit()
+            except BaseException:
+                outputs.discard()
+                raise
+            outputs.finish()
+    for stream, line in messages:
+        print(line, file=stream)
     return 0
 
 
@@ -730,6 +745,27 @@ def function_frame(kit: Kit, functions: dict) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
+def report_comparisons(kit, header, stored, path: Path, comparisons: list, nominal_corner: str, build: Path) -> list:
+    """The kit comparison of every cell that the store holds at the nominal corner, by cell name.
+
+    The run's own cells come from comparisons. Every other cell is compared from its stored rows, after
+    the checks that a row read back from the store passes before it reaches Liberty.
+    """
+    done = {comparison.cell: comparison for comparison in comparisons}
+    at_corner = stored[(stored["kit"] == kit.name) & (stored["corner"] == nominal_corner)]
+    others = sorted(set(at_corner["cell"]) - set(done))
+    if others:
+        try:
+            cells = load_cells(kit, others, build)
+            latches = find_latches(kit, cells)
+        except LaseError as error:
+            raise LaseError(f"the kit report of {nominal_corner} lists every cell of {path}: {error}") from None
+        frame = checked(select(stored, path, kit, others, [nominal_corner]), cells, path, latches)
+        for comparison in compare_with_kit(kit, header, frame, cells, nominal_corner):
+            done[comparison.cell] = comparison
+    return [done[name] for name in sorted(done)]
+
+
 def compare_with_kit(kit, header, frame, cells, nominal_corner) -> list:
     """Compare each cell with the shipped tables at the nominal corner."""
     lib_path = kit.liberty_path(nominal_corner)
@@ -769,15 +805,17 @@ def kit_verdicts(kit: Kit, comparisons: list, nominal_corner: str) -> tuple:
     return pd.DataFrame(summary), excluded
 
 
-def write_kit_report(kit: Kit, comparisons: list, nominal_corner: str, reports: Path, store: Path) -> None:
+def add_kit_report(kit: Kit, comparisons: list, nominal_corner: str, reports: Path, store: Path, outputs: Outputs) -> None:
     lib_path = kit.liberty_path(nominal_corner)
     short = nominal_corner.rsplit("_", 1)[0]
     note = (
         f"Written by lase leak from {store} at {nominal_corner}, "
         f"extracted netlists, against the shipped {lib_path.name}."
     )
-    reports.mkdir(parents=True, exist_ok=True)
-    kitcheck.write_report(comparisons, KIT_BOUND, reports / f"kit_{short}.md", reports / f"kit_{short}.png", note)
+    markdown, histogram = reports / f"kit_{short}.md", reports / f"kit_{short}.png"
+    text, image = kitcheck.render_report(comparisons, KIT_BOUND, markdown, histogram, note)
+    outputs.add(markdown, text)
+    outputs.add(histogram, image)
 
 
 def earlier_verdicts(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list) -> dict:
@@ -853,21 +891,37 @@ def latch_group(latch: states.Latch | None):
     return liberty.LatchData(LATCH_VARIABLES, data_in=latch.data_in, enable=latch.enable)
 
 
-def write_libraries(kit, prepared: list, build: Path, note: str) -> None:
+def add_libraries(kit, prepared: list, build: Path, note: str, outputs: Outputs) -> list:
+    """Put the run's fragments and each corner's library into outputs, and give the lines to print once written.
+
+    A library joins what its fragments folder will hold after the run: the fragments there now, less
+    those of the cells left out, with the run's own in place of their earlier versions.
+    """
+    messages = []
     for corner in dict.fromkeys(entry[0] for entry in prepared):
         folder = build / "fragments" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        written = []
+        # the fragments that stay are read from the folder, and those of the run are taken as built
+        fragments = {path: None for path in folder.glob("*.lib")}
         for _, corner_header, name, data in (entry for entry in prepared if entry[0] == corner):
-            fragment = folder / f"{name}.lib"
+            path = folder / f"{name}.lib"
             if data is None:
-                fragment.unlink(missing_ok=True)
+                if path in fragments:
+                    del fragments[path]
+                    outputs.remove(path)
                 continue
-            liberty.write_fragment(corner_header, data, fragment, note)
-            written.append(fragment)
-        if not written:
-            print(f"no library at {corner}: every cell was left out", file=sys.stderr)
-            continue
+            fragments[path], text = liberty.fragment(corner_header, data, path, note)
+            outputs.add(path, text)
         out = build / "lib" / corner / f"{kit.name}__{corner}.lib"
-        liberty.merge(sorted(folder.glob("*.lib")), out)
-        print(f"{out}: {len(list(folder.glob('*.lib')))} cells")
+        if not fragments:
+            if out.exists():
+                outputs.remove(out)
+            messages.append((sys.stderr, f"no library at {corner}: every cell was left out"))
+            continue
+        joined = []
+        for path in sorted(fragments):
+            joined.append((path, liberty.read_fragment(path) if fragments[path] is None else fragments[path]))
+        library = liberty.merged_library(joined)
+        outputs.add(out, liberty.checked_text(library, out, liberty.merge_note(sorted(fragments))))
+        messages.append((sys.stdout, f"{out}: {len(library.get_groups('cell'))} cells"))
+    return messages
+

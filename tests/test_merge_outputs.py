@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from lase import cli
+from lase import cli, leakage
 from lase.errors import LaseError
+from lase.outputs import Outputs
 from lase.liberty import corner_header, read_header, read_library, write_fragment
 from test_liberty import FIXTURES, NOTE, assert_names, by_name, ebufn, faulty_fragments, nor2, run_merge
 
@@ -126,3 +127,74 @@ def test_merge_takes_related_pins_that_name_pg_pins(kit, header, tmp_path, fault
     assert run_merge([*map(str, paths), "-o", str(out)]) == 0
     assert len(read_library(out).get_groups("cell")) == 2
 
+
+# the libraries of a lase leak run, merged in memory
+
+def prepared(kit, header, cells):
+    return [(NOMINAL, header, name, data) for name, data in cells]
+
+
+def write_libraries(kit, entries, build) -> list:
+    outputs = Outputs()
+    messages = leakage.add_libraries(kit, entries, build, "written by the test", outputs)
+    outputs.write()
+    return [line for _, line in messages]
+
+
+def test_leak_libraries_merge_what_the_folder_will_hold(kit, header, tmp_path):
+    build = tmp_path / "build"
+    folder = build / "fragments" / NOMINAL
+    write_fragment(header, nor2(kit), folder / f"{NOR2}.lib", NOTE)
+    left_out = folder / "sky130_fd_sc_hd__clkinv_8.lib"
+    write_fragment(header, nor2(kit, name="sky130_fd_sc_hd__clkinv_8"), left_out, NOTE)
+    entries = prepared(kit, header, [(EBUFN, ebufn(kit)), ("sky130_fd_sc_hd__clkinv_8", None)])
+    out = build / "lib" / NOMINAL / f"{kit.name}__{NOMINAL}.lib"
+    assert write_libraries(kit, entries, build) == [f"{out}: 2 cells"]
+    assert sorted(path.name for path in folder.iterdir()) == [f"{EBUFN}.lib", f"{NOR2}.lib"]
+    assert [cell.args[0].value for cell in read_library(out).get_groups("cell")] == [EBUFN, NOR2]
+
+
+def test_leak_libraries_refuse_a_stray_copy_before_writing(kit, header, tmp_path):
+    build = tmp_path / "build"
+    folder = build / "fragments" / NOMINAL
+    write_fragment(header, ebufn(kit), folder / "copy.lib", NOTE)
+    before = contents(tmp_path)
+    with pytest.raises(LaseError) as error:
+        write_libraries(kit, prepared(kit, header, [(EBUFN, ebufn(kit))]), build)
+    assert str(error.value) == f"cell {EBUFN} is in both {folder / 'copy.lib'} and {folder / f'{EBUFN}.lib'}"
+    assert contents(tmp_path) == before
+
+
+def test_leak_libraries_check_every_corner_before_writing_any(kit, header, tmp_path):
+    build = tmp_path / "build"
+    garbled = build / "fragments" / HOT / "garbled.lib"
+    garbled.parent.mkdir(parents=True)
+    garbled.write_text("library (garbled) {\n")
+    hot = corner_header(kit, "tt", 110, 1.8)
+    entries = prepared(kit, header, [(EBUFN, ebufn(kit))]) + [(HOT, hot, EBUFN, ebufn(kit))]
+    before = contents(tmp_path)
+    with pytest.raises(LaseError, match=f"{garbled} line 1: cannot parse Liberty"):
+        write_libraries(kit, entries, build)
+    assert contents(tmp_path) == before
+    assert not (build / "fragments" / NOMINAL).exists()
+
+
+def test_leak_libraries_remove_the_library_of_a_corner_left_empty(kit, header, tmp_path):
+    build = tmp_path / "build"
+    fragment = build / "fragments" / NOMINAL / f"{EBUFN}.lib"
+    library = build / "lib" / NOMINAL / f"{kit.name}__{NOMINAL}.lib"
+    write_fragment(header, ebufn(kit), fragment, NOTE)
+    write_fragment(header, ebufn(kit), library, NOTE)
+    lines = write_libraries(kit, prepared(kit, header, [(EBUFN, None)]), build)
+    assert lines == [f"no library at {NOMINAL}: every cell was left out"]
+    assert not fragment.exists() and not library.exists()
+
+
+def test_leak_libraries_leave_no_temporary_file_when_a_write_fails(kit, header, tmp_path):
+    build = tmp_path / "build"
+    library = build / "lib" / NOMINAL / f"{kit.name}__{NOMINAL}.lib"
+    library.mkdir(parents=True)
+    with pytest.raises(LaseError, match=f"{library}, which is a folder"):
+        write_libraries(kit, prepared(kit, header, [(EBUFN, ebufn(kit))]), build)
+    assert [path for path in build.rglob("*") if path.is_file()] == []
+    assert os.listdir(library) == []
