@@ -318,8 +318,21 @@ def plan_cell(kit: Kit, process: str, conditions: Conditions, group, build: Path
     for key, row in expected.items():
         if key not in seen:
             raise LaseError(f"{where}: no leakage_power group for the state {logic.when_string(row)}")
+    check_cell_leakage(group, plan)
     plan.decks = cell_decks(kit, plan)
     return plan
+
+
+def check_cell_leakage(group, plan: CellPlan) -> None:
+    """cell_leakage_power must be the mean of the written states within 1%, as the writer sets it."""
+    where = f"{plan.conditions.library}: cell {plan.cell.name}"
+    mean = sum(state.liberty for state in plan.states) / len(plan.states)
+    total = liberty.number_attribute(group, "cell_leakage_power", where) * plan.conditions.scale
+    if abs(total - mean) > TOLERANCE * abs(mean):
+        raise LaseError(
+            f"{where} has cell_leakage_power {total:.6g} W, where the mean of its {len(plan.states)} leakage_power "
+            f"values is {mean:.6g} W, {percent(relative_error(total, mean))} apart, beyond {TOLERANCE:.0%}"
+        )
 
 
 def _volts(value: float) -> str:

@@ -1,7 +1,9 @@
 import csv
 import functools
+import hashlib
 import re
 import shutil
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -16,6 +18,8 @@ from lase.views import read_lef_areas
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
 CASES = Path(__file__).parent / "cases" / "verify"
+THIRD_REVIEW = Path(__file__).parent / "cases" / "third_review"
+LIBERTY_EDITS = tomllib.loads((THIRD_REVIEW / "verify_liberty.toml").read_text())["edit"]
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 CORNERS = {25.0: "tt_025C_1v80", 110.0: "tt_110C_1v80"}
@@ -82,6 +86,20 @@ def edited_copy(source: Path, folder: Path, text: str) -> Path:
 def states_csv(build) -> list:
     with (build / "verify" / "states.csv").open() as stream:
         return list(csv.DictReader(stream))
+
+
+def snapshot(build) -> dict:
+    """The hash of every file of the results store, the fragments and the libraries."""
+    found = {}
+    for folder in ("results", "fragments", "lib"):
+        for path in sorted((build / folder).rglob("*")):
+            if path.is_file():
+                found[str(path.relative_to(build))] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
+
+
+def last_line(err: str) -> str:
+    return err.strip().splitlines()[-1]
 
 
 # the comparison
@@ -269,6 +287,40 @@ def test_other_process_corner_fails(build, written, capsys):
     status, _, err = run_cli(capsys, build, written["tt_025C_1v80"], "--corner", "ss")
     assert status == 1
     assert "name the process with --corner" in err
+
+
+# cell_leakage_power
+
+def edited_attribute(text: str, case: dict) -> str:
+    """The library text with one attribute of ebufn_2, or of one of its pins, changed as the case says."""
+    start = text.index(f'cell ("{EBUFN}")')
+    end = len(text)
+    if "pin" in case:
+        start = text.index(f'pin ("{case["pin"]}")', start)
+        end = text.index("}", start)
+    pattern = re.compile(rf"^[ \t]*{case['attribute']} : ([^;\n]+);\n", re.M)
+    match = pattern.search(text, start, end)
+    assert match, case
+    if case.get("remove"):
+        return text[: match.start()] + text[match.end() :]
+    value = match.group(1)
+    if "text" in case:
+        value = case["text"]
+    else:
+        value = repr(float(value) * case["factor"])
+    return text[: match.start(1)] + value + text[match.end(1) :]
+
+
+@pytest.mark.parametrize("case", LIBERTY_EDITS, ids=[case["name"] for case in LIBERTY_EDITS])
+def test_written_attribute_edits(build, written, tmp_path, capsys, case):
+    path = written["tt_025C_1v80"]
+    copy = edited_copy(path, tmp_path / case["name"], edited_attribute(path.read_text(), case))
+    before = snapshot(build)
+    status, _, err = run_cli(capsys, build, copy)
+    assert snapshot(build) == before
+    assert status == case["status"], err
+    if status:
+        assert case["says"] in last_line(err)
 
 
 # the deck
