@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 
-from lase import liberty, logic, lvs, states
+from lase import capacitance, liberty, logic, lvs, states
 from lase.errors import LaseError
 from lase.kitcheck import STORAGE_GROUPS
 from lase.kits import Kit, corner_name, get_kit
@@ -20,6 +20,18 @@ THERMOMETER = "thermometer"
 TEMPERATURE_SLACK = 1e-6
 RAW = "verify.raw"
 COLUMNS = ("library", "cell", "corner", "when", "liberty_W", "simulated_W", "error", "passed", "stored_output_V")
+CAPACITANCE_RAW = "capacitance.raw"
+CAPACITANCE_ATTRIBUTES = ("rise_capacitance", "fall_capacitance", "capacitance")
+EDGES = {"rise_capacitance": "rise edge", "fall_capacitance": "fall edge", "capacitance": "both edges"}
+CAPACITANCE_COLUMNS = (
+    "library", "cell", "corner", "pin", "transients", "liberty_rise_F", "simulated_rise_F", "liberty_fall_F",
+    "simulated_fall_F", "liberty_F", "simulated_F", "error", "worst", "passed",
+)
+# A source cannot be taken out of a loaded circuit, so a three-state output is driven through a
+# resistor: ngspice's smallest, 1 mOhm, while its own capacitance is measured, and 1e30 ohm while
+# another pin's is, because the written figures of the other pins leave the output open.
+CONNECTED = 1e-3
+OPEN = 1e30
 
 
 @dataclass(frozen=True)
@@ -30,6 +42,7 @@ class Conditions:
     voltage: float
     voltage_map: dict
     scale: float
+    capacitance_scale: float
 
 
 @dataclass(frozen=True)
@@ -39,6 +52,13 @@ class LibraryCell:
     primary: str
     pins: dict
     groups: tuple
+
+
+@dataclass(frozen=True)
+class PinPlan:
+    pin: str
+    sides: tuple
+    liberty: tuple
 
 
 @dataclass(frozen=True)
@@ -59,6 +79,8 @@ class CellPlan:
     storage: states.Latch | None
     states: list
     decks: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    capacitance_decks: list = field(default_factory=list)
 
     @property
     def names(self) -> list:
@@ -101,6 +123,34 @@ class StateResult:
         return self.agrees and self.stored_problem is None
 
 
+@dataclass(frozen=True)
+class PinResult:
+    library: Path
+    cell: str
+    corner: str
+    pin: str
+    transients: int
+    liberty: tuple
+    simulated: tuple
+
+    @property
+    def errors(self) -> tuple:
+        return tuple(relative_error(simulated, written) for simulated, written in zip(self.simulated, self.liberty))
+
+    @property
+    def error(self) -> float:
+        return max(self.errors)
+
+    @property
+    def attribute(self) -> str:
+        """The attribute with the largest error, the first of equal ones."""
+        return CAPACITANCE_ATTRIBUTES[self.errors.index(self.error)]
+
+    @property
+    def passed(self) -> bool:
+        return all(capacitance_within(simulated, written) for simulated, written in zip(self.simulated, self.liberty))
+
+
 def add_arguments(parser) -> None:
     parser.add_argument(
         "libraries", nargs="*", type=Path, metavar="LIBRARY",
@@ -118,16 +168,24 @@ def within(simulated: float, liberty_value: float, supply: float) -> bool:
     return abs(simulated - liberty_value) <= bound
 
 
+def capacitance_within(simulated: float, liberty_value: float) -> bool:
+    """Whether a simulated pin capacitance agrees with its Liberty value within 1% of the Liberty value."""
+    for name, value in (("simulated", simulated), ("Liberty", liberty_value)):
+        if not liberty.is_finite_number(value):
+            raise LaseError(f"{name} capacitance {value!r} is not a finite number")
+    return abs(simulated - liberty_value) <= TOLERANCE * abs(liberty_value)
+
+
 def relative_error(simulated: float, liberty_value: float) -> float:
     if liberty_value == 0:
         return 0.0 if simulated == 0 else math.inf
     return abs(simulated - liberty_value) / abs(liberty_value)
 
 
-def worst(results: list) -> StateResult:
-    """The state with the largest relative error, the first of equal ones."""
+def worst(results: list, what: str = "state"):
+    """The result with the largest relative error, the first of equal ones."""
     if not results:
-        raise LaseError("no state to rank")
+        raise LaseError(f"no {what} to rank")
     return max(results, key=lambda result: result.error)
 
 
@@ -172,9 +230,10 @@ def read_conditions(library, path: Path, process: str) -> Conditions:
         )
     try:
         scale = liberty.leakage_scale(library)
+        capacitance_scale = liberty.capacitance_scale(library)
     except LaseError as error:
         raise LaseError(f"{path}: {error}") from None
-    return Conditions(Path(path), name, temperature, voltage, voltage_map, scale)
+    return Conditions(Path(path), name, temperature, voltage, voltage_map, scale, capacitance_scale)
 
 
 def read_cell(group, conditions: Conditions) -> LibraryCell:
@@ -320,6 +379,8 @@ def plan_cell(kit: Kit, process: str, conditions: Conditions, group, build: Path
             raise LaseError(f"{where}: no leakage_power group for the state {logic.when_string(row)}")
     check_cell_leakage(group, plan)
     plan.decks = cell_decks(kit, plan)
+    plan.pins = read_capacitances(group, plan)
+    plan.capacitance_decks = capacitance_decks(kit, plan)
     return plan
 
 
@@ -333,6 +394,54 @@ def check_cell_leakage(group, plan: CellPlan) -> None:
             f"{where} has cell_leakage_power {total:.6g} W, where the mean of its {len(plan.states)} leakage_power "
             f"values is {mean:.6g} W, {percent(relative_error(total, mean))} apart, beyond {TOLERANCE:.0%}"
         )
+
+
+def floating_sides(expression: str, inputs: list, where: str) -> list:
+    """The assignments of the inputs in which a three_state expression is true, where the output floats."""
+    try:
+        condition = logic.parse_expression(expression)
+    except LaseError as error:
+        raise LaseError(f"{where} three_state: {error}") from None
+    unknown = sorted(condition.names() - set(inputs))
+    if unknown:
+        raise LaseError(f'{where} has three_state "{expression}", which names {", ".join(unknown)}, not inputs')
+    sides = [row for row in logic.truth_rows(inputs) if condition.evaluate(row)]
+    if not sides:
+        raise LaseError(f'{where} has three_state "{expression}", which is true in no input state')
+    return sides
+
+
+def read_capacitances(group, plan: CellPlan) -> list:
+    """The written capacitance of every input and three-state output, in farads, with the side states it averages."""
+    conditions = plan.conditions
+    where = f"{conditions.library}: cell {plan.cell.name}"
+    pin_groups = {liberty.text_value(pin.args[0]): pin for pin in group.get_groups("pin")}
+    pins = []
+    for name in [port for port in plan.ports if port in plan.cell.pins]:
+        pin = pin_groups[name]
+        label = f"{where} pin {name}"
+        written = [attribute for attribute in CAPACITANCE_ATTRIBUTES if pin.get_attributes(attribute)]
+        three_state = pin.get_attributes("three_state")
+        if plan.cell.pins[name] == "input":
+            if three_state:
+                raise LaseError(f"{label} is an input with a three_state attribute")
+            others = [other for other in plan.inputs if other != name]
+            sides = list(logic.truth_rows(others)) if others else [{}]
+        elif three_state:
+            expression = liberty.text_value(liberty.single_attribute(pin, "three_state", label))
+            sides = floating_sides(expression, plan.inputs, label)
+        else:
+            if written:
+                raise LaseError(f"{label} has {written[0]}, but an output without three_state has no measured capacitance")
+            continue
+        values = []
+        for attribute in CAPACITANCE_ATTRIBUTES:
+            value = liberty.number_attribute(pin, attribute, label)
+            if value <= 0:
+                raise LaseError(f"{label} has {attribute} {value:g}, not a positive number")
+            values.append(value * conditions.capacitance_scale)
+        pins.append(PinPlan(name, tuple(sides), tuple(values)))
+    return pins
 
 
 def _volts(value: float) -> str:
@@ -405,18 +514,123 @@ def cell_deck(kit: Kit, plan: CellPlan, keys: list, stored: int | None) -> Deck:
     )
 
 
+def capacitance_decks(kit: Kit, plan: CellPlan) -> list:
+    """The transient decks of the written pin capacitances of a cell at one corner, each with the runs of its plots."""
+    if not plan.pins:
+        return []
+    if plan.storage is None:
+        return [capacitance_deck(kit, plan, None)]
+    # as in the decks of the states, a nodeset holds for the whole run, so each stored value takes a deck
+    return [capacitance_deck(kit, plan, stored) for stored in (0, 1)]
+
+
+def _held(level: float) -> str:
+    return f"0 {level:.6g} {capacitance.STOP:.6g} {level:.6g}"
+
+
+def capacitance_deck(kit: Kit, plan: CellPlan, stored: int | None) -> tuple:
+    conditions = plan.conditions
+    ramp = capacitance.ramp(plan.high).removeprefix("pwl(").removesuffix(")")
+    outputs = [pin.pin for pin in plan.pins if pin.pin not in plan.inputs]
+    sources = [f"v{pin} {pin} 0 {_volts(plan.cell.supplies[pin])}" for pin in plan.supplies]
+    sources += [f"v{pin} {pin} 0 pwl({_held(0)})" for pin in plan.inputs]
+    for pin in outputs:
+        sources += [f"v{pin} source_{pin} 0 pwl({_held(0)})", f"r{pin} source_{pin} {pin} {OPEN:g}"]
+
+    # every run sets every source, so that no run depends on the one before
+    lines = []
+    manifest = []
+    for measured in plan.pins:
+        for side in measured.sides:
+            for pin in plan.inputs:
+                points = ramp if pin == measured.pin else _held(plan.high * side[pin])
+                lines.append(f"alter @v{pin}[pwl] = [ {points} ]")
+            for pin in outputs:
+                lines.append(f"alter @v{pin}[pwl] = [ {ramp if pin == measured.pin else _held(0)} ]")
+                lines.append(f"alter r{pin} = {CONNECTED if pin == measured.pin else OPEN:g}")
+            lines += [f"tran {capacitance.STEP:.6g} {capacitance.STOP:.6g} 0 {capacitance.STEP:.6g}", f"write {CAPACITANCE_RAW}"]
+            manifest.append({"pin": measured.pin, "side": capacitance.side_name(side), "stored": stored})
+    vectors = [f"i(v{pin.pin})" for pin in plan.pins] + [f"v({THERMOMETER})"]
+    label = "" if stored is None else f" stored {stored}"
+    text = template("verify_capacitance.sp").format(
+        cell=plan.cell.name,
+        corner=conditions.corner,
+        stored=label,
+        models=kit.path(kit.models),
+        section=kit.model_section(plan.process),
+        netlist="cell.spice",
+        temperature=_volts(conditions.temperature),
+        nodeset="" if stored is None else plan.storage.nodeset(stored, plan.high),
+        sources="\n".join(sources),
+        thermometer=f"b{THERMOMETER} {THERMOMETER} 0 v=temper",
+        instance=f"x1 {' '.join(plan.ports)} {plan.cell.name}",
+        vectors=" ".join(vectors),
+        runs="\n".join(lines),
+    )
+    deck = Deck(
+        name=f"second simulation capacitance {plan.cell.name} {conditions.corner}{label}",
+        text=text,
+        copies={"cell.spice": plan.netlist},
+        raw=CAPACITANCE_RAW,
+        plots=len(manifest),
+        vectors=tuple(vectors),
+        manifest=manifest,
+    )
+    return deck, manifest
+
+
+def check_temperature(plan: CellPlan, plot, what: str, result) -> None:
+    conditions = plan.conditions
+    temperature = float(plot[f"v({THERMOMETER})"][0])
+    if abs(temperature - conditions.temperature) > TEMPERATURE_SLACK:
+        raise LaseError(
+            f"{plan.cell.name} at {conditions.corner}: {what} ran at {temperature:g} C instead of "
+            f"{conditions.temperature:g} C; deck {result.folder / 'deck.sp'}"
+        )
+
+
+def measure_capacitance(plan: CellPlan, manifest: list, result) -> list:
+    """Charge and capacitance of each edge of each run of one deck, as rows of capacitance.pin_figures."""
+    conditions = plan.conditions
+    rows = []
+    for entry, plot in zip(manifest, result.plots, strict=True):
+        what = f"pin {entry['pin']} side {entry['side']}"
+        if entry["stored"] is not None:
+            what += f" stored {entry['stored']}"
+        check_temperature(plan, plot, what, result)
+        where = f"{plan.cell.name} at {conditions.corner} {what}; deck {result.folder / 'deck.sp'}"
+        charges = capacitance.edge_charges(plot["time"], plot[f"i(v{entry['pin']})"], where)
+        for edge in capacitance.EDGES:
+            charge = charges[edge][0]
+            rows.append(
+                {
+                    "cell": plan.cell.name, "corner": conditions.corner, "pin": entry["pin"], "side": entry["side"],
+                    "stored": entry["stored"], "edge": edge, "charge": charge, "swing": plan.high,
+                    "capacitance": charge / plan.high,
+                }
+            )
+    return rows
+
+
+def judge_capacitance(plan: CellPlan, rows: list) -> list:
+    figures = capacitance.pin_figures(rows)
+    conditions = plan.conditions
+    results = []
+    for pin in plan.pins:
+        transients = sum(1 for row in rows if row["pin"] == pin.pin and row["edge"] == "rise")
+        simulated = figures[(plan.cell.name, conditions.corner, pin.pin)]
+        results.append(
+            PinResult(conditions.library, plan.cell.name, conditions.corner, pin.pin, transients, pin.liberty, simulated)
+        )
+    return results
+
+
 def measure(plan: CellPlan, keys: list, result) -> dict:
     """Power and stored output voltage of each state key from one deck's plots."""
-    conditions = plan.conditions
     measured = {}
     for key, plot in zip(keys, result.plots, strict=True):
         values = dict(zip(plan.names, key))
-        temperature = float(plot[f"v({THERMOMETER})"][0])
-        if abs(temperature - conditions.temperature) > TEMPERATURE_SLACK:
-            raise LaseError(
-                f"{plan.cell.name} at {conditions.corner}: state {logic.when_string(values)} ran at "
-                f"{temperature:g} C instead of {conditions.temperature:g} C; deck {result.folder / 'deck.sp'}"
-            )
+        check_temperature(plan, plot, f"state {logic.when_string(values)}", result)
         power = 0.0
         for pin in plan.supplies:
             power += plan.cell.supplies[pin] * -float(plot[f"i(v{pin})"][0])
@@ -465,6 +679,30 @@ def describe(kit: Kit, result: StateResult) -> str:
     return text
 
 
+def describe_pin(kit: Kit, result: PinResult) -> str:
+    position = CAPACITANCE_ATTRIBUTES.index(result.attribute)
+    return (
+        f"{kit.short_name(result.cell)} at {result.corner}, pin {result.pin} {EDGES[result.attribute]}: "
+        f"{result.attribute} Liberty {result.liberty[position]:.6g} F, simulated {result.simulated[position]:.6g} F, "
+        f"error {percent(result.error)}"
+    )
+
+
+def write_capacitances(path: Path, results: list) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with partial.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(CAPACITANCE_COLUMNS)
+        for result in results:
+            figures = [repr(value) for pair in zip(result.liberty, result.simulated) for value in pair]
+            writer.writerow(
+                [result.library, result.cell, result.corner, result.pin, result.transients, *figures,
+                 repr(result.error), result.attribute, result.passed]
+            )
+    partial.replace(path)
+
+
 def write_states(path: Path, results: list) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
@@ -499,6 +737,7 @@ def run(args) -> int:
     build = Path(args.build)
     plans = plan_libraries(kit, args.corner, library_paths(build, args.libraries), build)
     decks = [deck for plan in plans for deck, _ in plan.decks]
+    decks += [deck for plan in plans for deck, _ in plan.capacitance_decks]
     runs = iter(run_decks(decks, build / "cache", label="second simulation"))
     results = []
     for plan in plans:
@@ -512,20 +751,46 @@ def run(args) -> int:
             f'worst error {percent(highest.error)} (when "{highest.when}")'
         )
         results += checked
+    pins = []
+    for plan in plans:
+        if not plan.pins:
+            continue
+        rows = []
+        for _, manifest in plan.capacitance_decks:
+            rows += measure_capacitance(plan, manifest, next(runs))
+        checked = judge_capacitance(plan, rows)
+        highest = worst(checked, "pin")
+        print(
+            f"{kit.short_name(plan.cell.name)} at {plan.conditions.corner}: capacitance of {len(checked)} pins checked "
+            f"in {len(rows) // 2} transients, worst error {percent(highest.error)} ({highest.pin} {highest.attribute})"
+        )
+        pins += checked
     write_states(build / "verify" / "states.csv", results)
+    write_capacitances(build / "verify" / "capacitance.csv", pins)
     misses = [result for result in results if not result.passed]
-    if misses:
+    pin_misses = [result for result in pins if not result.passed]
+    if misses or pin_misses:
         sys.stdout.flush()
         for miss in misses:
             print(f"miss: {describe(kit, miss)}", file=sys.stderr)
-        bounds = [f"{TOLERANCE:.0%} or {CURRENT_FLOOR:g} A"] if any(not miss.agrees for miss in misses) else []
-        bounds += ["the stored value"] if any(miss.stored_problem for miss in misses) else []
-        raise LaseError(
-            f"{len(misses)} of {len(results)} states miss {' and '.join(bounds)}; first {describe(kit, misses[0])}"
-        )
+        for miss in pin_misses:
+            print(f"miss: {describe_pin(kit, miss)}", file=sys.stderr)
+        parts = []
+        if misses:
+            bounds = [f"{TOLERANCE:.0%} or {CURRENT_FLOOR:g} A"] if any(not miss.agrees for miss in misses) else []
+            bounds += ["the stored value"] if any(miss.stored_problem for miss in misses) else []
+            parts.append(f"{len(misses)} of {len(results)} states miss {' and '.join(bounds)}")
+        if pin_misses:
+            parts.append(f"{len(pin_misses)} of {len(pins)} pins miss {TOLERANCE:.0%} in capacitance")
+        first = describe(kit, misses[0]) if misses else describe_pin(kit, pin_misses[0])
+        raise LaseError(f"{'; '.join(parts)}; first {first}")
     libraries = len({result.library for result in results})
     print(
         f"second simulation: all {len(results)} states of {len(plans)} cells in {libraries} libraries "
         f"within {TOLERANCE:.0%} or {CURRENT_FLOOR:g} A"
+    )
+    print(
+        f"second simulation: capacitance of all {len(pins)} pins of {len(plans)} cells in {libraries} libraries "
+        f"within {TOLERANCE:.0%}"
     )
     return 0

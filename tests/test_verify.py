@@ -7,19 +7,21 @@ import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
-from lase import liberty, spice, states, verify
+from lase import capacitance, liberty, spice, states, verify
 from lase.cli import main
 from lase.errors import LaseError
-from lase.spice import Deck, run_deck
-from lase.views import read_lef_areas
+from lase.spice import Deck, run_deck, run_decks
+from lase.views import read_cdl, read_lef_areas
 
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
 CASES = Path(__file__).parent / "cases" / "verify"
 THIRD_REVIEW = Path(__file__).parent / "cases" / "third_review"
 LIBERTY_EDITS = tomllib.loads((THIRD_REVIEW / "verify_liberty.toml").read_text())["edit"]
+STORE_EDITS = tomllib.loads((THIRD_REVIEW / "verify_store.toml").read_text())["store"]
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 CORNERS = {25.0: "tt_025C_1v80", 110.0: "tt_110C_1v80"}
@@ -85,6 +87,11 @@ def edited_copy(source: Path, folder: Path, text: str) -> Path:
 
 def states_csv(build) -> list:
     with (build / "verify" / "states.csv").open() as stream:
+        return list(csv.DictReader(stream))
+
+
+def capacitance_csv(build) -> list:
+    with (build / "verify" / "capacitance.csv").open() as stream:
         return list(csv.DictReader(stream))
 
 
@@ -182,6 +189,14 @@ def test_clean_library_passes(build, written, capsys):
     assert {row["corner"] for row in rows} == set(CORNERS.values())
     assert all(row["passed"] == "True" for row in rows)
     assert max(float(row["error"]) for row in rows) < 0.01
+    assert "ebufn_2 at tt_025C_1v80: capacitance of 3 pins checked in 6 transients" in out
+    assert "capacitance of all 6 pins of 2 cells in 2 libraries within 1%" in out
+    pins = capacitance_csv(build)
+    assert sorted((row["corner"], row["pin"]) for row in pins) == sorted(
+        (corner, pin) for corner in CORNERS.values() for pin in ("A", "TE_B", "Z")
+    )
+    assert all(row["passed"] == "True" and row["transients"] == "2" for row in pins)
+    assert max(float(row["error"]) for row in pins) < 0.01
 
 
 def test_exchanged_when_strings_are_caught(build, written, tmp_path, capsys):
@@ -196,6 +211,20 @@ def test_exchanged_when_strings_are_caught(build, written, tmp_path, capsys):
     for when in (first, second):
         assert f'ebufn_2 at tt_110C_1v80, when "{when}": Liberty' in err
     assert "2 of 4 states miss" in err
+
+
+def test_exchanged_when_strings_beside_a_capacitance_miss_still_say_states_miss(build, written, tmp_path, capsys):
+    # the signoff fault swapped_when expects "states miss 1%" whatever else misses
+    path = written["tt_025C_1v80"]
+    text = exchanged(path.read_text(), "A&!TE_B", "!A&TE_B")
+    text = edited_attribute(text, {"pin": "A", "attribute": "fall_capacitance", "factor": 2.0})
+    copy = edited_copy(path, tmp_path / "both", text)
+    status, _, err = run_cli(capsys, build, copy)
+    assert status == 1
+    assert last_line(err).startswith(
+        "lase verify: 2 of 4 states miss 1% or 1e-18 A; 1 of 3 pins miss 1% in capacitance; first ebufn_2 at "
+    )
+    assert "miss: ebufn_2 at tt_025C_1v80, pin A fall edge: fall_capacitance Liberty" in err
 
 
 def test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not(build, written, tmp_path, capsys):
@@ -289,7 +318,41 @@ def test_other_process_corner_fails(build, written, capsys):
     assert "name the process with --corner" in err
 
 
-# cell_leakage_power
+# pin capacitance and cell_leakage_power
+
+def test_capacitance_bound_just_past_and_inside_one_percent():
+    assert verify.capacitance_within(1.0099e-15, 1e-15)
+    assert not verify.capacitance_within(1.0101e-15, 1e-15)
+    assert verify.capacitance_within(0.9901e-15, 1e-15)
+    assert not verify.capacitance_within(0.9899e-15, 1e-15)
+    for values in ((float("nan"), 1e-15), (1e-15, float("inf")), (1e-15, "2e-15")):
+        with pytest.raises(LaseError, match="not a finite number"):
+            verify.capacitance_within(*values)
+
+
+def pin_result(pin, rise, fall, both=1.0):
+    """A pin whose simulated figures are these multiples of written ones of 2, 3 and 2.5 fF."""
+    written = (2e-15, 3e-15, 2.5e-15)
+    simulated = tuple(value * factor for value, factor in zip(written, (rise, fall, both)))
+    return verify.PinResult(Path("x.lib"), "c", "tt_025C_1v80", pin, 2, written, simulated)
+
+
+def test_worst_capacitance_figure_and_pin_in_both_orders():
+    assert pin_result("A", 1.02, 0.97).attribute == "fall_capacitance"
+    assert pin_result("A", 0.97, 1.02).attribute == "rise_capacitance"
+    assert pin_result("A", 1.0, 1.001, 0.99).attribute == "capacitance"
+    tie = verify.PinResult(Path("x.lib"), "c", "tt_025C_1v80", "A", 2, (1.0, 1.0, 1.0), (1.5, 0.5, 1.0))
+    assert tie.errors == (0.5, 0.5, 0.0) and tie.attribute == "rise_capacitance"
+    assert pin_result("A", 1.02, 0.97).error == pytest.approx(0.03)
+    assert not pin_result("A", 1.02, 0.995).passed
+    assert not pin_result("A", 1.005, 0.98).passed
+    assert pin_result("A", 1.005, 0.995).passed
+    pins = [pin_result("A", 1.001, 1.0), pin_result("B", 1.0, 0.996), pin_result("C", 1.0, 1.0, 1.002)]
+    assert verify.worst(pins, "pin").pin == "B"
+    assert verify.worst(list(reversed(pins)), "pin").pin == "B"
+    with pytest.raises(LaseError, match="no pin to rank"):
+        verify.worst([], "pin")
+
 
 def edited_attribute(text: str, case: dict) -> str:
     """The library text with one attribute of ebufn_2, or of one of its pins, changed as the case says."""
@@ -306,8 +369,11 @@ def edited_attribute(text: str, case: dict) -> str:
     value = match.group(1)
     if "text" in case:
         value = case["text"]
-    else:
+    elif "factor" in case:
         value = repr(float(value) * case["factor"])
+    else:
+        # the written value stands for the simulated one, which agrees with it within 1e-7
+        value = repr(float(value) / (1 - case["error"] if case["above"] else 1 + case["error"]))
     return text[: match.start(1)] + value + text[match.end(1) :]
 
 
@@ -321,6 +387,57 @@ def test_written_attribute_edits(build, written, tmp_path, capsys, case):
     assert status == case["status"], err
     if status:
         assert case["says"] in last_line(err)
+
+
+def test_capacitance_agrees_with_the_store_figure(build, written, capsys):
+    # ebufn_2's Z rises and falls with figures 5% apart, so swapped edges or a factor of 2 would show
+    status, _, err = run_cli(capsys, build, written["tt_025C_1v80"])
+    assert status == 0, err
+    [row] = [row for row in capacitance_csv(build) if row["pin"] == "Z"]
+    frame = pd.read_csv(build / "results" / "capacitance.csv")
+    frame = frame[(frame["cell"] == EBUFN) & (frame["corner"] == "tt_025C_1v80") & (frame["pin"] == "Z")]
+    assert sorted(frame["side"].unique()) == ["!A&TE_B", "A&TE_B"]
+    rise, fall, both = capacitance.pin_figures(frame)[(EBUFN, "tt_025C_1v80", "Z")]
+    assert abs(rise / fall - 1) > 0.04
+    assert float(row["simulated_rise_F"]) == pytest.approx(rise, rel=1e-6)
+    assert float(row["simulated_fall_F"]) == pytest.approx(fall, rel=1e-6)
+    assert float(row["simulated_F"]) == pytest.approx(both, rel=1e-6)
+    assert 3e-15 < fall < rise < 7e-15
+
+
+def edited_store(build: Path, case: dict) -> None:
+    path = build / "results" / "capacitance.csv"
+    with path.open(newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    changed = 0
+    for row in rows:
+        if (
+            row["cell"] == f"sky130_fd_sc_hd__{case['cell']}" and row["corner"] == case["corner"]
+            and row["pin"] == case["pin"] and row["side"] in case["sides"] and row["edge"] in case["edges"]
+        ):
+            row["capacitance"] = repr(case["capacitance"])
+            row["charge"] = repr(case["capacitance"] * float(row["swing"]))
+            changed += 1
+    assert changed == len(case["sides"]) * len(case["edges"])
+    with path.open("w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+@pytest.mark.parametrize("case", STORE_EDITS, ids=[case["name"] for case in STORE_EDITS])
+def test_written_capacitance_that_no_run_gave_fails(build, written, tmp_path, capsys, case):
+    copy = tmp_path / "build"
+    shutil.copytree(build, copy)
+    edited_store(copy, case)
+    assert main(["--build", str(copy), "leak", "--from-store", case["cell"], "--reports", str(tmp_path / "reports")]) == 0
+    capsys.readouterr()
+    before = snapshot(copy)
+    status, _, err = run_cli(capsys, copy)
+    assert snapshot(copy) == before
+    assert status == 1
+    assert case["says"] in last_line(err)
+    assert "1 of 6 pins miss 1% in capacitance" in last_line(err)
 
 
 # the deck
@@ -376,18 +493,98 @@ def test_temperature_lost_to_reset_fails(kit, build, written):
         verify.measure(plan, keys, result)
 
 
+def capacitance_runs(text: str) -> list:
+    """The lines of each transient of a capacitance deck's control block."""
+    runs, lines = [], []
+    for line in control_lines(text)[3:]:
+        lines.append(line)
+        if line.startswith("write "):
+            runs.append(lines)
+            lines = []
+    assert not lines
+    return runs
+
+
+def test_capacitance_deck_runs_every_side_state_of_every_pin_in_one_deck(kit, build, written):
+    plan = plan_of(kit, build, written["tt_110C_1v80"])
+    [(deck, manifest)] = plan.capacitance_decks
+    text = deck.text
+    assert len([line for line in text.splitlines() if line.lower().startswith(".lib ")]) == 1
+    assert ".temp 110" in text.splitlines()
+    assert not re.search(r"abstol|gmin|reset", text, re.I)
+    assert "rZ source_Z Z 1e+30" in text.splitlines()
+    assert control_lines(text)[:3] == ["set filetype=binary", "set appendwrite", "save i(vA) i(vTE_B) i(vZ) v(thermometer)"]
+    assert [(entry["pin"], entry["side"]) for entry in manifest] == [
+        ("A", "!TE_B"), ("A", "TE_B"), ("TE_B", "!A"), ("TE_B", "A"), ("Z", "!A&TE_B"), ("Z", "A&TE_B"),
+    ]
+    ramp = "0 0 1e-10 0 2e-10 1.8 2.1e-09 1.8 2.2e-09 0 4.1e-09 0"
+    runs = capacitance_runs(text)
+    assert len(runs) == deck.plots == 6
+    for entry, run in zip(manifest, runs):
+        levels = {"A": 0.0, "TE_B": 0.0, "Z": 0.0}
+        for literal in entry["side"].split("&"):
+            if not literal.startswith("!"):
+                levels[literal] = 1.8
+        points = {pin: ramp if pin == entry["pin"] else f"0 {levels[pin]:g} 4.1e-09 {levels[pin]:g}" for pin in levels}
+        resistance = "0.001" if entry["pin"] == "Z" else "1e+30"
+        assert run == [
+            f"alter @vA[pwl] = [ {points['A']} ]",
+            f"alter @vTE_B[pwl] = [ {points['TE_B']} ]",
+            f"alter @vZ[pwl] = [ {points['Z']} ]",
+            f"alter rZ = {resistance}",
+            "tran 5e-12 4.1e-09 0 5e-12",
+            "write capacitance.raw",
+        ]
+
+
+def test_capacitance_deck_is_the_same_for_any_written_value(kit, build, written, tmp_path):
+    path = written["tt_110C_1v80"]
+    text = edited_attribute(path.read_text(), {"pin": "A", "attribute": "rise_capacitance", "factor": 2.0})
+    copy = edited_copy(path, tmp_path / "double", text)
+    assert plan_of(kit, build, copy).capacitance_decks[0][0].text == plan_of(kit, build, path).capacitance_decks[0][0].text
+
+
+def test_capacitance_deck_without_its_temperature_fails(kit, build, written):
+    plan = plan_of(kit, build, written["tt_110C_1v80"])
+    [(deck, manifest)] = plan.capacitance_decks
+    text = deck.text.replace(".temp 110\n", "")
+    assert ".temp" not in text
+    result = run_deck(replace(deck, text=text), build / "cache")
+    with pytest.raises(LaseError, match="pin A side !TE_B ran at 27 C instead of 110 C"):
+        verify.measure_capacitance(plan, manifest, result)
+
+
 # the latch
 
-def latch_library(kit, folder: Path, temperature: float, powers: dict) -> Path:
+def latch_capacitances(kit, build, voltages) -> dict:
+    """Rise and fall capacitance of dlxtp_1's inputs at each corner, from the capacitance decks of lase leak."""
+    cell = read_cdl(kit.path(kit.cdl))[LATCH]
+    directions = {pin: "supply" if pin in kit.power_pins else d for pin, d in cell.directions.items()}
+    cell = replace(cell, directions=directions)
+    netlist = build / "extracted" / f"{LATCH}.spice"
+    latch = states.latch_entry(cell, states.cell_table(kit.name)["dlxtp_1"], netlist.read_text())
+    jobs = capacitance.capacitance_decks(
+        kit, "tt", cell, netlist, voltages, 1.8, list(CORNERS), capacitance.measured_pins(cell), latch
+    )
+    results = run_decks([job.deck for job in jobs], build / "cache", workers=2)
+    rows = [row for job, result in zip(jobs, results) for row in capacitance.measure(job, result)]
+    return {key: figures[:2] for key, figures in capacitance.pin_figures(rows).items()}
+
+
+def latch_library(kit, folder: Path, temperature: float, powers: dict, capacitances: dict) -> Path:
     header = liberty.corner_header(kit, "tt", temperature, 1.8)
+    corner = CORNERS[temperature]
     cell = liberty.CellData(
         name=LATCH,
         area=read_lef_areas(kit.path(kit.lef))[LATCH],
-        pins=[liberty.PinData("D", "input"), liberty.PinData("GATE", "input"), liberty.PinData("Q", "output")],
+        pins=[
+            liberty.PinData("D", "input", capacitance=capacitances[(LATCH, corner, "D")]),
+            liberty.PinData("GATE", "input", capacitance=capacitances[(LATCH, corner, "GATE")]),
+            liberty.PinData("Q", "output"),
+        ],
         pg_pins=liberty.pg_pins(kit),
         leakage=list(powers.items()),
     )
-    corner = CORNERS[temperature]
     path = folder / corner / f"sky130_fd_sc_hd__{corner}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_fragment(header, cell, path, "dlxtp_1 from a deck with one instance per stored value")
@@ -395,8 +592,9 @@ def latch_library(kit, folder: Path, temperature: float, powers: dict) -> Path:
 
 
 @pytest.fixture(scope="module")
-def latch_libraries(kit, build, tmp_path_factory):
-    """dlxtp_1 libraries at 25 and 110 C from a deck that holds both stored values side by side and never resets."""
+def latch_libraries(kit, build, voltages, tmp_path_factory):
+    """dlxtp_1 libraries at 25 and 110 C, their states from a deck that holds both stored values side by side and
+    never resets, their pin capacitance from the capacitance decks of lase leak."""
     steps = []
     plotted = []
     for temperature in CORNERS:
@@ -427,7 +625,8 @@ def latch_libraries(kit, build, tmp_path_factory):
             when = f"{'' if data else '!'}D&{'' if gate else '!'}GATE&{'' if stored else '!'}Q"
             powers[temperature][when] = power
     folder = tmp_path_factory.mktemp("latch")
-    return {CORNERS[t]: latch_library(kit, folder, t, powers[t]) for t in CORNERS}
+    capacitances = latch_capacitances(kit, build, voltages)
+    return {CORNERS[t]: latch_library(kit, folder, t, powers[t], capacitances) for t in CORNERS}
 
 
 def test_latch_decks_set_the_stored_value_by_nodeset(kit, build, latch_libraries):
@@ -448,6 +647,14 @@ def test_latch_decks_set_the_stored_value_by_nodeset(kit, build, latch_libraries
         assert "v(Q)" in deck.vectors
         steps = control_lines(deck.text)
         assert steps.count("reset") == steps.count("op") == 3
+    assert len(plan.capacitance_decks) == 2
+    for (deck, manifest), stored in zip(plan.capacitance_decks, (0, 1)):
+        assert [line for line in deck.text.splitlines() if line.startswith(".nodeset")] == [nodesets[stored]]
+        assert {entry["stored"] for entry in manifest} == {stored}
+        assert [(entry["pin"], entry["side"]) for entry in manifest] == [
+            ("D", "!GATE"), ("D", "GATE"), ("GATE", "!D"), ("GATE", "D"),
+        ]
+        assert "rQ" not in deck.text and "vQ" not in deck.text
 
 
 def test_latch_library_passes_and_both_stored_values_hold(build, latch_libraries, capsys):
@@ -455,6 +662,9 @@ def test_latch_library_passes_and_both_stored_values_hold(build, latch_libraries
     assert status == 0, err
     assert "dlxtp_1 at tt_025C_1v80: 6 states checked" in out
     assert "dlxtp_1 at tt_110C_1v80: 6 states checked" in out
+    assert "dlxtp_1 at tt_025C_1v80: capacitance of 2 pins checked in 8 transients" in out
+    assert "capacitance of all 4 pins of 2 cells in 2 libraries within 1%" in out
+    assert all(row["passed"] == "True" for row in capacitance_csv(build))
     rows = states_csv(build)
     assert len(rows) == 12
     for row in rows:

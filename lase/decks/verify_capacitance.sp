@@ -1,0 +1,17 @@
+* lase second simulation of the pin capacitance of {cell} at {corner}{stored}
+.lib {models} {section}
+.include {netlist}
+.temp {temperature}
+{nodeset}
+
+{sources}
+{thermometer}
+{instance}
+
+.control
+set filetype=binary
+set appendwrite
+save {vectors}
+{runs}
+.endc
+.end
