@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from lase import capacitance, leakage, liberty
+from lase import capacitance, leakage, liberty, verify
 from lase.kits import corner_name, get_kit
 from lase.spice import run_decks
 from lase.store import read_table
@@ -91,6 +91,14 @@ def every_cell_library(build: Path, folder: Path) -> list:
     return libraries
 
 
+def second_simulation_decks(build: Path, libraries: list) -> tuple:
+    """The state decks and the capacitance decks that lase verify runs for the libraries."""
+    plans = verify.plan_libraries(get_kit("sky130_fd_sc_hd"), "tt", libraries, build)
+    states = [deck for plan in plans for deck, _ in plan.decks]
+    pins = [deck for plan in plans for deck, _ in plan.capacitance_decks]
+    return states, pins
+
+
 PARSE_PROGRAM = """
 import resource, sys, tempfile, time
 from pathlib import Path
@@ -169,8 +177,13 @@ def main() -> int:
         verify = [lase, "--build", str(build), "verify"]
         libraries = every_cell_library(build, Path(scratch) / "every")
         every = [*verify, *map(str, libraries)]
-        rows.append(("lase verify of all six cells at two corners (14 decks), empty cache", *timed(every, ROOT)))
+        states, pins = second_simulation_decks(build, libraries)
+        name = f"lase verify of all six cells at two corners ({len(states)} state and {len(pins)} capacitance decks)"
+        rows.append((f"{name}, empty cache", *timed(every, ROOT)))
         rows.append(("lase verify of the written libraries, every deck from the cache", *timed(verify, ROOT)))
+        transients = sum(deck.plots for deck in pins)
+        name = f"capacitance decks of that second simulation ({len(pins)} decks, {transients} transients)"
+        rows.append((f"{name}, empty cache", *timed_decks(pins, Path(scratch) / "capacitance cache")))
     shipped = get_kit("sky130_fd_sc_hd")
     shipped = shipped.liberty_path(shipped.nominal_liberty)
     figures = liberty_figures(shipped)
@@ -197,9 +210,11 @@ def main() -> int:
         "",
         "The architecture plans 60 s of CPU for the leakage of six cells, 210 s for the capacitance decks and 150 s for the",
         "second simulation of six cells at two corners. The second simulation of all six cells reads libraries that the",
-        "benchmark writes from the store with no cell left out, for timing only. The deck groups run two decks at once,",
-        f"as on the two cores of CI. The commands run as many at once as this machine has cores, {os.cpu_count()}, so their",
-        "CPU time includes the slowing of each run by the others and is larger than that of the same runs two at a time.",
+        "benchmark writes from the store with no cell left out, for timing only. Its capacitance decks are timed once",
+        "more on their own, in a cache of their own, so that they start from an empty cache. The deck groups run two",
+        "decks at once, as on the two cores of CI. The commands run as many at once as this machine has cores,",
+        f"{os.cpu_count()}, so their CPU time includes the slowing of each run by the others and is larger than that of",
+        "the same runs two at a time.",
         "",
         "## Liberty",
         "",
