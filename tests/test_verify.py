@@ -562,7 +562,7 @@ def latch_capacitances(kit, build, voltages) -> dict:
     directions = {pin: "supply" if pin in kit.power_pins else d for pin, d in cell.directions.items()}
     cell = replace(cell, directions=directions)
     netlist = build / "extracted" / f"{LATCH}.spice"
-    latch = states.latch_entry(cell, states.cell_table(kit.name)["dlxtp_1"], netlist.read_text())
+    latch = states.latch_entry(cell, states.cell_table(kit.name).get("dlxtp_1"), netlist.read_text())
     jobs = capacitance.capacitance_decks(
         kit, "tt", cell, netlist, voltages, 1.8, list(CORNERS), capacitance.measured_pins(cell), latch
     )
