@@ -113,9 +113,14 @@ def _sources(cell, netlist: Path, voltages: dict, vdd: float, pin: str, excitati
     return lines
 
 
-def ramp(vdd: float) -> str:
+def ramp_points(vdd: float) -> str:
+    """The time and level pairs of the rising and then falling ramp, as a pwl source lists them."""
     corners = [(0, 0), (RISE_START, 0), (RISE_START + RAMP, vdd), (FALL_START, vdd), (FALL_START + RAMP, 0), (STOP, 0)]
-    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in corners) + ")"
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in corners)
+
+
+def ramp(vdd: float) -> str:
+    return f"pwl({ramp_points(vdd)})"
 
 
 def capacitance_decks(

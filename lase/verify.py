@@ -530,7 +530,7 @@ def _held(level: float) -> str:
 
 def capacitance_deck(kit: Kit, plan: CellPlan, stored: int | None) -> tuple:
     conditions = plan.conditions
-    ramp = capacitance.ramp(plan.high).removeprefix("pwl(").removesuffix(")")
+    ramp = capacitance.ramp_points(plan.high)
     outputs = [pin.pin for pin in plan.pins if pin.pin not in plan.inputs]
     sources = [f"v{pin} {pin} 0 {_volts(plan.cell.supplies[pin])}" for pin in plan.supplies]
     sources += [f"v{pin} {pin} 0 pwl({_held(0)})" for pin in plan.inputs]
