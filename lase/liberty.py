@@ -568,6 +568,12 @@ def _check_cell(cell: Group, path: Path) -> str:
     if len(set(pins)) != len(pins) or not pins:
         raise LaseError(f"{where} has no pins or a pin listed twice: {pins}")
     supplies = {text_value(argument) for group in cell.get_groups("pg_pin") for argument in group.args}
+    kinds = {}
+    for group in cell.get_groups("pg_pin"):
+        kind = group.get_attributes("pg_type")
+        for argument in group.args:
+            kinds[text_value(argument)] = text_value(kind[0]) if len(kind) == 1 else None
+    primary = [name for name, kind in kinds.items() if kind == "primary_power"]
 
     # storage
     variables = set()
@@ -615,7 +621,13 @@ def _check_cell(cell: Group, path: Path) -> str:
             raise LaseError(f'{where} lists when "{when}" twice, in leakage_power[{seen[when]}] and [{index}]')
         seen[when] = index
         group += f' when "{when}"'
-        _check_supply(single_attribute(state, "related_pg_pin", group), supplies, group, "related_pg_pin")
+        related = single_attribute(state, "related_pg_pin", group)
+        _check_supply(related, supplies, group, "related_pg_pin")
+        if kinds[text_value(related)] != "primary_power":
+            raise LaseError(
+                f'{group} has related_pg_pin "{text_value(related)}", a pg_pin of pg_type {kinds[text_value(related)]}, '
+                f"where OpenSTA sums only groups of the primary power pin {' '.join(primary) or '(none)'}"
+            )
         _check_leakage(single_attribute(state, "value", group), group, "value")
     return name
 

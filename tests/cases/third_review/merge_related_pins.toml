@@ -1,6 +1,7 @@
 # Each edit is a find and replace in a nor2 fragment that the test writes in a temporary folder, as in
 # tests/cases/liberty_faults.toml. A related_pg_pin, related_power_pin or related_ground_pin must name a
-# pg_pin group of its own cell.
+# pg_pin group of its own cell, and a leakage_power group's related_pg_pin must name its primary power pin,
+# because OpenSTA sums only those groups and drops the others without a word.
 
 [[merge]]
 name = "leakage_related_pg_pin_unknown"
@@ -25,6 +26,18 @@ replace = """
       value : 0.002113;"""
 group = 'leakage_power[0] when "!A&!B"'
 shows = 'related_pg_pin "A", which is not a pg_pin of the cell'
+
+[[merge]]
+name = "leakage_related_pg_pin_nwell"
+cell = "nor2"
+find = """
+      related_pg_pin : "VPWR";
+      value : 0.000762;"""
+replace = """
+      related_pg_pin : "VPB";
+      value : 0.000762;"""
+group = 'leakage_power[3] when "A&B"'
+shows = 'related_pg_pin "VPB", a pg_pin of pg_type nwell, where OpenSTA sums only groups of the primary power pin VPWR'
 
 [[merge]]
 name = "leakage_related_pg_pin_missing"
