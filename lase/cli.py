@@ -3,7 +3,7 @@ import importlib
 import re
 import sys
 
-from lase.errors import LaseError
+from lase.errors import LaseError, UsageError
 
 COMMANDS = {
     "extract": ("lase.extract", "extract cells from the kit's layout with Magic"),
@@ -20,9 +20,16 @@ NUMBER_OPTIONS = ("--temp", "--vdd")
 NEGATIVE = re.compile(r"-[0-9.]")
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse, with its errors raised as UsageError for main to report in one line."""
+
+    def error(self, message):
+        raise UsageError(message)
+
+
 def build_parser(command: str | None = None, first_pass: bool = False) -> argparse.ArgumentParser:
     """The command line; only the named command's module is imported, so one command's imports never slow another."""
-    parser = argparse.ArgumentParser(
+    parser = Parser(
         prog="lase", description="State-dependent leakage of standard cells.", add_help=not first_pass
     )
     parser.add_argument("--kit", default="sky130_fd_sc_hd", help="cell library (default: %(default)s)")
@@ -58,21 +65,27 @@ def attach_negative_values(argv: list) -> list:
 
 
 def main(argv=None) -> int:
-    argv = attach_negative_values(sys.argv[1:] if argv is None else list(argv))
-    known, _ = build_parser(first_pass=True).parse_known_args(argv)
-    args = build_parser(known.command).parse_args(argv)
+    command = None
     try:
+        argv = attach_negative_values(sys.argv[1:] if argv is None else list(argv))
+        known, _ = build_parser(first_pass=True).parse_known_args(argv)
+        command = known.command
+        args = build_parser(command).parse_args(argv)
         return args.run(args) or 0
+    except UsageError as error:
+        return report(command, error, 2)
     except LaseError as error:
-        print(f"lase {args.command}: {error}", file=sys.stderr)
-        return 1
+        return report(command, error, 1)
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
-        print(f"lase {args.command}: {where}{error.strerror or error}", file=sys.stderr)
-        return 1
+        return report(command, f"{where}{error.strerror or error}", 1)
     except KeyboardInterrupt:
-        print(f"lase {args.command}: interrupted", file=sys.stderr)
-        return 130
+        return report(command, "interrupted", 130)
+
+
+def report(command: str | None, message, status: int) -> int:
+    print(f"lase {command}: {message}" if command else f"lase: {message}", file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import pandas as pd
 
 from lase import capacitance, kitcheck, liberty, logic, lvs, states
 from lase.decks import instance_line, template
-from lase.errors import LaseError
+from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.outputs import Outputs
 from lase.signals import held
@@ -25,6 +25,7 @@ OPEN_RESISTANCE = 1e30
 HOLD_RESISTANCE = 1.0
 SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2", "dlxtp_1"]
 PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
+ABSOLUTE_ZERO = -273.15
 POWER_PARTS = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output")
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
 PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
@@ -57,21 +58,31 @@ def add_arguments(parser) -> None:
 def plain_number(text: str, option: str) -> float:
     """A number in plain decimals, such as -40, 1.8 or .5. Python's float() would also take 1_8, inf and nan."""
     if not PLAIN_NUMBER.fullmatch(text.strip()):
-        raise LaseError(f"{option} takes plain decimal numbers, not {text.strip()!r}")
+        raise UsageError(f"{option} takes plain decimal numbers, not {text.strip()!r}")
     return float(text)
 
 
 def parse_temperatures(text: str) -> list:
-    values = [plain_number(word, "--temp") for word in text.split(",")]
+    """Temperatures in whole degrees C, at or above absolute zero, each once."""
+    values = []
+    for word in text.split(","):
+        value = plain_number(word, "--temp")
+        if value < ABSOLUTE_ZERO:
+            raise UsageError(f"--temp {word.strip()} is below absolute zero, {ABSOLUTE_ZERO} C")
+        if abs(value - round(value)) > 1e-9:
+            raise UsageError(f"--temp takes whole degrees, which name the corners, not {word.strip()}")
+        values.append(value)
     if len(set(values)) != len(values):
-        raise LaseError(f"--temp needs distinct temperatures, got {text!r}")
+        raise UsageError(f"--temp needs distinct temperatures, got {text!r}")
     return values
 
 
 def parse_supply(text: str) -> float:
     vdd = plain_number(text, "--vdd")
     if vdd <= 0:
-        raise LaseError(f"--vdd must be positive, got {text}")
+        raise UsageError(f"--vdd must be positive, got {text}")
+    if abs(vdd * 100 - round(vdd * 100)) > 1e-6:
+        raise UsageError(f"--vdd takes at most two decimals, which name the corners, not {text}")
     return vdd
 
 

@@ -131,7 +131,7 @@ def test_a_fresh_row_is_placed_without_a_line():
     assert leakage.place(open_row(), Path("leakage.csv"), 0) == "sky130_fd_sc_hd__demo_inv state !A at 25 C and 1.8 V"
 
 
-@pytest.mark.parametrize("text, values", [("25,110", [25.0, 110.0]), ("-40,25", [-40.0, 25.0]), (" 25 , .5", [25.0, 0.5])])
+@pytest.mark.parametrize("text, values", [("25,110", [25.0, 110.0]), ("-40,25", [-40.0, 25.0]), (" 25 , .0", [25.0, 0.0])])
 def test_temperatures_in_plain_decimals(text, values):
     assert leakage.parse_temperatures(text) == values
 
@@ -171,7 +171,7 @@ def test_negative_values_stay_with_their_option():
     ],
 )
 def test_leak_refuses_a_garbled_number_in_one_line(tmp_path, capsys, option, message):
-    assert main(["--build", str(tmp_path), "leak", *option, "nor4_1"]) == 1
+    assert main(["--build", str(tmp_path), "leak", *option, "nor4_1"]) == 2
     error = capsys.readouterr().err
     assert error.startswith(f"lase leak: {message}")
     assert error.count("\n") == 1 and "Traceback" not in error
