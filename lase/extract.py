@@ -2,13 +2,13 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from functools import lru_cache
 from pathlib import Path
 
 from lase.errors import LaseError
 from lase.kits import get_kit
-from lase.tools import run_logged
+from lase.tools import run_logged, stop_pool
 from lase.views import logical_lines, read_cdl
 
 MAGIC_TIMEOUT = 300
@@ -147,7 +147,9 @@ def run(args) -> int:
     for name in names:
         kit.path(kit.layout, cell=name)
     failures = []
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as pool:
+    # Magic does the work, so threads suffice, and an interrupt stops the Magic runs of every thread.
+    pool = ThreadPoolExecutor(max_workers=os.cpu_count())
+    try:
         jobs = [pool.submit(_extract_timed, kit, name, build) for name in names]
         for job in as_completed(jobs):
             name, path, detail, seconds = job.result()
@@ -156,6 +158,10 @@ def run(args) -> int:
                 print(f"{kit.short_name(name)}: failed, {detail}", file=sys.stderr)
             else:
                 print(f"{kit.short_name(name)}: {path} ({detail} devices, {seconds:.1f} s)")
+    except BaseException as error:
+        stop_pool(pool, error)
+        raise
+    pool.shutdown()
     if len(failures) == 1:
         raise LaseError(failures[0])
     if failures:

@@ -16,7 +16,7 @@ import numpy as np
 from tqdm import tqdm
 
 from lase.errors import LaseError
-from lase.tools import run_logged, stop_tools
+from lase.tools import run_logged, stop_pool
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|doAnalyses:", re.I)
@@ -294,11 +294,9 @@ def run_decks(decks: list, cache: Path, label: str = "ngspice", workers: int | N
             for future in as_completed(futures):
                 results[futures[future]] = future.result()
                 bar.update(1)
-    except BaseException:
+    except BaseException as error:
         stopping.set()
-        pool.shutdown(wait=False, cancel_futures=True)
-        with stop_tools():
-            pool.shutdown(wait=True)
+        stop_pool(pool, error)
         raise
     pool.shutdown()
     return results

@@ -6,6 +6,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from lase.errors import LaseError
+from lase.signals import held
 
 STOP_GRACE = 2.0
 
@@ -71,3 +72,18 @@ def stop_tools(grace: float = STOP_GRACE):
     finally:
         with _lock:
             _stopped = False
+
+
+def stop_pool(pool, cause: BaseException) -> None:
+    """Cancel the queued work of a thread pool, stop the tools that its threads run, and wait for the threads.
+
+    Ctrl-C and SIGTERM are held until the tools have stopped, because a second signal that broke off the
+    stop would leave them running. A held signal is raised afterwards unless `cause` is already one.
+    """
+    pool.shutdown(wait=False, cancel_futures=True)
+    try:
+        with held(), stop_tools():
+            pool.shutdown(wait=True)
+    except KeyboardInterrupt:
+        if not isinstance(cause, KeyboardInterrupt):
+            raise

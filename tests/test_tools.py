@@ -1,10 +1,17 @@
+import signal
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from lase.errors import LaseError
-from lase.tools import run_logged, stop_tools
+from lase.signals import Terminated
+from lase.tools import run_logged, stop_pool, stop_tools
+
+# The tool answers SIGTERM with Ctrl-C to the test process, and runs on until SIGKILL, so that a second
+# signal arrives while stop_pool waits out its grace time.
+SECOND_SIGNAL = "trap 'kill -INT $PPID' TERM; echo started; while :; do sleep 0.05; done"
 
 
 def wait_for_line(log, text, tries=400):
@@ -65,3 +72,43 @@ def test_stop_tools_kills_a_tool_that_ignores_terminate(tmp_path):
         thread.join(timeout=30)
     assert not thread.is_alive()
     assert outcome == {"status": -9}
+
+
+class SignalOutsideTheStop(Exception):
+    pass
+
+
+@pytest.fixture
+def unheld_ctrl_c():
+    """Make a Ctrl-C that stop_pool does not hold fail the test, rather than stop the whole session."""
+
+    def fail(number, frame):
+        raise SignalOutsideTheStop()
+
+    previous = signal.signal(signal.SIGINT, fail)
+    yield
+    signal.signal(signal.SIGINT, previous)
+
+
+def start_pool(tmp_path):
+    pool = ThreadPoolExecutor(max_workers=1)
+    running = pool.submit(run_logged, ["sh", "-c", SECOND_SIGNAL], tmp_path, tmp_path / "tool.log", None)
+    queued = pool.submit(run_logged, ["true"], tmp_path, tmp_path / "queued.log", None)
+    wait_for_line(tmp_path / "tool.log", "started")
+    return pool, running, queued
+
+
+def test_stop_pool_raises_a_signal_held_while_it_stops_after_an_error(tmp_path, unheld_ctrl_c):
+    pool, running, queued = start_pool(tmp_path)
+    with pytest.raises(KeyboardInterrupt) as caught:
+        stop_pool(pool, LaseError("a deck failed"))
+    assert type(caught.value) is KeyboardInterrupt
+    assert running.result() == -9
+    assert queued.cancelled()
+
+
+def test_stop_pool_keeps_the_first_signal_as_the_cause(tmp_path, unheld_ctrl_c):
+    pool, running, queued = start_pool(tmp_path)
+    stop_pool(pool, Terminated())
+    assert running.result() == -9
+    assert queued.cancelled()
