@@ -4,6 +4,7 @@ import re
 import sys
 
 from lase.errors import LaseError, UsageError
+from lase.signals import Terminated, exit_status, handle_termination
 
 COMMANDS = {
     "extract": ("lase.extract", "extract cells from the kit's layout with Magic"),
@@ -65,6 +66,8 @@ def attach_negative_values(argv: list) -> list:
 
 
 def main(argv=None) -> int:
+    # SIGTERM is taken first, so that from here on it stops lase as Ctrl-C does and never without a word.
+    handle_termination()
     command = None
     try:
         argv = attach_negative_values(sys.argv[1:] if argv is None else list(argv))
@@ -79,8 +82,8 @@ def main(argv=None) -> int:
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
         return report(command, f"{where}{error.strerror or error}", 1)
-    except KeyboardInterrupt:
-        return report(command, "interrupted", 130)
+    except KeyboardInterrupt as error:
+        return report(command, "terminated" if isinstance(error, Terminated) else "interrupted", exit_status(error))
 
 
 def report(command: str | None, message, status: int) -> int:
