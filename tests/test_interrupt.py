@@ -232,9 +232,10 @@ class Tools(Fakes):
             pytest.fail(f"lase still ran {GUARD} s after it was stopped; stderr {errors}")
 
     def wait_until_each_got_sigterm(self, process: subprocess.Popen) -> None:
+        # A fake that SIGTERM reached before its trap was set has died of it and leaves no note.
         for _ in range(400):
             started = self.started()
-            if started and all((self.pids / f"{pid}.term").exists() for pid in started):
+            if started and all((self.pids / f"{pid}.term").exists() or not alive(pid) for pid in started):
                 return
             time.sleep(0.05)
         process.kill()
