@@ -51,7 +51,7 @@ def test_refused_command_line_prints_one_line(case, tmp_path, capsys, monkeypatc
     assert not (build / "cache").exists()
 
 
-@pytest.mark.parametrize("args", [["--help"], ["leak", "--help"], ["merge", "-h"]])
+@pytest.mark.parametrize("args", [["--help"], ["leak", "--help"], ["merge", "-h"]], ids=["lase", "leak", "merge"])
 def test_help_still_prints_and_exits_0(args, capsys):
     with pytest.raises(SystemExit) as leaving:
         main(args)

@@ -310,7 +310,11 @@ def test_signal_stops_lase_leak_and_its_ngspice(word, tools, extracted, tmp_path
 
 
 @pytest.mark.tools
-@pytest.mark.parametrize("first, second, status, word", [(signal.SIGTERM, signal.SIGINT, 143, "terminated"), (signal.SIGINT, signal.SIGINT, 130, "interrupted")])
+@pytest.mark.parametrize(
+    "first, second, status, word",
+    [(signal.SIGTERM, signal.SIGINT, 143, "terminated"), (signal.SIGINT, signal.SIGINT, 130, "interrupted")],
+    ids=["sigterm_then_ctrl_c", "ctrl_c_twice"],
+)
 def test_second_signal_while_ngspice_is_stopped_leaves_none_running(first, second, status, word, tools, extracted, tmp_path):
     fakes = tools(stubborn=True)
     build = copy_build(extracted("clkinv_8"), tmp_path)
@@ -389,7 +393,11 @@ def test_signal_while_lase_leak_imports_its_modules(word, tools, tmp_path):
 
 
 @pytest.mark.parametrize("word", list(STOPS))
-@pytest.mark.parametrize("where, command", [("lase.cli.importlib.import_module", "leak"), ("lase.cli.attach_negative_values", None)])
+@pytest.mark.parametrize(
+    "where, command",
+    [("lase.cli.importlib.import_module", "leak"), ("lase.cli.attach_negative_values", None)],
+    ids=["importing_the_command", "reading_the_words"],
+)
 def test_interrupt_before_the_command_runs_prints_one_line(word, where, command, monkeypatch, capsys):
     error = Terminated if word == "terminated" else KeyboardInterrupt
 
