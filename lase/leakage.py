@@ -524,10 +524,11 @@ def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
     temperatures = parse_temperatures(args.temp)
+    supply = None if args.vdd is None else parse_supply(args.vdd)
     header = liberty.read_header(kit)
     nominal_temperature = float(header.get_attribute("nom_temperature"))
     nominal_voltage = float(header.get_attribute("nom_voltage"))
-    vdd = nominal_voltage if args.vdd is None else parse_supply(args.vdd)
+    vdd = nominal_voltage if supply is None else supply
     if nominal_temperature not in temperatures:
         raise LaseError(
             f"functions are derived at the nominal temperature {nominal_temperature:g} C; include it in --temp"
@@ -549,7 +550,7 @@ def run(args) -> int:
             rows, gate_frame, capacitance_rows = fresh
             store.stage("leakage.csv", pd.DataFrame(rows, index=[0] * len(rows)))
             store.stage("gate_current.csv", gate_frame)
-            store.stage("capacitance.csv", pd.DataFrame(capacitance_rows))
+            store.stage("capacitance.csv", pd.DataFrame(capacitance_rows, index=[0] * len(capacitance_rows)))
         path = store.path("leakage.csv")
         frame = select(store.read("leakage.csv"), path, kit, names, corners)
         frame = checked(frame, cells, path, latches)

@@ -9,7 +9,7 @@ from typing import NamedTuple
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group, WithUnit
 
-from lase.errors import LaseError
+from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.logic import parse_expression
 
@@ -710,7 +710,7 @@ def add_arguments(parser):
 def run(args):
     if args.corner:
         if args.fragments or args.output:
-            raise LaseError("--corner takes neither fragment files nor -o")
+            raise UsageError("--corner takes neither fragment files nor -o")
         kit = get_kit(args.kit)
         folder = Path(args.build) / "fragments" / args.corner
         fragments = sorted(folder.glob("*.lib"))
@@ -720,9 +720,9 @@ def run(args):
         library = merge(fragments, out, library_name=f"{kit.name}__{args.corner}")
     else:
         if not args.fragments:
-            raise LaseError("no fragment given; name fragment files or --corner")
+            raise UsageError("no fragment given; name fragment files or --corner")
         if args.output is None:
-            raise LaseError("no output given; name it with -o")
+            raise UsageError("no output given; name it with -o")
         out = args.output
         library = merge(args.fragments, out)
     print(f"{out}: {len(library.get_groups('cell'))} cells")

@@ -11,6 +11,7 @@ from liberty.types import Group
 from lase import liberty, logic
 from lase.decks import template
 from lase.errors import LaseError
+from lase.libertyfiles import read_checked
 from lase.tools import run_logged
 
 DESIGNS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "mapping"
@@ -314,7 +315,7 @@ def pending_keys(path: Path) -> set:
 
 def map_library(path: Path, designs: list, folder: Path) -> tuple:
     """Map every design whose needs the library holds; returns its name, the mapped designs and the reason for none."""
-    library = liberty.read_library(path)
+    library, _ = read_checked(path)
     name = ", ".join(liberty.text_value(argument) for argument in library.args)
     kinds = classify(library, path)
     cells = {liberty.text_value(cell.args[0]) for cell in library.get_groups("cell")}
@@ -332,7 +333,7 @@ def write_table(rows: list, path: Path):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with partial.open("w", newline="") as output:
-        writer = csv.writer(output)
+        writer = csv.writer(output, lineterminator="\n")
         writer.writerow(["library", "file", "design", "instances", "cells", "reason"])
         writer.writerows(rows)
     partial.replace(path)

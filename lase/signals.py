@@ -36,12 +36,15 @@ def held():
         yield
         return
     received = []
-    previous = {number: signal.getsignal(number) for number in EXCEPTIONS}
+    # A signal that the process ignores, as under nohup, stays ignored.
+    previous = {
+        number: handler for number in EXCEPTIONS if (handler := signal.getsignal(number)) is not signal.SIG_IGN
+    }
 
     def record(number, frame):
         received.append(number)
 
-    for number in EXCEPTIONS:
+    for number in previous:
         signal.signal(number, record)
     try:
         yield

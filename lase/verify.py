@@ -6,11 +6,12 @@ from pathlib import Path
 
 
 from lase import capacitance, liberty, logic, lvs, states
+from lase.decks import netlist_ports, template
 from lase.errors import LaseError
 from lase.kitcheck import STORAGE_GROUPS
 from lase.kits import Kit, corner_name, get_kit
-from lase.decks import netlist_ports, template
 from lase.leakage import ABSTOL, GMIN
+from lase.libertyfiles import read_checked
 from lase.spice import Deck, run_decks
 from lase.views import read_cdl
 
@@ -722,7 +723,7 @@ def plan_libraries(kit: Kit, process: str, paths: list, build: Path) -> list:
     table = states.cell_table(kit.name)
     plans = []
     for path in paths:
-        library = liberty.read_library(path)
+        library, _ = read_checked(path)
         conditions = read_conditions(library, path, process)
         cells = library.get_groups("cell")
         if not cells:

@@ -298,10 +298,12 @@ def doubled_commands(build):
         "parse": ["parse", str(DOUBLED)],
         "write": ["write", str(DOUBLED), "-o", output],
         "subset": ["subset", str(DOUBLED), "nor2_1", "-o", output],
+        "map": ["--build", str(build), "map", str(DOUBLED)],
+        "verify": ["--build", str(build), "verify", str(DOUBLED)],
     }
 
 
-@pytest.mark.parametrize("command", ["parse", "write", "subset"])
+@pytest.mark.parametrize("command", ["parse", "write", "subset", "map", "verify"])
 def test_cell_held_twice_is_refused_naming_both_lines(build, capsys, command):
     before = snapshot(build)
     assert cli.main(doubled_commands(build)[command]) == 1

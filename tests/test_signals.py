@@ -58,3 +58,13 @@ def test_error_in_a_held_block_is_raised_as_it_was():
         with held():
             os.kill(os.getpid(), signal.SIGINT)
             raise ValueError("a write failed")
+
+
+def test_ignored_ctrl_c_stays_ignored_in_a_held_block():
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        with held():
+            os.kill(os.getpid(), signal.SIGINT)
+        assert signal.getsignal(signal.SIGINT) is signal.SIG_IGN
+    finally:
+        signal.signal(signal.SIGINT, previous)

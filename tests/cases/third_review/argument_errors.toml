@@ -106,6 +106,24 @@ args = ["write", "in.lib"]
 status = 2
 message = "lase write: the following arguments are required: -o/--output"
 
+[[refused]]
+name = "merge_by_corner_with_an_output"
+args = ["merge", "--corner", "tt_025C_1v80", "-o", "out.lib"]
+status = 2
+message = "lase merge: --corner takes neither fragment files nor -o"
+
+[[refused]]
+name = "merge_without_a_fragment"
+args = ["merge", "-o", "out.lib"]
+status = 2
+message = "lase merge: no fragment given; name fragment files or --corner"
+
+[[refused]]
+name = "merge_without_an_output"
+args = ["merge", "in.lib"]
+status = 2
+message = "lase merge: no output given; name it with -o"
+
 # These stay errors of status 1: the kit, its header or the extracted netlists decide them.
 [[refused]]
 name = "unknown_kit"
