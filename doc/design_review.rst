@@ -2,7 +2,7 @@
 Design review table
 ===================
 
-This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, and the cases of the probe of the landed build. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
+This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, the cases of the probe of the landed build, and the cases of the third review. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
 
 Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
 
@@ -337,3 +337,118 @@ A probe of the first landed build, with bad inputs and faults tried as a new use
      - "output rests at 3.384 V" with no cell, state or temperature.
      - Every level and function error names the cell, state, temperature and supply.
      - ``tests/test_leak_repairs.py::test_a_level_error_names_cell_state_temperature_and_supply``, which gives "sky130_fd_sc_hd__ebufn_2 state !A&TE_B at 25 C and 5 V: output Z rests at 3.384 V", ``tests/test_leakage_store.py::test_a_bad_row_names_cell_state_temperature_supply_and_line``.
+
+Cases from the third review
+===========================
+
+A probe of the landed build tried about 60 bad inputs, each on its own copy of the build folder, with the store and the libraries hashed before and after. It found a silent wrong output, a failed run that changed the store, an interrupt that left libraries from two states, and a traceback. The review also found parts of the plan that the landed code did not follow. Rows T1 to T10 follow the review's cases by number, with a letter where one case holds several, and T11 to T13 are its plan items. Each case has tests with their inputs in ``tests/cases/third_review/``, and each test was first run on the code before the repair, where it failed as the Seen column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 20 26 25
+
+   * - No.
+     - Case
+     - Seen
+     - Fix
+     - Covered by
+   * - T1
+     - ``lase leak --temp 25,150 ebufn_2`` with a copy of ebufn_2's fragment under another name in ``build/fragments/tt_025C_1v80/``.
+     - Exit 1 with "cell sky130_fd_sc_hd__ebufn_2 is in both ... and ...", after the store commit, so ``leakage.csv`` kept 12 new rows. A fault found at the 110 C merge likewise left the 25 C fragment and library rewritten.
+     - A run builds and checks every file it writes before it writes any. These are the store files, the fragments, each corner's library, merged in memory from what its fragments folder will hold after the run, and the kit report, rendered to Markdown text and PNG bytes. Each is then written to a temporary file, the store is committed and the files are renamed into place.
+     - ``tests/test_run_writes.py::test_a_stray_fragment_fails_the_run_before_the_store_is_written``, ``tests/test_run_writes.py::test_a_fault_found_at_the_last_corner_leaves_the_first_corner_as_it_was``, ``tests/test_merge_outputs.py::test_leak_libraries_merge_what_the_folder_will_hold``, ``tests/test_merge_outputs.py::test_leak_libraries_refuse_a_stray_copy_before_writing``, ``tests/test_merge_outputs.py::test_leak_libraries_check_every_corner_before_writing_any``, ``tests/test_merge_outputs.py::test_leak_libraries_remove_the_library_of_a_corner_left_empty``, ``tests/test_merge_outputs.py::test_leak_libraries_leave_no_temporary_file_when_a_write_fails``, ``tests/test_kitcheck.py::test_report_is_rendered_without_writing``, ``tests/test_kitcheck.py::test_report_that_cannot_be_written_leaves_both_files_as_they_were``, and the tests of ``tests/test_outputs.py``.
+   * - T2
+     - Ctrl-C as a fragment or library is replaced, in ``lase leak --from-store ebufn_2``.
+     - Exit 130 with "interrupted", but the 25 C fragment or library new and the 110 C one old, in 8 of 8 runs. With the signal at the first rename, the report was new, the fragments and libraries old, and two ``.partial`` store files were left.
+     - Signals are held from the first temporary file to the last rename, and the command then stops as the signal asked, with status 130 for SIGINT and 143 for SIGTERM.
+     - ``tests/test_run_writes.py::test_ctrl_c_at_a_rename_leaves_every_file_new`` at the first, a middle and the last of the run's eight renames, and ``tests/test_run_writes.py::test_sigterm_at_the_first_rename_leaves_every_file_new``, with the signal sent by a patched rename, and ``tests/test_signals.py``. A Ctrl-C at a random moment was not tried again.
+   * - T3
+     - SIGTERM to ``lase leak``, ``lase extract`` or ``lase lvs`` while its tools run.
+     - lase died at once with no message (return code -15). ``lase leak clkinv_8 nor4_1`` left 8 ngspice processes running. After ``lase extract`` of 24 cells its 8 worker processes ran on, and 12 netlists were written after the signal. With tools that ignore SIGTERM, a second Ctrl-C while the runner stopped them broke the stop off, and lase hung at exit on its pool threads.
+     - ``lase.cli.main`` first makes SIGTERM raise ``Terminated``, which stops the command as Ctrl-C does. The queued work is cancelled, the running tools get SIGTERM and after 2 s SIGKILL, and lase prints ``lase COMMAND: terminated`` and exits with status 143, where Ctrl-C prints ``interrupted`` and exits with 130. Further signals are held until the tools have stopped, and the first one decides the status. ``lase extract`` runs Magic from threads through the same runner, so an interrupt reaches every Magic run.
+     - ``tests/test_interrupt.py::test_signal_stops_lase_leak_and_its_ngspice[terminated]`` and ``[interrupted]``, ``tests/test_interrupt.py::test_second_signal_while_ngspice_is_stopped_leaves_none_running[sigterm_then_ctrl_c]`` and ``[ctrl_c_twice]``, ``tests/test_interrupt.py::test_signal_stops_lase_extract_and_magic[terminated]`` and ``[interrupted]``, ``tests/test_interrupt.py::test_signal_stops_lase_lvs_and_netgen[terminated]`` and ``[interrupted]``, all with fake tools on the PATH of a real ``python -m lase.cli``, and ``tests/test_tools.py::test_stop_pool_raises_a_signal_held_while_it_stops_after_an_error``, ``tests/test_tools.py::test_stop_pool_keeps_the_first_signal_as_the_cause``.
+   * - T4
+     - Ctrl-C in the first seconds of ``lase leak``, while the parser imports the command's module.
+     - A traceback ending in KeyboardInterrupt, return code -2, at each of 0.1 to 0.5 s after the start.
+     - The ``try`` of ``main`` covers the reading of the words, both parser passes and the import, so Ctrl-C gives ``lase leak: interrupted`` and 130 there too, and SIGTERM ``terminated`` and 143. A signal in the first 50 to 60 ms, while Python itself starts, is still not caught.
+     - ``tests/test_interrupt.py::test_interrupt_before_the_command_runs_prints_one_line`` (four cases, the import or the reading of the words made to raise), ``tests/test_interrupt.py::test_signal_while_lase_leak_imports_its_modules[terminated]`` and ``[interrupted]``, which signal a real run held in the import of tqdm.
+   * - T5
+     - A row of ``build/results/capacitance.csv`` set to 1000 F, with its charge set to match, and all four rows of ebufn_2's A set to 2 pF.
+     - ``lase leak --from-store ebufn_2`` wrote ``rise_capacitance`` 5e14 pF beside ``fall_capacitance`` 0.002 pF for ebufn_2's A, or 2 pF throughout, and ``lase verify`` said that all 20 states were within 1%.
+     - ``lase verify`` simulates every written pin capacitance again from the library, in one transient deck per cell and corner (one per stored value for the latch) over every side state that the written mean covers, and fails any ``rise_capacitance``, ``fall_capacitance`` or ``capacitance`` off by more than 1%, and any input or three-state output without them. The issue asked for one side state per pin, but the side states of ebufn_2's Z differ by up to 20% (4.37 fF against 5.25 fF on the rising edge at 25 C), so no single side state can meet 1% against the written mean.
+     - ``tests/test_verify.py::test_written_capacitance_that_no_run_gave_fails[thousand_farads]`` and ``[two_picofarads_for_two_femtofarads]``, the capacitance cases of ``tests/test_verify.py::test_written_attribute_edits``, ``tests/test_verify.py::test_capacitance_bound_just_past_and_inside_one_percent``, ``tests/test_verify.py::test_worst_capacitance_figure_and_pin_in_both_orders``, ``tests/test_verify.py::test_capacitance_agrees_with_the_store_figure``, ``tests/test_verify.py::test_capacitance_deck_runs_every_side_state_of_every_pin_in_one_deck``, ``tests/test_verify.py::test_capacitance_deck_is_the_same_for_any_written_value``, ``tests/test_verify.py::test_capacitance_deck_without_its_temperature_fails``. In the sample run the 10 written pins agreed with the second simulation within 2.3e-8.
+   * - T6
+     - ebufn_2's ``cell_leakage_power`` multiplied by 10 in the tt_025C_1v80 library.
+     - ``lase verify`` said that all 20 states were within 1%.
+     - ``lase verify`` fails a cell whose ``cell_leakage_power`` is not the mean of its written ``leakage_power`` values within 1%, or is missing or not a number, naming the library, the cell and both figures.
+     - The ``cell_leakage_power`` cases of ``tests/test_verify.py::test_written_attribute_edits``: times ten, just past and just inside 1% above and below, missing, and a word.
+   * - T7
+     - ``lase merge A B -o A``, and ``lase merge`` of 25 C fragments ``-o`` the 110 C library.
+     - Exit 0. Fragment A was replaced by a library of two cells, and the 110 C library by one named for 25 C.
+     - Merge refuses an output that is the same file as one of its inputs, however it is named, and an existing output that does not parse as Liberty or whose header differs from the fragments', in one line naming both files.
+     - ``tests/test_merge_outputs.py::test_merge_refuses_an_output_that_is_one_of_its_inputs``, ``tests/test_merge_outputs.py::test_merge_refuses_an_input_named_by_another_path``, ``tests/test_merge_outputs.py::test_merge_refuses_to_replace_a_library_of_another_corner``, ``tests/test_merge_outputs.py::test_merge_by_corner_refuses_to_replace_a_library_of_another_corner``, ``tests/test_merge_outputs.py::test_merge_refuses_to_replace_a_file_that_is_not_liberty``, ``tests/test_merge_outputs.py::test_merge_replaces_a_library_of_its_own_corner``.
+   * - T8
+     - A library that holds one cell twice, given to ``lase parse``, ``lase write`` and ``lase subset``.
+     - All three exited 0. ``write`` wrote both cell groups, and ``subset ... inv_1`` wrote both copies of inv_1.
+     - The reader of the three commands fails on a cell name held more than once, naming the cell and the lines where its groups begin. Comments and strings are left out of the line search.
+     - ``tests/test_libertyfiles.py::test_cell_held_twice_is_refused_naming_both_lines`` for each command, ``tests/test_libertyfiles.py::test_library_of_two_different_cells_passes`` for each command, ``tests/test_libertyfiles.py::test_cell_held_three_times_names_every_line``, ``tests/test_libertyfiles.py::test_second_doubled_cell_is_counted``, ``tests/test_libertyfiles.py::test_cell_in_a_string_or_comment_moves_no_line``.
+   * - T9a
+     - ``lase leak --temp=-300,25``, garbled ``--temp`` and ``--vdd`` values, and unknown commands and options.
+     - ``--temp=-300,25`` ran ngspice and failed on "timestep too small", exit 1. ``--temp 1_8`` or ``--vdd -1`` exited 1, and argparse errors printed a usage block above the error.
+     - Argument errors, found from the command line alone, print one line and exit 2. They are argparse's errors, the argument errors of ``lase merge``, and a ``--temp`` or ``--vdd`` of the wrong form or range, which are refused before any file is read or deck is run. A temperature below absolute zero, -273.15 C, is one. Errors that need a file, the kit or the store to find still exit 1. ``--help`` exits 0.
+     - ``tests/test_arguments.py::test_refused_command_line_prints_one_line`` (23 command lines from ``tests/cases/third_review/argument_errors.toml``, with snapshots of the store, fragments and libraries), ``tests/test_arguments.py::test_help_still_prints_and_exits_0``, ``tests/test_arguments.py::test_temperature_just_inside_absolute_zero_is_taken``, ``tests/test_arguments.py::test_temperature_just_past_absolute_zero_is_refused``, ``tests/test_arguments.py::test_supply_just_inside_its_limits_is_taken``, ``tests/test_arguments.py::test_supply_just_past_its_limits_is_refused``.
+   * - T9b
+     - ``lase map`` of a library whose dlxtp_1 has Q's function ``(IQ&``, or ``IQ&NOPIN``.
+     - "cannot parse Liberty expression '(IQ&' ...", with no file, cell or pin. With ``IQ&NOPIN``, "maps no design and has no pending row", and the mapping table written.
+     - Every ``function`` and ``three_state`` of every cell, one marked ``dont_use`` included, and every latch ``enable`` and ``data_in`` must parse and name only pins of the cell or its state variables. A fault fails in one line naming the file, cell, pin and cause.
+     - ``tests/test_mapping.py::test_faulty_function_fails_naming_file_cell_and_pin[unparsed]`` and ``[unknown_pin]``, ``tests/test_mapping.py::test_classify_refuses_a_faulty_expression_naming_cell_and_pin``, ``tests/test_mapping.py::test_gate_function_naming_an_absent_pin_fails``, ``tests/test_mapping.py::test_classify_takes_a_function_of_pins_and_state_variables``, ``tests/test_mapping.py::test_gate_function_naming_another_output_is_taken``.
+   * - T9c
+     - dlxtp_1 without its entry in ``cells/sky130_fd_sc_hd.toml``.
+     - ``lase leak dlxtp_1`` ran its decks and failed on "output Q rests at 1.436 V, outside the 10% band of a rail". With ``--from-store`` it failed on "a stored value 0.0 in a cell without storage", and ``lase verify`` on ``when "!D&!GATE&!Q" names Q, outside the state pins D, GATE``.
+     - A cell without an entry whose group in the kit's shipped nominal Liberty holds a ``latch``, ``ff`` or ``statetable`` group, or a bank of them, fails before any deck, naming the cell, the group, the shipped file and the cell table. ``lase verify`` refuses a written cell with such a group and no entry in the same way. The table's folder is a parameter of the functions that read it, with the project's ``cells/`` as default.
+     - ``tests/test_hidden_causes.py::test_leak_names_the_missing_latch_entry_before_any_deck``, ``tests/test_hidden_causes.py::test_verify_names_a_latch_group_without_its_entry``, ``tests/test_hidden_causes.py::test_find_latches_takes_the_entry_and_refuses_a_latch_without_one``, ``tests/test_hidden_causes.py::test_storage_groups_of_a_cell``, ``tests/test_hidden_causes.py::test_storage_groups_of_a_cell_the_library_lacks_fail``, ``tests/test_hidden_causes.py::test_shipped_latch_and_flip_flop``, ``tests/test_hidden_causes.py::test_a_cell_table_entry_that_is_not_a_table_fails``.
+   * - T9d
+     - A byte order mark before the header of ``leakage.csv`` or ``capacitance.csv``.
+     - "results store build/results/leakage.csv has no column kit". A UTF-16 or UTF-32 mark gave a codec error.
+     - The store reader refuses a file that starts with any of the five byte order marks, naming the file.
+     - ``tests/test_hidden_causes.py::test_a_damaged_store_is_named_for_its_damage[leakage_byte_order_mark]`` and ``[capacitance_byte_order_mark]``, ``tests/test_hidden_causes.py::test_every_byte_order_mark_is_named``, ``tests/test_hidden_causes.py::test_two_bytes_of_the_mark_are_not_called_a_byte_order_mark``.
+   * - T9e
+     - A row of ``leakage.csv`` doubled or deleted, then ``lase leak --from-store``.
+     - A doubled open row failed in the Liberty writer ("lists when "A&!TE_B" twice"), and a deleted one in the truth table ("output Z is None in state 10 at 110 C"). A doubled or deleted hold row passed. A deleted open row of dlxtp_1 passed and wrote a tt_110C_1v80 library whose dlxtp_1 had five states of six.
+     - A point (kit, cell, corner, state, condition) held twice fails, naming the file and both lines. Every state and condition of each cell must be there at each corner. A missing one fails, naming the file, cell, corner, state, its ``when`` string and the condition, and a row of a state that the cell does not have fails with its line.
+     - The leakage cases of ``tests/test_hidden_causes.py::test_a_damaged_store_is_named_for_its_damage``, with the edits in ``tests/cases/third_review/store_edits.toml``, ``tests/test_hidden_causes.py::test_the_store_as_written_passes``, ``tests/test_hidden_causes.py::test_select_names_both_lines_of_a_doubled_point``, ``tests/test_hidden_causes.py::test_checked_names_a_state_the_cell_does_not_have``, ``tests/test_hidden_causes.py::test_checked_names_each_missing_row``.
+   * - T9f
+     - Rows of ``capacitance.csv`` doubled or deleted, then ``lase leak --from-store``.
+     - With both edges of one side state of ebufn_2's Z deleted, the run passed and wrote Z's capacitance from the other side state, 4.37 fF for 4.70 fF. One edge deleted gave "side state ('A&TE_B', None) has no rise row", and a doubled row "the row appears twice", neither naming the file.
+     - Each side state that lase measures for a pin, each edge, and for a latch's pin each stored value, must be there once. A doubled row names the file and both lines, a missing one the file, cell, pin, corner, side state and edge, and a row of a side state or pin that lase does not measure its line.
+     - The capacitance cases of ``tests/test_hidden_causes.py::test_a_damaged_store_is_named_for_its_damage``, ``tests/test_hidden_causes.py::test_capacitance_of_a_side_state_that_lase_does_not_measure_fails``, ``tests/test_hidden_causes.py::test_capacitance_rows_with_and_without_a_stored_value_fail``, ``tests/test_hidden_causes.py::test_capacitance_of_a_pin_that_lase_does_not_measure_fails``, ``tests/test_leakage_store.py::test_pin_capacitances_fail_on_a_pin_without_rows``.
+   * - T10a
+     - ``lase leak ebufn_2`` after a run of ebufn_2 and clkinv_8.
+     - ``reports/kit_tt_025C.md`` and its histogram held ebufn_2 alone, while ``kitcheck.csv`` kept both verdicts.
+     - The report of a corner compares every cell of the kit that the results store holds there, the run's own and the others from their stored rows after the checks of a row read back, in order of cell name.
+     - ``tests/test_run_writes.py::test_the_kit_report_lists_every_cell_of_the_store_at_its_corner``, which also finds the report equal to that of the run of both cells, and ``tests/test_run_writes.py::test_the_kit_report_checks_the_stored_rows_of_every_cell_it_lists``.
+   * - T10b
+     - A fragment whose ``related_pg_pin``, ``related_power_pin`` or ``related_ground_pin`` names no pg_pin of its cell, or whose ``leakage_power`` group is related to VPB.
+     - Merge wrote it with exit 0. OpenSTA drops a group related to VPB without a word (R3).
+     - Merge requires one ``related_pg_pin`` in every ``leakage_power`` group, naming the cell's primary power pin, and at most one ``related_power_pin`` and ``related_ground_pin`` in every pin, each naming a ``pg_pin`` of the cell. A refusal names the file, cell, group or pin and the value.
+     - ``tests/test_merge_outputs.py::test_merge_refuses_a_related_pin_that_is_no_pg_pin`` (nine edits) and ``tests/test_merge_outputs.py::test_merge_takes_related_pins_that_name_pg_pins``, with the edits in ``tests/cases/third_review/merge_related_pins.toml``.
+   * - T10c
+     - ``lase map`` of a library of ebufn_2 alone with no pending row, over a build with an older ``build/map/mapping.csv``.
+     - Exit 1 after the table was written over.
+     - The table is written only when every check of the run has passed.
+     - ``tests/test_mapping.py::test_failed_run_leaves_the_mapping_table_as_it_was[old_table]`` and ``[no_table]``, ``tests/test_mapping.py::test_failed_run_after_a_mapped_library_keeps_the_last_table``, ``tests/test_mapping.py::test_passing_run_writes_the_table_over_the_old_one``, ``tests/test_mapping.py::test_library_of_ebufn_2_alone_maps_no_design``, ``tests/test_mapping.py::test_mapped_library_on_the_pending_list_fails``.
+   * - T11
+     - The shared lock gained ``signoff/lase_sg13g2.limits.toml`` and ``signoff/lase_hdll.limits.toml``.
+     - The lock check of ``signoff run`` failed on the two missing copies.
+     - Both files are copied into ``signoff/`` as the lock holds them.
+     - The lock check of the signoff run.
+   * - T12
+     - ``lase/capacitance.py`` and ``lase/leakage.py`` imported each other, because capacitance took the template reader from leakage.
+     - A cycle that only the order of imports kept working.
+     - The template reader and the instance line of a cell move to ``lase.decks``, the package that holds the templates, so leakage, capacitance, verify, mapping and the report_power check import it and the imports run one way.
+     - Every test that fills a deck, such as ``tests/test_capacitance.py`` and ``tests/test_leakage_spice.py``, and ``tests/test_leakage_store.py::test_netlist_ports_follow_the_subckt_line``.
+   * - T13
+     - No written Liberty was committed.
+     - A reader of the repository saw no sample of lase's output, and nothing compared one build's libraries with the next.
+     - The written tt_025C_1v80 and tt_110C_1v80 libraries are committed under ``lib/``, each saying in its first comment that ``make sample`` generated it and from which commands. ``scripts/liberty_samples.py`` (``make liberty-samples``) copies them from ``build/lib/``, and a ``[[rebuilt]]`` entry in ``signoff/lase.toml`` compares them with the libraries just built.
+     - The rebuilt check of the signoff run.

@@ -50,7 +50,7 @@ Data moves in one direction, and each stage reads only the files of the stages b
    * - second simulation
      - ``lase verify``
      - written libraries, extracted netlists with a passing LVS record, device models, cell table
-     - ``build/verify/states.csv``, exit status 1 on any state that misses
+     - ``build/verify/states.csv`` and ``capacitance.csv``, exit status 1 on any state or pin capacitance that misses
    * - round trip
      - ``lase parse --round-trip``
      - written libraries and fragments
@@ -109,7 +109,9 @@ Every command takes two options before the command name.
      - ``build``
      - build folder
 
-An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. A file that cannot be read or written, such as a build folder without write permission, is reported the same way with its path. An interrupt stops the command's ngspice runs and exits with status 130 (see Cache and runner).
+An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. A file that cannot be read or written, such as a build folder without write permission, is reported the same way with its path. An argument error, found from the command line alone, is printed the same way and exits with status 2. It is an unknown command or option, a missing argument, or an option value of the wrong form or range. An error that needs a file, the kit or the store to find, such as an unknown kit or cell, exits with status 1.
+
+Ctrl-C stops the command's tool runs, prints ``lase COMMAND: interrupted`` and exits with status 130. SIGTERM does the same with ``terminated`` and status 143. Both are caught from the moment the command line is read, and a signal that arrives while ``lase leak`` writes its files takes effect after the last one is in place (see lase leak and Cache and runner).
 
 lase extract
 ------------
@@ -168,31 +170,31 @@ lase leak
      - process, which selects the section of the model library
    * - ``--temp``
      - ``25,110``
-     - temperatures in C, distinct and separated by commas, such as ``-40,25``. The nominal temperature of the shipped header must be among them.
+     - temperatures in whole degrees C, distinct, at or above absolute zero and separated by commas, such as ``-40,25``. The nominal temperature of the shipped header must be among them.
    * - ``--vdd``
      - the header's ``nom_voltage``
-     - supply in V, above zero
+     - supply in V, above zero, with at most two decimals
    * - ``--reports``
      - ``reports``
      - folder of the kit comparison report
    * - ``--from-store``
      - off
-     - write Liberty from ``build/results/`` without simulating. Every cell and corner must be in the store, and every stored row passes the checks of a fresh one (see Checks of a stored value).
+     - write Liberty from ``build/results/`` without simulating. Every state and condition of every cell must be in the store once at every corner, and every stored row passes the checks of a fresh one (see Checks of a stored value).
 
-Temperatures and the supply are taken only as plain decimal numbers, such as ``-40``, ``1.8`` or ``.5``. An exponent, ``inf``, ``nan`` and Python's digit separator (``1_8``, which Python's own number reader takes as 18) are refused in one line. A negative temperature is taken as a value, although it starts with a minus sign.
+Temperatures and the supply are taken only as plain decimal numbers, such as ``-40``, ``1.8`` or ``.5``. An exponent, ``inf``, ``nan`` and Python's digit separator (``1_8``, which Python's own number reader takes as 18) are refused in one line. A negative temperature is taken as a value, although it starts with a minus sign. A temperature below absolute zero, -273.15 C, a fraction of a degree and a supply with more than two decimals are refused as argument errors before any file is read, because the temperature and the supply name the corners.
 
-A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). A cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a latch is swept through its latch states (see Latch). The command refuses a cell listed there as another kind of storage element, an unknown cell and a cell without an extracted netlist.
+A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). A cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a latch is swept through its latch states (see Latch). The command refuses a cell listed there as another kind of storage element, an unknown cell and a cell without an extracted netlist. It also refuses, before any deck, a cell that the table does not list while its group in the kit's shipped nominal Liberty holds a ``latch``, ``ff`` or ``statetable`` group, naming the cell, the shipped file and the table.
 
 Besides the leakage decks, every run measures the capacitance of every input, and of every three-state output in the states where it floats (see Pin capacitance). With ``--from-store`` the capacitance comes from ``build/results/capacitance.csv`` and every pin that Liberty needs must be there.
 
-A run is all or nothing. Every file that it writes to the results store, and every fragment, is prepared and checked first, and nothing is written until every check has passed (see Results store). A run that fails, on a level or function check, a flagged state that would enter Liberty or a refused value, therefore leaves the store, the fragments and the libraries as they were. The kit comparison report is written just before the store, so a ``--reports`` folder that cannot be written leaves the store as it was too. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
+A run is all or nothing. Every file that it writes is built and checked first. These are the results store files, every fragment, the library of each corner, merged from what its fragments folder will hold after the run, and the kit comparison report. Nothing is written until every check has passed (see Results store). Each file is then written to a temporary file beside it, the store is committed, and the files are renamed into place. A run that fails on a level or function check, a flagged state that would enter Liberty, a refused value or a fragment that the merge refuses therefore leaves the store, the fragments, the libraries and the report as they were, and so does a ``--reports`` folder that cannot be written. Once the writes begin, Ctrl-C and SIGTERM wait until the last file is in place, and the command then exits with status 130 or 143, so the files are either all old or all new. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
 
 The kit comparison runs only at a corner for which the kit ships Liberty, which for sky130_fd_sc_hd is tt at 25 C and 1.8 V. At another supply ``lase leak`` takes each cell's verdict from ``build/results/kitcheck.csv``, written by an earlier run at the nominal voltage, and fails for a cell that has no verdict there.
 
 lase merge
 ----------
 
-``lase merge`` joins fragments of one corner into one library. ``lase leak`` runs the same merge for every corner at which it wrote a fragment.
+``lase merge`` joins fragments of one corner into one library. ``lase leak`` runs the same merge, with the same checks, for every corner at which it writes a fragment, on the fragments that the folder will hold after the run, before it writes anything. A corner whose folder is left with no fragment has its library removed.
 
 .. list-table:: Options of lase merge
    :header-rows: 1
@@ -207,7 +209,7 @@ lase merge
    * - ``--corner NAME``
      - join ``build/fragments/NAME/*.lib`` into ``build/lib/NAME/KIT__NAME.lib``. It takes neither files nor ``-o``.
 
-Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``.
+Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``. It refuses an output that is the same file as one of its fragments, however the path is written, and an existing output that is not a Liberty library or whose header differs from the fragments', such as the library of another corner. The refusal names both files. A fragment file with ``--corner``, and no fragment or no ``-o`` without it, are argument errors.
 
 Every cell of every fragment is checked before anything is written, and a refusal names the file, the cell and the group, such as ``leakage_power[3] when "A&B"`` or ``pin Y``.
 
@@ -227,6 +229,10 @@ Every cell of every fragment is checked before anything is written, and a refusa
      - none, a group without ``when``, or one ``when`` written twice
    * - ``pin`` groups
      - none, a pin without a name, or one name written twice
+   * - ``related_pg_pin``
+     - missing or repeated in a ``leakage_power`` group, or naming a pin other than the cell's ``pg_pin`` of ``pg_type`` primary_power, because OpenSTA sums only the groups of that pin and drops the others without a word
+   * - ``related_power_pin``, ``related_ground_pin``
+     - repeated in a pin, or naming no ``pg_pin`` of the cell
 
 The output is written to a temporary file beside it and then renamed, so a failed write leaves an earlier library whole. ``-o`` naming a folder, or a path under a file, is refused in one line.
 
@@ -247,6 +253,8 @@ These commands read any Liberty file with liberty-parser and write it back with 
      - writes the parsed file to ``OUT``, once its text parses back equal to the tree
    * - ``lase subset FILE CELL... -o OUT``
      - writes the header and the named cells, in the order of the file. A cell is named in full or by the part after ``__`` when one cell of the file ends so. A cell that the file does not hold fails the command, naming every such cell.
+
+A library that holds one cell more than once fails all three commands, naming the cell and the lines where its groups begin, as in "cell sky130_fd_sc_hd__inv_1 is held twice, in the groups beginning on lines 4 and 28". ``lase verify`` and ``lase map`` read their libraries through the same check.
 
 Comments are not part of the tree and are not written, so ``write`` and ``subset`` refuse an output that is their own input. Every library that lase writes, these commands, ``lase leak`` and ``lase merge`` included, is parsed back from its text before the file is written, and a text that differs from the tree is not written.
 
@@ -276,7 +284,7 @@ These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_t
 lase verify
 -----------
 
-``lase verify [LIBRARY...]`` is the second simulation. It simulates every state of every cell in the written libraries again, from the ``when`` strings read back from each file, and compares each state's power with the Liberty value. With no library named it reads every ``build/lib/*/*.lib``. ``make sample`` runs it after ``lase leak``, so CI fails on a miss.
+``lase verify [LIBRARY...]`` is the second simulation. It simulates every state of every cell in the written libraries again, from the ``when`` strings read back from each file, and compares each state's power with the Liberty value. It also simulates every written pin capacitance again, and checks each ``cell_leakage_power``. With no library named it reads every ``build/lib/*/*.lib``. ``make sample`` runs it after ``lase leak``, so CI fails on a miss.
 
 .. list-table:: Options of lase verify
    :header-rows: 1
@@ -297,7 +305,15 @@ Each cell at each corner gets one deck, which loads the models once. The deck ru
 
 The power of a state is the sum of V times I over every source, as in the leakage deck. A state agrees when the simulated power differs from the Liberty value by at most 1% of the Liberty value or by 1e-18 A times the supply, whichever is larger. The command prints one line per cell and corner with the count of states and the worst relative error, writes every state with both values to ``build/verify/states.csv``, and exits with status 1 on any miss, printing ``miss:`` with the cell, corner, ``when`` string, both values and the error for each.
 
-In the sample run ``lase verify`` checked the 20 states of ebufn_2 and dlxtp_1 at ``tt_025C_1v80`` and ``tt_110C_1v80``. The worst error was 0.0022%, for dlxtp_1's ``!D&!GATE&Q`` at 25 C.
+Before any deck, each cell's ``cell_leakage_power`` must be the mean of its written ``leakage_power`` values within 1%. A miss fails with one line naming the library, the cell and both figures, and a missing or non-numeric attribute fails too.
+
+Every input, and every output with a ``three_state`` attribute, must carry ``rise_capacitance``, ``fall_capacitance`` and ``capacitance`` as positive numbers, and an output without ``three_state`` must carry none. The figures are defined as in Pin capacitance. Each is the charge that an ideal 100 ps ramp delivers over the swing in a 2 ns window per edge, rise and fall each the mean over the side states and, for dlxtp_1, over both stored values, and ``capacitance`` the mean of the two. The side states are read from the library. For an input they are every assignment of the other inputs, and for a three-state output every assignment of the inputs in which its ``three_state`` expression is true. The swing is the voltage of the primary power pin, the temperature is the header's ``nom_temperature``, and values are converted with its ``capacitive_load_unit``.
+
+Each cell at each corner gets one transient deck, ``lase/decks/verify_capacitance.sp``, and dlxtp_1 one per stored value with the ``.nodeset`` of its state decks. The deck loads the models once and runs one transient per pin and side state. Before each run it sets every source by ``alter`` on its PWL vector, the measured pin to the ramp and every other input to its side level. A three-state output is reached through a resistor of 1 mOhm while its own capacitance is measured and of 1e30 ohm otherwise, because a source cannot be taken out of a loaded circuit and the other pins' figures leave the output open. Every side state is run, not one per pin, because the side states of ebufn_2's Z differ by up to 20% (4.37 fF against 5.25 fF on the rising edge at 25 C), so no single one meets 1% against the written mean. The deck does not depend on the written values, so an edited library is judged from the cache.
+
+Each of the three figures must be within 1% of the Liberty value. The command prints one line per cell and corner with the count of pins and transients and the worst figure, writes every pin with its written and simulated figures in farads to ``build/verify/capacitance.csv``, and on a miss prints ``miss:`` with the cell, corner, pin, edge, both values and the error.
+
+In the sample run ``lase verify`` checked the 20 states of ebufn_2 and dlxtp_1 at ``tt_025C_1v80`` and ``tt_110C_1v80``. The worst error was 0.0022%, for dlxtp_1's ``!D&!GATE&Q`` at 25 C. The 10 written pin capacitances agreed with the second simulation within 2.3e-8, the worst being ebufn_2's Z rising at 25 C.
 
 lase map
 --------
@@ -320,11 +336,13 @@ The designs are the project's own and are listed in ``tests/cases/mapping/design
      - two-bit magnitude comparator, greater and equal
      - ``buffer``, ``inverter`` and ``two_input_gate``
 
+Before the cells are sorted, every ``function`` and ``three_state`` of every cell, a cell marked ``dont_use`` included, must parse and name only pins of the cell or the variables of its ``ff`` or ``latch`` group, and a latch's ``enable`` and ``data_in`` only pins. A fault fails the command in one line naming the file, cell, pin and cause.
+
 The kinds are read from each cell's Liberty groups. A ``latch`` has one ``latch`` group whose ``enable`` and ``data_in`` are single pins and an output whose function is the first latch variable. A ``buffer`` and an ``inverter`` have one input, and a ``two_input_gate`` is a two-input function with one or three of its four rows true, an AND or OR with any inversions. A cell marked ``dont_use``, a cell with a flip-flop or a state table, a three-state output or more than one output, and a latch of another form serve no design, and the reason is kept for the report. The comparator needs a buffer because abc's mapper crashes on a set without one (the lase design review, F2).
 
 Each mapping runs in ``build/map/LIBRARY/DESIGN/``. The Yosys script, ``lase/decks/mapping.ys``, reads the design, synthesises it flat, maps latches with ``dfflibmap`` where the design needs a latch and logic with ``abc -liberty`` where it needs combinational cells, and fails when any Yosys internal cell is left. Yosys keeps abc's converted library under ``TMPDIR``, so each run sets ``TMPDIR`` to its own folder. With ``TERM`` unset, ``dumb`` or unknown to terminfo, Yosys 0.69 and the ABC process that it drives through pipes waited on each other without end, so each run sets ``TERM`` to ``vt100``. ``tests/test_mapping.py::test_comparator_maps_whatever_the_terminal`` maps the comparator with ``TERM`` unset and ``dumb``, and both runs failed at the time-out without the setting. lase then reads the instances of ``mapped.v``, and every one must be a cell of the library. ``lase/decks/read_mapped.tcl`` reads the library and the netlist in OpenSTA, links the design and lists each instance with its cell. Any other line, a warning included, fails the command, and the instances that OpenSTA linked must be those of the netlist.
 
-A library that maps no design is printed with the reason, which names what each design lacks and why each cell serves none. The command then fails unless ``--pending`` names a pending list with the row ``mapping:LIBRARY``, and it fails too when a library that maps a design still stands on that list. ``build/map/mapping.csv`` holds one row per library and design, with the count of instances and their cells, or the reason.
+A library that maps no design is printed with the reason, which names what each design lacks and why each cell serves none. The command then fails unless ``--pending`` names a pending list with the row ``mapping:LIBRARY``, and it fails too when a library that maps a design still stands on that list. ``build/map/mapping.csv`` holds one row per library and design, with the count of instances and their cells, or the reason. It is written only when every check of the run has passed, so a run that fails leaves the table as it was.
 
 In the sample run both written libraries, of ebufn_2 and dlxtp_1, mapped ``transparent_latch`` to two dlxtp_1, and OpenSTA read both netlists with no warning. ebufn_2 serves no design, because abc does not map a three-state output, so the comparator was not mapped, and ``abc`` was not run. A library that holds ebufn_2 alone maps nothing and is refused unless listed, and a subset of the shipped library with inv_1, buf_1, nand2_1, nor2_1 and dlxtp_1 maps both designs, in ``tests/test_mapping.py``.
 
@@ -635,12 +653,14 @@ A lock on a store file itself does not hold. The rename gives the path a new fil
 Reading
 -------
 
-Every store file is read strictly. A row whose field count differs from the header's, a value in a number column that is not a plain finite number (``nan``, ``inf``, a word, ``1_8``), a flag other than ``True`` or ``False``, and a blank key each fail the read in one line that names the file, the line and the column, such as "build/results/leakage.csv line 36 column power_total: 'nan' is not a finite number". State labels, ``when`` strings and output levels are read as text, so ``0010`` and ``1`` keep their form.
+Every store file is read strictly. A row whose field count differs from the header's, a value in a number column that is not a plain finite number (``nan``, ``inf``, a word, ``1_8``), a flag other than ``True`` or ``False``, and a blank key each fail the read in one line that names the file, the line and the column, such as "build/results/leakage.csv line 36 column power_total: 'nan' is not a finite number". State labels, ``when`` strings and output levels are read as text, so ``0010`` and ``1`` keep their form. A file that starts with a byte order mark fails the read, naming the file, because lase writes its store without one.
 
 Checks of a stored value
 ------------------------
 
 Before any open row reaches the function check, the kit comparison or Liberty, its derived figures are computed again from its measured figures, whether it was measured by this run or read back with ``--from-store``.
+
+The rows of each cell at each corner are first counted against the cell's states and conditions. A state and condition held twice fails, naming the file and both lines. One that is missing fails, naming the file, the cell, the corner, the state with its ``when`` string and the condition, and a row of a state that the cell does not have fails with its line.
 
 .. list-table:: Checks of each open row
    :header-rows: 1
@@ -661,7 +681,7 @@ Before any open row reaches the function check, the kit comparison or Liberty, i
    * - each output's level, from ``v_OUT``, ``held_OUT`` and the supply
      - the stored level is replaced, and a voltage outside the bands fails the command
 
-Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. Capacitance rows pass the checks of a fresh run too. Each must hold a finite positive charge, swing and capacitance, the capacitance must be the charge over the swing, every side state must have both edges, and every input and three-state output of every cell must have rows at every corner that Liberty is written for. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because it moves by far more than 1% against its check total.
+Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. Capacitance rows pass the checks of a fresh run too. Each must hold a finite positive charge, swing and capacitance, and the capacitance must be the charge over the swing. Every side state that lase measures for the pin, and for a latch's pin each stored value, must have one row of each edge, and every input and three-state output of every cell must have rows at every corner that Liberty is written for. A doubled row, a row of another side state and a row of a pin that lase does not measure each fail, naming the file and line. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because it moves by far more than 1% against its check total.
 
 Liberty output
 ==============
@@ -695,6 +715,8 @@ The writer refuses a cell with no state, a ``when`` written twice, an expression
 
 In the sample run the libraries of ``tt_025C_1v80`` and ``tt_110C_1v80`` each held ebufn_2 and dlxtp_1, the two seed cells within the kit comparison bound.
 
+Both libraries are committed under ``lib/`` as samples of lase's output. ``make liberty-samples`` copies them from ``build/lib/`` by ``scripts/liberty_samples.py`` after ``make sample``, and the first comment of each says so and names the commands that made it. ``make sample`` never writes them, so signoff's rebuilt check compares the committed samples with the libraries that each build writes, and Liberty figures may differ by 1%. A change that moves a written figure is committed with samples copied again.
+
 Power in OpenSTA
 ----------------
 
@@ -709,7 +731,7 @@ Kit comparison
 
 Each cell is compared with the shipped leakage tables at the nominal corner ``tt_025C_1v80``, the only corner that the kit record ships. Each lase state is matched to the shipped ``leakage_power`` group whose ``when`` is true for it, by evaluating both expressions on the state's inputs and driven outputs. A floating output has no value, so a shipped group matches such a state only when its ``when`` holds for either value of that output. Every state must match exactly one shipped group. An unmatched state, a state matching two groups, a cell with no state, and a cell with no shipped group each fail the command.
 
-The error of a state is its total less the shipped value, relative to the shipped value. The cell's figure is the median of the absolute errors over its states. A cell whose median is over 30% is left out of every written library and its fragments are removed. The pending list holds a row for it by name with its median. The report ``reports/kit_tt_025C.md`` gives each cell's median and worst state, and ``reports/kit_tt_025C.png`` is a histogram of per-state error.
+The error of a state is its total less the shipped value, relative to the shipped value. The cell's figure is the median of the absolute errors over its states. A cell whose median is over 30% is left out of every written library and its fragments are removed. The pending list holds a row for it by name with its median. The report ``reports/kit_tt_025C.md`` gives the median and worst state of every cell that the results store holds at the corner, not only the cells of the latest run, in order of cell name, and ``reports/kit_tt_025C.png`` is a histogram of their per-state error. The stored rows of the other cells pass the same checks as the run's own first, so a bad stored row of any cell fails the run, and each of those cells needs its extracted netlist.
 
 .. list-table:: Kit comparison in the sample run, tt_025C_1v80, extracted netlists
    :header-rows: 1
@@ -755,7 +777,7 @@ Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so tha
 
 A finished run writes ``done.json`` with the deck's name, the raw file's name, the plot count and the SHA-256 of the raw file. A run folder is read again without simulating only when its ``done.json`` parses, holds that hash, the raw file matches it, and the raw file passes the checks of a fresh run. Otherwise the runner prints one line naming the folder and the reason, such as "does not match the hash in done.json", removes the folder and runs the deck again, once. A corrupt entry is therefore rerun, never failed again and again, and a fresh run that fails still fails the command.
 
-An interrupt, or the failure of any deck, cancels the decks not yet started and stops the ngspice processes that are running, with SIGTERM and after 2 s SIGKILL, before the command exits. ngspice in batch mode ignores SIGINT, so the runner stops it itself. A stopped run leaves no ``done.json``, so the next command runs it again.
+An interrupt, SIGTERM or the failure of any deck cancels the decks not yet started and stops the ngspice processes that are running, with SIGTERM and after 2 s SIGKILL, before the command exits. ngspice in batch mode ignores SIGINT, so the runner stops it itself. A second Ctrl-C or SIGTERM during this stop waits until it ends, and the first signal decides the exit status. ``lase extract`` runs Magic from threads through the same runner and stops its Magic runs the same way, and ``lase lvs`` stops netgen. A stopped run leaves no ``done.json``, so the next command runs it again.
 
 .. list-table:: Failure rules
    :header-rows: 1
@@ -779,7 +801,7 @@ No value is filled in for a failed run. Raw files are read by lase's own reader,
 Sign-off and faults
 ===================
 
-signoff is configured in ``signoff/lase.toml``, which includes the locked specification part ``signoff/lase.limits.toml``. The specification part holds the kind ``models``, the kit ``sky130hd`` and the corners ``tt_025C_1v80``, ``tt_110C_1v80`` and ``tt_085C_1v65``. The project file adds the library paths of each corner, lists the six seed cells, points the netlist key at ``build/extracted/{cell}.spice``, and declares the faults. ``make test`` runs signoff from the project root with the virtual environment first on ``PATH``.
+signoff is configured in ``signoff/lase.toml``, which includes the locked specification part ``signoff/lase.limits.toml``. The specification part holds the kind ``models``, the kit ``sky130hd`` and the corners ``tt_025C_1v80``, ``tt_110C_1v80`` and ``tt_085C_1v65``. The project file adds the library paths of each corner, lists the six seed cells, points the netlist key at ``build/extracted/{cell}.spice``, names the committed Liberty samples for the rebuilt check, and declares the faults. The shared lock also holds ``signoff/lase_sg13g2.limits.toml`` and ``signoff/lase_hdll.limits.toml``, the specification parts of the two kits of the second phase, and the project keeps equal copies of both. ``make test`` runs signoff from the project root with the virtual environment first on ``PATH``.
 
 The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item stands on the pending list.
 
@@ -792,7 +814,7 @@ The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signe
      - items
    * - lock
      - pass
-     - the locked limits file is unchanged and included
+     - the three locked limits files are unchanged, and ``signoff/lase.limits.toml`` is included
    * - logic
      - pass
      - ebufn_2's Z and dlxtp_1's Q at both corners
@@ -802,11 +824,14 @@ The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signe
    * - arcs
      - pass
      - 21 items, the leakage and input capacitance of ebufn_2 and dlxtp_1 at both corners
+   * - rebuilt
+     - pass
+     - the two libraries under ``lib/`` equal those just built in ``build/lib/``
    * - faults
      - pass
      - 4 of 4 caught
 
-The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. For ebufn_2's A at the same corner it printed "capacitance is 2.004 fF; charge over swing in ngspice is 2.003 to 2.005 fF". signoff compares leakage and capacitance only within a factor of 1.35. The finer check of leakage is ``lase verify``. signoff does not measure ebufn_2's Z, whose capacitance is checked by no second method.
+The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. For ebufn_2's A at the same corner it printed "capacitance is 2.004 fF; charge over swing in ngspice is 2.003 to 2.005 fF". signoff compares leakage and capacitance only within a factor of 1.35. The finer check of leakage is ``lase verify``. signoff does not measure ebufn_2's Z. Its written capacitance is checked by ``lase verify``, whose second simulation covers every written pin.
 
 A fault's build never simulates. It edits a source or a built file, and rewrites Liberty from the results store where Liberty is involved.
 
@@ -890,7 +915,7 @@ ngspice's ``reset`` returns the temperature to 27 C, the models' nominal tempera
 Latch
 -----
 
-The cell table ``cells/sky130_fd_sc_hd.toml`` lists storage elements and their storage nodes only. dlxtp_1's entry gives its kind, ``latch``, its ``enable`` GATE, its ``data_in`` D, its ``output`` Q, and its storage nodes ``a_560_47#`` and ``a_713_21#``, the names in the extracted netlist. The first node rests at Q's level and the second at its complement. ``lase leak`` refuses an entry whose pins are not the cell's inputs and output, or whose nodes the netlist does not hold.
+The cell table ``cells/sky130_fd_sc_hd.toml`` lists storage elements and their storage nodes only. dlxtp_1's entry gives its kind, ``latch``, its ``enable`` GATE, its ``data_in`` D, its ``output`` Q, and its storage nodes ``a_560_47#`` and ``a_713_21#``, the names in the extracted netlist. The first node rests at Q's level and the second at its complement. ``lase leak`` refuses an entry whose pins are not the cell's inputs and output, or whose nodes the netlist does not hold. A cell without an entry is refused when its group in the shipped nominal Liberty holds a ``latch``, ``ff`` or ``statetable`` group, and ``lase verify`` refuses a written cell with a ``latch`` group that the table does not list.
 
 A latch cannot be swept through its hold states by ``alter`` and ``op``, because each ``op`` starts afresh, nor by a DC sweep, in which the solver loses the stored 1. Each stored value therefore gets a deck of its own, with ``.nodeset`` on the two storage nodes, which every ``op`` of the run starts from. The deck of a stored value sweeps the three states that hold it: GATE=0 with D=0 and D=1, and GATE=1 with D equal to the stored value. Q is read in every state, and a state whose Q is not at the stored value fails the command. A ``.nodeset`` holds for every analysis of a run, so the capacitance decks and the second simulation also take one deck per stored value.
 

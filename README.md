@@ -32,9 +32,11 @@ make test
 
 `make bench` times the leakage, latch and capacitance decks and the second simulation with an empty cache, `lase leak` from the cache, the parse and write of the shipped tt library beside OpenSTA's `read_liberty` of it, and each step of `make test`, and writes `reports/bench.md`.
 
+`make liberty-samples` copies the libraries that the last `make sample` wrote into `lib/`, where they are committed as samples of lase's output. signoff compares them with each new build.
+
 ## Commands
 
-Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `build`) before the command name. An error prints one line and exits with status 1.
+Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `build`) before the command name. An error prints one line and exits with status 1, and an argument error (an unknown command or option, or an option value of the wrong form or range) prints one line and exits with status 2. Ctrl-C stops a command with status 130 and SIGTERM with status 143, after stopping the tools it runs, and a signal that arrives while `lase leak` writes its files takes effect once every file is in place.
 
 | command | reads | writes |
 | --- | --- | --- |
@@ -47,9 +49,9 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase write FILE -o OUT` | one Liberty file | the parsed file written back, checked equal |
 | `lase subset FILE CELL... -o OUT` | one Liberty file | its header and the named cells |
 | `lase map [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), the designs of `tests/cases/mapping/` | `build/map/LIBRARY/DESIGN/` with Yosys's and OpenSTA's scripts, logs and mapped netlist, and `build/map/mapping.csv` |
-| `lase verify [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), extracted netlists with a passing `lase lvs` result, device models, cell table | `build/verify/states.csv`, and exits with status 1 on any state off its Liberty value by more than 1% or 1e-18 A |
+| `lase verify [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), extracted netlists with a passing `lase lvs` result, device models, cell table | `build/verify/states.csv` and `build/verify/capacitance.csv`, and exits with status 1 on any state off its Liberty value by more than 1% or 1e-18 A, any pin capacitance off by more than 1%, or a `cell_leakage_power` that is not the mean of its states within 1% |
 
-`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form, and a run that fails stores nothing. Two runs on one build folder take turns on the lock `build/results/.lock`.
+`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form. A run builds and checks every file it writes, the store files, fragments, libraries and kit report, before it writes any, so a run that fails changes none of them. Two runs on one build folder take turns on the lock `build/results/.lock`.
 
 ## Outputs
 
@@ -64,10 +66,12 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `build/results/gate_current.csv` | gate current of each device model, biased on and off |
 | `build/results/capacitance.csv` | charge and capacitance of every edge of every measured pin in every side state |
 | `build/verify/states.csv` | every state checked by `lase verify`, with its Liberty and simulated power |
+| `build/verify/capacitance.csv` | every written pin capacitance checked by `lase verify`, with its Liberty and simulated figures |
 | `build/map/mapping.csv` | each library with the designs it maps and their cells, or the reason it maps none |
 | `build/fragments/CORNER/CELL.lib` | one cell at one corner |
 | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` | the library of one corner |
-| `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table and histogram of per-state error |
+| `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table and histogram of per-state error of every cell in the store at tt 25 C |
+| `lib/sky130_fd_sc_hd__CORNER.lib` | committed samples of the written libraries, copied from `build/lib/` by `make liberty-samples` and compared with each build by signoff |
 | `build/signoff/lase/report.json` | signoff's verdict and items |
 
 ## Open items
