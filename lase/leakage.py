@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from lase import capacitance, kitcheck, liberty, logic, lvs, states
+from lase import capacitance, kitcheck, liberty, lvs, states
 from lase.decks import instance_line, template
 from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit

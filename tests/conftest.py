@@ -1,8 +1,11 @@
+import signal
+
 import pytest
 
 from lase import leakage, liberty, lvs
 from lase.extract import extract_cell
 from lase.kits import get_kit
+from lase.signals import handle_termination
 
 
 @pytest.fixture(scope="session")
@@ -27,3 +30,12 @@ def extracted(kit, tmp_path_factory):
         return folder
 
     return build
+
+
+@pytest.fixture
+def termination():
+    """SIGTERM raising Terminated for the length of a test, as lase.cli.main sets it."""
+    previous = signal.getsignal(signal.SIGTERM)
+    handle_termination()
+    yield
+    signal.signal(signal.SIGTERM, previous)

@@ -7,6 +7,7 @@ import pytest
 from lase import leakage
 from lase.cli import main
 from lase.errors import LaseError, UsageError
+from snapshots import snapshot
 
 TESTS = Path(__file__).resolve().parent
 CASES = tomllib.loads((TESTS / "cases" / "third_review" / "argument_errors.toml").read_text())
@@ -20,16 +21,6 @@ def seed(build: Path) -> Path:
         (build / part / "tt_025C_1v80").mkdir(parents=True)
         shutil.copyfile(TESTS / "cases" / "kitcheck_small.lib", build / part / "tt_025C_1v80" / name)
     return build
-
-
-def snapshot(build: Path) -> dict:
-    """The content of every file of the store, the fragments and the libraries."""
-    files = {}
-    for part in ("results", "fragments", "lib"):
-        for path in sorted((build / part).rglob("*")):
-            if path.is_file():
-                files[str(path.relative_to(build))] = path.read_bytes()
-    return files
 
 
 @pytest.mark.parametrize("case", CASES["refused"], ids=[case["name"] for case in CASES["refused"]])

@@ -12,6 +12,7 @@ from lase.extract import extract_cell
 from lase.spice import run_deck
 from lase.store import read_table
 from test_lvs import EDITS, apply_edit
+from snapshots import snapshot
 
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
@@ -42,16 +43,6 @@ def build(clean, tmp_path):
 
 def leak(build, *words):
     return main(["--build", str(build), "leak", "--reports", str(build / "reports"), *words])
-
-
-def snapshot(build):
-    """The content of every file of the store, the fragments and the libraries."""
-    files = {}
-    for part in ("results", "fragments", "lib"):
-        for path in sorted((build / part).rglob("*")):
-            if path.is_file():
-                files[str(path.relative_to(build))] = path.read_bytes()
-    return files
 
 
 def store(build):

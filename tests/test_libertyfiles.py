@@ -5,7 +5,7 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
-from liberty.types import Attribute, EscapedString, Group
+from liberty.types import Attribute
 
 from lase import cli, libertyfiles, liberty
 from lase.errors import LaseError
@@ -14,6 +14,7 @@ from lase.liberty import (
     CellData, LatchData, PinData, differences, locate_fault, merge, pg_pins, read_header, read_library,
     write_fragment, write_library,
 )
+from snapshots import BUILT, snapshot as built_files
 
 NOTE = "written by tests/test_libertyfiles.py"
 INVERTER = "sky130_fd_sc_hd__inv_1"
@@ -280,18 +281,6 @@ def build(tmp_path):
     return folder
 
 
-def snapshot(build):
-    """The content of every file of the store, the fragments, the libraries and the mapping table."""
-    files = {}
-    for part in ("results", "fragments", "lib"):
-        for path in sorted((build / part).rglob("*")):
-            if path.is_file():
-                files[str(path.relative_to(build))] = path.read_bytes()
-    table = build / "map" / "mapping.csv"
-    files["map/mapping.csv"] = table.read_bytes() if table.is_file() else None
-    return files
-
-
 def doubled_commands(build):
     output = str(build / STORE_LIBRARY)
     return {
@@ -352,3 +341,8 @@ def test_cell_in_a_string_or_comment_moves_no_line(tmp_path):
     )
     with pytest.raises(LaseError, match=r"cell inv is held twice, in the groups beginning on lines 6 and 8$"):
         read_checked(path)
+
+
+def snapshot(build):
+    """The content of every file of the store, the fragments, the libraries and the mapping table."""
+    return built_files(build, BUILT, ("map/mapping.csv",))

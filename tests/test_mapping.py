@@ -10,6 +10,7 @@ import pytest
 from lase import cli, liberty, libertyfiles, mapping
 from lase.errors import LaseError
 from lase.liberty import CellData, LatchData, PinData, merge, pg_pins, read_header, write_fragment
+from snapshots import BUILT, snapshot as built_files
 
 LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
 NOTE = "written by test_mapping"
@@ -484,18 +485,6 @@ def build(tmp_path):
     return folder
 
 
-def snapshot(build):
-    """The content of every file of the store, the fragments, the libraries and the mapping table."""
-    files = {}
-    for part in ("results", "fragments", "lib"):
-        for path in sorted((build / part).rglob("*")):
-            if path.is_file():
-                files[str(path.relative_to(build))] = path.read_bytes()
-    table = build / "map" / "mapping.csv"
-    files["map/mapping.csv"] = table.read_bytes() if table.is_file() else None
-    return files
-
-
 @pytest.mark.parametrize("library, cause", [
     (UNPARSED, 'has function "(IQ&", which does not parse: expression ends where an operand is expected at position 4'),
     (UNKNOWN_PIN, 'has function "IQ&NOPIN", which names NOPIN, not a pin or state variable of the cell'),
@@ -596,3 +585,8 @@ def test_failed_run_after_a_mapped_library_keeps_the_last_table(complete, build,
     assert errors == f"lase map: {LIBRARY} maps no design and has no pending row mapping:{LIBRARY}\n"
     assert output.count("mapped, ") == 2
     assert snapshot(build) == before
+
+
+def snapshot(build):
+    """The content of every file of the store, the fragments, the libraries and the mapping table."""
+    return built_files(build, BUILT, ("map/mapping.csv",))

@@ -7,8 +7,9 @@ import pytest
 from lase import lvs
 from lase.cli import build_parser, main
 from lase.extract import extract_cell
-from lase.signals import Terminated, handle_termination
+from lase.signals import Terminated
 from lase.store import read_table
+from snapshots import snapshot as built_files
 
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
@@ -61,12 +62,7 @@ def leak(build, *words):
 
 def snapshot(build):
     """The content of every file of the store, the fragments, the libraries and the reports."""
-    files = {}
-    for part in PARTS:
-        for path in sorted((build / part).rglob("*")):
-            if path.is_file():
-                files[str(path.relative_to(build))] = path.read_bytes()
-    return files
+    return built_files(build, PARTS)
 
 
 def restore(build, files):
@@ -177,14 +173,6 @@ def test_ctrl_c_at_a_rename_leaves_every_file_new(marked, capsys, monkeypatch, i
     assert capsys.readouterr().err.splitlines()[-1] == "lase leak: interrupted"
     assert differing(snapshot(marked), expected) == []
     assert len(renamed) == len(FROM_STORE_WRITES)
-
-
-@pytest.fixture
-def termination():
-    previous = signal.getsignal(signal.SIGTERM)
-    handle_termination()
-    yield
-    signal.signal(signal.SIGTERM, previous)
 
 
 def test_sigterm_at_the_first_rename_leaves_every_file_new(marked, monkeypatch, termination):

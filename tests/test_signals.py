@@ -3,15 +3,7 @@ import signal
 
 import pytest
 
-from lase.signals import Terminated, exit_status, handle_termination, held
-
-
-@pytest.fixture
-def termination():
-    previous = signal.getsignal(signal.SIGTERM)
-    handle_termination()
-    yield
-    signal.signal(signal.SIGTERM, previous)
+from lase.signals import Terminated, exit_status, held
 
 
 def test_sigterm_raises_terminated_with_status_143(termination):

@@ -1,6 +1,5 @@
 import csv
 import functools
-import hashlib
 import re
 import shutil
 import tomllib
@@ -15,6 +14,7 @@ from lase.cli import main
 from lase.errors import LaseError
 from lase.spice import Deck, run_deck, run_decks
 from lase.views import read_cdl, read_lef_areas
+from snapshots import snapshot
 
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
@@ -93,16 +93,6 @@ def states_csv(build) -> list:
 def capacitance_csv(build) -> list:
     with (build / "verify" / "capacitance.csv").open() as stream:
         return list(csv.DictReader(stream))
-
-
-def snapshot(build) -> dict:
-    """The hash of every file of the results store, the fragments and the libraries."""
-    found = {}
-    for folder in ("results", "fragments", "lib"):
-        for path in sorted((build / folder).rglob("*")):
-            if path.is_file():
-                found[str(path.relative_to(build))] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return found
 
 
 def last_line(err: str) -> str:
