@@ -689,31 +689,27 @@ def describe_pin(kit: Kit, result: PinResult) -> str:
     )
 
 
-def write_capacitances(path: Path, results: list) -> None:
+def state_row(result: StateResult) -> list:
+    output = "" if result.stored_output is None else repr(result.stored_output)
+    figures = [repr(result.liberty), repr(result.simulated), repr(result.error)]
+    return [result.library, result.cell, result.corner, result.when, *figures, result.passed, output]
+
+
+def pin_row(result: PinResult) -> list:
+    figures = [repr(value) for pair in zip(result.liberty, result.simulated) for value in pair]
+    return [
+        result.library, result.cell, result.corner, result.pin, result.transients, *figures,
+        repr(result.error), result.attribute, result.passed,
+    ]
+
+
+def write_table(path: Path, columns: tuple, rows: list) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
     with partial.open("w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(CAPACITANCE_COLUMNS)
-        for result in results:
-            figures = [repr(value) for pair in zip(result.liberty, result.simulated) for value in pair]
-            writer.writerow(
-                [result.library, result.cell, result.corner, result.pin, result.transients, *figures,
-                 repr(result.error), result.attribute, result.passed]
-            )
-    partial.replace(path)
-
-
-def write_states(path: Path, results: list) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with partial.open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(COLUMNS)
-        for result in results:
-            output = "" if result.stored_output is None else repr(result.stored_output)
-            figures = [repr(result.liberty), repr(result.simulated), repr(result.error)]
-            writer.writerow([result.library, result.cell, result.corner, result.when, *figures, result.passed, output])
+        writer.writerow(columns)
+        writer.writerows(rows)
     partial.replace(path)
 
 
@@ -766,8 +762,8 @@ def run(args) -> int:
             f"in {len(rows) // 2} transients, worst error {percent(highest.error)} ({highest.pin} {highest.attribute})"
         )
         pins += checked
-    write_states(build / "verify" / "states.csv", results)
-    write_capacitances(build / "verify" / "capacitance.csv", pins)
+    write_table(build / "verify" / "states.csv", COLUMNS, [state_row(result) for result in results])
+    write_table(build / "verify" / "capacitance.csv", CAPACITANCE_COLUMNS, [pin_row(result) for result in pins])
     misses = [result for result in results if not result.passed]
     pin_misses = [result for result in pins if not result.passed]
     if misses or pin_misses:

@@ -3,6 +3,7 @@ import signal
 import pytest
 
 from lase import leakage, liberty, lvs
+from lase.cli import main
 from lase.extract import extract_cell
 from lase.kits import get_kit
 from lase.signals import handle_termination
@@ -30,6 +31,14 @@ def extracted(kit, tmp_path_factory):
         return folder
 
     return build
+
+
+@pytest.fixture(scope="session")
+def clean(extracted):
+    """A build with ebufn_2 and clkinv_8 extracted, compared, and run once at 25 C and 110 C, which tests copy."""
+    folder = extracted("ebufn_2", "clkinv_8")
+    assert main(["--build", str(folder), "leak", "--reports", str(folder / "reports"), "ebufn_2", "clkinv_8"]) == 0
+    return folder
 
 
 @pytest.fixture

@@ -11,8 +11,8 @@ from lase.cli import main
 from lase.extract import extract_cell
 from lase.spice import run_deck
 from lase.store import read_table
-from test_lvs import EDITS, apply_edit
 from snapshots import snapshot
+from test_lvs import EDITS, apply_edit
 
 pytestmark = [pytest.mark.spice, pytest.mark.tools]
 
@@ -20,17 +20,6 @@ ROOT = Path(__file__).resolve().parent.parent
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 REPEATS = 3
-
-
-@pytest.fixture(scope="module")
-def clean(tmp_path_factory, kit):
-    """A build with ebufn_2 and clkinv_8 extracted, compared, and run once at 25 C and 110 C."""
-    folder = tmp_path_factory.mktemp("clean")
-    for cell in ("ebufn_2", "clkinv_8"):
-        netlist = extract_cell(kit, kit.full_name(cell), folder)
-        assert lvs.compare(kit, netlist, folder).matched
-    assert leak(folder, "ebufn_2", "clkinv_8") == 0
-    return folder
 
 
 @pytest.fixture

@@ -4,9 +4,7 @@ import signal
 
 import pytest
 
-from lase import lvs
 from lase.cli import build_parser, main
-from lase.extract import extract_cell
 from lase.signals import Terminated
 from lase.store import read_table
 from snapshots import snapshot as built_files
@@ -31,17 +29,6 @@ FROM_STORE_WRITES = sorted([
     "reports/kit_tt_025C.md",
     "reports/kit_tt_025C.png",
 ])
-
-
-@pytest.fixture(scope="module")
-def clean(tmp_path_factory, kit):
-    """A build with ebufn_2 and clkinv_8 extracted, compared, and run once at 25 C and 110 C."""
-    folder = tmp_path_factory.mktemp("clean")
-    for cell in ("ebufn_2", "clkinv_8"):
-        netlist = extract_cell(kit, kit.full_name(cell), folder)
-        assert lvs.compare(kit, netlist, folder).matched
-    assert leak(folder, "ebufn_2", "clkinv_8") == 0
-    return folder
 
 
 @pytest.fixture
