@@ -279,7 +279,7 @@ A file that does not parse fails with its name and a line. Before the parser's o
    * - defines
      - 10
 
-These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. In the benchmark run liberty-parser took 9.0 s to parse the file and 0.4 s to write it, and OpenSTA read it in 0.5 s.
+These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. In the benchmark run liberty-parser took 12.2 s to parse the file and 0.6 s to write it, and OpenSTA read it in 0.9 s.
 
 lase verify
 -----------
