@@ -13,7 +13,6 @@ from liberty.types import EscapedString
 
 from lase.errors import LaseError
 from lase.logic import parse_expression
-from lase.outputs import Outputs
 
 # Strings and comments are taken whole so that a brace or a cell header inside them is not read.
 # The lookahead on the first character makes the scan of a 13 MB library about a third faster.
@@ -329,15 +328,3 @@ def render_report(comparisons, bound: float, markdown: Path, histogram: Path, ru
         raise LaseError("kit comparison report: the note naming the run is empty")
     link = os.path.relpath(Path(histogram).resolve(), Path(markdown).resolve().parent)
     return _markdown(comparisons, bound, link, run_note), _histogram(comparisons, bound)
-
-
-def write_report(comparisons, bound: float, markdown: Path, histogram: Path, run_note: str) -> None:
-    """Write the kit comparison report, both files or neither."""
-    text, image = render_report(comparisons, bound, markdown, histogram, run_note)
-    outputs = Outputs()
-    outputs.add(markdown, text)
-    outputs.add(histogram, image)
-    try:
-        outputs.write()
-    except OSError as error:
-        raise LaseError(f"cannot write the kit comparison report: {error}") from None

@@ -406,10 +406,14 @@ def library_text(library: Group, generator_note: str) -> str:
 def checked_text(library: Group, path: Path, generator_note: str) -> str:
     """The text of a library for path, once it parses back equal to the tree."""
     text = library_text(library, generator_note)
+    _check_parses_back(library, text, path)
+    return text
+
+
+def _check_parses_back(library: Group, text: str, path: Path) -> None:
     found = differences(library, parse_text(text, f"the text written for {path}"))
     if found:
         raise LaseError(f"the text written for {path} parses back differently: {found[0]}")
-    return text
 
 
 def write_library(library: Group, path: Path, generator_note: str, check: bool = True) -> str:
@@ -463,7 +467,8 @@ def fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> 
     size = len(text.encode())
     if size > FRAGMENT_LIMIT:
         raise LaseError(f"the fragment of {cell.name} is {size} bytes, over the limit of {FRAGMENT_LIMIT}")
-    return library, checked_text(library, path, generator_note)
+    _check_parses_back(library, text, path)
+    return library, text
 
 
 def write_fragment(header: Group, cell: CellData, path: Path, generator_note: str) -> Group:
@@ -567,12 +572,12 @@ def _check_cell(cell: Group, path: Path) -> str:
         pins += [text_value(argument) for argument in pin.args]
     if len(set(pins)) != len(pins) or not pins:
         raise LaseError(f"{where} has no pins or a pin listed twice: {pins}")
-    supplies = {text_value(argument) for group in cell.get_groups("pg_pin") for argument in group.args}
     kinds = {}
     for group in cell.get_groups("pg_pin"):
         kind = group.get_attributes("pg_type")
         for argument in group.args:
             kinds[text_value(argument)] = text_value(kind[0]) if len(kind) == 1 else None
+    supplies = set(kinds)
     primary = [name for name, kind in kinds.items() if kind == "primary_power"]
 
     # storage

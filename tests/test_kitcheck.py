@@ -3,9 +3,10 @@ from pathlib import Path
 import pytest
 
 from lase.errors import LaseError
-from lase.kitcheck import State, compare_cell, leakage_power_unit, render_report, shipped_leakage, write_report
+from lase.kitcheck import State, compare_cell, leakage_power_unit, render_report, shipped_leakage
 from lase.kits import get_kit
 from lase.logic import parse_expression, truth_rows, when_string
+from lase.outputs import Outputs
 
 CASES = Path(__file__).parent / "cases"
 NOR4 = "sky130_fd_sc_hd__nor4_1"
@@ -260,6 +261,15 @@ def comparisons():
         [("A&B", 1.0), ("A&!B", 1.0), ("!A&B", 1.0), ("!A&!B", 1.0)],
     )
     return [inverter, nand]
+
+
+def write_report(comparisons, bound, markdown, histogram, note):
+    """The report as lase leak writes it, rendered first and then written through one Outputs."""
+    text, image = render_report(comparisons, bound, markdown, histogram, note)
+    outputs = Outputs()
+    outputs.add(markdown, text)
+    outputs.add(histogram, image)
+    outputs.write()
 
 
 def test_report_writes_both_files(tmp_path):
