@@ -184,7 +184,8 @@ def leakage_deck(
     return CellJob(cell, netlist, cell_states, deck, latch)
 
 
-def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> list:
+def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float, corner: str | None = None) -> list:
+    """Rows of every state, condition and temperature of a deck, named by corner unless one name is given for all."""
     cell = job.cell
     outputs = cell.pins("output")
     plots = {}
@@ -193,7 +194,7 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> 
     roles = {supply.pin: supply.role for supply in kit.supplies}
     rows = []
     for temperature in sorted({entry["temperature"] for entry in job.deck.manifest}):
-        corner = corner_name(process, temperature, vdd)
+        name = corner or corner_name(process, temperature, vdd)
         for state in job.states:
             measured = {}
             for condition in conditions(outputs):
@@ -205,7 +206,7 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float) -> 
                 row = {
                     "kit": kit.name,
                     "cell": cell.name,
-                    "corner": corner,
+                    "corner": name,
                     "process": process,
                     "temperature": temperature,
                     "vdd": vdd,

@@ -49,6 +49,24 @@ TABLES = {
         keys=("kit", "cell"), order=("kit", "cell"), text=("kit", "cell", "corner"), flags=("passed",)
     ),
     "gate_current.csv": Table(keys=("model", "bias"), order=("model", "bias"), text=("model", "bias")),
+    "scale.csv": Table(
+        keys=("kit", "cell", "corner"),
+        order=("kit", "cell", "corner", "grid", "role", "supply_mv", "temperature", "condition", "state"),
+        text=("kit", "cell", "corner", "process", "state", "when", "condition", "cache_key", "grid", "role", "point"),
+        text_prefixes=("level_",),
+        flags=("below_floor",),
+    ),
+    "scale_capacitance.csv": Table(
+        keys=("kit", "cell", "corner"),
+        order=("kit", "cell", "corner", "pin", "stored", "side", "edge"),
+        text=("kit", "cell", "corner", "process", "pin", "side", "edge", "cache_key"),
+    ),
+    "scale_checks.csv": Table(
+        keys=("kit", "cell", "corner"),
+        order=("kit", "cell", "corner", "grid", "state", "temperature", "supply"),
+        text=("kit", "cell", "corner", "grid", "grid_points", "point", "state", "when"),
+        flags=("passed", "requested", "corner_passed"),
+    ),
     "capacitance.csv": Table(
         keys=("kit", "cell", "corner"),
         order=("kit", "cell", "corner", "pin", "stored", "side", "edge"),
