@@ -15,6 +15,7 @@ sample: $(BIN)/lase
 	$(BIN)/lase extract $(SEED)
 	$(BIN)/lase lvs
 	$(BIN)/lase leak --corner tt --temp 25,110 $(SAMPLE)
+	$(BIN)/lase scale --corner tt --temp 85 --vdd 1.65 $(SAMPLE)
 	$(BIN)/lase verify --corner tt
 	$(BIN)/lase parse --round-trip build/lib/*/*.lib build/fragments/*/*.lib
 	$(BIN)/lase map --pending signoff/pending

@@ -4,7 +4,7 @@ lase reference manual
 
 lase characterises the state-dependent leakage of standard cells and writes it as Liberty. This manual describes the parts that are built. The parts of the plan that are not built yet stand on the pending list, ``signoff/pending``, one row each, and CI prints that list before every run.
 
-Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left. Both were last run by ``.ci/run`` on a clean clone, and gave the kit medians, libraries and signoff items quoted here.
+Measured figures in this manual come from one of two runs on the 8-core build machine with ngspice-45 and the sky130A combined tt models, unless the text names another source. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, ``lase scale --temp 85 --vdd 1.65`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left. Both were last run by ``.ci/run`` on a clean clone, and gave the kit medians, libraries and signoff items quoted here.
 
 Design
 ======
@@ -43,8 +43,12 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - part of ``lase leak``
      - results store, shipped tt 25 C leakage tables
      - ``reports/kit_tt_025C.md`` and ``.png``, ``build/results/kitcheck.csv``
+   * - derived corner
+     - ``lase scale``
+     - extracted netlists with a passing LVS record, the nominal rows and kit comparison of the results store, device models
+     - ``build/results/scale.csv``, ``scale_capacitance.csv`` and ``scale_checks.csv``, fragments of the derived corner, ``reports/scale_CORNER.md`` and ``.png``
    * - library
-     - ``lase merge``, also run by ``lase leak``
+     - ``lase merge``, also run by ``lase leak`` and ``lase scale``
      - fragments of one corner
      - ``build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib``
    * - second simulation
@@ -60,7 +64,7 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - written libraries, the mapping designs of ``tests/cases/mapping/``
      - ``build/map/``, exit status 1 on a failed mapping or an unlisted library that maps nothing
 
-Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. ``minstate``, ``fit``, ``predict``, ``scale`` and ``estimate`` are planned stages that are not built yet.
+Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. ``minstate``, ``fit``, ``predict`` and ``estimate`` are planned stages that are not built yet.
 
 Kit record
 ----------
@@ -190,6 +194,63 @@ Besides the leakage decks, every run measures the capacitance of every input, an
 A run is all or nothing. Every file that it writes is built and checked first. These are the results store files, every fragment, the library of each corner, merged from what its fragments folder will hold after the run, and the kit comparison report. Nothing is written until every check has passed (see Results store). Each file is then written to a temporary file beside it, the store is committed, and the files are renamed into place. A run that fails on a level or function check, a flagged state that would enter Liberty, a refused value or a fragment that the merge refuses therefore leaves the store, the fragments, the libraries and the report as they were, and so does a ``--reports`` folder that cannot be written. Once the writes begin, Ctrl-C and SIGTERM wait until the last file is in place, and the command then exits with status 130 or 143, so the files are either all old or all new. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
 
 The kit comparison runs only at a corner for which the kit ships Liberty, which for sky130_fd_sc_hd is tt at 25 C and 1.8 V. At another supply ``lase leak`` takes each cell's verdict from ``build/results/kitcheck.csv``, written by an earlier run at the nominal voltage, and fails for a cell that has no verdict there.
+
+lase scale
+----------
+
+``lase scale --temp T --vdd V [CELL...]`` writes a derived corner, a library at a temperature and supply at which no cell is characterised directly. Each state's leakage is simulated on a small grid of points around the corner and interpolated to it, and every state is then simulated at points that are not on the grid to check the interpolation. ``make sample`` runs it for ``tt_085C_1v65``, the third corner of the signoff specification, after ``lase leak``.
+
+.. list-table:: Options of lase scale
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - option
+     - default
+     - meaning
+   * - ``CELL...``
+     - the six seed cells
+     - cells to scale, each with an extracted netlist and with its rows at the nominal corner in the results store
+   * - ``--temp``
+     - required
+     - temperature of the corner, one whole number of degrees C
+   * - ``--vdd``
+     - required
+     - supply of the corner in V, above zero, with at most two decimals
+   * - ``--corner``
+     - ``tt``
+     - process, which selects the section of the model library
+   * - ``--reports``
+     - ``reports``
+     - folder of the scale report
+
+The temperature and supply are refused as argument errors in the forms that ``lase leak`` refuses, and also when the grid around them would reach below absolute zero or down to 0 V. Before it simulates, the command refuses every netlist without a passing LVS record for its present content, as ``lase leak`` does. It reads the cells' rows at the nominal corner from ``build/results/leakage.csv``, which give the functions, and the kit comparison of each cell from ``build/results/kitcheck.csv``, and fails in one line naming the file and cell when either is missing.
+
+Grid and interpolation
+^^^^^^^^^^^^^^^^^^^^^^
+
+Grid points are kept as whole degrees and whole millivolts, because in floating point ``1.65/0.05`` is 32.99999999999999 and ``1.60 + 0.05`` is 1.6500000000000001, which can place a corner in the wrong cell of the grid. The coarse grid is the cell of 10 C by 0.1 V that holds the corner, 80 and 90 C by 1.60 and 1.70 V for ``tt_085C_1v65``. In an axis where the corner lies on a grid line, the cell is centred on the corner instead, so that the corner is never a grid point.
+
+For each state, the logarithm of ``power_total`` is interpolated linearly in 1/T, with T in kelvin, and linearly in the supply, between the four grid points around the point. On a grid point the interpolation returns the grid value itself. A point outside the grid, a missing grid point, and a value that is not a positive finite number each fail the command in one line. A single exponential per state was tried while planning and missed by up to 63% at 85 C and 1.65 V, because junction, GIDL and channel current grow at different rates.
+
+Check points
+^^^^^^^^^^^^
+
+Every state is also simulated directly at five check points inside the grid cell, none of which is a grid point. These are the requested corner and the four points at one quarter and three quarters of each axis, 82.5 and 87.5 C by 1.625 and 1.675 V on the coarse grid. They lie off every whole degree and every 10 mV, so none can be the requested corner, whose temperature and supply name it in whole degrees and hundredths of a volt. The direct runs serve only as the check and are never written to Liberty.
+
+A state passes at a check point when the interpolated total differs from the direct one by at most 5% of the direct value or 5 pA times the supply, whichever is larger. At the requested corner it must also agree within 1% or 1e-18 A times the supply, the rule of the second simulation, with the interpolated value taken as the written one, because ``lase verify`` later judges the written library by that rule. The 5 pA floor is 8.25 pW at 1.65 V, larger than 5% of every state of the seed cells, so the command prints each state's relative error beside the gate. It prints one line per cell and grid with its worst state, and one line per state with its worst error, bound and relative error.
+
+A cell that misses on the coarse grid is run again on the fine grid, the cell of 2 C by 20 mV centred on the corner, 84 and 86 C by 1.64 and 1.66 V, with check points at 84.5 and 85.5 C by 1.645 and 1.655 V. A refinement to a grid of 5 C by 0.05 V would make the corner a grid point, where any interpolation is exact (the design review of the lase plan, F4). A cell that misses on the fine grid too is left out of the corner's library, and the command prints its pending row, ``lase:liberty:CELL/CORNER/present``, with its worst error.
+
+Every row of the grid and check points passes the checks of a fresh ``lase leak`` row (see Checks of a stored value), and the output function and three-state checks that ``lase leak`` makes at every other corner apply at each grid point against the functions of the nominal corner.
+
+Derived library
+^^^^^^^^^^^^^^^
+
+Each derived fragment takes the shipped tt header with the corner's own voltage, temperature, operating conditions and voltage map. It holds only the cells that passed the kit comparison at the nominal corner and the check above. Its ``leakage_power`` values are the interpolated totals from the grid on which the cell passed. Pin capacitance is interpolated linearly in 1/T and in the supply from capacitance decks run at the four points of the coarse grid, with the side states and edges of Pin capacitance. A grid point below the numerical floor fails the command for a cell that would be written, as in ``lase leak``. The fragments are merged into ``build/lib/CORNER/``, and ``lase verify`` then simulates every written state and pin of the derived library again at the corner.
+
+The command writes ``build/results/scale.csv`` (every grid and check row, with ``grid``, ``role`` and ``point``), ``scale_capacitance.csv`` (the capacitance edges at the coarse grid points) and ``scale_checks.csv`` (every state at every check point with its interpolated and direct totals, error, bound and verdicts), and the report ``reports/scale_CORNER.md`` with the plot ``reports/scale_CORNER.png`` of the relative error at each check point. A new run of a cell at a derived corner replaces that cell's rows for the corner. A run is all or nothing in the same way as ``lase leak``.
+
+SCALE_FIGURES
 
 lase merge
 ----------
@@ -640,6 +701,12 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
      - ``model``, ``bias``, ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``, ``gate_source`` of each device model, biased on and off, the latest run of each model
    * - ``capacitance.csv``
      - ``kit``, ``cell``, ``corner``, ``process``, ``temperature``, ``vdd``, ``pin``, ``side``, ``stored``, ``edge``, ``charge`` in C, ``swing`` in V, ``capacitance`` in F, ``tail`` and ``cache_key`` of every edge of every measured pin in every side state
+   * - ``scale.csv``
+     - the columns of ``leakage.csv`` for every grid and check point of ``lase scale``, with ``corner`` the derived corner, ``grid`` (``coarse`` or ``fine``), ``role`` (``grid`` or ``check``), ``point`` and ``supply_mv``
+   * - ``scale_capacitance.csv``
+     - the columns of ``capacitance.csv`` for the capacitance decks of ``lase scale`` at the coarse grid points, each named by the corner of its grid point
+   * - ``scale_checks.csv``
+     - ``kit``, ``cell``, ``corner``, ``grid``, ``grid_points``, ``point``, ``temperature``, ``supply``, ``state``, ``when``, ``interpolated``, ``direct``, ``error``, ``bound``, ``relative``, ``passed``, ``requested`` and ``corner_passed`` of every state at every check point
 
 Lock and replacement
 --------------------

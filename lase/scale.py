@@ -470,7 +470,7 @@ def run(args) -> int:
             top = worst(checks)
             print(
                 f"  {verdict.cell} {top.when}: worst {top.error:.3g} W at {top.point} against {top.bound:.3g} W, "
-                f"relative {worst(checks, key=lambda check: check.relative).relative:.2%}"
+                f"relative {worst(checks, key=lambda check: check.relative).relative:.3%}"
             )
 
     # derived library
@@ -619,7 +619,8 @@ def _error_plot(verdicts: dict) -> bytes:
         axes.set_xticks(range(len(labels)), labels, rotation=30, fontsize="small")
         axes.set_ylabel("relative error of the interpolated total (%)")
         axes.set_title(f"{name} grid")
-        axes.legend(fontsize="x-small")
+        if index == 0:
+            axes.legend(fontsize="x-small", loc="lower left")
     figure.tight_layout()
     image = io.BytesIO()
     figure.savefig(image, format="png", dpi=110)

@@ -7,7 +7,7 @@ lase characterises the state-dependent leakage of standard cells and writes it a
 | requirement | used by |
 | --- | --- |
 | Python 3.11 | lase itself |
-| ngspice 45 | `lase leak`, `lase verify` |
+| ngspice 45 | `lase leak`, `lase scale`, `lase verify` |
 | Magic 8.3 | `lase extract` |
 | netgen | `lase lvs` |
 | OpenSTA (`sta`) | `lase map`, the `report_power` check, tests and sign-off |
@@ -26,7 +26,7 @@ make sample
 make test
 ```
 
-`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, checks every state of the written libraries by `lase verify`, proves the round trip of every written library and fragment by `lase parse --round-trip`, and maps a design with each written library by `lase map`.
+`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, derives the corner tt_085C_1v65 by `lase scale --temp 85 --vdd 1.65`, checks every state of the written libraries by `lase verify`, proves the round trip of every written library and fragment by `lase parse --round-trip`, and maps a design with each written library by `lase map`.
 
 `make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
@@ -43,6 +43,7 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase extract CELL...` | kit layout, Magic start-up file, kit CDL | `build/extracted/CELL.spice`, Magic's files in `build/extract/CELL/` |
 | `lase lvs` | every netlist in `build/extracted/`, kit SPICE netlist and CDL, kit netgen setup | `build/lvs/CELL/report.txt` and `result.json`, and exits with status 1 on any mismatch |
 | `lase leak [CELL...]` | extracted netlists with a passing `lase lvs` result, kit CDL and LEF, header and leakage tables of the shipped tt Liberty, device models | results store, Liberty fragments and libraries, kit comparison report |
+| `lase scale --temp T --vdd V [CELL...]` | extracted netlists with a passing `lase lvs` result, the nominal rows and kit comparison of the results store, device models | the derived corner's rows in the results store, its Liberty fragments and library, `reports/scale_CORNER.md` and `.png` |
 | `lase merge FRAGMENT... -o OUT` | Liberty fragments of one corner | one Liberty library |
 | `lase merge --corner NAME` | `build/fragments/NAME/*.lib` | `build/lib/NAME/KIT__NAME.lib` |
 | `lase parse FILE...` | Liberty files | a summary of each file, and with `--round-trip` a check that a written copy parses back equal |
@@ -52,6 +53,8 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase verify [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), extracted netlists with a passing `lase lvs` result, device models, cell table | `build/verify/states.csv` and `build/verify/capacitance.csv`, and exits with status 1 on any state off its Liberty value by more than 1% or 1e-18 A, any pin capacitance off by more than 1%, or a `cell_leakage_power` that is not the mean of its states within 1% |
 
 `lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form. A run builds and checks every file it writes, the store files, fragments, libraries and kit report, before it writes any, so a run that fails changes none of them. Two runs on one build folder take turns on the lock `build/results/.lock`.
+
+`lase scale` takes `--temp` and `--vdd` (one corner, both required), `--corner` and `--reports`. It simulates every state of each cell on a grid of 10 C by 0.1 V around the corner, interpolates the logarithm of each state's leakage to the corner, and checks the interpolation at the corner and four other points that are not grid points, by 5% or 5 pA and, at the corner, by 1%. A cell that misses is run again on a grid of 2 C by 20 mV centred on the corner. The derived library holds the cells that pass this check and the kit comparison, with the interpolated values.
 
 ## Outputs
 
@@ -65,12 +68,16 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `build/results/kitcheck.csv` | kit comparison median of each cell and whether it passed |
 | `build/results/gate_current.csv` | gate current of each device model, biased on and off |
 | `build/results/capacitance.csv` | charge and capacitance of every edge of every measured pin in every side state |
+| `build/results/scale.csv` | one row per cell, state, output condition and point of a `lase scale` run, grid points and check points |
+| `build/results/scale_capacitance.csv` | the capacitance edges of `lase scale` at its grid points |
+| `build/results/scale_checks.csv` | every state at every check point of `lase scale`, interpolated against direct, with its error, bound and verdict |
 | `build/verify/states.csv` | every state checked by `lase verify`, with its Liberty and simulated power |
 | `build/verify/capacitance.csv` | every written pin capacitance checked by `lase verify`, with its Liberty and simulated figures |
 | `build/map/mapping.csv` | each library with the designs it maps and their cells, or the reason it maps none |
 | `build/fragments/CORNER/CELL.lib` | one cell at one corner |
 | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` | the library of one corner |
 | `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table and histogram of per-state error of every cell in the store at tt 25 C |
+| `reports/scale_CORNER.md`, `reports/scale_CORNER.png` | the check of a derived corner, per cell, state and check point, and a plot of the relative error at each check point |
 | `lib/sky130_fd_sc_hd__CORNER.lib` | committed samples of the written libraries, copied from `build/lib/` by `make liberty-samples` and compared with each build by signoff |
 | `build/signoff/lase/report.json` | signoff's verdict and items |
 
