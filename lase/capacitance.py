@@ -10,6 +10,7 @@ from lase import logic, states
 from lase.decks import instance_line, template
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name
+from lase.models import netlist_lines
 from lase.spice import Deck
 
 # The charge of an edge between two DC states hardly depends on the ramp time (within 0.2% from 50 to
@@ -150,8 +151,7 @@ def capacitance_decks(
                 cell=cell.name,
                 pin=pin,
                 stored=label,
-                models=kit.path(kit.models),
-                section=kit.model_section(process),
+                models=netlist_lines(kit, process, netlist),
                 netlist="cell.spice",
                 instances="\n".join(lines),
                 vector=f"i(v{pin})",
@@ -319,8 +319,7 @@ def admittance_deck(
         cell=cell.name,
         pin=pin,
         bias=f"{bias:g}",
-        models=kit.path(kit.models),
-        section=kit.model_section(process),
+        models=netlist_lines(kit, process, netlist),
         netlist="cell.spice",
         temperature=f"{temperature:g}",
         instances="\n".join(instances),

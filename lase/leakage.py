@@ -10,6 +10,7 @@ from lase import capacitance, kitcheck, liberty, lvs, states
 from lase.decks import instance_line, template
 from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
+from lase.models import element_model, model_lines, netlist_lines
 from lase.outputs import Outputs
 from lase.signals import held
 from lase.spice import Deck, run_decks
@@ -161,8 +162,7 @@ def leakage_deck(
     text = template("leakage.sp").format(
         cell=cell.name,
         vdd=f"{vdd:g}",
-        models=kit.path(kit.models),
-        section=kit.model_section(process),
+        models=netlist_lines(kit, process, netlist),
         netlist="cell.spice",
         gmin=f"{GMIN:g}",
         abstol=f"{ABSTOL:g}",
@@ -327,7 +327,7 @@ def device_models(netlists: list) -> dict:
             words = line.split()
             if not words or not words[0].upper().startswith("X"):
                 continue
-            model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+            model = element_model(line)
             if model is None:
                 continue
             size = dict(re.findall(r"\b([wl])=([\d.eE+-]+)", line))
@@ -357,8 +357,7 @@ def gate_current_deck(kit: Kit, process: str, models: dict, vdd: float, temperat
                 vectors.append(vector)
             vectors.append(f"i(vg_{name})")
     text = template("gate_current.sp").format(
-        models=kit.path(kit.models),
-        section=kit.model_section(process),
+        models=model_lines(kit, process, dict.fromkeys(models, "the gate current deck")),
         gmin=f"{GMIN:g}",
         abstol=f"{ABSTOL:g}",
         temperature=f"{temperature:g}",

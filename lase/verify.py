@@ -12,6 +12,7 @@ from lase.kitcheck import STORAGE_GROUPS
 from lase.kits import Kit, corner_name, get_kit
 from lase.leakage import ABSTOL, GMIN
 from lase.libertyfiles import read_checked
+from lase.models import netlist_lines
 from lase.spice import Deck, run_decks
 from lase.views import read_cdl
 
@@ -488,8 +489,7 @@ def cell_deck(kit: Kit, plan: CellPlan, keys: list, stored: int | None) -> Deck:
     text = template("verify.sp").format(
         cell=plan.cell.name,
         corner=conditions.corner,
-        models=kit.path(kit.models),
-        section=kit.model_section(plan.process),
+        models=netlist_lines(kit, plan.process, plan.netlist),
         netlist="cell.spice",
         gmin=f"{GMIN:g}",
         abstol=f"{ABSTOL:g}",
@@ -557,8 +557,7 @@ def capacitance_deck(kit: Kit, plan: CellPlan, stored: int | None) -> tuple:
         cell=plan.cell.name,
         corner=conditions.corner,
         stored=label,
-        models=kit.path(kit.models),
-        section=kit.model_section(plan.process),
+        models=netlist_lines(kit, plan.process, plan.netlist),
         netlist="cell.spice",
         temperature=_volts(conditions.temperature),
         nodeset="" if stored is None else plan.storage.nodeset(stored, plan.high),

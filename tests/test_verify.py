@@ -12,6 +12,7 @@ import pytest
 from lase import capacitance, liberty, spice, states, verify
 from lase.cli import main
 from lase.errors import LaseError
+from lase.models import netlist_lines
 from lase.spice import Deck, run_deck, run_decks
 from lase.views import read_cdl, read_lef_areas
 from snapshots import snapshot
@@ -446,7 +447,8 @@ def test_deck_loads_models_once_and_sets_every_state_after_reset(kit, build, wri
     plan = plan_of(kit, build, written["tt_110C_1v80"])
     [(deck, keys)] = plan.decks
     text = deck.text
-    assert len([line for line in text.splitlines() if line.lower().startswith(".lib ")]) == 1
+    assert text.count(netlist_lines(kit, "tt", plan.netlist)) == 1
+    assert not [line for line in text.splitlines() if line.lower().startswith(".lib ")]
     assert ".option gmin=1e-18 abstol=1e-18" in text
     assert ".temp" not in text.lower()
     assert deck.plots == 4 and len(keys) == 4
@@ -499,7 +501,8 @@ def test_capacitance_deck_runs_every_side_state_of_every_pin_in_one_deck(kit, bu
     plan = plan_of(kit, build, written["tt_110C_1v80"])
     [(deck, manifest)] = plan.capacitance_decks
     text = deck.text
-    assert len([line for line in text.splitlines() if line.lower().startswith(".lib ")]) == 1
+    assert text.count(netlist_lines(kit, "tt", plan.netlist)) == 1
+    assert not [line for line in text.splitlines() if line.lower().startswith(".lib ")]
     assert ".temp 110" in text.splitlines()
     assert not re.search(r"abstol|gmin|reset", text, re.I)
     assert "rZ source_Z Z 1e+30" in text.splitlines()

@@ -1,5 +1,5 @@
 * lase admittance of {cell} pin {pin} at {bias} V
-.lib {models} {section}
+{models}
 .include {netlist}
 .temp {temperature}
 

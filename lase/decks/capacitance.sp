@@ -1,5 +1,5 @@
 * lase capacitance of {cell} pin {pin}{stored}
-.lib {models} {section}
+{models}
 .include {netlist}
 
 {instances}

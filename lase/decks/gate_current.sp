@@ -1,5 +1,5 @@
 * lase gate current of the loaded models
-.lib {models} {section}
+{models}
 .option gmin={gmin} abstol={abstol}
 .temp {temperature}
 

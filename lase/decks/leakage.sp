@@ -1,5 +1,5 @@
 * lase leakage {cell} at {vdd} V
-.lib {models} {section}
+{models}
 .include {netlist}
 .option gmin={gmin} abstol={abstol}
 

@@ -1,5 +1,5 @@
 * lase second simulation of {cell} at {corner}
-.lib {models} {section}
+{models}
 .include {netlist}
 .option gmin={gmin} abstol={abstol}
 {nodeset}

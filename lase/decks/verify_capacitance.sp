@@ -1,5 +1,5 @@
 * lase second simulation of the pin capacitance of {cell} at {corner}{stored}
-.lib {models} {section}
+{models}
 .include {netlist}
 .temp {temperature}
 {nodeset}

@@ -1,0 +1,1 @@
+.param shared_vth = 0.45

@@ -1,0 +1,4 @@
+.lib tt
+.include parameters.spice
+.include nested/absent.spice
+.endl tt

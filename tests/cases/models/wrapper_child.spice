@@ -1,0 +1,1 @@
+.param child_n = 1.1
