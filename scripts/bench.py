@@ -5,10 +5,12 @@ import subprocess
 import sys
 import tempfile
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from lase import capacitance, leakage, liberty, verify
 from lase.kits import corner_name, get_kit
+from lase.models import netlist_lines
 from lase.spice import run_decks
 from lase.store import read_table
 
@@ -65,6 +67,31 @@ def deck_groups(build: Path) -> list:
         (f"latch decks of dlxtp_1, one per stored value ({len(latch_decks)} decks)", latch_decks),
         (f"capacitance decks of every input, one per cell and pin ({len(pins)} decks)", pins),
     ]
+
+
+def whole_section(decks: list) -> list:
+    """The same decks with .lib of the kit's whole tt section in place of the model files they select."""
+    kit = get_kit("sky130_fd_sc_hd")
+    whole = f".lib {kit.path(kit.models)} {kit.model_section('tt')}"
+    changed = []
+    for deck in decks:
+        selected = netlist_lines(kit, "tt", Path(deck.copies["cell.spice"]))
+        if deck.text.count(selected) != 1:
+            sys.exit(f"bench: deck {deck.name} does not hold its model lines once")
+        changed.append(replace(deck, text=deck.text.replace(selected, whole)))
+    return changed
+
+
+def same_plots(decks: list, first: Path, second: Path) -> None:
+    """Fail unless the two caches hold bit-identical plots for every deck."""
+    ours = run_decks(decks, first, label="read back", workers=WORKERS)
+    theirs = run_decks(whole_section(decks), second, label="read back", workers=WORKERS)
+    for mine, other in zip(ours, theirs):
+        if not (mine.cached and other.cached):
+            sys.exit(f"bench: deck {mine.deck.name} was not read back from the cache")
+        for plot, whole in zip(mine.plots, other.plots, strict=True):
+            if plot.names != whole.names or not (plot.data == whole.data).all():
+                sys.exit(f"bench: deck {mine.deck.name} differs with the whole section")
 
 
 def every_cell_library(build: Path, folder: Path) -> list:
@@ -171,9 +198,16 @@ def main() -> int:
         rows.append(("lase lvs of the six seed cells", *timed([lase, "--build", str(build), "lvs"], ROOT)))
         for name, decks in deck_groups(build):
             rows.append((f"{name}, empty cache", *timed_decks(decks, build / "cache")))
+            # the same decks with the whole model section, in a cache of their own
+            whole = Path(scratch) / f"whole section {len(rows)}"
+            rows.append(("the same with the whole tt section, empty cache", *timed_decks(whole_section(decks), whole)))
+            same_plots(decks, build / "cache", whole)
         leak = [lase, "--build", str(build), "leak", "--temp", "25,110", "--reports", str(reports), *SEED]
         rows.append(("lase leak of the six cells, the decks above from the cache", *timed(leak, ROOT)))
         rows.append(("the same, every deck from the cache", *timed(leak, ROOT)))
+        scale = [lase, "--build", str(build), "scale", "--temp", "85", "--vdd", "1.65", "--reports", str(reports), *SEED]
+        name = "lase scale --temp 85 --vdd 1.65 of the six cells, both grids with their check points"
+        rows.append((f"{name}, empty cache", *timed(scale, ROOT)))
         verify = [lase, "--build", str(build), "verify"]
         libraries = every_cell_library(build, Path(scratch) / "every")
         every = [*verify, *map(str, libraries)]
@@ -214,7 +248,11 @@ def main() -> int:
         "more on their own, in a cache of their own, so that they start from an empty cache. The deck groups run two",
         "decks at once, as on the two cores of CI. The commands run as many at once as this machine has cores,",
         f"{os.cpu_count()}, so their CPU time includes the slowing of each run by the others and is larger than that of",
-        "the same runs two at a time.",
+        "the same runs two at a time. The leakage and capacitance decks are timed twice, once with the model files",
+        "that their netlists need and once with the whole tt section of the kit's model library, and every plot of the",
+        "two runs must be bit-identical. lase scale runs the coarse grid, 80 and 90 C by 1.60 and 1.70 V, and the",
+        "fine grid, 84 and 86 C by 1.64 and 1.66 V, for every cell that misses on the coarse one, each with five check",
+        "points. The architecture plans 60 s of CPU for the fits and the scale grid together.",
         "",
         "## Liberty",
         "",
