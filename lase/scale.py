@@ -21,7 +21,8 @@ TEMPERATURE_STEP = 10
 SUPPLY_STEP = 100
 FINE_TEMPERATURE_STEP = 1
 FINE_SUPPLY_STEP = 10
-CHECK_FRACTIONS = (0.2, 0.8)
+# Check points sit a quarter of the grid inside its edges, off every whole degree and every 10 mV, so that none can be the requested corner.
+CHECK_FRACTIONS = (0.25, 0.75)
 STATE_BOUND = 0.05
 CURRENT_FLOOR = 5e-12
 KELVIN = 273.15
@@ -39,15 +40,17 @@ class Grid:
         return list(product(self.temperatures, self.supplies))
 
     def checks(self, temperature: int, supply: int) -> list:
-        """The requested corner, then four points at a fifth and four fifths of each axis, none a grid point."""
+        """The requested corner, then four points at a quarter and three quarters of each axis, none a grid point."""
         low, high = self.temperatures[0], self.temperatures[-1]
         bottom, top = self.supplies[0], self.supplies[-1]
         points = [(float(temperature), float(supply))]
         for first, second in product(CHECK_FRACTIONS, CHECK_FRACTIONS):
             points.append((low + first * (high - low), bottom + second * (top - bottom)))
-        for point in points:
+        for index, point in enumerate(points):
             if point[0] in self.temperatures and point[1] in self.supplies:
                 raise LaseError(f"check point {point_label(*point)} is a point of the {self.name} grid")
+            if point in points[:index]:
+                raise LaseError(f"check point {point_label(*point)} is taken twice on the {self.name} grid")
         return points
 
     def describe(self) -> str:
@@ -344,6 +347,11 @@ def judge(points: pd.DataFrame, cell: str, grid: Grid, checks: list, corner_poin
         table, found = {}, {}
         for _, row in state_rows.iterrows():
             point = (float(row["temperature"]), float(row["supply_mv"]))
+            if not all(math.isfinite(coordinate) for coordinate in point):
+                raise LaseError(
+                    f"{where}: the row of point {row['point']} gives temperature {point[0]:g} C and "
+                    f"supply {point[1]:g} mV, not finite numbers"
+                )
             place = table if row["role"] == "grid" else found
             if point in place:
                 raise LaseError(f"{where}: point {point_label(*point)} is held twice")
