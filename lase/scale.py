@@ -84,7 +84,7 @@ def point_label(temperature: float, supply: float) -> str:
 
 def _interval(axis: list, value: float, name: str, where: str) -> int:
     if not (math.isfinite(value) and axis[0] <= value <= axis[-1]):
-        raise LaseError(f"{where}: {name} {value:g} is outside the grid, which spans {axis[0]:g} to {axis[-1]:g}")
+        raise LaseError(f"{where}: {name} {value:.10g} is outside the grid, which spans {axis[0]:g} to {axis[-1]:g}")
     return min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
 
 
@@ -158,6 +158,13 @@ class Check:
         return self.error / abs(self.direct)
 
     @property
+    def written_relative(self) -> float:
+        """The error as the second simulation takes it, against the interpolated value that is written."""
+        if self.interpolated == 0:
+            return 0.0 if self.error == 0 else math.inf
+        return self.error / abs(self.interpolated)
+
+    @property
     def bound(self) -> float:
         return max(STATE_BOUND * abs(self.direct), CURRENT_FLOOR * self.supply / 1000)
 
@@ -209,7 +216,7 @@ class Verdict:
 
     @property
     def worst_corner(self) -> Check:
-        return worst(self.corner_checks, key=lambda check: check.relative)
+        return worst(self.corner_checks, key=lambda check: check.written_relative)
 
     @property
     def passed(self) -> bool:
@@ -222,7 +229,7 @@ class Verdict:
         return (
             f"{self.cell} on the {self.grid.name} grid ({self.grid.describe()}): worst state {state.when} at "
             f"{state.point}, error {state.error:.3g} W against {state.bound:.3g} W ({state.relative:.2%}); "
-            f"at the corner worst {corner.when} {corner.relative:.2%} against 1%"
+            f"at the corner worst {corner.when} {corner.written_relative:.2%} of the written value against 1%"
         )
 
 
@@ -454,6 +461,7 @@ def run(args) -> int:
             [job.job.deck for job in jobs] + [job.deck for job in pins], build / "cache",
             label=f"scale decks on the {grid.name} grid",
         )
+        print(f"{grid.name} grid: {len(results)} decks, {sum(result.cached for result in results)} from the cache")
         for job, result in zip(pins, results[len(jobs):]):
             capacitance_rows += capacitance.measure(job, result)
         grid_rows = measured_rows(kit, process, jobs, results[: len(jobs)], corner, grid, checks)
@@ -534,7 +542,7 @@ def run(args) -> int:
         print(
             f"lase:liberty:{cell}/{corner}/present  left out: worst state {verdict.worst.when} misses by "
             f"{verdict.worst.relative:.2%} at {verdict.worst.point} on the {verdict.grid.name} grid, "
-            f"and the corner by {verdict.worst_corner.relative:.2%}",
+            f"and the corner by {verdict.worst_corner.written_relative:.2%} of the written value",
             file=sys.stderr,
         )
     return 0
@@ -557,7 +565,7 @@ def render_report(verdicts: dict, excluded: dict, left_out: dict, corner: str, n
         "",
         "## Cells",
         "",
-        "| cell | grid | worst state | at | error (W) | bound (W) | relative | corner, worst relative | verdict | library |",
+        "| cell | grid | worst state | at | error (W) | bound (W) | relative | corner, worst of written | verdict | library |",
         "| --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- | --- |",
     ]
     for cell, cell_verdicts in verdicts.items():
@@ -574,7 +582,7 @@ def render_report(verdicts: dict, excluded: dict, left_out: dict, corner: str, n
                 library = "written"
             lines.append(
                 f"| {cell} | {verdict.grid.name}, {verdict.grid.describe()} | {top.when} | {top.point} | "
-                f"{top.error:.3e} | {top.bound:.3e} | {top.relative:.2%} | {corner_top.relative:.2%} | "
+                f"{top.error:.3e} | {top.bound:.3e} | {top.relative:.2%} | {corner_top.written_relative:.2%} | "
                 f"{'within' if verdict.passed else 'misses'} | {library} |"
             )
     lines += ["", f"![Relative error at each check point]({image_link})", "", "## States", ""]
@@ -625,7 +633,7 @@ def _error_plot(verdicts: dict) -> bytes:
         axes.axhline(1.0, color="grey", linestyle=":", linewidth=1, label="1% at the corner")
         axes.set_yscale("log")
         axes.set_xticks(range(len(labels)), labels, rotation=30, fontsize="small")
-        axes.set_ylabel("relative error of the interpolated total (%)")
+        axes.set_ylabel("error over the direct total (%)")
         axes.set_title(f"{name} grid")
         if index == 0:
             axes.legend(fontsize="x-small", loc="lower left")
