@@ -6,13 +6,13 @@ Each lase state is matched to the shipped `leakage_power` group whose `when` hol
 
 | cell | states | median error | worst state | worst error | result |
 | --- | ---: | ---: | --- | ---: | --- |
-| sky130_fd_sc_hd__nor4_1 | 16 | 94.5% | `A&B&C&D` | +6976.0% | fail |
 | sky130_fd_sc_hd__a2111oi_2 | 32 | 174.0% | `A1&A2&B1&C1&D1` | +6173.8% | fail |
-| sky130_fd_sc_hd__mux2i_1 | 8 | 35.9% | `A0&A1&!S` | +132.6% | fail |
 | sky130_fd_sc_hd__clkinv_8 | 2 | 166.7% | `A` | +243.6% | fail |
-| sky130_fd_sc_hd__ebufn_2 | 4 | 22.8% | `!A&!TE_B` | +36.4% | pass |
 | sky130_fd_sc_hd__dlxtp_1 | 6 | 29.4% | `D&!GATE&!Q` | +43.0% | pass |
+| sky130_fd_sc_hd__ebufn_2 | 4 | 22.8% | `!A&!TE_B` | +36.4% | pass |
+| sky130_fd_sc_hd__mux2i_1 | 8 | 35.9% | `A0&A1&!S` | +132.6% | fail |
+| sky130_fd_sc_hd__nor4_1 | 16 | 94.5% | `A&B&C&D` | +6976.0% | fail |
 
-Cells that miss the bound are left out of every written library: sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__clkinv_8.
+Cells that miss the bound are left out of every written library: sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__nor4_1.
 
 ![Per-state error against the shipped library](kit_tt_025C.png)
