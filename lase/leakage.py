@@ -12,7 +12,6 @@ from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.models import element_model, model_lines, netlist_lines
 from lase.outputs import Outputs
-from lase.signals import held
 from lase.spice import Deck, run_decks
 from lase.store import Store
 from lase.views import read_cdl, read_lef_areas
@@ -578,14 +577,7 @@ def run(args) -> int:
         messages = add_libraries(kit, libraries, build, f"written by lase leak from {path}", outputs)
 
         # Once the first file is written the rest follow, and an interrupt takes effect after the last.
-        with held():
-            outputs.prepare()
-            try:
-                store.commit()
-            except BaseException:
-                outputs.discard()
-                raise
-            outputs.finish()
+        outputs.commit(store)
     for stream, line in messages:
         print(line, file=stream)
     return 0

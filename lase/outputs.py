@@ -2,6 +2,7 @@ import os
 from pathlib import Path
 
 from lase.errors import LaseError
+from lase.signals import held
 
 
 class Outputs:
@@ -9,8 +10,8 @@ class Outputs:
 
     prepare() writes each file to a temporary file beside its place, and removes them all again if one
     fails, so that nothing has changed. finish() then renames each into place and removes the files named
-    for removal. A command holds signals from prepare() to the end of finish() (lase.signals.held), so
-    that an interrupt cannot leave some files new and others old.
+    for removal. commit() does both around the commit of a results store and holds signals from prepare()
+    to the end of finish() (lase.signals.held), so that an interrupt cannot leave some files new and others old.
     """
 
     def __init__(self):
@@ -60,3 +61,14 @@ class Outputs:
         """Prepare and finish at once, for a command that writes nothing else."""
         self.prepare()
         self.finish()
+
+    def commit(self, store) -> None:
+        """Write the files and the store's staged files together, holding signals until the last is in place."""
+        with held():
+            self.prepare()
+            try:
+                store.commit()
+            except BaseException:
+                self.discard()
+                raise
+            self.finish()

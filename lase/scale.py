@@ -13,7 +13,6 @@ from lase import capacitance, leakage, liberty, lvs, verify
 from lase.errors import LaseError, UsageError
 from lase.kits import corner_name, get_kit
 from lase.outputs import Outputs
-from lase.signals import held
 from lase.spice import run_decks
 from lase.store import Store
 
@@ -528,14 +527,7 @@ def run(args) -> int:
         if capacitance_rows:
             store.stage("scale_capacitance.csv", capacitance_frame)
         store.stage("scale_checks.csv", check_frame(kit, corner, verdicts))
-        with held():
-            outputs.prepare()
-            try:
-                store.commit()
-            except BaseException:
-                outputs.discard()
-                raise
-            outputs.finish()
+        outputs.commit(store)
     for stream, line in messages:
         print(line, file=stream)
     for cell, verdict in left_out.items():
