@@ -257,7 +257,6 @@ def requested_corner(temperature_text: str, supply_text: str) -> tuple:
     return temperature, millivolts
 
 
-
 @dataclass
 class PointJob:
     job: object
