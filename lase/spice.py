@@ -211,7 +211,30 @@ def _read_cache(deck: Deck, folder: Path) -> list:
     return _check(deck, folder)
 
 
+def check_one_thread(deck: Deck) -> None:
+    """Refuse a deck whose control block does not start by setting ngspice to one thread.
+
+    ngspice 45 is built with OpenMP and sets two threads for its device loads unless the deck says
+    otherwise, whatever OMP_NUM_THREADS holds, and the idle thread spins. Eight such runs at once on
+    eight cores took four to nine times the CPU time of the same decks two at a time.
+    """
+    commands = None
+    for line in deck.text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if commands is None:
+            if words[0].lower() == ".control":
+                commands = []
+            continue
+        commands.append(" ".join(words).lower())
+        break
+    if commands != ["set num_threads=1"]:
+        raise LaseError(f"deck {deck.name} does not start its .control block with 'set num_threads=1'")
+
+
 def run_deck(deck: Deck, cache: Path) -> RunResult:
+    check_one_thread(deck)
     cache.mkdir(parents=True, exist_ok=True)
     key = deck.key(cache)
     # Two runs on one build folder may need the same deck, such as the gate current deck of cells with
@@ -273,6 +296,8 @@ def run_decks(decks: list, cache: Path, label: str = "ngspice", workers: int | N
     A failed deck or an interrupt cancels the decks not yet started, stops the running ngspice
     processes and is raised again.
     """
+    for deck in decks:
+        check_one_thread(deck)
     workers = workers or os.cpu_count() or 1
     results = [None] * len(decks)
     stopping = threading.Event()

@@ -43,7 +43,10 @@ from lase.spice import Deck, run_decks
 # A shell starts background jobs with SIGINT ignored, and Python then keeps ignoring it.
 signal.signal(signal.SIGINT, signal.default_int_handler)
 count, failing = int(sys.argv[2]), int(sys.argv[3])
-decks = [Deck(f"deck{n}", f"* deck {n}\\n{'* fail here' if n == failing else ''}\\n.end\\n") for n in range(count)]
+decks = [
+    Deck(f"deck{n}", f"* deck {n}\\n{'* fail here' if n == failing else ''}\\n.control\\nset num_threads=1\\n.endc\\n.end\\n")
+    for n in range(count)
+]
 try:
     run_decks(decks, Path(sys.argv[1]), label="fake", workers=2)
 except KeyboardInterrupt:

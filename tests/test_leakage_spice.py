@@ -30,7 +30,7 @@ def test_temperature_loop_matches_temp_card(kit, build, voltages):
     sources = "\n".join(f"alter v{pin} dc={1.8 * bit:g}" for pin, bit in zip("ABCD", (1, 0, 0, 0)))
     single = (
         text[:control]
-        + ".temp 110\n.control\nset filetype=binary\n"
+        + ".temp 110\n.control\nset num_threads=1\nset filetype=binary\n"
         + sources
         + "\nop\nwrite leakage.raw\n.endc\n.end\n"
     )

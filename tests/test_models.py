@@ -219,7 +219,7 @@ def test_changed_nested_file_changes_the_deck_key(tmp_path, name, changed):
 def test_small_library_gives_the_operating_point_of_the_whole_section(tmp_path):
     body = (
         ".include cell.spice\nvdd vdd 0 1.8\nvin in 0 0.9\nx1 in out vdd 0 demo_cell\n"
-        ".control\nset filetype=binary\nop\nwrite out.raw\n.endc\n.end\n"
+        ".control\nset num_threads=1\nset filetype=binary\nop\nwrite out.raw\n.endc\n.end\n"
     )
     vectors = ("i(vdd)", "v(out)", "v(x1.mid)")
     selected = "* selected\n" + chosen_text(LIBRARY, "tt", models.netlist_models([CASES / "cell.spice"])) + "\n" + body
@@ -261,7 +261,7 @@ def seed_deck(name: str, model_text: str, cells: list, latches: dict, voltages: 
     text = "\n".join(
         [f"* {name}", model_text, *(f".include {copy}" for copy in copies),
          f".option gmin={leakage.GMIN:g} abstol={leakage.ABSTOL:g}", *lines,
-         ".control", "set filetype=binary", "op", "write seed.raw", ".endc", ".end", ""]
+         ".control", "set num_threads=1", "set filetype=binary", "op", "write seed.raw", ".endc", ".end", ""]
     )
     return Deck(name, text, copies, raw="seed.raw", vectors=tuple(vectors))
 

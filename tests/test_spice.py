@@ -1,11 +1,13 @@
 import hashlib
 import json
 import struct
+from pathlib import Path
 
 import pytest
 
+from lase import decks
 from lase.errors import LaseError
-from lase.spice import Deck, read_raw, run_deck, run_decks
+from lase.spice import Deck, check_one_thread, read_raw, run_deck, run_decks
 
 
 def raw_plot(names, rows, plotname="Operating Point"):
@@ -58,6 +60,7 @@ v1 top 0 2
 r1 top mid 1k
 r2 mid 0 3k
 .control
+set num_threads=1
 set filetype=binary
 op
 write out.raw
@@ -309,3 +312,26 @@ def test_one_deck_run_twice_at_once_is_simulated_once(tmp_path):
     assert first.key == second.key
     assert sorted([first.cached, second.cached]) == [False, True]
     assert first.plots[0]["v(mid)"][0] == second.plots[0]["v(mid)"][0] == pytest.approx(1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "control",
+    [
+        ".control\nset filetype=binary\nop\nwrite out.raw\n.endc\n",
+        ".control\nset filetype=binary\nset num_threads=1\nop\nwrite out.raw\n.endc\n",
+        ".control\nset num_threads=2\nop\nwrite out.raw\n.endc\n",
+        ".op\n",
+    ],
+    ids=["no thread line", "thread line after another command", "two threads", "no control block"],
+)
+def test_deck_that_leaves_ngspice_two_threads_is_refused_before_any_runs(tmp_path, control):
+    good = Deck("divider", DIVIDER, raw="out.raw")
+    bad = Deck("unthreaded", DIVIDER[: DIVIDER.index(".control")] + control + ".end\n", raw="out.raw")
+    with pytest.raises(LaseError, match="deck unthreaded does not start its .control block with 'set num_threads=1'"):
+        run_decks([good, bad], tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+def test_every_deck_template_sets_one_thread():
+    for template in sorted(Path(decks.__file__).parent.glob("*.sp")):
+        check_one_thread(Deck(template.name, template.read_text()))

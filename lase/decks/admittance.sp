@@ -6,6 +6,7 @@
 {instances}
 
 .control
+set num_threads=1
 set filetype=binary
 save {vector}
 ac lin 1 {frequency} {frequency}

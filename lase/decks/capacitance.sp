@@ -5,6 +5,7 @@
 {instances}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 save {vector}

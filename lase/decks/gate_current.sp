@@ -6,6 +6,7 @@
 {devices}
 
 .control
+set num_threads=1
 set filetype=binary
 op
 {lets}

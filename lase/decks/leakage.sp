@@ -6,6 +6,7 @@
 {instances}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 {sweep}

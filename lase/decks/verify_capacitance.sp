@@ -9,6 +9,7 @@
 {instance}
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 save {vectors}

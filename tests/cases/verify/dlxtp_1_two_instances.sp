@@ -17,6 +17,7 @@ v0GATE 0GATE 0 0
 x0 0D 0GATE 0 0 0VPB 0VPWR 0Q sky130_fd_sc_hd__dlxtp_1
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 {sweep}
