@@ -453,8 +453,8 @@ def test_deck_loads_models_once_and_sets_every_state_after_reset(kit, build, wri
     assert ".temp" not in text.lower()
     assert deck.plots == 4 and len(keys) == 4
     lines = control_lines(text)
-    assert lines[:2] == ["set filetype=binary", "set appendwrite"]
-    steps = lines[2:]
+    assert lines[:3] == ["set num_threads=1", "set filetype=binary", "set appendwrite"]
+    steps = lines[3:]
     sources = ["VGND", "VNB", "VPB", "VPWR", "A", "TE_B"]
     assert len(steps) == 4 * (2 + len(sources) + 2)
     size = len(steps) // 4
@@ -488,7 +488,7 @@ def test_temperature_lost_to_reset_fails(kit, build, written):
 def capacitance_runs(text: str) -> list:
     """The lines of each transient of a capacitance deck's control block."""
     runs, lines = [], []
-    for line in control_lines(text)[3:]:
+    for line in control_lines(text)[4:]:
         lines.append(line)
         if line.startswith("write "):
             runs.append(lines)
@@ -506,7 +506,9 @@ def test_capacitance_deck_runs_every_side_state_of_every_pin_in_one_deck(kit, bu
     assert ".temp 110" in text.splitlines()
     assert not re.search(r"abstol|gmin|reset", text, re.I)
     assert "rZ source_Z Z 1e+30" in text.splitlines()
-    assert control_lines(text)[:3] == ["set filetype=binary", "set appendwrite", "save i(vA) i(vTE_B) i(vZ) v(thermometer)"]
+    assert control_lines(text)[:4] == [
+        "set num_threads=1", "set filetype=binary", "set appendwrite", "save i(vA) i(vTE_B) i(vZ) v(thermometer)"
+    ]
     assert [(entry["pin"], entry["side"]) for entry in manifest] == [
         ("A", "!TE_B"), ("A", "TE_B"), ("TE_B", "!A"), ("TE_B", "A"), ("Z", "!A&TE_B"), ("Z", "A&TE_B"),
     ]
