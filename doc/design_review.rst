@@ -2,7 +2,7 @@
 Design review table
 ===================
 
-This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, the cases of the probe of the landed build, and the cases of the third review. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
+This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, the findings of the review of the revised plan, the cases of the probe of the landed build, and the cases of the third review. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
 
 Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
 
@@ -80,19 +80,19 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - medium
      - ebufn_2 trained at 25 and 110 C and 1.60 to 1.95 V was 63% off at 85 C and 1.65 V, which passes only by the 5 pA floor. Five training temperatures still missed by 19%.
      - Piecewise exponential interpolation on a grid of 10 C by 0.1 V around the corner, which missed by at most 2.2% on ebufn_2 and nor4_1. A corner outside the grid is refused, and relative errors are printed beside the gate.
-     - Not built yet (``plan:scale``). See C1.
+     - ``lase scale`` (built). ``tests/test_scale.py::test_one_value_by_hand_from_its_four_neighbours``, ``tests/test_scale.py::test_interpolation_between_the_four_neighbours``, ``tests/test_scale.py::test_the_upper_edges_of_the_last_intervals``, ``tests/test_scale.py::test_a_point_outside_the_grid_is_refused``, ``tests/test_scale.py::test_a_grid_point_is_returned_exactly``. In the sample run every state of the six seed cells met 5% or 5 pA at every check point of the 10 C by 0.1 V grid, with relative errors up to 3.78% (nor4_1 at the corner), and the fine grid brought every cell within 0.165%. See C1.
    * - R11
      - The second simulation pays one model load per state.
      - high
      - 68 states at three corners make 204 starts of 7 s, 24 minutes of CPU, repeated in signoff's fault copies.
      - One deck per cell and corner, with states set from the written ``when`` strings and ``reset`` before each ``op``. Decks name their files relative to the run folder, so copies hit the cache.
-     - ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``, ``tests/test_verify.py::test_temperature_lost_to_reset_fails``, ``tests/test_verify.py::test_clean_library_passes``, ``tests/test_verify.py::test_exchanged_when_strings_are_caught``, ``tests/test_verify.py::test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not``, ``tests/test_verify.py::test_exchanged_when_strings_give_the_same_deck``, and the fault ``swapped_when``, caught in the signoff run. In the benchmark run ``lase verify`` of all six cells at two corners, 14 state decks and 14 capacitance decks, took 432.6 s of CPU with eight decks at once, and the 14 capacitance decks alone took 128.3 s two at a time. The 150 s planned covered the state decks alone, before the second simulation of pin capacitance was added (T5).
+     - ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``, ``tests/test_verify.py::test_temperature_lost_to_reset_fails``, ``tests/test_verify.py::test_clean_library_passes``, ``tests/test_verify.py::test_exchanged_when_strings_are_caught``, ``tests/test_verify.py::test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not``, ``tests/test_verify.py::test_exchanged_when_strings_give_the_same_deck``, and the fault ``swapped_when``, caught in the signoff run. In the benchmark run ``lase verify`` of all six cells at two corners, 14 state decks and 14 capacitance decks, took 75.5 s of CPU with eight decks at once, and the 14 capacitance decks alone took 42.0 s two at a time, within the 150 s planned for the state decks alone, before the second simulation of pin capacitance was added (T5).
    * - R12
      - signoff was budgeted at one minute.
      - high
      - Its model loads alone take about 240 s of CPU for six cells at three corners, and each fault reruns part of it in a copy.
      - A budget of 900 s of CPU with the fault copies. Fault builds never simulate, and the unit fault is narrowed to one cell's leakage items.
-     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store``, that of ``nor4_1_nmos_length`` edits the netlist, and ``store_lock_on_replaced_file`` has no build and runs one unit test, so none simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The benchmark run (``make bench``, the benchmark report) timed the whole signoff run with its four fault copies at 48.6 s of wall time and 197.9 s of CPU, for two written cells.
+     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store``, that of ``nor4_1_nmos_length`` edits the netlist, and ``store_lock_on_replaced_file`` has no build and runs one unit test, so none simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The benchmark run (``make bench``, the benchmark report) timed the whole signoff run with its four fault copies at 36.5 s of wall time and 93.4 s of CPU, for two written cells at three corners.
    * - R13
      - The flattened estimate run has no size bound.
      - medium
@@ -104,7 +104,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - medium
      - 276 transients take 0.6 s each. A transient with abstol 1e-18 A fails at its first point.
      - One deck per cell and pin that saves only the source current, with the default abstol and gmin in transients and a budget row of its own.
-     - ``tests/test_capacitance.py::test_decks_set_neither_abstol_nor_gmin``, ``tests/test_capacitance.py::test_transient_with_leakage_abstol_fails_at_its_first_point``, ``tests/test_capacitance.py::test_deck_raw_holds_only_time_and_the_ramp_current``, ``tests/test_capacitance.py::test_ideal_capacitors_within_one_percent``. In the benchmark run the 19 capacitance decks of the six cells' inputs took 271.3 s of CPU, two at once, against the 210 s planned. Each deck still loads the whole tt section, because the selection of a netlist's model files is not built yet (``plan:model-selection``).
+     - ``tests/test_capacitance.py::test_decks_set_neither_abstol_nor_gmin``, ``tests/test_capacitance.py::test_transient_with_leakage_abstol_fails_at_its_first_point``, ``tests/test_capacitance.py::test_deck_raw_holds_only_time_and_the_ramp_current``, ``tests/test_capacitance.py::test_ideal_capacitors_within_one_percent``. In the benchmark run the 19 capacitance decks of the six cells' inputs took 44.5 s of CPU, two at once, against the 210 s planned, with the model files that each netlist needs (P12 below) and one thread a run (F6), and 185.8 s with the whole tt section in the same run.
    * - R15
      - The whole CI was budgeted at 15 minutes.
      - medium
@@ -152,7 +152,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - measurement
      - A parse took 9.4 s and the trees were identical after a round trip. OpenSTA read the same file in 0.7 s.
      - liberty-parser is the parser, and its speed is a performance goal. lase parses only the shipped header and one shipped cell at a time.
-     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, and the round trip of the whole shipped library in ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing``, whose trees were identical. In the benchmark run the parse took 12.2 s with a peak of 212 MB, and OpenSTA read the same file in 0.9 s, 14.1 times faster. See F4.
+     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, and the round trip of the whole shipped library in ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing``, whose trees were identical. In the benchmark run the parse took 7.7 s with a peak of 219 MB, and OpenSTA read the same file in 0.5 s, 16.6 times faster. See F4.
    * - P8
      - The nor4_1 fault as first specified names a stacked NMOS.
      - measurement
@@ -198,6 +198,11 @@ Findings made while building
      - Two extractions of nor4_1 gave the same devices but a different order of ``C`` lines, so every deck that includes the netlist got a new cache key and each ``make sample`` simulated again.
      - ``lase extract`` puts each capacitor's two nodes in name order, sorts the lines and numbers them afresh. Two extractions of nor4_1, a2111oi_2 and dlxtp_1 then gave identical files.
      - ``tests/test_extract.py::test_capacitor_order_does_not_depend_on_magic``, ``tests/test_extract.py::test_two_capacitors_on_one_pair_fail``. A second ``make sample`` took all six decks from the cache.
+   * - F6
+     - ngspice runs two threads, whatever ``OMP_NUM_THREADS`` says.
+     - ngspice 45 is built with OpenMP and sets two threads for its device loads unless the deck sets ``num_threads``. The second thread of a capacitance deck of ``lase scale`` ran at a whole core from about 0.3 s after the start. Forty decks of the scale run, run again outside lase without the setting, took 12.0 s of wall time and 31.4 s of user time two at a time, and 32.7 to 36.6 s and 247 to 287 s eight at a time. ``lase scale`` of the six seed cells in a scratch build took 78 s of wall time and 518 s of CPU with eight decks at once, against 41 s and 83 s with two.
+     - Every deck template starts its ``.control`` block with ``set num_threads=1``, and the runner refuses a deck that does not before any deck runs. Each run then has one thread, as the lase architecture requires.
+     - ``tests/test_spice.py::test_deck_that_leaves_ngspice_two_threads_is_refused_before_any_runs``, ``tests/test_spice.py::test_every_deck_template_sets_one_thread``. The raw values of the forty decks were bit-identical with one thread and with two, and a ``make sample`` with the setting wrote a results store equal in every number to the one before, and byte-identical libraries. With the setting, the same forty decks took 3.5 s of wall time and 22 s of user time eight at a time, and ``make sample`` took 44 s of wall time and 144 s of user time, against 147 s and 955 s before.
 
 Cases from the second review of the plan
 ========================================
@@ -213,7 +218,7 @@ Cases from the second review of the plan
    * - C1
      - A derived corner may pass ``lase scale``'s gate of 5% or 5 pA at unseen points, while the second simulation fails any written state that is more than 1% or 1e-18 A from a fresh run. A derived corner could therefore pass one check and fail the other.
      - Every state at the requested corner must meet 1% before it is written. Where a state misses, the grid is refined around it. A cell that still misses is left out of that corner, and the cell and corner are listed.
-     - Not built yet (``plan:scale``). The rule belongs to that item. The case holds. In the voltage-step run, ``lase leak --temp 25,85`` of ebufn_2 and nor4_1 at 1.60, 1.65 and 1.70 V in a scratch build, ln(leakage) interpolated linearly between 1.60 and 1.70 V missed the direct 1.65 V value at 85 C by up to +1.31% on nor4_1 (seven of its 16 states over 1%) and +0.63% on ebufn_2, before any error in temperature. The miss is high, not low as the case estimated.
+     - Built in ``lase scale``. ``tests/test_scale.py::test_case_1_misses_on_the_coarse_grid_and_passes_on_the_fine_grid``, ``tests/test_scale.py::test_the_corner_rule_just_past_one_percent_fails_and_just_under_passes``, ``tests/test_scale.py::test_the_derived_library_holds_the_interpolated_values_of_the_cells_that_pass_the_kit``. In the sample run every one of the six seed cells passed the 5% or 5 pA gate on the coarse grid, 80 and 90 C by 1.60 and 1.70 V, and missed the corner's 1%: nor4_1 by up to 3.64% of the written value (8 of 16 states over 1%), a2111oi_2 3.42% (16 of 32), mux2i_1 2.55% (3 of 8), clkinv_8 2.31% (1 of 2), dlxtp_1 1.67% (5 of 6) and ebufn_2 1.66% (3 of 4). On the fine grid, 84 and 86 C by 1.64 and 1.66 V, the worst was 0.165%, and every cell passed. ``lase verify`` then found the derived library's states within 0.068% of a fresh run. The case held as stated. In the earlier voltage-step run, ``lase leak --temp 25,85`` of ebufn_2 and nor4_1 at 1.60, 1.65 and 1.70 V in a scratch build, ln(leakage) interpolated linearly between 1.60 and 1.70 V missed the direct 1.65 V value at 85 C by up to +1.31% on nor4_1 (seven of its 16 states over 1%) and +0.63% on ebufn_2, before any error in temperature. The miss is high, not low as the case estimated. With temperature interpolated too, the coarse grid's misses are larger.
    * - C2
      - The channel current could be taken from either rail, and the two rails disagree, because the well current returns through one of them.
      - A stack's channel current is the current of the rail at its source end, VPWR for a PMOS stack and VGND for an NMOS stack. The results store keeps every terminal's current, so that ``lase predict`` can take the right one.
@@ -247,6 +252,48 @@ The figures of C2 come from the sample run, nor4_1's state ``A&B&!C&!D`` at ``tt
      - n-well current returning through the on NMOS, with the channel current
 
 The stack is nor4_1's four ``pfet_01v8_hvt`` in series with VPWR at its source end, so the channel current is the 0.429 fA of VPWR. VGND's current is about 125 times larger, because nearly all of it is n-well current.
+
+Findings of the review of the revised plan
+==========================================
+
+The review of the revised plan, in the design review of the lase plan, found F1 to F5 and H1, and the planning measurement P12 chose the trimmed model load that F3 is about.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Finding
+     - Rule
+     - Status
+   * - F1
+     - A lock on a store file is lost when the file is replaced.
+     - One lock file that is never replaced, held over every store file of a run.
+     - Built. ``tests/test_store.py::test_every_locked_write_of_two_processes_is_kept``, ``tests/test_store.py::test_a_lock_on_the_replaced_store_file_loses_rows``, ``tests/test_store.py::test_the_lock_file_is_never_replaced``, and the fault ``store_lock_on_replaced_file``.
+   * - F2
+     - Yosys crashes on a mapping set without a buffer.
+     - buf_1 is characterised and is in the mapping set, and mapping fails with a clear reason when a library has no buffer.
+     - Not built yet, with ``lase estimate`` (``plan:estimate``).
+   * - F3
+     - The trimmed model load cannot simulate the latch, because dlxtp_1's ``special_nfet_01v8`` is defined two includes deep.
+     - The selection of model files follows includes recursively from each including file, keeps the section's ``.param`` lines, and hashes every nested file into the cache key.
+     - Built in ``lase/models.py`` and used by every deck. ``tests/test_models.py::test_seed_cells_draw_the_currents_of_the_whole_section`` runs one state of each of the six seed cells, dlxtp_1 holding 1, both ways, and all 42 currents and voltages were bit-identical. ``tests/test_models.py::test_latch_keeps_the_special_nfet_files_and_no_discrete_model_file``, ``tests/test_models.py::test_nested_subckt_keeps_its_sibling_parameters_and_the_files_they_use``, ``tests/test_models.py::test_changed_nested_file_changes_the_deck_key``, ``tests/test_models.py::test_netlist_naming_an_unknown_subckt_fails_with_its_name``. With the six files of P12 in place of the selection, dlxtp_1's deck stopped on "unknown subckt", as the finding says.
+   * - F4
+     - Refinement to 5 C by 0.05 V puts the requested corner on the grid, and floating-point grid steps can place a corner in the wrong cell.
+     - The fine grid is centred on the corner, and grid coordinates are whole degrees and millivolts.
+     - Built in ``lase scale``. ``tests/test_scale.py::test_after_refinement_the_corner_is_not_a_grid_point``, ``tests/test_scale.py::test_the_corner_comes_in_whole_millivolts``, ``tests/test_scale.py::test_a_corner_on_a_grid_line_is_centred``, ``tests/test_scale.py::test_check_points_are_distinct_and_never_grid_points``.
+   * - F5
+     - The leakage run needs an LVS record that does not exist yet, and ``lase scale`` and ``lase estimate`` read netlists without the check.
+     - ``make sample`` runs ``lase lvs`` between extraction and leakage, and every command that simulates an extracted netlist checks the record.
+     - Built for ``lase leak``, ``lase verify`` and ``lase scale``. ``tests/test_leak_repairs.py::test_a_netlist_changed_after_lvs_is_not_simulated``, ``tests/test_scale.py::test_a_netlist_changed_after_lvs_is_not_scaled``, ``tests/test_scale.py::test_a_netlist_that_fails_lvs_is_not_scaled``, ``tests/test_scale.py::test_a_netlist_without_an_lvs_result_is_not_scaled``. ``lase estimate`` is not built yet (``plan:estimate``).
+   * - H1
+     - ``reset`` drops ``alter`` and ``option temp``.
+     - A deck that resets sets the temperature and every source after the ``reset`` and before the ``op``.
+     - Built in the second simulation. ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``, ``tests/test_verify.py::test_temperature_lost_to_reset_fails``.
+   * - P12
+     - The whole tt section costs most of each deck's time.
+     - Each deck includes only the files of the section that define the models its netlist uses, and what those use.
+     - Built. For the five combinational seed cells the selection is ``parameters_fet_tt``, ``parameters_res_nom``, ``models_global`` and ``models_fet``, four of the six files that P12 named, since the extracted netlists hold no diode and no capacitor model. dlxtp_1 adds the ``special_nfet_01v8`` model file and its mismatch corner file. In the benchmark run the five combinational leakage decks took 5.9 s of CPU against 48.5 s with the whole section, the two latch decks 0.7 s against 20.8 s, and the 19 capacitance decks 44.5 s against 185.8 s, and every plot was bit-identical both ways.
 
 Cases from the probe of the landed build
 ========================================

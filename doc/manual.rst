@@ -78,7 +78,7 @@ A kit is described once, by a record in ``lase/kits.py``. No other code names a 
    * - field
      - value
    * - models
-     - ``libs.tech/combined/sky130.lib.spice``, section ``tt``
+     - ``libs.tech/combined/sky130.lib.spice``, section ``tt``, of which each deck loads only the files that its netlist needs (see Model files)
    * - supplies
      - VPWR (primary power), VGND (primary ground), VPB (n-well), VNB (p-well)
    * - layout, Magic start-up file
@@ -250,7 +250,7 @@ Each derived fragment takes the shipped tt header with the corner's own voltage,
 
 The command writes ``build/results/scale.csv`` (every grid and check row, with ``grid``, ``role`` and ``point``), ``scale_capacitance.csv`` (the capacitance edges at the coarse grid points) and ``scale_checks.csv`` (every state at every check point with its interpolated and direct totals, error, bound and verdicts), and the report ``reports/scale_CORNER.md`` with the plot ``reports/scale_CORNER.png`` of the relative error at each check point. A new run of a cell at a derived corner replaces that cell's rows for the corner. A run is all or nothing in the same way as ``lase leak``.
 
-SCALE_FIGURES
+In the sample run every state of the six seed cells met the 5% or 5 pA gate at every check point of the coarse grid, with relative errors up to 2.86% at the four points off the corner and 3.78% at the corner. Every cell missed the corner's 1% there, from 1.66% of the written value for ebufn_2 to 3.64% for nor4_1, and every cell passed on the fine grid, whose worst state was 0.165% from its direct run. The derived library holds ebufn_2 and dlxtp_1, the two cells that pass the kit comparison, and ``lase verify`` found its 10 states within 0.068% and its 5 pin capacitances within 0.022% of a fresh run at 85 C and 1.65 V. The coarse grid took 49 decks, with the capacitance decks, and the fine grid 35, of which the 7 decks of the corner, which both grids run, came from the cache.
 
 lase merge
 ----------
@@ -340,7 +340,7 @@ A file that does not parse fails with its name and a line. Before the parser's o
    * - defines
      - 10
 
-These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. In the benchmark run liberty-parser took 12.2 s to parse the file and 0.6 s to write it, and OpenSTA read it in 0.9 s.
+These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. In the benchmark run liberty-parser took 7.7 s to parse the file and 0.4 s to write it, and OpenSTA read it in 0.5 s.
 
 lase verify
 -----------
@@ -420,7 +420,7 @@ A state of a latch is an assignment of its inputs and of its stored value. dlxtp
 The leakage deck
 ----------------
 
-Each cell at one supply gets one deck, which loads the models once, includes the netlist as ``cell.spice`` and holds one instance of the cell. Every supply and input is driven by a DC source. Supplies take their voltage from the shipped header's voltage map, with every entry at the nominal voltage replaced by ``--vdd``, so VPWR and VPB are at VDD and VGND and VNB are at 0 V. Each output is connected to a source at 0 V through a resistor of 1e30 ohm, which leaves it open.
+Each cell at one supply gets one deck, which loads the model files of its netlist once (see Model files), includes the netlist as ``cell.spice`` and holds one instance of the cell. Every supply and input is driven by a DC source. Supplies take their voltage from the shipped header's voltage map, with every entry at the nominal voltage replaced by ``--vdd``, so VPWR and VPB are at VDD and VGND and VNB are at 0 V. Each output is connected to a source at 0 V through a resistor of 1e30 ohm, which leaves it open.
 
 Inside the ``.control`` block the deck loops over the temperatures, sets ``option temp``, and then runs every state twice, at the working gmin and at the check gmin. For each state it alters every input source, runs ``op`` and writes the operating point to the raw file. At the working gmin it then holds each output at 0 V and at VDD by altering the resistor to 1 ohm and the source to the rail, runs ``op`` for each, and releases the output again. The held conditions are therefore simulated at the working gmin only.
 
@@ -448,12 +448,23 @@ Inside the ``.control`` block the deck loops over the temperatures, sets ``optio
      - ``alter`` on the resistor
    * - threads
      - one per ngspice run
-     - ``OMP_NUM_THREADS=1`` from the runner
+     - ``set num_threads=1`` first in the control block, and ``OMP_NUM_THREADS=1`` from the runner
    * - raw file
      - binary, one plot per ``op``
      - ``set filetype=binary``, ``set appendwrite``
 
 ngspice adds gmin across every junction. The default of 1e-12 S adds about 1.8 pA per reverse-biased junction at 1.8 V, and even 1e-15 S moves some nor4_1 states at 25 C by up to 18.5%, according to the design review of the lase plan.
+
+Model files
+-----------
+
+A deck does not load the whole section of the kit's model library. The section ``tt`` of ``sky130.lib.spice`` also includes the legacy discrete RF, SONOS, varactor and vpp models, and loading them was most of each deck's time. ``lase/models.py`` reads the section from the kit's own library file, follows every ``.include``, ``.inc`` and ``.lib FILE SECTION`` line from the folder of the file that holds it, and records for each file the subckts, models and parameters that it defines and the names that it uses. A binned model ``NAME.N`` counts as ``NAME``. Starting from the models and subckts that the netlist's element lines name, less the subckts that the netlist defines, it keeps every file that defines a needed name, every file when several do, and adds the names that a kept file uses, until nothing changes. The names in a subckt's body count only when that subckt is needed, because ngspice reads a subckt's lines only for an instance of it. The choice is made by the model names found, never by a list of file names in the code.
+
+The deck then holds the section's own lines, for sky130 its five ``.param`` lines, verbatim and in order, and one ``.include`` with an absolute path per kept file, in the order in which the section reaches them. A file that only includes others is not written itself. A kept file that has lines of its own and also includes others is written whole, with its includes. An ``.option`` line of a file left out is written too, because an option applies to the whole run. For the five combinational seed cells the selection is ``parameters_fet_tt.spice``, ``parameters_res_nom.spice``, ``models_global.spice`` and ``models_fet.spice`` of ``continuous/``. dlxtp_1 adds ``sky130_fd_pr__special_nfet_01v8__tt.pm3.spice`` and its mismatch corner file, which ``corners/tt.spice`` includes, for its three 0.36 um NMOS.
+
+A netlist that names a model or subckt that no file of the section defines fails in one line that names the model, the netlist and the section. So do a section that the library lacks, an include that does not exist, a continuation line with nothing before it, a subckt without ``.ends`` and an include cycle. Each file is parsed once per process, and again when its size or modification time changes. The cache key of a deck covers every file that it includes, followed through nested includes (see Cache and runner).
+
+The selection gives the same currents as the whole section. ``tests/test_models.py::test_seed_cells_draw_the_currents_of_the_whole_section`` runs one state of each seed cell, dlxtp_1 holding 1, in one deck both ways, and every current and voltage was bit-identical. The benchmark compares every plot of the seed cells' leakage and capacitance decks both ways. In the benchmark run the five combinational leakage decks took 5.9 s of CPU against 48.5 s with the whole section, the two latch decks 0.7 s against 20.8 s, and the 19 capacitance decks 44.5 s against 185.8 s, and every plot was bit-identical both ways.
 
 The numerical floor
 -------------------
@@ -840,7 +851,7 @@ Cache and runner
 
 The runner in ``lase/spice.py`` starts ``ngspice -b deck.sp`` for each deck in a run folder of its own, ``build/cache/KEY/``. KEY is the SHA-256 of the deck text, the content of every file copied beside the deck, the content of every file that the deck includes, followed through nested includes, and the ngspice version line. A changed netlist or model file therefore changes the key. A deck names its netlist relative to its run folder, so a copy of the project in another place hits the same cache.
 
-Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Decks run in parallel, one ngspice process each, at most as many at once as the machine has cores. A run folder is used under the lock file ``build/cache/KEY.lock``, which is never replaced, so two commands that need the same deck at once, such as two ``lase leak`` runs whose cells use the same device models, simulate it once and share it.
+Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Every deck starts its ``.control`` block with ``set num_threads=1``, and the runner refuses a deck that does not, naming it, before any deck of the command runs. ngspice 45 is built with OpenMP and sets two threads for its device loads unless the deck sets ``num_threads``, whatever ``OMP_NUM_THREADS`` holds, and the second thread spins while it waits. Forty decks of ``lase scale``, run eight at a time on the eight cores of the build machine, took 33 to 37 s of wall time and 247 to 287 s of user time with two threads each, and 3.5 s and 22 s with one. Decks run in parallel, one ngspice process each, at most as many at once as the machine has cores. A run folder is used under the lock file ``build/cache/KEY.lock``, which is never replaced, so two commands that need the same deck at once, such as two ``lase leak`` runs whose cells use the same device models, simulate it once and share it.
 
 A finished run writes ``done.json`` with the deck's name, the raw file's name, the plot count and the SHA-256 of the raw file. A run folder is read again without simulating only when its ``done.json`` parses, holds that hash, the raw file matches it, and the raw file passes the checks of a fresh run. Otherwise the runner prints one line naming the folder and the reason, such as "does not match the hash in done.json", removes the folder and runs the deck again, once. A corrupt entry is therefore rerun, never failed again and again, and a fresh run that fails still fails the command.
 
@@ -884,21 +895,21 @@ The last line that signoff prints is the verdict. Only ``SIGNOFF PASS`` is signe
      - the three locked limits files are unchanged, and ``signoff/lase.limits.toml`` is included
    * - logic
      - pass
-     - ebufn_2's Z and dlxtp_1's Q at both corners
+     - ebufn_2's Z and dlxtp_1's Q at the three corners
    * - liberty
      - open
-     - the four cells left out by the kit comparison and the corner ``tt_085C_1v65`` with no library, all on the pending list
+     - the four cells left out by the kit comparison, at each of the three corners, all on the pending list
    * - arcs
      - pass
-     - 21 items, the leakage and input capacitance of ebufn_2 and dlxtp_1 at both corners
+     - 32 items, the leakage and input capacitance of ebufn_2 and dlxtp_1 at the three corners
    * - rebuilt
      - pass
-     - the two libraries under ``lib/`` equal those just built in ``build/lib/``
+     - the three libraries under ``lib/`` equal those just built in ``build/lib/``
    * - faults
      - pass
      - 4 of 4 caught
 
-The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. For ebufn_2's A at the same corner it printed "capacitance is 2.004 fF; charge over swing in ngspice is 2.003 to 2.005 fF". signoff compares leakage and capacitance only within a factor of 1.35. The finer check of leakage is ``lase verify``. signoff does not measure ebufn_2's Z. Its written capacitance is checked by ``lase verify``, whose second simulation covers every written pin.
+The verdict was ``SIGNOFF OPEN``. For ebufn_2's state ``A&!TE_B`` at ``tt_025C_1v80`` signoff printed "Liberty gives 3.046 pW; all sources in ngspice give 16.01 pW at the configured gmin and 3.059 pW at 1e-15". Its run at 1e-15 S is 0.4% above the written value, and its run at the configured gmin shows the gmin contamination that the deck settings avoid. For ebufn_2's A at the same corner it printed "capacitance is 2.004 fF; charge over swing in ngspice is 2.003 to 2.005 fF". At the derived corner ``tt_085C_1v65`` it printed "Liberty gives 12.06 pW; all sources in ngspice give 22.95 pW at the configured gmin and 12.07 pW at 1e-15" for ``!A&!TE_B``, whose written value is interpolated, and "capacitance is 2.012 fF; charge over swing in ngspice is 2.011 to 2.012 fF" for A. signoff compares leakage and capacitance only within a factor of 1.35. The finer check of leakage is ``lase verify``. signoff does not measure ebufn_2's Z. Its written capacitance is checked by ``lase verify``, whose second simulation covers every written pin.
 
 A fault's build never simulates. It edits a source or a built file, and rewrites Liberty from the results store where Liberty is involved.
 
@@ -928,6 +939,54 @@ A fault's build never simulates. It edits a source or a built file, and rewrites
      - ``tests/test_store.py::test_every_locked_write_of_two_processes_is_kept``, which then prints "rows kept" with fewer rows than were written. It was caught in the signoff run.
 
 nor4_1's four NMOS are in parallel and its PMOS form the stack, so the length fault sits on one of the parallel NMOS. It is caught although nor4_1 is in no library, because ``lase lvs`` reads every extracted netlist. The swapped pair is caught because ``lase verify`` sets each state from the written ``when`` string, not from the writer's table. Its deck runs the states in bit order, so the copy's decks are those of the clean build and come from the cache.
+
+Budgets
+=======
+
+The lase architecture plans the CPU time of each part of the flow, one core per ngspice run. The table sets each planned figure beside the benchmark run, ``make bench``, which writes the benchmark report. Its deck groups run two decks at once, as on the two cores of CI, and its commands run up to eight at once on the build machine. Every deck of the run loads only its netlist's model files (see Model files) and runs one thread (see Cache and runner).
+
+.. list-table:: Planned and measured CPU time
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - item
+     - planned
+     - benchmark run
+   * - one leakage deck of a combinational seed cell, two temperatures and two gmin values
+     - 7 s of model load with the whole tt section, 0.3 s with the netlist's files, and 1 s of states
+     - 1.2 s on average, against 9.7 s with the whole tt section in the same run
+   * - leakage of six cells, latch decks included
+     - 60 s
+     - 6.6 s (five combinational decks 5.9 s, two latch decks 0.7 s)
+   * - capacitance, one transient deck per cell and pin
+     - 210 s
+     - 44.5 s for 19 decks
+   * - second simulation
+     - 150 s for one deck per cell and corner
+     - 75.5 s for six cells at two corners, 14 state and 14 capacitance decks, eight at once; the capacitance decks alone 42.0 s two at once
+   * - extraction and ``lase lvs`` of six cells
+     - 20 s
+     - 5.5 s
+   * - round trip of the shipped tt library
+     - 20 s
+     - 26.3 s
+   * - fits and the scale grid
+     - 60 s
+     - 74.9 s for ``lase scale`` of the six cells, 84 decks on both grids with their check points, eight at once. ``lase fit`` is not built yet.
+   * - estimate of a design of at most 200 instances
+     - 240 s
+     - not built yet
+   * - signoff run with its fault copies
+     - 900 s
+     - 93.4 s
+   * - pip install with an empty HOME
+     - 120 s
+     - not timed by the benchmark
+   * - whole CI, phase 1
+     - about 1800 s
+     - 656.5 s of CPU and 410.2 s of wall time for pytest, the sample build in a copy with an empty build folder, and the signoff run, without the pip install
+
+The scale run is over the plan that it shares with the fits. Its 84 decks are 35 leakage decks and 14 capacitance decks on the coarse grid and 35 leakage decks on the fine grid, of which the corner's 7 come from the cache. In a second run of the same command in a scratch build, eight decks at once, its ngspice runs took 53.5 s of CPU and lase itself 17.8 s, for the checks of every row, the interpolation, the report and its plot. Two decks at once the same command took 40 s of wall time and 68 s of CPU. The round trip is over its plan because liberty-parser takes 7.7 s to parse the shipped library and the round trip parses it twice.
 
 Special cases
 =============

@@ -30,7 +30,7 @@ make test
 
 `make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
-`make bench` times the leakage, latch and capacitance decks and the second simulation with an empty cache, `lase leak` from the cache, the parse and write of the shipped tt library beside OpenSTA's `read_liberty` of it, and each step of `make test`, and writes `reports/bench.md`.
+`make bench` times the leakage, latch and capacitance decks with an empty cache, once with the model files that their netlists need and once with the kit's whole tt section, then `lase scale` and the second simulation with an empty cache, `lase leak` from the cache, the parse and write of the shipped tt library beside OpenSTA's `read_liberty` of it, and each step of `make test`, and writes `reports/bench.md`.
 
 `make liberty-samples` copies the libraries that the last `make sample` wrote into `lib/`, where they are committed as samples of lase's output. signoff compares them with each new build.
 
