@@ -12,8 +12,8 @@ from lase.cli import main
 from lase.errors import LaseError, UsageError
 from lase.extract import extract_cell
 from lase.scale import (
-    CURRENT_FLOOR, Grid, Verdict, bracket, coarse_grid, fine_grid, interpolate, judge, point_label, requested_corner,
-    state_check, worst,
+    CURRENT_FLOOR, Grid, Verdict, bracket, coarse_grid, fine_grid, interpolate, interpolated_capacitances, judge,
+    point_label, requested_corner, state_check, worst,
 )
 from lase.store import read_table
 from snapshots import snapshot
@@ -176,6 +176,31 @@ def test_a_linear_table_takes_zero_and_negative_values():
 def test_a_one_point_axis_fails(table):
     with pytest.raises(LaseError, match="a grid needs two temperatures and two supplies"):
         interpolate(table, 80, 1600)
+
+
+def test_capacitance_is_interpolated_linearly_from_the_grid_corners():
+    # rise and fall at the four points of the coarse grid, every value different
+    figures = {
+        (EBUFN, "tt_080C_1v60", "A"): (2.00e-15, 2.10e-15),
+        (EBUFN, "tt_090C_1v60", "A"): (2.04e-15, 2.16e-15),
+        (EBUFN, "tt_080C_1v70", "A"): (2.03e-15, 2.12e-15),
+        (EBUFN, "tt_090C_1v70", "A"): (2.09e-15, 2.20e-15),
+    }
+    u = (1 / 358.15 - 1 / 353.15) / (1 / 363.15 - 1 / 353.15)
+    w = 0.5
+    expected = tuple(
+        (1 - u) * (1 - w) * figures[(EBUFN, "tt_080C_1v60", "A")][index]
+        + u * (1 - w) * figures[(EBUFN, "tt_090C_1v60", "A")][index]
+        + (1 - u) * w * figures[(EBUFN, "tt_080C_1v70", "A")][index]
+        + u * w * figures[(EBUFN, "tt_090C_1v70", "A")][index]
+        for index in (0, 1)
+    )
+    values = interpolated_capacitances(figures, [EBUFN], "tt", CORNER, coarse_grid(85, 1650), (85.0, 1650.0))
+    assert list(values) == [(EBUFN, CORNER, "A")]
+    assert values[(EBUFN, CORNER, "A")] == pytest.approx(expected, rel=1e-12, abs=0)
+    del figures[(EBUFN, "tt_090C_1v70", "A")]
+    with pytest.raises(LaseError, match=re.escape(f"no capacitance of {EBUFN} pin A at 90 C 1.7 V")):
+        interpolated_capacitances(figures, [EBUFN], "tt", CORNER, coarse_grid(85, 1650), (85.0, 1650.0))
 
 
 # grids
