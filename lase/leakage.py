@@ -826,7 +826,7 @@ def earlier_verdicts(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: li
     """Cells left out by the kit comparison of an earlier run at the nominal corner, with their medians."""
     missing = f"run lase leak at the kit's nominal voltage first, so that every cell has a kit comparison in {path}"
     if frame is None:
-        raise LaseError(f"no kit comparison at this supply; {missing}")
+        raise LaseError(f"no kit comparison of the nominal corner; {missing}")
     frame = frame[frame["kit"] == kit.name]
     excluded = {}
     for cell in cells:
