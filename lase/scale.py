@@ -379,8 +379,8 @@ def judge(points: pd.DataFrame, cell: str, grid: Grid, checks: list, corner_poin
 def interpolated_capacitances(figures: dict, cells: list, process: str, corner: str, grid: Grid, point: tuple) -> dict:
     """Rise and fall capacitance of every pin at the corner, interpolated linearly between the grid points."""
     values = {}
+    names = {grid_point: corner_name(process, grid_point[0], grid_point[1] / 1000) for grid_point in grid.points()}
     for cell in cells:
-        names = {grid_point: corner_name(process, grid_point[0], grid_point[1] / 1000) for grid_point in grid.points()}
         pins = sorted({pin for (name, at, pin) in figures if name == cell and at in names.values()})
         for pin in pins:
             sides = []
@@ -480,11 +480,11 @@ def run(args) -> int:
     left_out = {cell.name: verdicts[cell.name][-1] for cell, _ in remaining}
     for verdict in (cell_verdicts[-1] for cell_verdicts in verdicts.values()):
         for state in sorted({check.state for check in verdict.checks}):
-            checks = [check for check in verdict.checks if check.state == state]
-            top = worst(checks)
+            one = Verdict(verdict.cell, verdict.grid, tuple(check for check in verdict.checks if check.state == state))
+            top = one.worst
             print(
                 f"  {verdict.cell} {top.when}: worst {top.error:.3g} W at {top.point} against {top.bound:.3g} W, "
-                f"relative {worst(checks, key=lambda check: check.relative).relative:.3%}"
+                f"relative {one.worst_relative.relative:.3%}"
             )
 
     # derived library
