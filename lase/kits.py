@@ -30,6 +30,8 @@ class Kit:
     liberty: dict
     nominal_liberty: str
     when_style: str
+    device_prefix: str = ""
+    devices: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)
 
     def root(self) -> Path:
@@ -62,6 +64,21 @@ class Kit:
     @property
     def power_pins(self) -> tuple:
         return tuple(s.pin for s in self.supplies)
+
+    def device_model(self, name: str) -> str:
+        """The full model name of a device, given with or without the kit's prefix."""
+        short = name[len(self.device_prefix):] if name.startswith(self.device_prefix) else name
+        if short not in self.devices:
+            known = ", ".join(sorted(self.devices))
+            raise LaseError(f"kit {self.name} has no device model {name!r}; known models: {known}")
+        return self.device_prefix + short
+
+    def polarity(self, model: str) -> str:
+        """'n' or 'p' for a device model of the kit."""
+        return self.devices[self.short_device(self.device_model(model))]
+
+    def short_device(self, model: str) -> str:
+        return model[len(self.device_prefix):] if model.startswith(self.device_prefix) else model
 
     def model_section(self, process: str) -> str:
         try:
@@ -101,6 +118,15 @@ SKY130_FD_SC_HD = Kit(
     },
     nominal_liberty="tt_025C_1v80",
     when_style="inputs_and_state",
+    device_prefix="sky130_fd_pr__",
+    devices={
+        "nfet_01v8": "n",
+        "nfet_01v8_lvt": "n",
+        "special_nfet_01v8": "n",
+        "pfet_01v8": "p",
+        "pfet_01v8_hvt": "p",
+        "pfet_01v8_lvt": "p",
+    },
 )
 
 KITS = {kit.name: kit for kit in (SKY130_FD_SC_HD,)}

@@ -338,7 +338,7 @@ def device_models(netlists: list) -> dict:
 def gate_current_deck(kit: Kit, process: str, models: dict, vdd: float, temperature: float) -> Deck:
     devices, lets, vectors = [], [], []
     for index, (model, (width, length)) in enumerate(sorted(models.items())):
-        pmos = "pfet" in model
+        pmos = kit.polarity(model) == "p"
         for bias, gate in (("on", 0.0 if pmos else vdd), ("off", vdd if pmos else 0.0)):
             name = f"{bias}{index}"
             source = vdd if pmos else 0.0
