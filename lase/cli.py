@@ -15,6 +15,8 @@ COMMANDS = {
     "parse": ("lase.libertyfiles", "summarise Liberty files, and prove their round trip on request"),
     "write": ("lase.libertyfiles", "write a parsed Liberty file back"),
     "subset": ("lase.libertyfiles", "keep the header and the named cells of a Liberty file"),
+    "predict": ("lase.stack", "predict the current of stacks of two off devices by the domino paper's eq. 21, against the store"),
+    "kitgap": ("lase.kitgap", "set the shipped tables against the loaded models per device class, from the store and the fits"),
     "map": ("lase.mapping", "map a design chosen from each written library's functions by Yosys, and read it in OpenSTA"),
     "verify": ("lase.verify", "simulate every state of the written libraries again from their when strings"),
 }
