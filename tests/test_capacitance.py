@@ -54,14 +54,14 @@ def test_ideal_capacitors_within_one_percent(ideal):
     # two pins, two side states, two temperatures, two edges
     assert len(rows) == 16
     for row in rows:
-        assert row["capacitance"] == pytest.approx(IDEAL[row["pin"]], rel=0.01), row
-        assert row["charge"] == pytest.approx(IDEAL[row["pin"]] * 1.8, rel=0.01)
+        assert row["capacitance"] == pytest.approx(IDEAL[row["pin"]], rel=0.01, abs=0), row
+        assert row["charge"] == pytest.approx(IDEAL[row["pin"]] * 1.8, rel=0.01, abs=0)
         assert row["swing"] == 1.8
         assert row["stored"] is None
     figures = capacitance.pin_figures(rows)
     assert set(figures) == {("lase_capacitors", corner, pin) for corner in ("tt_025C_1v80", "tt_110C_1v80") for pin in "AB"}
     for (_, _, pin), values in figures.items():
-        assert values == pytest.approx((IDEAL[pin],) * 3, rel=0.01)
+        assert values == pytest.approx((IDEAL[pin],) * 3, rel=0.01, abs=0)
 
 
 def test_deck_raw_holds_only_time_and_the_ramp_current(ideal):
@@ -125,21 +125,21 @@ def test_unequal_edges_land_in_their_places_in_both_orders(tmp_path):
     rows += synthetic_rows("c", "tt_025C_1v80", "B", {"!A": 1e-15, "A": 2e-15}, {"!A": 4e-15, "A": 7e-15})
     for frame in (rows, pd.DataFrame(rows)):
         figures = capacitance.pin_figures(frame)
-        assert figures[("c", "tt_025C_1v80", "A")] == pytest.approx((4e-15, 1.5e-15, 2.75e-15), rel=1e-12)
-        assert figures[("c", "tt_025C_1v80", "B")] == pytest.approx((1.5e-15, 5.5e-15, 3.5e-15), rel=1e-12)
+        assert figures[("c", "tt_025C_1v80", "A")] == pytest.approx((4e-15, 1.5e-15, 2.75e-15), rel=1e-12, abs=0)
+        assert figures[("c", "tt_025C_1v80", "B")] == pytest.approx((1.5e-15, 5.5e-15, 3.5e-15), rel=1e-12, abs=0)
     # read back from a file, the empty stored value comes back as NaN
     pd.DataFrame(rows).to_csv(tmp_path / "capacitance.csv", index=False)
     read_back = capacitance.pin_figures(pd.read_csv(tmp_path / "capacitance.csv"))
     fresh = capacitance.pin_figures(rows)
     assert set(read_back) == set(fresh)
     for key, values in fresh.items():
-        assert read_back[key] == pytest.approx(values, rel=1e-12)
+        assert read_back[key] == pytest.approx(values, rel=1e-12, abs=0)
 
 
 def test_stored_values_are_averaged_as_side_states():
     rows = synthetic_rows("l", "tt_025C_1v80", "D", {"!GATE": 2e-15}, {"!GATE": 2e-15}, stored=0)
     rows += synthetic_rows("l", "tt_025C_1v80", "D", {"!GATE": 4e-15}, {"!GATE": 6e-15}, stored=1)
-    assert capacitance.pin_figures(rows)[("l", "tt_025C_1v80", "D")] == pytest.approx((3e-15, 4e-15, 3.5e-15))
+    assert capacitance.pin_figures(rows)[("l", "tt_025C_1v80", "D")] == pytest.approx((3e-15, 4e-15, 3.5e-15), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -218,8 +218,8 @@ def ideal_edges(steady_share: float = 0.0, sign: float = 1.0):
 
 def test_edge_charges_of_a_synthetic_capacitor():
     charges = capacitance.edge_charges(*ideal_edges(), "synthetic")
-    assert charges["rise"][0] == pytest.approx(3.6e-15, rel=1e-3)
-    assert charges["fall"][0] == pytest.approx(3.6e-15, rel=1e-3)
+    assert charges["rise"][0] == pytest.approx(3.6e-15, rel=1e-3, abs=0)
+    assert charges["fall"][0] == pytest.approx(3.6e-15, rel=1e-3, abs=0)
 
 
 def test_settling_check_just_inside_and_just_past_its_limit():
@@ -279,7 +279,7 @@ def test_admittance_of_an_ideal_capacitor(kit, voltages, tmp_path):
     directions = {"A": "input", "B": "input", **{pin: "supply" for pin in kit.power_pins}}
     cell = CdlCell("lase_capacitors", ("A", "B", "VGND", "VNB", "VPB", "VPWR"), directions, ())
     deck = capacitance.admittance_deck(kit, "tt", cell, netlist, voltages, 1.8, "B", {"A": 1})
-    assert capacitance.admittance_capacitance(run_deck(deck, tmp_path / "cache")) == pytest.approx(4.7e-15, rel=1e-3)
+    assert capacitance.admittance_capacitance(run_deck(deck, tmp_path / "cache")) == pytest.approx(4.7e-15, rel=1e-3, abs=0)
 
 
 def test_admittance_fails_on_a_missing_vector(kit, voltages, tmp_path):

@@ -183,7 +183,7 @@ def test_shipped_nor4_matches_every_state():
 def test_shipped_unit_comes_from_the_header():
     unit, watts = leakage_power_unit(shipped_tt())
     assert unit == "1nW"
-    assert watts == pytest.approx(1e-9)
+    assert watts == pytest.approx(1e-9, rel=1e-6, abs=0)
 
 
 def test_shipped_missing_cell_fails():
@@ -202,7 +202,7 @@ def test_small_library_keeps_strings_and_comments_apart():
     path = CASES / "kitcheck_small.lib"
     assert shipped_leakage(path, "demo_inv") == [("A", 12.5), ("!A", 20.0)]
     assert [when for when, _ in shipped_leakage(path, "demo_nand2")] == ["A&B&!Y", "A&!B&Y", "!A&B&Y", "!A&!B&Y"]
-    assert leakage_power_unit(path) == ("1pW", pytest.approx(1e-12))
+    assert leakage_power_unit(path) == ("1pW", pytest.approx(1e-12, rel=1e-6, abs=0))
     with pytest.raises(LaseError, match="has no cell demo_ghost"):
         shipped_leakage(path, "demo_ghost")
 

@@ -37,7 +37,7 @@ def test_temperature_loop_matches_temp_card(kit, build, voltages):
     deck = Deck("temp card", single, copies=job.deck.copies, raw="leakage.raw", vectors=("i(vVPWR)", "i(vVPB)"))
     plot = run_deck(deck, build / "cache").plots[0]
     direct = -1.8 * (float(plot["i(vVPWR)"][0]) + float(plot["i(vVPB)"][0]))
-    assert looped["power_total"] == pytest.approx(direct, rel=1e-3)
+    assert looped["power_total"] == pytest.approx(direct, rel=1e-3, abs=0)
 
 
 def test_ebufn_disabled_states_float_at_both_temperatures(kit, build, voltages):
@@ -62,8 +62,10 @@ def test_nor4_state_power_equals_sum_of_sources(kit, build, voltages):
     _, result, rows = measured(kit, build, voltages, "nor4_1", [25.0, 110.0])
     [row] = [r for r in rows if r["state"] == "1000" and r["temperature"] == 25.0 and r["condition"] == "open"]
     by_hand = 1.8 * row["i_VPWR"] + 1.8 * row["i_VPB"] + 0.0 * row["i_VGND"] + 0.0 * row["i_VNB"] + 1.8 * row["i_A"]
-    assert row["power_total"] == pytest.approx(by_hand, rel=1e-12)
-    assert row["power_total"] == pytest.approx(row["power_channel"] + row["power_nwell"] + row["power_pwell"] + row["power_gate"])
+    assert row["power_total"] == pytest.approx(by_hand, rel=1e-12, abs=0)
+    assert row["power_total"] == pytest.approx(
+        row["power_channel"] + row["power_nwell"] + row["power_pwell"] + row["power_gate"], rel=1e-6, abs=0
+    )
     # kirchhoff at the cell's terminals
     total_current = row["i_VPWR"] + row["i_VPB"] + row["i_VGND"] + row["i_VNB"] + row["i_A"] + row["i_B"] + row["i_C"] + row["i_D"]
     assert abs(total_current) < 1e-3 * row["i_VPB"]
@@ -184,7 +186,7 @@ def test_gate_current_report_sees_a_gate_leak(kit, build):
         vectors=deck.vectors,
     )
     _, largest = leakage.gate_current_report(models, run_deck(leaky, build / "cache"))
-    assert largest == pytest.approx(1.8e-12, rel=1e-3)
+    assert largest == pytest.approx(1.8e-12, rel=1e-3, abs=0)
 
 
 def test_nor4_stack_channel_current_is_at_the_source_rail(kit, build, voltages):
@@ -195,4 +197,4 @@ def test_nor4_stack_channel_current_is_at_the_source_rail(kit, build, voltages):
     [row] = [r for r in rows if r["state"] == "1100" and r["temperature"] == 25.0 and r["condition"] == "open"]
     assert row["level_Y"] == "0"
     assert -row["i_VGND"] > 50 * row["i_VPWR"] > 0
-    assert row["i_VPB"] == pytest.approx(-row["i_VGND"] - row["i_VPWR"], rel=0.02)
+    assert row["i_VPB"] == pytest.approx(-row["i_VGND"] - row["i_VPWR"], rel=0.02, abs=0)

@@ -66,11 +66,11 @@ def unit_header(unit):
     ("1kohm", 1e3), ("10pW", 1e-11), ("100uW", 1e-4), ("1ps", 1e-12), ("1mW", 1e-3),
 ])
 def test_unit_scale(text, scale):
-    assert unit_scale(text) == pytest.approx(scale, rel=1e-12)
+    assert unit_scale(text) == pytest.approx(scale, rel=1e-12, abs=0)
 
 
 def test_unit_scale_takes_quoted_values():
-    assert unit_scale(EscapedString("1nW")) == pytest.approx(1e-9, rel=1e-12)
+    assert unit_scale(EscapedString("1nW")) == pytest.approx(1e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -82,14 +82,14 @@ def test_unit_scale_refuses_garbled_units(text):
 
 
 def test_unit_scale_checks_the_base_unit():
-    assert unit_scale("1nW", base="W") == pytest.approx(1e-9, rel=1e-12)
+    assert unit_scale("1nW", base="W") == pytest.approx(1e-9, rel=1e-12, abs=0)
     with pytest.raises(LaseError, match="not a unit of W"):
         unit_scale("1ns", base="W")
 
 
 def test_leakage_scale():
-    assert leakage_scale(unit_header("1nW")) == pytest.approx(1e-9, rel=1e-12)
-    assert leakage_scale(unit_header("1pW")) == pytest.approx(1e-12, rel=1e-12)
+    assert leakage_scale(unit_header("1nW")) == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert leakage_scale(unit_header("1pW")) == pytest.approx(1e-12, rel=1e-12, abs=0)
     with pytest.raises(LaseError):
         leakage_scale(unit_header("1ns"))
     with pytest.raises(LaseError, match="leakage_power_unit"):
@@ -316,7 +316,7 @@ def test_fragment_keeps_ten_digits(kit, header, tmp_path):
     values = {g.get_attribute("when").value: g.get_attribute("value")
               for g in only_cell(read_library(path)).get_groups("leakage_power")}
     for when, watts in leakage:
-        assert values[when] == pytest.approx(watts / 1e-9, rel=1e-9)
+        assert values[when] == pytest.approx(watts / 1e-9, rel=1e-9, abs=0)
 
 
 def test_fragment_size_limit(kit, header, tmp_path):
@@ -814,7 +814,7 @@ def test_opensta_reports_each_state_total(kit, header, tmp_path):
         assert problems == []
         total = [line.split() for line in output.splitlines() if line.startswith("Total ")]
         assert len(total) == 1
-        assert float(total[0][3]) == pytest.approx(watts, rel=1e-6)
+        assert float(total[0][3]) == pytest.approx(watts, rel=1e-6, abs=0)
 
 
 LATCH_LEAKAGE = [("!D&!GATE&!Q", 9.8e-12), ("!D&!GATE&Q", 5.7e-12), ("!D&GATE&!Q", 9.7e-12),
@@ -892,10 +892,10 @@ def test_capacitance_must_be_two_positive_values(kit, header, capacitance, messa
 
 
 def test_capacitance_scale_reads_the_header_unit(header):
-    assert liberty.capacitance_scale(header) == pytest.approx(1e-12)
+    assert liberty.capacitance_scale(header) == pytest.approx(1e-12, rel=1e-6, abs=0)
     changed = copy.deepcopy(header)
     changed["capacitive_load_unit"] = [1.0, EscapedString("ff")]
-    assert liberty.capacitance_scale(changed) == pytest.approx(1e-15)
+    assert liberty.capacitance_scale(changed) == pytest.approx(1e-15, rel=1e-6, abs=0)
     changed["capacitive_load_unit"] = [1.0, EscapedString("nW")]
     with pytest.raises(LaseError, match="not a unit of capacitance"):
         liberty.capacitance_scale(changed)

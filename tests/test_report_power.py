@@ -143,7 +143,7 @@ def test_nwell_groups_are_dropped(store, nor4_library, tmp_path):
     state = reported[NWELL_STATE]
     assert not state.passed
     assert nwell[NWELL_STATE] / totals[NWELL_STATE] > 0.99
-    assert state.reported == pytest.approx(totals[NWELL_STATE] - nwell[NWELL_STATE], rel=1e-3)
+    assert state.reported == pytest.approx(totals[NWELL_STATE] - nwell[NWELL_STATE], rel=1e-3, abs=0)
     # a state is caught exactly when its n-well part exceeds the bound
     for when, row in reported.items():
         assert row.passed == (nwell[when] / totals[when] <= reportpower.BOUND), when
@@ -157,7 +157,7 @@ def test_power_unit_is_read(store, ebufn_library, tmp_path):
     with pytest.raises(ReportPowerMiss, match="misses 4 of 4") as caught:
         check_report_power(path, EBUFN, stored_states(store, EBUFN, CORNER), tmp_path / "run")
     for row in caught.value.rows:
-        assert row.reported == pytest.approx(row.expected / 1000, rel=1e-6)
+        assert row.reported == pytest.approx(row.expected / 1000, rel=1e-6, abs=0)
 
 
 def test_missing_library_fails_in_sta(store, ebufn_library, tmp_path):

@@ -75,7 +75,7 @@ def test_reader_on_ngspice_divider(tmp_path):
     result = run_deck(deck, tmp_path)
     plot = result.plots[0]
     assert plot["v(mid)"][0] == pytest.approx(1.5, rel=1e-9)
-    assert plot["i(v1)"][0] == pytest.approx(-0.5e-3, rel=1e-9)
+    assert plot["i(v1)"][0] == pytest.approx(-0.5e-3, rel=1e-9, abs=0)
     again = run_deck(deck, tmp_path)
     assert again.cached and again.key == result.key
 

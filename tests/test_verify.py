@@ -390,9 +390,9 @@ def test_capacitance_agrees_with_the_store_figure(build, written, capsys):
     assert sorted(frame["side"].unique()) == ["!A&TE_B", "A&TE_B"]
     rise, fall, both = capacitance.pin_figures(frame)[(EBUFN, "tt_025C_1v80", "Z")]
     assert abs(rise / fall - 1) > 0.04
-    assert float(row["simulated_rise_F"]) == pytest.approx(rise, rel=1e-6)
-    assert float(row["simulated_fall_F"]) == pytest.approx(fall, rel=1e-6)
-    assert float(row["simulated_F"]) == pytest.approx(both, rel=1e-6)
+    assert float(row["simulated_rise_F"]) == pytest.approx(rise, rel=1e-6, abs=0)
+    assert float(row["simulated_fall_F"]) == pytest.approx(fall, rel=1e-6, abs=0)
+    assert float(row["simulated_F"]) == pytest.approx(both, rel=1e-6, abs=0)
     assert 3e-15 < fall < rise < 7e-15
 
 
