@@ -298,7 +298,7 @@ def _fit_for(fits: dict, devices: tuple, temperature: float) -> Fit:
     models = {device.model for device in devices}
     lengths = {device.length for device in devices}
     if len(models) != 1:
-        raise _Unmodelled(f"devices of models {', '.join(sorted(models))} in one element")
+        raise _Unmodelled(f"a stack of two models, {' and '.join(sorted(models))}")
     model = models.pop()
     try:
         fit = fits[(model, temperature)]

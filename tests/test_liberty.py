@@ -97,9 +97,9 @@ def test_leakage_scale():
 
 
 def test_to_leakage_units():
-    assert to_leakage_units(1e-12, unit_header("1nW")) == pytest.approx(0.001, rel=1e-12)
+    assert to_leakage_units(1e-12, unit_header("1nW")) == pytest.approx(0.001, rel=1e-12, abs=0)
     assert to_leakage_units(1e-12, unit_header("1pW")) == pytest.approx(1.0, rel=1e-12)
-    assert to_leakage_units(2.5e-6, unit_header("1mW")) == pytest.approx(0.0025, rel=1e-12)
+    assert to_leakage_units(2.5e-6, unit_header("1mW")) == pytest.approx(0.0025, rel=1e-12, abs=0)
 
 
 # header
@@ -250,7 +250,7 @@ def test_one_leakage_group_per_state(kit, header, tmp_path, make):
         matching = [group for group in groups if group.get_attribute("when") == when]
         assert len(matching) == 1
         assert matching[0].get_attribute("related_pg_pin") == power_pin
-        assert matching[0].get_attribute("value") == pytest.approx(watts / 1e-9, rel=1e-9)
+        assert matching[0].get_attribute("value") == pytest.approx(watts / 1e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -260,7 +260,7 @@ def test_cell_leakage_power_is_the_mean(kit, header, tmp_path, order):
     write_fragment(header, cell, path, NOTE)
     mean = sum(watts for _, watts in NOR2_LEAKAGE) / len(NOR2_LEAKAGE)
     value = only_cell(read_library(path)).get_attribute("cell_leakage_power")
-    assert value == pytest.approx(mean / 1e-9, rel=1e-9)
+    assert value == pytest.approx(mean / 1e-9, rel=1e-9, abs=0)
     assert value != pytest.approx(max(w for _, w in NOR2_LEAKAGE) / 1e-9, rel=1e-3)
 
 
