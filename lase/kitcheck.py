@@ -29,6 +29,20 @@ _TOKEN = re.compile(
 _UNIT = re.compile(r"\s*([0-9]+(?:\.[0-9]*)?)\s*([munpfa]?)W\s*")
 _PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 STORAGE_GROUPS = ("latch", "ff", "statetable", "latch_bank", "ff_bank")
+PARTS = {
+    "power_channel": "channel",
+    "power_nwell": "n-well",
+    "power_pwell": "p-well",
+    "power_gate": "gate",
+    "power_output": "output",
+}
+PART_COLOURS = {
+    "power_channel": "tab:blue",
+    "power_nwell": "tab:orange",
+    "power_pwell": "tab:green",
+    "power_gate": "tab:red",
+    "power_output": "tab:purple",
+}
 
 
 @dataclass(frozen=True)
@@ -166,11 +180,12 @@ def shipped_leakage(lib_path: Path, cell: str) -> list:
 
 @dataclass(frozen=True)
 class State:
-    """One lase state: pin values (inputs, stored values, driven outputs) and its total leakage power."""
+    """One lase state: pin values (inputs, stored values, driven outputs), its total leakage power and its dominating part."""
 
     label: str
     values: dict
     power: float
+    part: str
 
 
 @dataclass(frozen=True)
@@ -180,6 +195,7 @@ class StateRow:
     shipped_value: float
     ours: float
     error: float
+    part: str
 
 
 @dataclass(frozen=True)
@@ -191,6 +207,40 @@ class CellComparison:
 
     def passes(self, bound: float) -> bool:
         return self.median_error <= bound
+
+
+def dominating_part(cell: str, label: str, parts: dict) -> str:
+    """The name of the largest of a state's five power parts, keyed as in PARTS, such as power_nwell.
+
+    Parts are compared by signed value, so a part that flows back into its supply never dominates.
+    Of equal parts the one named first in PARTS wins (channel, n-well, p-well, gate, output),
+    whatever the order in which the parts are given.
+    """
+    where = f"kit comparison of {cell}: state {label}"
+    unknown = sorted(set(parts) - PARTS.keys())
+    if unknown:
+        raise LaseError(f"{where}: unknown power part {unknown[0]}")
+    for name in PARTS:
+        if name not in parts:
+            raise LaseError(f"{where}: {name} is missing")
+        value = parts[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LaseError(f"{where}: {name} is {value!r}, not a finite number")
+    # max keeps the first of equal parts, so ties go by the order of PARTS
+    largest = max(PARTS, key=lambda name: parts[name])
+    if not parts[largest] > 0:
+        raise LaseError(f"{where}: no power part is above zero, so none dominates")
+    return largest
+
+
+def log_ratio(cell: str, row: StateRow) -> float:
+    """log10 of our power over the shipped value, above zero where ours is the higher."""
+    if not row.ours > 0:
+        raise LaseError(
+            f"kit comparison of {cell}: state {row.label} has power {row.ours}, "
+            "so its ratio to the shipped value has no logarithm"
+        )
+    return math.log10(row.ours / row.shipped_value)
 
 
 def _holds(expression, values: dict) -> bool:
@@ -235,7 +285,9 @@ def compare_cell(cell: str, states: list, shipped: list) -> CellComparison:
         when, value, _ = matches[0]
         if not math.isfinite(state.power):
             raise LaseError(f"kit comparison of {cell}: state {state.label} has power {state.power}")
-        rows.append(StateRow(state.label, when, value, state.power, (state.power - value) / value))
+        if state.part not in PARTS:
+            raise LaseError(f"kit comparison of {cell}: state {state.label}: unknown power part {state.part!r}")
+        rows.append(StateRow(state.label, when, value, state.power, (state.power - value) / value, state.part))
     median = statistics.median(abs(row.error) for row in rows)
     # max keeps the first of equal errors, so ties go to the earlier state
     worst = max(rows, key=lambda row: abs(row.error))
@@ -246,7 +298,12 @@ def _percent(fraction: float, signed: bool = False) -> str:
     return f"{fraction * 100:+.1f}%" if signed else f"{fraction * 100:.1f}%"
 
 
-def _markdown(comparisons: list, bound: float, histogram_link: str, run_note: str) -> str:
+def _part_counts(rows) -> str:
+    counts = {name: sum(1 for row in rows if row.part == name) for name in PARTS}
+    return ", ".join(f"{PARTS[name]} {count}" for name, count in counts.items() if count)
+
+
+def _markdown(comparisons: list, bound: float, figure_link: str, run_note: str) -> str:
     lines = [
         "# Kit leakage comparison",
         "",
@@ -254,16 +311,19 @@ def _markdown(comparisons: list, bound: float, histogram_link: str, run_note: st
         "",
         "Each lase state is matched to the shipped `leakage_power` group whose `when` holds for it. "
         "The error of a state is its power less the shipped value, relative to the shipped value. "
-        f"A cell passes when the median of its absolute errors is at most {bound * 100:g}%.",
+        f"A cell passes when the median of its absolute errors is at most {bound * 100:g}%. "
+        "The part that dominates a state is the largest of the channel, n-well, p-well, gate and output parts "
+        "of our power, and the column of dominating parts counts the states each part dominates.",
         "",
-        "| cell | states | median error | worst state | worst error | result |",
-        "| --- | ---: | ---: | --- | ---: | --- |",
+        "| cell | states | median error | worst state | worst error | dominating parts | result |",
+        "| --- | ---: | ---: | --- | ---: | --- | --- |",
     ]
     for comparison in comparisons:
         result = "pass" if comparison.passes(bound) else "fail"
         lines.append(
             f"| {comparison.cell} | {len(comparison.rows)} | {_percent(comparison.median_error)} "
-            f"| `{comparison.worst.label}` | {_percent(comparison.worst.error, signed=True)} | {result} |"
+            f"| `{comparison.worst.label}` | {_percent(comparison.worst.error, signed=True)} "
+            f"| {_part_counts(comparison.rows)} | {result} |"
         )
     failing = [c.cell for c in comparisons if not c.passes(bound)]
     lines.append("")
@@ -271,60 +331,125 @@ def _markdown(comparisons: list, bound: float, histogram_link: str, run_note: st
         lines.append(f"Cells that miss the bound are left out of every written library: {', '.join(failing)}.")
     else:
         lines.append("Every cell is within the bound.")
-    lines += ["", f"![Per-state error against the shipped library]({histogram_link})", ""]
+    lines += [
+        "",
+        "The figure places each state at log10 of our power over the shipped value, so a state right of zero "
+        "leaks more in our run than in the shipped table, and colours it by the part that dominates our power. "
+        "The upper panel stacks the states of every cell, and the lower panel gives each cell a row with the "
+        f"median of its log ratios marked, with dashed lines at the ratios {1 - bound:g} and {1 + bound:g}, where the error equals the bound.",
+        "",
+        f"![Our power over the shipped value, per state and cell]({figure_link})",
+        "",
+    ]
     return "\n".join(lines)
 
 
-def _histogram(comparisons: list, bound: float) -> bytes:
+def _short_names(cells: list) -> tuple:
+    """Cell names without the library prefix they all share, and that prefix."""
+    prefixes = {cell.rpartition("__")[0] for cell in cells}
+    if len(prefixes) == 1 and all("__" in cell for cell in cells):
+        return [cell.rpartition("__")[2] for cell in cells], prefixes.pop() + "__"
+    return list(cells), ""
+
+
+# offsets of a cell's states in its row, taken in order of log ratio so that neighbours do not overlap
+_STRIP_OFFSETS = (0.0, 0.22, -0.22, 0.11, -0.11)
+
+
+def _ratio(logarithm):
+    return 10.0**logarithm
+
+
+def _log(ratio):
+    import numpy
+
+    # Matplotlib probes the inverse of the ratio axis at zero, so the warning of log10(0) is silenced.
+    with numpy.errstate(divide="ignore"):
+        return numpy.log10(ratio)
+
+
+def _figure(comparisons: list, bound: float) -> bytes:
     import numpy
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
-    from matplotlib.ticker import MaxNLocator
+    from matplotlib.lines import Line2D
+    from matplotlib.patches import Patch
+    from matplotlib.ticker import FixedLocator, MaxNLocator
 
-    # Errors below 0.1% are drawn in the first bin, since a log axis has no zero.
-    floor = 0.1
-    raw = [[abs(row.error) * 100 for row in c.rows] for c in comparisons]
-    errors = [numpy.maximum(e, floor) for e in raw]
-    clipped = any(min(e) < floor for e in raw)
-    smallest = min(float(numpy.min(e)) for e in errors)
-    largest = max(float(numpy.max(e)) for e in errors)
-    bottom = math.floor(math.log10(min(smallest, bound * 100)))
-    top = math.ceil(math.log10(max(largest, bound * 100) * 1.0001))
-    bins = numpy.logspace(bottom, top, 5 * (top - bottom) + 1)
-    figure = Figure(figsize=(7, 4))
+    ratios = [[log_ratio(c.cell, row) for row in c.rows] for c in comparisons]
+    lower, upper = math.log10(1 - bound), math.log10(1 + bound)
+    every = [ratio for cell_ratios in ratios for ratio in cell_ratios]
+    low, high = min(*every, lower), max(*every, upper)
+    # bins of 0.05 decade up to a span of four decades, wider beyond so that a wide spread keeps about 80 bins
+    step = 0.05 * math.ceil((high - low) / 4) if high - low > 4 else 0.05
+    bins = numpy.arange(math.floor(low / step) - 1, math.ceil(high / step) + 2) * step
+    present = [name for name in PARTS if any(row.part == name for c in comparisons for row in c.rows)]
+
+    strip_height = max(1.2, 0.32 * len(comparisons))
+    figure = Figure(figsize=(8.5, 3.4 + strip_height + 0.9), layout="constrained")
     FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
-    colours = [_colour(i, len(comparisons)) for i in range(len(comparisons))]
-    axes.hist(errors, bins=bins, stacked=True, color=colours, label=[c.cell for c in comparisons])
-    axes.axvline(bound * 100, color="black", linestyle="--", linewidth=1, label=f"bound {bound * 100:g}% (median)")
-    axes.set_xscale("log")
-    label = "absolute error against the shipped value (%)"
-    axes.set_xlabel(label + (", below 0.1% drawn at 0.1%" if clipped else ""))
-    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
-    axes.set_ylabel("states")
-    axes.set_title("Per-state leakage error")
-    axes.legend(fontsize="small")
-    figure.tight_layout()
+    histogram_axes, strip_axes = figure.subplots(2, 1, sharex=True, height_ratios=[3.4, strip_height])
+
+    stacks = {name: [] for name in present}
+    for comparison, cell_ratios in zip(comparisons, ratios):
+        for row, ratio in zip(comparison.rows, cell_ratios):
+            stacks[row.part].append(ratio)
+    histogram_axes.hist(list(stacks.values()), bins=bins, stacked=True, color=[PART_COLOURS[name] for name in present])
+    histogram_axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    histogram_axes.set_ylabel("states")
+    ratio_axis = histogram_axes.secondary_xaxis("top", functions=(_ratio, _log))
+    decades = range(math.floor(bins[0]), math.ceil(bins[-1]) + 1)
+    steps = (1, 2, 5) if bins[-1] - bins[0] <= 2 else (1,)
+    ratio_axis.xaxis.set_major_locator(FixedLocator([step * 10.0**decade for decade in decades for step in steps]))
+    ratio_axis.xaxis.set_major_formatter(lambda value, _: f"{value:g}")
+    ratio_axis.set_xlabel("ours / shipped")
+
+    names, prefix = _short_names([c.cell for c in comparisons])
+    count = len(comparisons)
+    for index, (comparison, cell_ratios) in enumerate(zip(comparisons, ratios)):
+        row_y = count - 1 - index
+        order = sorted(range(len(cell_ratios)), key=lambda i: cell_ratios[i])
+        strip_axes.scatter(
+            [cell_ratios[i] for i in order],
+            [row_y + _STRIP_OFFSETS[rank % len(_STRIP_OFFSETS)] for rank in range(len(order))],
+            s=16, color=[PART_COLOURS[comparison.rows[i].part] for i in order], linewidths=0, zorder=3,
+        )
+        median = statistics.median(cell_ratios)
+        strip_axes.plot([median, median], [row_y - 0.4, row_y + 0.4], color="black", linewidth=2, zorder=4)
+        if index:
+            strip_axes.axhline(row_y + 0.5, color="0.85", linewidth=0.8, zorder=1)
+    strip_axes.set_yticks(range(count), list(reversed(names)), fontsize="small")
+    strip_axes.set_ylim(-0.5, count - 0.5)
+    strip_axes.set_ylabel(f"cell ({prefix})" if prefix else "cell")
+    strip_axes.set_xlabel("log10(ours / shipped), above zero where our power is the higher")
+
+    for axes in (histogram_axes, strip_axes):
+        axes.axvline(0.0, color="black", linewidth=0.8, zorder=2)
+        axes.axvline(lower, color="black", linestyle="--", linewidth=1, zorder=2)
+        axes.axvline(upper, color="black", linestyle="--", linewidth=1, zorder=2)
+    strip_axes.set_xlim(bins[0], bins[-1])
+
+    handles = [Patch(color=PART_COLOURS[name], label=PARTS[name]) for name in present]
+    handles += [
+        Line2D([], [], color="black", linewidth=0.8, label="ratio 1"),
+        Line2D([], [], color="black", linestyle="--", linewidth=1, label=f"ratios {1 - bound:g} and {1 + bound:g}"),
+        Line2D([], [], color="black", linewidth=2, label="cell median"),
+    ]
+    figure.legend(handles=handles, title="dominating part", fontsize="small", loc="outside right upper")
+    figure.suptitle("Our leakage over the shipped value, per state")
     image = io.BytesIO()
-    figure.savefig(image, format="png", dpi=120)
+    figure.savefig(image, format="png", dpi=110)
     return image.getvalue()
 
 
-def _colour(index: int, count: int):
-    from matplotlib import colormaps
-
-    palette = colormaps["tab10" if count <= 10 else "tab20"]
-    return palette(index % palette.N)
-
-
-def render_report(comparisons, bound: float, markdown: Path, histogram: Path, run_note: str) -> tuple:
-    """The kit comparison as the text of a Markdown table and the bytes of a PNG histogram of per-state errors."""
+def render_report(comparisons, bound: float, markdown: Path, figure: Path, run_note: str) -> tuple:
+    """The kit comparison as the text of a Markdown table and the bytes of a PNG of per-state log ratios."""
     comparisons = list(comparisons)
     if not comparisons:
         raise LaseError("kit comparison report: no cell was compared")
-    if not (bound > 0 and math.isfinite(bound)):
-        raise LaseError(f"kit comparison report: bound {bound} is not a positive fraction")
+    if not (0 < bound < 1):
+        raise LaseError(f"kit comparison report: bound {bound} is not a positive fraction below 1")
     if not run_note or not run_note.strip():
         raise LaseError("kit comparison report: the note naming the run is empty")
-    link = os.path.relpath(Path(histogram).resolve(), Path(markdown).resolve().parent)
-    return _markdown(comparisons, bound, link, run_note), _histogram(comparisons, bound)
+    link = os.path.relpath(Path(figure).resolve(), Path(markdown).resolve().parent)
+    return _markdown(comparisons, bound, link, run_note), _figure(comparisons, bound)

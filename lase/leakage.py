@@ -784,7 +784,8 @@ def compare_with_kit(kit, header, frame, cells, nominal_corner) -> list:
                 level = str(row[f"level_{output}"])
                 if level != states.FLOAT:
                     values[output] = int(level)
-            cell_states.append(kitcheck.State(label=row["when"], values=values, power=row["power_total"] / scale))
+            part = kitcheck.dominating_part(cell.name, row["when"], {name: row[name] for name in POWER_PARTS})
+            cell_states.append(kitcheck.State(label=row["when"], values=values, power=row["power_total"] / scale, part=part))
         shipped = kitcheck.shipped_leakage(lib_path, cell.name)
         comparisons.append(kitcheck.compare_cell(cell.name, cell_states, shipped))
     return comparisons

@@ -206,3 +206,33 @@ def test_the_kit_report_checks_the_stored_rows_of_every_cell_it_lists(build, cap
     assert f"{CLKINV} state " in message and f"({path} line {line})" in message
     assert "power_total 0.001 W is not the sum of its parts" in message
     assert snapshot(build) == before
+
+
+# the kit report's dominating parts
+
+def test_the_kit_report_counts_the_states_each_part_dominates(build):
+    text = (build / "reports" / "kit_tt_025C.md").read_text()
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| sky130_fd_sc_hd__")}
+    assert "| channel 1, n-well 1 |" in rows[CLKINV]
+    assert "| n-well 4 |" in rows[EBUFN]
+
+
+def test_a_stored_row_without_a_part_above_zero_fails_the_kit_report(build, capsys):
+    path = build / "results" / "leakage.csv"
+    frame = read_table(path)
+    rows = frame[(frame["cell"] == CLKINV) & (frame["corner"] == NOMINAL) & (frame["condition"] == "open")]
+    line = int(rows.index[0])
+    text = path.read_text().splitlines(keepends=True)
+    header = text[0].rstrip("\n").split(",")
+    fields = text[line - 1].rstrip("\n").split(",")
+    for column in ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output", "power_total"):
+        fields[header.index(column)] = "0.0"
+    text[line - 1] = ",".join(fields) + "\n"
+    path.write_text("".join(text))
+    before = snapshot(build)
+    assert leak(build, "ebufn_2") == 1
+    when = fields[header.index("when")]
+    assert one_line(capsys) == (
+        f"lase leak: kit comparison of {CLKINV}: state {when}: no power part is above zero, so none dominates"
+    )
+    assert snapshot(build) == before
