@@ -19,6 +19,7 @@ COMMANDS = {
     "kitgap": ("lase.kitgap", "set the shipped tables against the loaded models per device class, from the store and the fits"),
     "map": ("lase.mapping", "map a design chosen from each written library's functions by Yosys, and read it in OpenSTA"),
     "verify": ("lase.verify", "simulate every state of the written libraries again from their when strings"),
+    "minstate": ("lase.minstate", "print the lowest- and highest-leakage states of each cell and corner in the store, with the all-inputs-high and all-inputs-low states"),
 }
 NUMBER_OPTIONS = ("--temp", "--vdd")
 NEGATIVE = re.compile(r"-[0-9.]")

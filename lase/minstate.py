@@ -1,0 +1,417 @@
+import csv
+import itertools
+import math
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pandas as pd
+
+from lase.errors import LaseError
+from lase.kits import get_kit
+from lase.outputs import Outputs
+from lase.store import Store
+
+# The second simulation agrees with the first to 1%, so states closer than that cannot be ranked.
+TIE = 0.01
+NEEDED = ("state", "when", "condition", "temperature", "vdd", "stored", "power_total", "below_floor", "gmin_shift")
+CSV_COLUMNS = ("kit", "cell", "corner", "temperature", "vdd", "role", "state", "when", "stored", "power", "ratio", "tie")
+TABLE_COLUMNS = ("role", "state", "when", "stored", "power (W)", "to lowest", "tie")
+# The domino paper calls an OR gate wide above four inputs, and takes its sleep temperatures as 25 C and 110 C.
+WIDE = 4
+ROOM_TEMPERATURE = 25.0
+HIGH_TEMPERATURE = 110.0
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to rank (default: every cell of the kit in the store)")
+    parser.add_argument("--csv", action="store_true", help="print the rows as CSV instead of the table")
+    parser.add_argument("--report", metavar="FILE", help="also write a Markdown report of every corner to FILE")
+
+
+@dataclass(frozen=True)
+class State:
+    label: str
+    when: str
+    stored: int | None
+    inputs: tuple
+    power: float
+    below_floor: bool
+    gmin_shift: float
+    line: int
+
+
+@dataclass(frozen=True)
+class Entry:
+    role: str
+    state: State
+    ratio: float
+    tie: bool
+
+
+@dataclass(frozen=True)
+class Ranking:
+    """The states of one cell at one corner in the order of the store, each with its inputs in the order of pins."""
+
+    cell: str
+    corner: str
+    temperature: float
+    vdd: float
+    pins: tuple
+    states: tuple
+
+    @property
+    def lowest(self) -> State:
+        # min and max keep the first of equal values, so an exact tie goes to the earlier row
+        return min(self.states, key=lambda state: state.power)
+
+    @property
+    def highest(self) -> State:
+        return max(self.states, key=lambda state: state.power)
+
+    @property
+    def ratio(self) -> float:
+        return self.highest.power / self.lowest.power
+
+    def ties(self, chosen: State) -> list:
+        """The other states within 1% of a chosen one, nearest first."""
+        close = [
+            state for state in self.states
+            if state is not chosen and abs(state.power - chosen.power) <= TIE * chosen.power
+        ]
+        return sorted(close, key=lambda state: abs(state.power - chosen.power))
+
+    def pattern(self, level: int) -> list:
+        """Every state whose inputs are all at one level, one per stored value."""
+        found = [state for state in self.states if all(bit == level for bit in state.inputs)]
+        return sorted(found, key=lambda state: -1 if state.stored is None else state.stored)
+
+    def entries(self) -> list:
+        lowest, highest = self.lowest, self.highest
+        chosen = [("lowest", lowest, False)] + [("lowest", state, True) for state in self.ties(lowest)]
+        chosen += [("highest", highest, False)] + [("highest", state, True) for state in self.ties(highest)]
+        chosen += [("all_high", state, False) for state in self.pattern(1)]
+        chosen += [("all_low", state, False) for state in self.pattern(0)]
+        return [Entry(role, state, state.power / lowest.power, tie) for role, state, tie in chosen]
+
+    @property
+    def below_floor(self) -> list:
+        return [state for state in self.states if state.below_floor]
+
+
+def run(args) -> int:
+    kit = get_kit(args.kit)
+    build = Path(args.build)
+    names = list(dict.fromkeys(kit.full_name(name) for name in args.cells))
+    folder = build / "results"
+    path = folder / "leakage.csv"
+    # The lock would create the folder, so a build without a store is refused before it is taken.
+    if not path.is_file():
+        raise LaseError(f"results store {path} does not exist; run lase leak first")
+    with Store(folder) as store:
+        frame = store.read("leakage.csv")
+    if frame is None:
+        raise LaseError(f"results store {path} does not exist; run lase leak first")
+    rankings = read_rankings(frame, path, kit.name, names)
+    outputs = Outputs()
+    if args.report:
+        options = ["--csv"] if args.csv else []
+        command = shlex.join(["lase", "minstate", *options, "--report", args.report, *args.cells])
+        outputs.add(Path(args.report), render_report(rankings, kit, command, path))
+    outputs.write()
+    for ranking in rankings:
+        low = ranking.below_floor
+        if low:
+            worst = max(state.gmin_shift for state in low)
+            print(
+                f"{ranking.cell} at {ranking.corner}: {len(low)} of {len(ranking.states)} states below the numerical "
+                f"floor ({', '.join(state.when for state in low)}), moving by up to {worst:.1%} between the two gmin settings",
+                file=sys.stderr,
+            )
+    if args.csv:
+        write_csv(rankings, kit.name, sys.stdout)
+    else:
+        print(render_table(rankings, kit, path))
+    return 0
+
+
+def read_rankings(frame: pd.DataFrame, path: Path, kit: str, names: list) -> list:
+    """The ranking of every named cell at each of its corners, or of every cell of the kit when none is named."""
+    for column in NEEDED:
+        if column not in frame:
+            raise LaseError(f"results store {path} has no column {column}")
+    rows = frame[(frame["kit"] == kit) & (frame["condition"] == "open")]
+    if not names:
+        names = list(dict.fromkeys(rows["cell"]))
+        if not names:
+            raise LaseError(f"results store {path} holds no open row of kit {kit}")
+    rankings = []
+    for name in names:
+        cell_rows = rows[rows["cell"] == name]
+        if cell_rows.empty:
+            raise LaseError(f"results store {path} holds no row of {name}")
+        pins = input_pins(cell_rows, path, name)
+        corners = []
+        for corner, corner_rows in cell_rows.groupby("corner", sort=False):
+            corners.append(corner_ranking(corner_rows, path, name, corner, pins))
+        rankings += sorted(corners, key=lambda ranking: (ranking.temperature, ranking.vdd, ranking.corner))
+    return rankings
+
+
+def input_pins(rows: pd.DataFrame, path: Path, cell: str) -> tuple:
+    """The pins of the in_ columns that the cell's rows set."""
+    pins = tuple(column[3:] for column in rows.columns if column.startswith("in_") and rows[column].notna().any())
+    if not pins:
+        raise LaseError(f"results store {path}: no in_ column is set in the rows of {cell}, so its inputs are unknown")
+    return pins
+
+
+def corner_ranking(rows: pd.DataFrame, path: Path, cell: str, corner: str, pins: tuple) -> Ranking:
+    states = [read_state(row, path, line, cell, corner, pins) for line, row in rows.iterrows()]
+    for column in ("temperature", "vdd"):
+        values = set(rows[column])
+        if len(values) != 1:
+            lines = " and ".join(str(line) for line in rows.index)
+            raise LaseError(f"results store {path} lines {lines}: {cell} at {corner} has {len(values)} values of {column}")
+    where = f"results store {path}: {cell} at {corner}"
+    if len({state.stored is None for state in states}) != 1:
+        raise LaseError(f"{where} gives a stored value in some rows and not in others")
+    for key, what in ((lambda state: state.label, "state"), (lambda state: (state.inputs, state.stored), "inputs and stored value")):
+        seen = {}
+        for state in states:
+            if key(state) in seen:
+                raise LaseError(
+                    f"results store {path} lines {seen[key(state)]} and {state.line} hold the same {what}, "
+                    f"{cell} at {corner} state {state.label}"
+                )
+            seen[key(state)] = state.line
+    found = {state.inputs for state in states}
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        if bits not in found:
+            values = " ".join(f"{pin}={bit}" for pin, bit in zip(pins, bits))
+            raise LaseError(f"{where} has no state with {values}; run lase leak to measure it")
+    temperature, vdd = float(rows["temperature"].iloc[0]), float(rows["vdd"].iloc[0])
+    return Ranking(cell, corner, temperature, vdd, pins, tuple(states))
+
+
+def read_state(row, path: Path, line: int, cell: str, corner: str, pins: tuple) -> State:
+    where = f"results store {path} line {line}: {cell} at {corner}"
+    for column in ("state", "when"):
+        if not isinstance(row[column], str):
+            raise LaseError(f"{where} has no {column}")
+    for column in ("temperature", "vdd", "power_total", "gmin_shift"):
+        if not math.isfinite(row[column]):
+            raise LaseError(f"{where} state {row['when']} has no {column}")
+    if row["below_floor"] is None:
+        raise LaseError(f"{where} state {row['when']} has no below_floor")
+    power = float(row["power_total"])
+    if power <= 0:
+        raise LaseError(f"{where} state {row['when']} has power_total {power:g} W, which is not above zero")
+    inputs = []
+    for pin in pins:
+        value = row[f"in_{pin}"]
+        if value not in (0.0, 1.0):
+            text = "no value" if math.isnan(value) else f"{value:g}"
+            raise LaseError(f"{where} state {row['when']} has {text} in column in_{pin}, not 0 or 1")
+        inputs.append(int(value))
+    stored = row["stored"]
+    if not math.isnan(stored) and stored not in (0.0, 1.0):
+        raise LaseError(f"{where} state {row['when']} has stored value {stored:g}, not 0 or 1")
+    return State(
+        label=row["state"], when=row["when"], stored=None if math.isnan(stored) else int(stored), inputs=tuple(inputs),
+        power=power, below_floor=bool(row["below_floor"]), gmin_shift=float(row["gmin_shift"]), line=int(line),
+    )
+
+
+def power_text(value: float) -> str:
+    return f"{value:.3e}"
+
+
+def ratio_text(value: float) -> str:
+    return f"{value:.3f}"
+
+
+def stored_text(state: State) -> str:
+    return "" if state.stored is None else str(state.stored)
+
+
+def render_table(rankings: list, kit, path: Path) -> str:
+    lines = [f"total leakage power in W from {path}; a tie is within {TIE:.0%} of the lowest or highest"]
+    for ranking in rankings:
+        lines += [
+            "",
+            f"{kit.short_name(ranking.cell)} at {ranking.corner} ({ranking.temperature:g} C, {ranking.vdd:g} V): "
+            f"{len(ranking.states)} states, highest/lowest {ratio_text(ranking.ratio)}",
+        ]
+        body = [
+            (entry.role, entry.state.label, entry.state.when, stored_text(entry.state), power_text(entry.state.power),
+             ratio_text(entry.ratio), "tie" if entry.tie else "")
+            for entry in ranking.entries()
+        ]
+        widths = [max(len(text) for text in column) for column in zip(TABLE_COLUMNS, *body)]
+        for fields in [TABLE_COLUMNS, *body]:
+            lines.append("  " + "  ".join(text.ljust(width) for text, width in zip(fields, widths)).rstrip())
+    return "\n".join(lines)
+
+
+def write_csv(rankings: list, kit: str, stream) -> None:
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(CSV_COLUMNS)
+    for ranking in rankings:
+        for entry in ranking.entries():
+            state = entry.state
+            writer.writerow(
+                [kit, ranking.cell, ranking.corner, ranking.temperature, ranking.vdd, entry.role, state.label,
+                 state.when, stored_text(state), repr(state.power), repr(entry.ratio), entry.tie]
+            )
+
+
+@dataclass(frozen=True)
+class Pair:
+    """One all-high state against one all-low state, with the one that leaks less, or "alike" within 1%."""
+
+    high: State
+    low: State
+
+    @property
+    def less(self) -> str:
+        if abs(self.high.power - self.low.power) <= TIE * min(self.high.power, self.low.power):
+            return "alike"
+        return "all-high" if self.high.power < self.low.power else "all-low"
+
+    @property
+    def factor(self) -> float:
+        return max(self.high.power, self.low.power) / min(self.high.power, self.low.power)
+
+    def text(self) -> str:
+        high = "all high" + ("" if self.high.stored is None else f" with stored {self.high.stored}")
+        low = "all low" + ("" if self.low.stored is None else f" with stored {self.low.stored}")
+        if self.less == "alike":
+            return f"{high} and {low} leak alike within {TIE:.0%}"
+        larger, smaller = (low, high) if self.less == "all-high" else (high, low)
+        return f"{larger} leaks {ratio_text(self.factor)} times as much as {smaller}"
+
+
+def pairs(ranking: Ranking) -> list:
+    return [Pair(high, low) for high in ranking.pattern(1) for low in ranking.pattern(0)]
+
+
+def factors(chosen: list) -> str:
+    low, high = ratio_text(min(pair.factor for pair in chosen)), ratio_text(max(pair.factor for pair in chosen))
+    return low if low == high else f"{low} to {high}"
+
+
+def choice(ranking: Ranking) -> tuple:
+    """Which of the all-high and all-low states leaks less: all-high, all-low, alike or mixed, a table entry and a phrase."""
+    chosen = pairs(ranking)
+    kinds = {pair.less for pair in chosen}
+    if kinds == {"alike"}:
+        return "alike", f"alike within {TIE:.0%}", f"the all-high and all-low states leak alike, within {TIE:.0%}"
+    if len(kinds) == 1:
+        kind = kinds.pop()
+        entry = f"{kind.replace('-', ' ')}, by {factors(chosen)}"
+        return kind, entry, f"the {kind} state leaks less, by a factor of {factors(chosen)}"
+    details = ", and ".join(pair.text() for pair in chosen)
+    return "mixed", "by stored value", f"which state leaks less depends on the stored value ({details})"
+
+
+def paper_choice(temperature: float, inputs: int) -> tuple | None:
+    """The domino paper's sleep state for a gate of this many inputs at this temperature, and why."""
+    if temperature == ROOM_TEMPERATURE:
+        return "all-low", "CLIL for most gates at room temperature"
+    if temperature == HIGH_TEMPERATURE:
+        if inputs > WIDE:
+            return "all-low", "CLIL for wide gates at high temperature"
+        return "all-high", "CHIH for low fan-in gates at high temperature"
+    return None
+
+
+def verdict(ranking: Ranking, corner_label: str) -> str:
+    kind, _, phrase = choice(ranking)
+    paper = paper_choice(ranking.temperature, len(ranking.pins))
+    if paper is None:
+        return f"at {corner_label} {phrase}, a temperature the paper does not study"
+    expected, finding = paper
+    if kind == expected:
+        return f"at {corner_label} {phrase}, as the paper finds {finding}"
+    return f"at {corner_label} {phrase}, where the paper finds {finding}"
+
+
+def states_text(states: list) -> str:
+    return ", ".join(power_text(state.power) + ("" if state.stored is None else f" (stored {state.stored})") for state in states)
+
+
+def when_text(chosen: State, ties: list) -> str:
+    if not ties:
+        return f"`{chosen.when}`"
+    return f"`{chosen.when}` and {len(ties)} tie{'s' if len(ties) > 1 else ''}"
+
+
+def render_report(rankings: list, kit, command: str, path: Path) -> str:
+    if not rankings:
+        raise LaseError("minstate report: no cell was ranked")
+    lines = [
+        "# Lowest- and highest-leakage states",
+        "",
+        f"Written by `{command}` from {path}, kit {kit.name}.",
+        "",
+        "Each state's power is its total leakage power from all sources, in W. States within "
+        f"{TIE:.0%} of the lowest or the highest are listed beside it as ties, because the second simulation agrees "
+        "to 1%. The all-inputs-high and all-inputs-low states stand for the CHIH and CLIL sleep states of the domino "
+        "paper, in which the clock and the inputs are all high or all low. A latch lists each stored value that an "
+        "input pattern holds.",
+    ]
+    corners = {}
+    for ranking in rankings:
+        corners.setdefault((ranking.temperature, ranking.vdd, ranking.corner), []).append(ranking)
+    for (temperature, vdd, corner), group in sorted(corners.items()):
+        lines += [
+            "",
+            f"## {temperature:g} C, {vdd:g} V ({corner})",
+            "",
+            "| cell | inputs | states | lowest | lowest (W) | highest | highest (W) | highest / lowest | "
+            "all high (W) | all low (W) | leaks less |",
+            "| --- | ---: | ---: | --- | ---: | --- | ---: | ---: | ---: | ---: | --- |",
+        ]
+        for ranking in group:
+            lowest, highest = ranking.lowest, ranking.highest
+            lines.append(
+                f"| {kit.short_name(ranking.cell)} | {len(ranking.pins)} | {len(ranking.states)} | "
+                f"{when_text(lowest, ranking.ties(lowest))} | {power_text(lowest.power)} | "
+                f"{when_text(highest, ranking.ties(highest))} | {power_text(highest.power)} | {ratio_text(ranking.ratio)} | "
+                f"{states_text(ranking.pattern(1))} | {states_text(ranking.pattern(0))} | {choice(ranking)[1]} |"
+            )
+    lines += [
+        "",
+        "## Sleep states beside the domino paper",
+        "",
+        "The domino paper takes 25 C and 110 C as the sleep temperatures of a die (section II). It finds CHIH best "
+        "for low fan-in gates at high temperature, and CLIL for wide gates, those of more than four inputs, at high "
+        "temperature and for most gates at room temperature (introduction). Its gates are dual-threshold domino OR "
+        "gates, whose clock goes high or low with the inputs. A cell's fan-in here is its number of inputs.",
+        "",
+    ]
+    by_cell = {}
+    for ranking in rankings:
+        by_cell.setdefault(ranking.cell, []).append(ranking)
+    for cell, cell_rankings in by_cell.items():
+        temperatures = [ranking.temperature for ranking in cell_rankings]
+        clauses = []
+        for ranking in cell_rankings:
+            label = f"{ranking.temperature:g} C"
+            if temperatures.count(ranking.temperature) > 1:
+                label += f" and {ranking.vdd:g} V"
+            clauses.append(verdict(ranking, label))
+        inputs = len(cell_rankings[0].pins)
+        lines.append(f"- {kit.short_name(cell)}, {inputs} input{'s' if inputs > 1 else ''}: " + ", and ".join(clauses) + ".")
+    low = [ranking for ranking in rankings if ranking.below_floor]
+    if low:
+        lines += ["", "States below the numerical floor, whose totals move by more than 1% between the two gmin settings:", ""]
+        for ranking in low:
+            lines.append(
+                f"- {kit.short_name(ranking.cell)} at {ranking.corner}: "
+                + ", ".join(f"`{state.when}`" for state in ranking.below_floor)
+            )
+    lines.append("")
+    return "\n".join(lines)
