@@ -386,7 +386,8 @@ def render_report(rankings: list, kit, command: str, path: Path) -> str:
         "",
         "## Sleep states beside the domino paper",
         "",
-        "The domino paper takes 25 C and 110 C as the sleep temperatures of a die (section II). It finds CHIH best "
+        "The domino paper takes 25 C and 110 C as the lower and upper sleep temperatures of a microprocessor die "
+        "(section II). It finds CHIH best "
         "for low fan-in gates at high temperature, and CLIL for wide gates, those of more than four inputs, at high "
         "temperature and for most gates at room temperature (introduction). Its gates are dual-threshold domino OR "
         "gates, whose clock goes high or low with the inputs. A cell's fan-in here is its number of inputs.",
