@@ -319,6 +319,15 @@ def test_a_cell_without_rows_fails_with_its_name(build, tmp_path, capsys):
     assert report.read_text() == "earlier report\n"
 
 
+def test_a_cell_of_another_kit_has_no_rows_here(build, capsys):
+    before = snapshot(build)
+    assert minstate(build, "sky130_fd_sc_hdll__nand2_1") == 1
+    store = build / "results" / "leakage.csv"
+    # kit.full_name puts the hd prefix before a name that lacks it, whatever else it starts with
+    assert one_line(capsys) == f"results store {store} holds no row of sky130_fd_sc_hd__sky130_fd_sc_hdll__nand2_1"
+    assert snapshot(build) == before
+
+
 @pytest.mark.parametrize(
     "change, message",
     [
