@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import os
 import re
 import sys
 
@@ -83,6 +84,11 @@ def main(argv=None) -> int:
         return report(command, error, 2)
     except LaseError as error:
         return report(command, error, 1)
+    except BrokenPipeError:
+        # A reader such as head that stops early closes the pipe, which is the reader's choice and
+        # not an error of lase, so the rest of the output goes to /dev/null and nothing is printed.
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 141
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
         return report(command, f"{where}{error.strerror or error}", 1)
