@@ -11,6 +11,7 @@ COMMANDS = {
     "extract": ("lase.extract", "extract cells from the kit's layout with Magic"),
     "lvs": ("lase.lvs", "compare every extracted netlist with the kit's SPICE netlist by netgen"),
     "leak": ("lase.leakage", "simulate every leakage state and write Liberty fragments"),
+    "fit": ("lase.devices", "fit the subthreshold slope and DIBL of single devices at the cells' width and length"),
     "scale": ("lase.scale", "write a derived corner by interpolation between simulated grid points, checked at points off the grid"),
     "merge": ("lase.liberty", "join one corner's fragments into a library"),
     "parse": ("lase.libertyfiles", "summarise Liberty files, and prove their round trip on request"),

@@ -72,6 +72,11 @@ TABLES = {
         order=("kit", "cell", "corner", "pin", "stored", "side", "edge"),
         text=("kit", "cell", "corner", "process", "pin", "side", "edge", "cache_key"),
     ),
+    "fits.csv": Table(
+        keys=("kit", "process", "model", "vdd"),
+        order=("kit", "process", "model", "vdd", "temperature"),
+        text=("kit", "process", "model", "polarity", "geometry", "cache_key"),
+    ),
 }
 
 
