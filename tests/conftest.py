@@ -41,6 +41,15 @@ def clean(extracted):
     return folder
 
 
+@pytest.fixture(scope="session")
+def leaked(extracted):
+    """nor4_1 and ebufn_2 extracted, compared and run by lase leak at 25 C and 110 C, which tests copy."""
+    folder = extracted("nor4_1", "ebufn_2")
+    command = ["--build", str(folder), "leak", "--temp", "25,110", "--reports", str(folder / "reports")]
+    assert main(command + ["nor4_1", "ebufn_2"]) == 0
+    return folder
+
+
 @pytest.fixture
 def termination():
     """SIGTERM raising Terminated for the length of a test, as lase.cli.main sets it."""

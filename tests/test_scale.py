@@ -569,21 +569,9 @@ def test_the_lowest_corners_that_are_taken():
 
 # runs of lase scale
 
-def leak(build, *words):
-    return main(["--build", str(build), "leak", "--temp", "25,110", "--reports", str(build / "reports"), *words])
-
-
 def scale(build, *words):
     command = ["--build", str(build), "scale", "--temp", "85", "--vdd", "1.65", "--reports", str(build / "reports")]
     return main(command + list(words))
-
-
-@pytest.fixture(scope="session")
-def leaked(extracted):
-    """nor4_1 and ebufn_2 extracted, compared and run by lase leak at 25 C and 110 C."""
-    folder = extracted("nor4_1", "ebufn_2")
-    assert leak(folder, "nor4_1", "ebufn_2") == 0
-    return folder
 
 
 @pytest.fixture(scope="session")
