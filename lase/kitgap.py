@@ -139,6 +139,18 @@ def summary_lines(found: list) -> list:
     return lines
 
 
+def nwell_lines(found: list) -> list:
+    """A sentence on the states whose shipped value lies below our n-well part alone, per cell."""
+    below = [(gap.cell, min(gap.factors)) for gap in found if gap.part == NWELL and min(gap.factors) < 1]
+    if not below:
+        return ["No state has a shipped value below its n-well part alone."]
+    cells = ", ".join(f"{cell.split('__')[-1]} {factor:.3g}" for cell, factor in below)
+    return [
+        "A shipped value below the n-well part of the same state, a factor under 1, cannot hold that part. "
+        f"The smallest such factor of each cell that has one is {cells}."
+    ]
+
+
 def _span(values: list) -> str:
     return _factor(values[0]) if values[0] == values[-1] else f"{_factor(values[0])} to {_factor(values[-1])}"
 
@@ -199,6 +211,8 @@ def report(found: list, command: str, store: Path, shipped_name: str, image_name
             "",
             *summary_lines(found),
             "",
+            *nwell_lines(found),
+            "",
             "## By cell",
             "",
             *table_lines(found),
@@ -247,7 +261,7 @@ def run(args) -> int:
     found = study(kit, args.corner, names, build)
     if not found:
         raise LaseError("no state of the cells is served by one device class or by the n-well current")
-    for line in summary_lines(found) + [""] + table_lines(found):
+    for line in summary_lines(found) + [""] + nwell_lines(found) + [""] + table_lines(found):
         print(line)
     if args.report:
         markdown = Path(args.report)

@@ -87,6 +87,7 @@ class Comparison:
     stacks: list
     predicted: float = math.nan
     measured: float = math.nan
+    nwell: float = math.nan
     reason: str = ""
 
     @property
@@ -383,6 +384,7 @@ def compare_state(kit: Kit, cell, devices: list, row, fits: dict, latch=None) ->
         comparison = Comparison(
             cell.name, row["corner"], temperature, vdd, row["state"], row["when"], pin, stacks,
             measured=float(row[f"i_{pin}"]) * (1 if level == 1 else -1),
+            nwell=float(row[f"i_{kit.supply('nwell').pin}"]),
         )
         missed = [path for path in touching if path.kind == "unmodelled"]
         if missed:
@@ -480,8 +482,8 @@ def _amperes(value: float) -> str:
 
 def table_lines(comparisons: list) -> list:
     lines = [
-        "| cell | T (C) | state | rail | stacks (upper over lower) | model | K | predicted (A) | measured (A) | error |",
-        "| --- | ---: | --- | --- | --- | --- | ---: | ---: | ---: | ---: |",
+        "| cell | T (C) | state | rail | stacks (upper over lower) | model | K | predicted (A) | measured (A) | error | n-well (A) |",
+        "| --- | ---: | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |",
     ]
     for item in comparisons:
         models = sorted({device.model for path in item.stacks for device in path.upper + path.lower})
@@ -490,14 +492,14 @@ def table_lines(comparisons: list) -> list:
         lines.append(
             f"| {item.cell} | {item.temperature:g} | `{item.when}` | {item.rail or 'none'} "
             f"| {'; '.join(describe(path) for path in item.stacks)} | {', '.join(models)} | {', '.join(factors)} "
-            f"| {_amperes(item.predicted)} | {_amperes(item.measured)} | {error} |"
+            f"| {_amperes(item.predicted)} | {_amperes(item.measured)} | {error} | {_amperes(item.nwell)} |"
         )
     return lines
 
 
 def summary_lines(comparisons: list) -> list:
     lines = [
-        "| cell | T (C) | states | modelled | median error | smallest error | largest error |",
+        "| cell | T (C) | states | modelled | median error | lowest error | highest error |",
         "| --- | ---: | ---: | ---: | ---: | ---: | ---: |",
     ]
     groups = {}
@@ -536,7 +538,9 @@ def report(comparisons: list, command: str, store: Path) -> str:
             "The prediction is compared with the channel current, taken from the rail at the stack's source end: "
             "VPWR for a PMOS stack, VGND for an NMOS stack. It sums every off path that reaches that rail, so a "
             "state with a path that the equations do not cover is listed with the reason instead of an error. "
-            "The comparison is not gated.",
+            "The comparison is not gated. The last column gives the n-well current of the state, VPB's. It returns "
+            "through VGND wherever an off PMOS has its drain at a low node, so an NMOS stack whose cell has such a "
+            "node elsewhere is compared with a VGND current that holds it too.",
             "",
             "## Summary",
             "",

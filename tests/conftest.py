@@ -1,3 +1,6 @@
+import contextlib
+import io
+import shutil
 import signal
 
 import pytest
@@ -48,6 +51,17 @@ def leaked(extracted):
     command = ["--build", str(folder), "leak", "--temp", "25,110", "--reports", str(folder / "reports")]
     assert main(command + ["nor4_1", "ebufn_2"]) == 0
     return folder
+
+
+@pytest.fixture(scope="session")
+def fitted(leaked, tmp_path_factory):
+    """A copy of the leaked build (nor4_1 and ebufn_2) with lase fit run on the three models of the brief."""
+    folder = tmp_path_factory.mktemp("fitted") / "build"
+    shutil.copytree(leaked, folder)
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        assert main(["--build", str(folder), "fit", "--reports", str(folder / "reports"), "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"]) == 0
+    return folder, out.getvalue()
 
 
 @pytest.fixture

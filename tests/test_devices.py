@@ -267,17 +267,6 @@ def fit(build, *words):
     return main(["--build", str(build), "fit", "--reports", str(build / "reports"), *words])
 
 
-@pytest.fixture(scope="session")
-def fitted(leaked, tmp_path_factory):
-    """A copy of the leaked build (nor4_1 and ebufn_2) with lase fit run on the three models of the brief."""
-    folder = tmp_path_factory.mktemp("fitted") / "build"
-    shutil.copytree(leaked, folder)
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        assert fit(folder, "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8") == 0
-    return folder, out.getvalue()
-
-
 @pytest.fixture
 def build(fitted, tmp_path):
     folder = tmp_path / "build"

@@ -1,10 +1,13 @@
 import math
+import shutil
 
 import pytest
 
-from lase import kitgap, stack
+from lase import kitcheck, kitgap, stack
+from lase.cli import main
 from lase.errors import LaseError
 from lase.kits import get_kit
+from lase.store import read_table
 
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8_hvt"
@@ -75,3 +78,47 @@ def test_the_plot_renders_for_one_cell_and_several():
         [state(f"cell{index}", "A", 2e-12, 1e-12, 1e-12, 1e-12, part, classes=[part, kitgap.NWELL]) for index in range(6)]
     )
     assert kitgap.plot(several).startswith(b"\x89PNG")
+
+
+def test_the_nwell_sentence_names_each_cells_smallest_factor_below_one():
+    states = [
+        state("x__a", "A", 1e-14, 2e-12, 1.9e-12, classes=[kitgap.NWELL]),
+        state("x__a", "!A", 5e-12, 2e-12, 1.9e-12, classes=[kitgap.NWELL]),
+        state("x__b", "A", 3e-12, 2e-12, 1.9e-12, classes=[kitgap.NWELL]),
+    ]
+    [line] = kitgap.nwell_lines(kitgap.gaps(states))
+    assert line.endswith(f"is a {1e-14 / 1.9e-12:.3g}.")
+    assert "b " not in line
+    assert kitgap.nwell_lines(kitgap.gaps(states[2:])) == ["No state has a shipped value below its n-well part alone."]
+
+
+def test_kitgap_of_nor4_1_against_the_shipped_table_by_hand(fitted, kit, tmp_path, capsys):
+    build = tmp_path / "build"
+    shutil.copytree(fitted[0], build)
+    report = tmp_path / "kit_gap.md"
+    assert main(["--build", str(build), "kitgap", "--report", str(report), "nor4_1", "ebufn_2"]) == 0
+    assert "off pfet_01v8_hvt channel" in capsys.readouterr().out
+    assert report.read_text().startswith("# Kit gap") and report.with_suffix(".png").exists()
+
+    # one state by hand: the shipped value over VDD times the VPWR current of the stored row
+    cell = "sky130_fd_sc_hd__nor4_1"
+    shipped_unit = kitcheck.leakage_power_unit(kit.liberty_path("tt_025C_1v80"))[1]
+    [value] = [v for when, v in kitcheck.shipped_leakage(kit.liberty_path("tt_025C_1v80"), cell) if when == "A&B&!C&!D"]
+    stored = read_table(build / "results" / "leakage.csv")
+    [current] = stored[(stored["cell"] == cell) & (stored["when"] == "A&B&!C&!D") & (stored["condition"] == "open")
+                       & (stored["temperature"] == 25.0)]["i_VPWR"]
+    by_hand = value * shipped_unit / (1.8 * current)
+    found = kitgap.study(kit, "tt", [cell], build)
+    [gap] = [g for g in found if g.part == "off pfet_01v8_hvt channel"]
+    assert gap.factors[gap.states.index("A&B&!C&!D")] == near(by_hand, rel=1e-9)
+    assert 10 < by_hand < 10000
+
+
+def test_kitgap_without_fits_fails_and_writes_nothing(leaked, tmp_path, capsys):
+    build = tmp_path / "build"
+    shutil.copytree(leaked, build)
+    report = tmp_path / "kit_gap.md"
+    report.write_text("earlier\n")
+    assert main(["--build", str(build), "kitgap", "--report", str(report), "nor4_1"]) == 1
+    assert "run lase fit first" in capsys.readouterr().err
+    assert report.read_text() == "earlier\n" and not report.with_suffix(".png").exists()

@@ -5,7 +5,10 @@ from pathlib import Path
 import pytest
 
 from lase import leakage, stack
+from lase.cli import main
 from lase.errors import LaseError
+from lase.store import read_table
+from snapshots import snapshot
 
 CASES = Path(__file__).parent / "cases" / "stack"
 NMOS = "sky130_fd_pr__nfet_01v8"
@@ -54,7 +57,7 @@ def row(cell, bits: str, output: str, temperature=25.0, **currents):
         "when": when, "stored": None, f"level_{cell.pins('output')[0]}": output,
         **{f"in_{pin}": value for pin, value in values.items()},
     }
-    record.update({f"i_{pin}": value for pin, value in currents.items()})
+    record.update({f"i_{pin}": value for pin, value in {"VPB": 0.0, **currents}.items()})
     return record
 
 
@@ -155,6 +158,7 @@ def test_nor4_state_1100_takes_the_channel_current_from_vpwr(kit, cells):
     [comparison] = stack.compare_state(kit, cell, devices, state, fits())
     assert comparison.rail == "VPWR"
     assert comparison.measured == near(0.429e-15)
+    assert comparison.nwell == near(53.05e-15)
     [path] = comparison.stacks
     assert {d.name for d in path.upper + path.lower} == {"X2", "X5"}
     assert path.lower[0].source == "VPWR" or path.lower[0].drain == "VPWR"
@@ -244,3 +248,46 @@ def test_error_is_relative_to_the_measured_current():
     comparison = stack.Comparison("c", "k", 25.0, 1.8, "s", "A", "VPWR", [], predicted=3.0, measured=2.0)
     assert comparison.error == near(0.5)
     assert math.isnan(stack.Comparison("c", "k", 25.0, 1.8, "s", "A", "VPWR", [], 1.0, 0.0).error)
+
+
+def predict(build, *words):
+    return main(["--build", str(build), "predict", *words])
+
+
+@pytest.fixture
+def fitted_build(fitted, tmp_path):
+    folder = tmp_path / "build"
+    shutil.copytree(fitted[0], folder)
+    return folder
+
+
+def test_predict_nor4_1_from_a_fresh_store(fitted_build, capsys, tmp_path):
+    report = tmp_path / "predict.md"
+    assert predict(fitted_build, "--report", str(report), "nor4_1") == 0
+    printed = capsys.readouterr().out
+    rows = [line for line in printed.splitlines() if line.startswith("| sky130_fd_sc_hd__nor4_1 |") and "VPWR" in line]
+    assert len(rows) == 12
+    stored = read_table(fitted_build / "results" / "leakage.csv")
+    state = stored[(stored["cell"] == "sky130_fd_sc_hd__nor4_1") & (stored["state"] == "1100")
+                   & (stored["condition"] == "open") & (stored["temperature"] == 25.0)]
+    [measured] = list(state["i_VPWR"])
+    [line] = [row for row in rows if "`A&B&!C&!D`" in row and "| 25 |" in row]
+    assert f"| {measured:.4g} |" in line
+    text = report.read_text()
+    assert "eq. 21" in text and "Table 1" in text and "`A&B&!C&!D`" in text
+
+
+def test_predict_without_the_stack_models_fit_fails_with_its_name(fitted_build, capsys):
+    path = fitted_build / "results" / "fits.csv"
+    fits = read_table(path)
+    fits[fits["model"] != PMOS].to_csv(path, index=False)
+    before = snapshot(fitted_build, ["results"], [])
+    assert predict(fitted_build, "nor4_1") == 1
+    assert "no fit of sky130_fd_pr__pfet_01v8_hvt at 25 C" in capsys.readouterr().err
+    assert snapshot(fitted_build, ["results"], []) == before
+
+
+def test_predict_of_a_cell_without_rows_fails(fitted_build, capsys):
+    shutil.copy(CASES / "sky130_fd_sc_hd__a2111oi_2.spice", fitted_build / "extracted")
+    assert predict(fitted_build, "a2111oi_2") == 1
+    assert "holds no tt row of sky130_fd_sc_hd__a2111oi_2" in capsys.readouterr().err
