@@ -15,6 +15,10 @@ sample: $(BIN)/lase
 	$(BIN)/lase extract $(SEED)
 	$(BIN)/lase lvs
 	$(BIN)/lase leak --corner tt --temp 25,110 $(SAMPLE)
+	$(BIN)/lase minstate --report reports/minstate.md $(SAMPLE)
+	$(BIN)/lase fit --corner tt nfet_01v8 nfet_01v8_lvt pfet_01v8
+	$(BIN)/lase predict --report reports/predict.md $(SAMPLE)
+	$(BIN)/lase kitgap --report reports/kit_gap.md $(SAMPLE)
 	$(BIN)/lase scale --corner tt --temp 85 --vdd 1.65 $(SAMPLE)
 	$(BIN)/lase verify --corner tt
 	$(BIN)/lase parse --round-trip build/lib/*/*.lib build/fragments/*/*.lib
