@@ -4,7 +4,7 @@ Design review table
 
 This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, the findings of the review of the revised plan, the cases of the probe of the landed build, and the cases of the third review. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
 
-Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
+Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, the analyses ``lase minstate``, ``lase fit``, ``lase predict`` and ``lase kitgap``, ``lase scale`` and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
 
 Design review of the lase plan
 ==============================
@@ -44,7 +44,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - medium
      - One off ``pfet_01v8_hvt`` with its drain at 0 V drew 0.12, 1.5 and 7.7 pA from VPB at a gate voltage of 1.4, 1.8 and 2.2 V, so the current is largely gate-induced drain leakage.
      - The part is named "n-well current, junction and GIDL" and is stored as ``power_nwell``.
-     - The parts table of the reference manual. ``tests/test_leakage_spice.py::test_nor4_state_power_equals_sum_of_sources`` checks that the parts add up to the total. The rise with gate voltage is not measured again by a test.
+     - The parts table of the reference manual. ``tests/test_leakage_spice.py::test_nor4_state_power_equals_sum_of_sources`` checks that the parts add up to the total. The rise with gate voltage is not measured again by a test. ``lase fit`` fits the source current, and ``tests/test_devices.py::test_synthetic_sweeps_give_back_their_slope_factor_and_dibl`` recovers its figures from synthetic sweeps whose drain current carries a constant 1 pA of body current besides. In the sample run, an off ``pfet_01v8_hvt`` of W 1 at 25 C and 1.8 V drew 1.514 pA at its drain and 4.571 fA at its source.
    * - R5
      - ebufn_2's floating Z reads as driven at 85 C and 110 C.
      - high
@@ -56,7 +56,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - medium
      - The fit list as first specified holds no ``pfet_01v8_hvt``, which is nor4_1's stack device. ``pfet_01v8`` leaks 55,000 times more at Vgs=0.
      - ``lase fit`` also fits every model in the cells' netlists, and ``lase predict`` fails, naming the model, when its fit is missing.
-     - Not built yet (``plan:fit``, ``plan:predict``).
+     - Built. ``tests/test_devices.py::test_the_models_of_the_stored_cells_are_fitted_besides_the_named`` runs ``lase fit nfet_01v8 nfet_01v8_lvt pfet_01v8`` on a store holding nor4_1 and finds ``pfet_01v8_hvt`` fitted. ``tests/test_stack.py::test_a_missing_fit_fails_with_the_models_name`` and ``tests/test_stack.py::test_predict_without_the_stack_models_fit_fails_with_its_name`` remove that fit and find the command failing with the model's name.
    * - R7
      - nor4_1 leaves the library, and its fault is then caught by nothing.
      - high
@@ -203,6 +203,31 @@ Findings made while building
      - ngspice 45 is built with OpenMP and sets two threads for its device loads unless the deck sets ``num_threads``. The second thread of a capacitance deck of ``lase scale`` ran at a whole core from about 0.3 s after the start. Forty decks of the scale run, run again outside lase without the setting, took 12.0 s of wall time and 31.4 s of user time two at a time, and 32.7 to 36.6 s and 247 to 287 s eight at a time. ``lase scale`` of the six seed cells in a scratch build took 78 s of wall time and 518 s of CPU with eight decks at once, against 41 s and 83 s with two.
      - Every deck template starts its ``.control`` block with ``set num_threads=1``, and the runner refuses a deck that does not before any deck runs. Each run then has one thread, as the lase architecture requires.
      - ``tests/test_spice.py::test_deck_that_leaves_ngspice_two_threads_is_refused_before_any_runs``, ``tests/test_spice.py::test_every_deck_template_sets_one_thread``. The raw values of the forty decks were bit-identical with one thread and with two, and a ``make sample`` with the setting wrote a results store equal in every number to the one before, and byte-identical libraries. With the setting, the same forty decks took 3.5 s of wall time and 22 s of user time eight at a time, and ``make sample`` took 44 s of wall time and 144 s of user time, against 147 s and 955 s before.
+   * - F7
+     - A gate sweep from -0.3 V misses the subthreshold region of a hot device.
+     - The first fit decks swept ``|Vgs|`` from -0.3 V. At 110 C the steepest local swing of every model fell on the first point of the sweep, and ``lase fit nfet_01v8 nfet_01v8_lvt pfet_01v8`` on the sample build failed on ``pfet_01v8`` at 110 C, whose two Vgs fit ranges shared no current.
+     - The gate is swept from -VDD, where the source current of every model falls below the swing floor inside the sweep (``pfet_01v8`` at 110 C reaches 1e-15 A at -0.88 V).
+     - The sample run, ``reports/fit.md``, in which every range begins above the start of its sweep.
+   * - F8
+     - A current near 1e-16 A moves the local swing by 3%.
+     - With abstol 1e-18 A a current near 1e-16 A is resolved to about 1%, and one such point moves the central-difference swing of its neighbours by about 3%. With a floor of 1e-16 A the steepest point of ``pfet_01v8_hvt`` at 25 C and 50 mV fell on such a point, 74.99 mV/decade among neighbours at 77.5.
+     - The local swing is taken only where a point and its neighbours are above 1e-15 A. The largest change of swing between neighbouring points of a fit range then fell from 2.3% to 3.4% to at most 0.57% over the 20 Vgs sweeps that the fit decks of the sample run write.
+     - ``tests/test_devices.py::test_the_range_rule_at_its_ten_percent_limit``, ``tests/test_devices.py::test_a_current_that_never_rises_above_the_floor_fails``.
+   * - F9
+     - ``pytest.approx`` passes any two femto-scale figures.
+     - Its default absolute tolerance of 1e-12 wins over the relative one for currents, powers, charges and capacitances, so ``2e-15 == pytest.approx(4.7e-15, rel=1e-3)`` holds. A copy of the admittance test of ``tests/test_capacitance.py`` that expected 2e-15 F passed.
+     - 32 comparisons of small figures take ``abs=0``, so that only their written relative tolerance applies. None of them failed.
+     - ``tests/test_approx_floor.py::test_default_absolute_tolerance_accepts_any_femtofarad_figure``, ``tests/test_approx_floor.py::test_absolute_tolerance_alone_drops_the_default_relative_one``.
+   * - F10
+     - VGND carries n-well current besides an NMOS stack's channel current.
+     - mux2i_1 with A0 and A1 low and S high, and dlxtp_1 with D, GATE and Q high, each hold an NMOS stack of two off devices and, in another stage, an off ``pfet_01v8_hvt`` with its drain at a low node. Their VGND currents at 25 C were 1.626 pA and 4.543 pA, where the stacks were predicted at 0.131 pA and 0.276 pA, and their n-well currents were 1.5 pA and 4.36 pA.
+     - The rule of case C2 is kept, and ``lase predict`` prints each state's n-well current beside its error, so that such a state can be told apart.
+     - ``reports/predict.md`` of the sample run, the n-well column.
+   * - F11
+     - A fitted current per micrometre does not carry over to another width.
+     - clkinv_8's NMOS are 0.42 um wide and the ``nfet_01v8`` fit's device is 0.65 um. The shipped value of its off NMOS state at 25 C is 9.96 times our VGND current times VDD, and 4.1 times the current that the fit gives the same devices, so the fit gives 2.4 times the measured current.
+     - None. ``lase kitgap`` reports both factors, and ``lase predict`` compares no clkinv_8 state, since it has no stack.
+     - ``reports/kit_gap.md`` of the sample run.
 
 Cases from the second review of the plan
 ========================================
@@ -222,7 +247,7 @@ Cases from the second review of the plan
    * - C2
      - The channel current could be taken from either rail, and the two rails disagree, because the well current returns through one of them.
      - A stack's channel current is the current of the rail at its source end, VPWR for a PMOS stack and VGND for an NMOS stack. The results store keeps every terminal's current, so that ``lase predict`` can take the right one.
-     - The store keeps every terminal's current (built). ``lase predict`` is not built yet (``plan:predict``). The figures below show the case, and ``tests/test_leakage_spice.py::test_nor4_stack_channel_current_is_at_the_source_rail`` keeps it as a test.
+     - Built. ``lase predict`` takes VPWR for a PMOS stack and VGND for an NMOS stack. ``tests/test_stack.py::test_nor4_state_1100_takes_the_channel_current_from_vpwr`` gives it the figures below and finds the 0.429 fA of VPWR compared, ``tests/test_stack.py::test_a2111oi_nmos_stack_state_takes_the_channel_current_from_vgnd`` finds VGND taken for a2111oi_2 with every input low, and ``tests/test_stack.py::test_predict_nor4_1_from_a_fresh_store`` finds the stored VPWR current of state ``A&B&!C&!D`` in the printed table. ``tests/test_leakage_spice.py::test_nor4_stack_channel_current_is_at_the_source_rail`` keeps the case in the store. VGND also carries n-well current where an off PMOS of another stage has its drain at a low node, which the finding F10 of the findings made while building describes.
    * - C3
      - The design estimate needs Liberty data for cells that are left out of every library, which are four of the five sample cells.
      - Derived functions are kept in ``build/results/functions.csv`` for every cell, whether or not it enters a library. Mapping uses a Liberty that holds functions only, and the OpenSTA figure is reported as unavailable for a design with left-out cells.

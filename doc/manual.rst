@@ -63,8 +63,24 @@ Data moves in one direction, and each stage reads only the files of the stages b
      - ``lase map``
      - written libraries, the mapping designs of ``tests/cases/mapping/``
      - ``build/map/``, exit status 1 on a failed mapping or an unlisted library that maps nothing
+   * - sleep states
+     - ``lase minstate``
+     - results store
+     - the table on standard output, or CSV, and with ``--report`` a Markdown report
+   * - device fits
+     - ``lase fit``
+     - results store, extracted netlists of the stored cells, device models
+     - ``build/results/fits.csv``, ``reports/fit.md`` and one ``reports/fit_MODEL.png`` per model
+   * - stack prediction
+     - ``lase predict``
+     - results store with its fits, extracted netlists, cell table
+     - the table on standard output, and with ``--report`` a Markdown report
+   * - kit gap
+     - ``lase kitgap``
+     - results store with its fits, extracted netlists, cell table, shipped tt 25 C leakage tables
+     - the tables on standard output, and with ``--report`` a Markdown report with a PNG beside it
 
-Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. ``minstate``, ``fit``, ``predict`` and ``estimate`` are planned stages that are not built yet.
+Every analysis reads the results store and never a written Liberty file, so a cell that is left out of the written library can still be studied. ``estimate`` is a planned stage that is not built yet.
 
 Kit record
 ----------
@@ -809,7 +825,7 @@ Kit comparison
 
 Each cell is compared with the shipped leakage tables at the nominal corner ``tt_025C_1v80``, the only corner that the kit record ships. Each lase state is matched to the shipped ``leakage_power`` group whose ``when`` is true for it, by evaluating both expressions on the state's inputs and driven outputs. A floating output has no value, so a shipped group matches such a state only when its ``when`` holds for either value of that output. Every state must match exactly one shipped group. An unmatched state, a state matching two groups, a cell with no state, and a cell with no shipped group each fail the command.
 
-The error of a state is its total less the shipped value, relative to the shipped value. The cell's figure is the median of the absolute errors over its states. A cell whose median is over 30% is left out of every written library and its fragments are removed. The pending list holds a row for it by name with its median. The report ``reports/kit_tt_025C.md`` gives the median and worst state of every cell that the results store holds at the corner, not only the cells of the latest run, in order of cell name, and ``reports/kit_tt_025C.png`` is a histogram of their per-state error. The stored rows of the other cells pass the same checks as the run's own first, so a bad stored row of any cell fails the run, and each of those cells needs its extracted netlist.
+The error of a state is its total less the shipped value, relative to the shipped value. The cell's figure is the median of the absolute errors over its states. A cell whose median is over 30% is left out of every written library and its fragments are removed. The pending list holds a row for it by name with its median. The report ``reports/kit_tt_025C.md`` gives the median and worst state of every cell that the results store holds at the corner, not only the cells of the latest run, in order of cell name, with a column that counts the states each power part dominates. The dominating part of a state is the largest of its five stored parts, channel, n-well, p-well, gate and output, compared by signed value, and equal parts go to the one first in that order. A stored row with no part above zero fails the run with the cell and state. ``reports/kit_tt_025C.png`` shows log10 of our power over the shipped value for every state, so that a state above the shipped value lies right of zero, coloured by its dominating part. Its upper panel is a histogram stacked by part, its lower panel has one row per cell with the cell's median log ratio marked, and dashed lines mark the ratios 0.7 and 1.3 of the bound. The stored rows of the other cells pass the same checks as the run's own first, so a bad stored row of any cell fails the run, and each of those cells needs its extracted netlist.
 
 .. list-table:: Kit comparison in the sample run, tt_025C_1v80, extracted netlists
    :header-rows: 1
@@ -845,6 +861,184 @@ The error of a state is its total less the shipped value, relative to the shippe
      - yes
 
 dlxtp_1's median lies 0.6 points inside the bound, and its worst state, ``D&!GATE&!Q``, is 43.0% above the shipped value.
+
+Analyses
+========
+
+The analyses test the two papers' gate-level models against the results store. Each reads ``build/results/`` under the store's lock and writes nothing there except ``lase fit``, whose fits the other analyses read. ``make sample`` runs all four after ``lase leak`` and writes their reports into ``reports/``. The figures below are those of that run on the six seed cells at 25 C and 110 C, in the committed reports.
+
+lase minstate
+-------------
+
+``lase minstate [CELL...] [--csv] [--report FILE]`` prints, for each cell and corner in the store, the lowest- and highest-leakage states by total power, the ratio of the two, and the all-inputs-high and all-inputs-low states. These last two stand for the domino paper's CHIH and CLIL sleep states, in which the clock and the inputs are all high or all low. States within 1% of the lowest or the highest are printed beside it as ties, because the second simulation agrees to 1%. A latch prints every state of an input pattern with its stored value. ``--csv`` prints the same rows as CSV, and ``--report`` writes a Markdown report with a sentence per cell that sets its choice beside the paper's. With no cell named the command takes every cell of the kit in the store. A named cell with no rows, a garbled store, an input that is not 0 or 1, a missing or doubled state and a corner of two temperatures each fail in one line.
+
+.. list-table:: All inputs high against all inputs low in the sample run (``reports/minstate.md``)
+   :header-rows: 1
+   :widths: 16 10 37 37
+
+   * - cell
+     - inputs
+     - 25 C
+     - 110 C
+   * - nor4_1
+     - 4
+     - low, 3.305 times less
+     - high, 7.833 times less
+   * - a2111oi_2
+     - 5
+     - low, 4.283 times less
+     - high, 11.010 times less
+   * - mux2i_1
+     - 3
+     - low, 19.009 times less
+     - low, 1.078 times less
+   * - clkinv_8
+     - 1
+     - low, 74.244 times less
+     - low, 3.650 times less
+   * - ebufn_2
+     - 2
+     - high, 1.064 times less
+     - high, 1.040 times less
+   * - dlxtp_1
+     - 2
+     - depends on the stored value
+     - low, 1.032 to 1.105 times less
+
+The paper finds CLIL best for most gates at room temperature, CLIL for gates of more than four inputs at 110 C and CHIH for narrower gates at 110 C. Five of the six cells agree at 25 C. At 110 C nor4_1 and ebufn_2 agree, and a2111oi_2, mux2i_1, clkinv_8 and dlxtp_1 do not. The paper's case for CLIL rests on gate current, which the sky130 models do not produce, so these choices are made on subthreshold, junction and GIDL current alone.
+
+lase fit
+--------
+
+``lase fit [MODEL...] [--corner tt] [--temp 25,110] [--vdd V] [--reports reports]`` fits the named models and every model found in the extracted netlists of the cells in the store, so that nor4_1's ``pfet_01v8_hvt`` is fitted whatever is named (the design review, R6). A model is named with or without the kit's device prefix. One deck per model and process corner loads the models once and, at each temperature, sweeps one device inside ``.control`` without ``reset``: Vgs from -VDD to VDD at ``|Vds|`` = VDD and at 50 mV, and Vds from 0 to VDD at Vgs = 0, in 5 mV steps. Source and body are at 0 V, and the drain and gate carry the polarity's sign, so one deck form serves both polarities. The device has the width and length that the netlists use most for the model, ties going to the smaller width and then the smaller length. A model in no netlist takes the geometry used most by the devices of its polarity, and the report says so.
+
+Every fit uses the source current. The drain current of an off ``pfet_01v8_hvt`` is mostly n-well current, 1.514 pA at 25 C against 4.571 fA of channel current (the design review, R4).
+
+.. list-table:: Fit rules
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - rule
+   * - slope factor n and swing S, the domino paper's eq. 17
+     - On each Vgs sweep, points at or below 1e-15 A are dropped and the local swing is taken by central differences of ln I. The range is the contiguous run of points around the steepest point whose swing is within 10% of the steepest, with at least 5 points over at least 50 mV, or the sweep has no subthreshold region and the command fails. ln I is fitted by least squares, so n = 1 / (b vT) and S = ln(10) n vT.
+   * - DIBL exponent alpha, the sleep transistor paper's eqs. 3 and 4
+     - The least-squares slope of ln I on ``|Vds|`` from 10 vT to VDD on the Vds sweep, where the factor 1 - exp(-Vds/vT) of the domino paper's eq. 16 is within 5e-5 of 1.
+   * - DIBL factor lambda_d of eq. 21
+     - alpha S / ln(10). A second figure, from the shift between the two Vgs sweeps at one current inside both ranges over VDD - 50 mV, is stored beside it as a check.
+   * - off current
+     - The source current at Vgs = 0 and ``|Vds|`` = VDD, measured, and the slope fit at Vgs = 0, which ``lase predict`` uses.
+
+The sweep of Vgs starts at -VDD because, from -0.3 V, the steepest point of every model at 110 C fell on the first point of the sweep. The swing is taken only above 1e-15 A because a current near 1e-16 A is resolved to about 1% with abstol 1e-18 A, which moved the local swing by 3%. A NaN, a missing raw file and a sweep with no subthreshold region each fail with the model and sweep named. ``build/results/fits.csv`` holds one row per model and temperature, with both ranges, their residuals and the geometry. ``reports/fit.md`` gives the table and links one plot per model, with the three sweeps at both temperatures on a log current axis, the source current solid, the drain current dashed and each fit drawn over its range.
+
+.. list-table:: Fits in the sample run (``reports/fit.md``), tt, 1.8 V
+   :header-rows: 1
+   :widths: 22 8 10 10 10 10 15 15
+
+   * - model
+     - T (C)
+     - n
+     - S (mV/decade)
+     - alpha (1/V)
+     - lambda_d
+     - off current, measured
+     - off current, fitted
+   * - nfet_01v8, 0.65/0.15
+     - 25
+     - 1.506
+     - 89.1
+     - 1.253
+     - 0.0485
+     - 113.1 fA
+     - 113.6 fA
+   * - nfet_01v8
+     - 110
+     - 1.505
+     - 114.4
+     - 1.040
+     - 0.0517
+     - 13.21 pA
+     - 12.97 pA
+   * - pfet_01v8_hvt, 1/0.15
+     - 25
+     - 1.323
+     - 78.3
+     - 1.123
+     - 0.0382
+     - 4.571 fA
+     - 4.664 fA
+   * - pfet_01v8_hvt
+     - 110
+     - 1.321
+     - 100.5
+     - 0.942
+     - 0.0411
+     - 11.81 pA
+     - 11.45 pA
+
+The off currents at 25 C agree with the planning measurement P9 of the design review, 113 fA for nfet_01v8 at W 0.65 and 4.6 fA of channel with 1.50 pA of n-well current for pfet_01v8_hvt at W 1. Three limits show in the sweeps. ``pfet_01v8`` is not in subthreshold at Vgs = 0, so its fitted off current is an extrapolation, 2.3 times the measured one at 25 C and 6.1 times at 110 C. One exponential fits the DIBL of most models poorly, with a largest residual of 9% to 21%, because the local exponent falls along the sweep (nfet_01v8 at 25 C, 2.18/V at 0.3 V and 0.89/V at 1.8 V), and the check figure from the shift lies 8% to 61% above lambda_d. The n-well current of ``pfet_01v8_hvt`` is 1.509 pA at both temperatures. ``tests/test_devices.py::test_a_fitted_swing_and_lambda_d_against_two_points_of_the_raw_sweep`` sets the fitted S and lambda_d of nfet_01v8 at 25 C against two-point figures read from the raw sweep, within 5%, and lambda_d lies 3.7% away.
+
+lase predict
+------------
+
+``lase predict CELL... [--corner tt] [--report FILE]`` applies eqs. 21 to 23 of the domino paper to every stored state in which two off devices of one series stack carry current. The extracted netlist is evaluated at switch level from the state's inputs, with a latch's storage nodes started at the stored value, and the output levels must equal the store's. Nets joined by on devices form one node. A single off device between a high and a low node carries W J, a floating node between two off devices is a stack of two, and parallel off devices between the same two nodes act as one device of their summed width, as W_u = N W_LN does in eq. 22. A longer or branched path is not modelled. The stack current is W_u^alpha W_l^(1 - alpha) 10^(-lambda_d VDD (1 - alpha) / S) J with alpha = lambda_d / (1 + 2 lambda_d), where W_l is the device at the stack's source end and J is the fitted off current per micrometre of the stack's model at the state's temperature. The paper prints K as N times alpha, where eq. 22, from which it is defined, has N to the power alpha, and lase uses the power. A missing fit fails the command with the model's name, and no other model's fit stands in.
+
+The prediction is compared with the channel current of the rail at the stack's source end, VPWR for a PMOS stack and VGND for an NMOS stack (second review, case 2). The prediction sums every off path that reaches that rail, and a state with a path that the equations do not cover is listed with its reason in place of an error. The comparison is never gated.
+
+.. list-table:: Stack prediction in the sample run (``reports/predict.md``), median error with the lowest and highest
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - cell
+     - states
+     - 25 C
+     - 110 C
+   * - nor4_1
+     - 6
+     - +55.9%, +45.5% to +66.4%
+     - +55.3%, +40.5% to +68.7%
+   * - a2111oi_2
+     - 13
+     - +66.1%, +1.7% to +125.3%
+     - +80.5%, +0.5% to +160.0%
+   * - mux2i_1
+     - 4
+     - +1.2%, -91.9% to +4.9%
+     - -3.9%, -15.9% to +2.2%
+   * - dlxtp_1
+     - 4, 3 modelled
+     - +42.5%, -93.9% to +43.8%
+     - -8.5%, -19.2% to -3.2%
+
+The domino paper's Table 1 gives its CLIL subthreshold model, which rests on the same equations, errors of 0.03% to 0.32% against HSPICE. The NMOS stacks of a2111oi_2 and mux2i_1 without n-well current come within 2.3% at both temperatures, and every PMOS stack of ``pfet_01v8_hvt`` in nor4_1 and a2111oi_2 is over-predicted, by 40% to 160%. Eq. 21 leaves out the body effect of the upper device, whose source sits below VPWR while its n-well is at VPWR. The two states near -92% are NMOS stacks whose cell has an off ``pfet_01v8_hvt`` with its drain at a low node elsewhere (the select inverter of mux2i_1 with S high, and the latch with D, GATE and Q high), so that VGND also carries the n-well current, 1.5 pA in mux2i_1 and 4.36 pA in dlxtp_1. The report prints each state's n-well current beside the error for that reason. dlxtp_1's stack of ``nfet_01v8`` over ``special_nfet_01v8`` is not modelled, since eq. 21 takes one model.
+
+Kit gap
+-------
+
+``lase kitgap [CELL...] [--corner tt] [--report FILE]`` sets the shipped tt 25 C leakage tables against the parts that lase measures, per device class, for the cells of the store. The channel part of a state is the current of the rail at the source end of its off devices times VDD, as ``lase predict`` reads it. A state serves a device class when every off device on a current path is of that one model, and it serves the n-well class when VPB's current times VDD is at least 90% of its total. The factor is the shipped value over our part, and a second factor sets the shipped value over the current that the fits predict for the same paths. ``--report`` writes ``reports/kit_gap.md`` with ``kit_gap.png`` beside it.
+
+.. list-table:: Kit gap in the sample run (``reports/kit_gap.md``), shipped over ours
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - part
+     - cell medians
+     - cells
+     - planning runs (design review, P10)
+   * - off ``pfet_01v8_hvt`` channel
+     - 95.8 to 554
+     - clkinv_8 95.8, a2111oi_2 163, nor4_1 191, mux2i_1 554
+     - 96 to 1270
+   * - off ``nfet_01v8`` channel
+     - 1.21 to 9.96
+     - mux2i_1 1.21, nor4_1 1.89, a2111oi_2 2.62, clkinv_8 9.96
+     - 0.9 to 7.5
+   * - n-well current
+     - 0.282 to 1.25
+     - smallest states nor4_1 0.0141, a2111oi_2 0.0159, clkinv_8 0.292
+     - none held
+
+The project's runs on the extracted netlists agree with the planning runs on the off hvt PMOS channel, which the tables hold at about a hundred to several hundred times the models' figure, and on the n-well current. Every cell has a state whose shipped value lies below its n-well part alone, nor4_1's all-high state at 0.0141 of it, so the tables cannot hold that current. The off NMOS channel reaches 9.96 in clkinv_8, beyond the planning range. clkinv_8's NMOS are 0.42 um wide where the fit's device is 0.65 um, and against the fits its factor is 4.1, so the fitted current per micrometre does not carry over between the two widths. The kit comparison's gate and its 30% bound are unchanged by this study.
 
 Cache and runner
 ================

@@ -114,7 +114,10 @@ def table_lines(found: list) -> list:
         "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |",
     ]
     for gap in found:
-        fitted = _factor(statistics.median(gap.fitted)) if gap.fitted else "not modelled"
+        if gap.part == NWELL:
+            fitted = "no fit of this part"
+        else:
+            fitted = _factor(statistics.median(gap.fitted)) if gap.fitted else "not modelled"
         lines.append(
             f"| {gap.cell} | {gap.part} | {len(gap.states)} | {statistics.median(gap.shares) * 100:.1f}% "
             f"| {_factor(gap.median)} | {_factor(min(gap.factors))} | {_factor(max(gap.factors))} | {fitted} |"

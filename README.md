@@ -7,7 +7,7 @@ lase characterises the state-dependent leakage of standard cells and writes it a
 | requirement | used by |
 | --- | --- |
 | Python 3.11 | lase itself |
-| ngspice 45 | `lase leak`, `lase scale`, `lase verify` |
+| ngspice 45 | `lase leak`, `lase scale`, `lase fit`, `lase verify` |
 | Magic 8.3 | `lase extract` |
 | netgen | `lase lvs` |
 | OpenSTA (`sta`) | `lase map`, the `report_power` check, tests and sign-off |
@@ -26,7 +26,7 @@ make sample
 make test
 ```
 
-`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, derives the corner tt_085C_1v65 by `lase scale --temp 85 --vdd 1.65`, checks every state of the written libraries by `lase verify`, proves the round trip of every written library and fragment by `lase parse --round-trip`, and maps a design with each written library by `lase map`.
+`make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, runs the analyses `lase minstate`, `lase fit nfet_01v8 nfet_01v8_lvt pfet_01v8`, `lase predict` and `lase kitgap` on them, derives the corner tt_085C_1v65 by `lase scale --temp 85 --vdd 1.65`, checks every state of the written libraries by `lase verify`, proves the round trip of every written library and fragment by `lase parse --round-trip`, and maps a design with each written library by `lase map`.
 
 `make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
@@ -50,6 +50,10 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase write FILE -o OUT` | one Liberty file | the parsed file written back, checked equal |
 | `lase subset FILE CELL... -o OUT` | one Liberty file | its header and the named cells |
 | `lase map [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), the designs of `tests/cases/mapping/` | `build/map/LIBRARY/DESIGN/` with Yosys's and OpenSTA's scripts, logs and mapped netlist, and `build/map/mapping.csv` |
+| `lase minstate [CELL...]` | the results store | the lowest- and highest-leakage states of each cell and corner with the all-inputs-high and all-inputs-low states, as a table or with `--csv` as CSV, and with `--report FILE` a Markdown report |
+| `lase fit [MODEL...]` | the results store, the extracted netlists of its cells, device models | `build/results/fits.csv`, `reports/fit.md` and one `reports/fit_MODEL.png` per model |
+| `lase predict CELL...` | the results store with its fits, extracted netlists, cell table | each stored state with a stack of two off devices, predicted by the domino paper's eq. 21 against the channel current, and with `--report FILE` a Markdown report |
+| `lase kitgap [CELL...]` | the results store with its fits, extracted netlists, cell table, the shipped tt 25 C leakage tables | the shipped value over our part per device class and cell, and with `--report FILE` a Markdown report with a PNG beside it |
 | `lase verify [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), extracted netlists with a passing `lase lvs` result, device models, cell table | `build/verify/states.csv` and `build/verify/capacitance.csv`, and exits with status 1 on any state off its Liberty value by more than 1% or 1e-18 A, any pin capacitance off by more than 1%, or a `cell_leakage_power` that is not the mean of its states within 1% |
 
 `lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form. A run builds and checks every file it writes, the store files, fragments, libraries and kit report, before it writes any, so a run that fails changes none of them. Two runs on one build folder take turns on the lock `build/results/.lock`.
@@ -67,6 +71,7 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `build/results/functions.csv` | derived function and `three_state` of every output |
 | `build/results/kitcheck.csv` | kit comparison median of each cell and whether it passed |
 | `build/results/gate_current.csv` | gate current of each device model, biased on and off |
+| `build/results/fits.csv` | the slope, DIBL and off-current fits of each device model and temperature, with their ranges and the device's geometry |
 | `build/results/capacitance.csv` | charge and capacitance of every edge of every measured pin in every side state |
 | `build/results/scale.csv` | one row per cell, state, output condition and point of a `lase scale` run, grid points and check points |
 | `build/results/scale_capacitance.csv` | the capacitance edges of `lase scale` at its grid points |
@@ -76,7 +81,11 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `build/map/mapping.csv` | each library with the designs it maps and their cells, or the reason it maps none |
 | `build/fragments/CORNER/CELL.lib` | one cell at one corner |
 | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` | the library of one corner |
-| `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table and histogram of per-state error of every cell in the store at tt 25 C |
+| `reports/kit_tt_025C.md`, `reports/kit_tt_025C.png` | kit comparison table, with the states each power part dominates, and a figure of each state's log ratio of our power to the shipped value, coloured by the part that dominates it, for every cell in the store at tt 25 C |
+| `reports/minstate.md` | the sleep-state table of the sample cells at 25 C and 110 C, beside the domino paper's choice |
+| `reports/fit.md`, `reports/fit_MODEL.png` | the device fits and a plot of each model's sweeps with its fits |
+| `reports/predict.md` | the stack prediction of every state with a stack of two off devices, beside the domino paper's Table 1 |
+| `reports/kit_gap.md`, `reports/kit_gap.png` | the shipped tt 25 C tables over our parts per device class and cell |
 | `reports/scale_CORNER.md`, `reports/scale_CORNER.png` | the check of a derived corner, per cell, state and check point, and a plot of the relative error at each check point |
 | `lib/sky130_fd_sc_hd__CORNER.lib` | committed samples of the written libraries, copied from `build/lib/` by `make liberty-samples` and compared with each build by signoff |
 | `build/signoff/lase/report.json` | signoff's verdict and items |
