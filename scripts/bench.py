@@ -8,7 +8,7 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from lase import capacitance, leakage, liberty, verify
+from lase import capacitance, devices, leakage, liberty, verify
 from lase.kits import corner_name, get_kit
 from lase.models import netlist_lines
 from lase.spice import run_decks
@@ -19,6 +19,7 @@ BIN = Path(sys.executable).parent
 TEMPERATURES = [25.0, 110.0]
 WORKERS = 2
 SEED = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2", "dlxtp_1"]
+FOUR_MODELS = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt"]
 
 
 def timed(command: list, cwd: Path) -> tuple:
@@ -92,6 +93,20 @@ def same_plots(decks: list, first: Path, second: Path) -> None:
         for plot, whole in zip(mine.plots, other.plots, strict=True):
             if plot.names != whole.names or not (plot.data == whole.data).all():
                 sys.exit(f"bench: deck {mine.deck.name} differs with the whole section")
+
+
+def fit_decks(build: Path, models: list) -> list:
+    """The fit decks of the models at 25 C and 110 C, at the geometry that lase fit would choose from the seed cells."""
+    kit = get_kit("sky130_fd_sc_hd")
+    netlists = [build / "extracted" / f"{kit.full_name(cell)}.spice" for cell in SEED]
+    found = devices.netlist_devices(kit, netlists)
+    decks = []
+    for name in models:
+        model = kit.device_model(name)
+        polarity = kit.polarity(model)
+        geometry = devices.choose_geometry(model, polarity, found)
+        decks.append(devices.fit_deck(kit, "tt", model, polarity, geometry, 1.8, TEMPERATURES))
+    return decks
 
 
 def every_cell_library(build: Path, folder: Path) -> list:
@@ -205,6 +220,17 @@ def main() -> int:
         leak = [lase, "--build", str(build), "leak", "--temp", "25,110", "--reports", str(reports), *SEED]
         rows.append(("lase leak of the six cells, the decks above from the cache", *timed(leak, ROOT)))
         rows.append(("the same, every deck from the cache", *timed(leak, ROOT)))
+        minstate = [lase, "--build", str(build), "minstate", "--report", str(reports / "minstate.md"), *SEED]
+        rows.append(("lase minstate of the six cells", *timed(minstate, ROOT)))
+        name = "fit decks of four models at 25 C and 110 C, one model load a deck"
+        rows.append((f"{name}, empty cache", *timed_decks(fit_decks(build, FOUR_MODELS), Path(scratch) / "fit cache")))
+        fit = [lase, "--build", str(build), "fit", "--reports", str(reports), *FOUR_MODELS]
+        name = "lase fit of the four models and dlxtp_1's special_nfet_01v8, with its report and five plots"
+        rows.append((f"{name}, empty cache", *timed(fit, ROOT)))
+        predict = [lase, "--build", str(build), "predict", "--report", str(reports / "predict.md"), *SEED]
+        rows.append(("lase predict of the six cells", *timed(predict, ROOT)))
+        kitgap = [lase, "--build", str(build), "kitgap", "--report", str(reports / "kit_gap.md"), *SEED]
+        rows.append(("lase kitgap of the six cells", *timed(kitgap, ROOT)))
         scale = [lase, "--build", str(build), "scale", "--temp", "85", "--vdd", "1.65", "--reports", str(reports), *SEED]
         name = "lase scale --temp 85 --vdd 1.65 of the six cells, both grids with their check points"
         rows.append((f"{name}, empty cache", *timed(scale, ROOT)))
@@ -252,7 +278,9 @@ def main() -> int:
         "that their netlists need and once with the whole tt section of the kit's model library, and every plot of the",
         "two runs must be bit-identical. lase scale runs the coarse grid, 80 and 90 C by 1.60 and 1.70 V, and the",
         "fine grid, 84 and 86 C by 1.64 and 1.66 V, for every cell that misses on the coarse one, each with five check",
-        "points. The architecture plans 60 s of CPU for the fits and the scale grid together.",
+        "points. The architecture plans 60 s of CPU for the fits and the scale grid together. The fit decks of the four",
+        "models are timed alone, two at a time, and then lase fit runs them again in an empty cache of the build, with",
+        "the fifth model that dlxtp_1's netlist brings, its report and one plot per model.",
         "",
         "## Liberty",
         "",

@@ -189,7 +189,8 @@ def test_the_kit_report_lists_every_cell_of_the_store_at_its_corner(clean, build
     assert (markdown.read_text(), histogram.read_bytes()) == both
 
 
-def test_the_kit_report_checks_the_stored_rows_of_every_cell_it_lists(build, capsys):
+def edit_first_clkinv_row(build, values: dict) -> tuple:
+    """Set columns of clkinv_8's first open row at the nominal corner in the store; its line and fields come back."""
     path = build / "results" / "leakage.csv"
     frame = read_table(path)
     rows = frame[(frame["cell"] == CLKINV) & (frame["corner"] == NOMINAL) & (frame["condition"] == "open")]
@@ -197,9 +198,15 @@ def test_the_kit_report_checks_the_stored_rows_of_every_cell_it_lists(build, cap
     text = path.read_text().splitlines(keepends=True)
     header = text[0].rstrip("\n").split(",")
     fields = text[line - 1].rstrip("\n").split(",")
-    fields[header.index("power_total")] = "0.001"
+    for column, value in values.items():
+        fields[header.index(column)] = value
     text[line - 1] = ",".join(fields) + "\n"
     path.write_text("".join(text))
+    return path, line, dict(zip(header, fields))
+
+
+def test_the_kit_report_checks_the_stored_rows_of_every_cell_it_lists(build, capsys):
+    path, line, _ = edit_first_clkinv_row(build, {"power_total": "0.001"})
     before = snapshot(build)
     assert leak(build, "ebufn_2") == 1
     message = one_line(capsys)
@@ -218,20 +225,11 @@ def test_the_kit_report_counts_the_states_each_part_dominates(build):
 
 
 def test_a_stored_row_without_a_part_above_zero_fails_the_kit_report(build, capsys):
-    path = build / "results" / "leakage.csv"
-    frame = read_table(path)
-    rows = frame[(frame["cell"] == CLKINV) & (frame["corner"] == NOMINAL) & (frame["condition"] == "open")]
-    line = int(rows.index[0])
-    text = path.read_text().splitlines(keepends=True)
-    header = text[0].rstrip("\n").split(",")
-    fields = text[line - 1].rstrip("\n").split(",")
-    for column in ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output", "power_total"):
-        fields[header.index(column)] = "0.0"
-    text[line - 1] = ",".join(fields) + "\n"
-    path.write_text("".join(text))
+    parts = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output", "power_total")
+    _, _, fields = edit_first_clkinv_row(build, dict.fromkeys(parts, "0.0"))
     before = snapshot(build)
     assert leak(build, "ebufn_2") == 1
-    when = fields[header.index("when")]
+    when = fields["when"]
     assert one_line(capsys) == (
         f"lase leak: kit comparison of {CLKINV}: state {when}: no power part is above zero, so none dominates"
     )
