@@ -262,14 +262,14 @@ def leakage_paths(devices: list, values: dict, driven: dict) -> list:
 
 def _floating_cluster(start, floating: dict) -> set:
     cluster = {start}
-    todo = [start]
-    while todo:
-        node = todo.pop()
+    frontier = [start]
+    while frontier:
+        node = frontier.pop()
         for ends, _ in floating.get(node, []):
             other = next(iter(ends - {node}))
             if other in floating and other not in cluster:
                 cluster.add(other)
-                todo.append(other)
+                frontier.append(other)
     return cluster
 
 

@@ -55,7 +55,7 @@ def leaked(extracted):
 
 @pytest.fixture(scope="session")
 def fitted(leaked, tmp_path_factory):
-    """A copy of the leaked build (nor4_1 and ebufn_2) with lase fit run on the three models of the brief."""
+    """A copy of the leaked build (nor4_1 and ebufn_2) with lase fit run on the three models that make sample names."""
     folder = tmp_path_factory.mktemp("fitted") / "build"
     shutil.copytree(leaked, folder)
     out = io.StringIO()

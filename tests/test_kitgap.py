@@ -100,7 +100,7 @@ def test_kitgap_of_nor4_1_against_the_shipped_table_by_hand(fitted, kit, tmp_pat
     assert "off pfet_01v8_hvt channel" in capsys.readouterr().out
     assert report.read_text().startswith("# Kit gap") and report.with_suffix(".png").exists()
 
-    # one state by hand: the shipped value over VDD times the VPWR current of the stored row
+    # one state worked out directly: the shipped value over VDD times the VPWR current of the stored row
     cell = "sky130_fd_sc_hd__nor4_1"
     shipped_unit = kitcheck.leakage_power_unit(kit.liberty_path("tt_025C_1v80"))[1]
     [value] = [v for when, v in kitcheck.shipped_leakage(kit.liberty_path("tt_025C_1v80"), cell) if when == "A&B&!C&!D"]

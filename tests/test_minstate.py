@@ -386,7 +386,7 @@ def test_the_ratio_of_clkinv_8_against_the_store_by_hand(clean, tmp_path, capsys
     captured = capsys.readouterr()
     assert snapshot(clean) == before
 
-    # by hand: the two open states of clkinv_8 at 25 C, read as text from the store file
+    # the ratio worked out from the two open states of clkinv_8 at 25 C, read as text from the store file
     with (clean / "results" / "leakage.csv").open(newline="") as handle:
         powers = {
             row["when"]: float(row["power_total"]) for row in csv.DictReader(handle)
