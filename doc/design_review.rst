@@ -86,13 +86,13 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - high
      - 68 states at three corners make 204 starts of 7 s, 24 minutes of CPU, repeated in signoff's fault copies.
      - One deck per cell and corner, with states set from the written ``when`` strings and ``reset`` before each ``op``. Decks name their files relative to the run folder, so copies hit the cache.
-     - ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``, ``tests/test_verify.py::test_temperature_lost_to_reset_fails``, ``tests/test_verify.py::test_clean_library_passes``, ``tests/test_verify.py::test_exchanged_when_strings_are_caught``, ``tests/test_verify.py::test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not``, ``tests/test_verify.py::test_exchanged_when_strings_give_the_same_deck``, and the fault ``swapped_when``, caught in the signoff run. In the benchmark run ``lase verify`` of all six cells at two corners, 14 state decks and 14 capacitance decks, took 75.5 s of CPU with eight decks at once, and the 14 capacitance decks alone took 42.0 s two at a time, within the 150 s planned for the state decks alone, before the second simulation of pin capacitance was added (T5).
+     - ``tests/test_verify.py::test_deck_loads_models_once_and_sets_every_state_after_reset``, ``tests/test_verify.py::test_temperature_lost_to_reset_fails``, ``tests/test_verify.py::test_clean_library_passes``, ``tests/test_verify.py::test_exchanged_when_strings_are_caught``, ``tests/test_verify.py::test_value_off_by_two_percent_is_caught_and_half_a_percent_is_not``, ``tests/test_verify.py::test_exchanged_when_strings_give_the_same_deck``, and the fault ``swapped_when``, caught in the signoff run. In the benchmark run ``lase verify`` of all six cells at two corners, 14 state decks and 14 capacitance decks, took 53.2 s of CPU with eight decks at once, and the 14 capacitance decks alone took 33.5 s two at a time, within the 150 s planned for the state decks alone, before the second simulation of pin capacitance was added (T5).
    * - R12
      - signoff was budgeted at one minute.
      - high
      - Its model loads alone take about 240 s of CPU for six cells at three corners, and each fault reruns part of it in a copy.
      - A budget of 900 s of CPU with the fault copies. Fault builds never simulate, and the unit fault is narrowed to one cell's leakage items.
-     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store``, that of ``nor4_1_nmos_length`` edits the netlist, and ``store_lock_on_replaced_file`` has no build and runs one unit test, so none simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The benchmark run (``make bench``, the benchmark report) timed the whole signoff run with its four fault copies at 36.5 s of wall time and 93.4 s of CPU, for two written cells at three corners.
+     - The signoff run. The build of ``leakage_unit`` is ``lase leak --from-store``, that of ``nor4_1_nmos_length`` edits the netlist, and ``store_lock_on_replaced_file`` has no build and runs one unit test, so none simulates. The unit fault is narrowed to ``arcs:sky130_fd_sc_hd__ebufn_2/*/leakage/*``. The benchmark run (``make bench``, the benchmark report) timed the whole signoff run with its four fault copies at 37.9 s of wall time and 92.4 s of CPU, for two written cells at three corners.
    * - R13
      - The flattened estimate run has no size bound.
      - medium
@@ -104,7 +104,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - medium
      - 276 transients take 0.6 s each. A transient with abstol 1e-18 A fails at its first point.
      - One deck per cell and pin that saves only the source current, with the default abstol and gmin in transients and a budget row of its own.
-     - ``tests/test_capacitance.py::test_decks_set_neither_abstol_nor_gmin``, ``tests/test_capacitance.py::test_transient_with_leakage_abstol_fails_at_its_first_point``, ``tests/test_capacitance.py::test_deck_raw_holds_only_time_and_the_ramp_current``, ``tests/test_capacitance.py::test_ideal_capacitors_within_one_percent``. In the benchmark run the 19 capacitance decks of the six cells' inputs took 44.5 s of CPU, two at once, against the 210 s planned, with the model files that each netlist needs (P12 below) and one thread a run (F6), and 185.8 s with the whole tt section in the same run.
+     - ``tests/test_capacitance.py::test_decks_set_neither_abstol_nor_gmin``, ``tests/test_capacitance.py::test_transient_with_leakage_abstol_fails_at_its_first_point``, ``tests/test_capacitance.py::test_deck_raw_holds_only_time_and_the_ramp_current``, ``tests/test_capacitance.py::test_ideal_capacitors_within_one_percent``. In the benchmark run the 19 capacitance decks of the six cells' inputs took 32.6 s of CPU, two at once, against the 210 s planned, with the model files that each netlist needs (P12 below) and one thread a run (F6), and 136.5 s with the whole tt section in the same run.
    * - R15
      - The whole CI was budgeted at 15 minutes.
      - medium
@@ -134,7 +134,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - measurement
      - 32 states took 0.8 s after a model load of 7.7 s, against 25 s for the deck with one instance per state.
      - The loop is the method.
-     - The leakage deck is the loop, run by every test in ``tests/test_leakage_spice.py`` and by the sample run. The benchmark run gave 54.7 s of CPU for the decks of the five combinational cells and 19.2 s for the latch's two decks, at two temperatures and two gmin values with an empty cache, two decks at once. A one-instance-per-state deck was not run again.
+     - The leakage deck is the loop, run by every test in ``tests/test_leakage_spice.py`` and by the sample run. The benchmark run gave 3.2 s of CPU for the decks of the five combinational cells and 0.5 s for the latch's two decks with the model files that their netlists need, and 30.3 s and 10.9 s with the whole tt section, at two temperatures and two gmin values with an empty cache, two decks at once. A one-instance-per-state deck was not run again.
    * - P5
      - ``option temp=110`` in a loop against ``.temp 110``.
      - measurement
@@ -152,7 +152,7 @@ Rows R1 to R15 are the review's findings. Rows P1 to P8 are the planning measure
      - measurement
      - A parse took 9.4 s and the trees were identical after a round trip. OpenSTA read the same file in 0.7 s.
      - liberty-parser is the parser, and its speed is a performance goal. lase parses only the shipped header and one shipped cell at a time.
-     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, and the round trip of the whole shipped library in ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing``, whose trees were identical. In the benchmark run the parse took 7.7 s with a peak of 219 MB, and OpenSTA read the same file in 0.5 s, 16.6 times faster. See F4.
+     - ``tests/test_liberty.py::test_read_header_matches_a_full_parse``, ``tests/test_liberty.py::test_fragment_round_trip``, and the round trip of the whole shipped library in ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing``, whose trees were identical. In the benchmark run the parse took 9.0 s with a peak of 239 MB, and OpenSTA read the same file in 0.5 s, 18.7 times faster. See F4.
    * - P8
      - The nor4_1 fault as first specified names a stacked NMOS.
      - measurement
@@ -318,7 +318,7 @@ The review of the revised plan, in the design review of the lase plan, found F1 
    * - P12
      - The whole tt section costs most of each deck's time.
      - Each deck includes only the files of the section that define the models its netlist uses, and what those use.
-     - Built. For the five combinational seed cells the selection is ``parameters_fet_tt``, ``parameters_res_nom``, ``models_global`` and ``models_fet``, four of the six files that P12 named, since the extracted netlists hold no diode and no capacitor model. dlxtp_1 adds the ``special_nfet_01v8`` model file and its mismatch corner file. In the benchmark run the five combinational leakage decks took 5.9 s of CPU against 48.5 s with the whole section, the two latch decks 0.7 s against 20.8 s, and the 19 capacitance decks 44.5 s against 185.8 s, and every plot was bit-identical both ways.
+     - Built. For the five combinational seed cells the selection is ``parameters_fet_tt``, ``parameters_res_nom``, ``models_global`` and ``models_fet``, four of the six files that P12 named, since the extracted netlists hold no diode and no capacitor model. dlxtp_1 adds the ``special_nfet_01v8`` model file and its mismatch corner file. In the benchmark run the five combinational leakage decks took 3.2 s of CPU against 30.3 s with the whole section, the two latch decks 0.5 s against 10.9 s, and the 19 capacitance decks 32.6 s against 136.5 s, and every plot was bit-identical both ways.
 
 Cases from the probe of the landed build
 ========================================

@@ -356,7 +356,7 @@ A file that does not parse fails with its name and a line. Before the parser's o
    * - defines
      - 10
 
-These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. In the benchmark run liberty-parser took 7.7 s to parse the file and 0.4 s to write it, and OpenSTA read it in 0.5 s.
+These are the counts of ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing`` and of a run of ``lase parse --round-trip`` on the file, and the round trip found the trees identical. In the benchmark run liberty-parser took 9.0 s to parse the file and 0.4 s to write it, and OpenSTA read it in 0.5 s.
 
 lase verify
 -----------
@@ -480,7 +480,7 @@ The deck then holds the section's own lines, for sky130 its five ``.param`` line
 
 A netlist that names a model or subckt that no file of the section defines fails in one line that names the model, the netlist and the section. So do a section that the library lacks, an include that does not exist, a continuation line with nothing before it, a subckt without ``.ends`` and an include cycle. Each file is parsed once per process, and again when its size or modification time changes. The cache key of a deck covers every file that it includes, followed through nested includes (see Cache and runner).
 
-The selection gives the same currents as the whole section. ``tests/test_models.py::test_seed_cells_draw_the_currents_of_the_whole_section`` runs one state of each seed cell, dlxtp_1 holding 1, in one deck both ways, and every current and voltage was bit-identical. The benchmark compares every plot of the seed cells' leakage and capacitance decks both ways. In the benchmark run the five combinational leakage decks took 5.9 s of CPU against 48.5 s with the whole section, the two latch decks 0.7 s against 20.8 s, and the 19 capacitance decks 44.5 s against 185.8 s, and every plot was bit-identical both ways.
+The selection gives the same currents as the whole section. ``tests/test_models.py::test_seed_cells_draw_the_currents_of_the_whole_section`` runs one state of each seed cell, dlxtp_1 holding 1, in one deck both ways, and every current and voltage was bit-identical. The benchmark compares every plot of the seed cells' leakage and capacitance decks both ways. In the benchmark run the five combinational leakage decks took 3.2 s of CPU against 30.3 s with the whole section, the two latch decks 0.5 s against 10.9 s, and the 19 capacitance decks 32.6 s against 136.5 s, and every plot was bit-identical both ways.
 
 The numerical floor
 -------------------
@@ -1148,39 +1148,42 @@ The lase architecture plans the CPU time of each part of the flow, one core per 
      - benchmark run
    * - one leakage deck of a combinational seed cell, two temperatures and two gmin values
      - 7 s of model load with the whole tt section, 0.3 s with the netlist's files, and 1 s of states
-     - 1.2 s on average, against 9.7 s with the whole tt section in the same run
+     - 0.64 s on average, against 6.1 s with the whole tt section in the same run
    * - leakage of six cells, latch decks included
      - 60 s
-     - 6.6 s (five combinational decks 5.9 s, two latch decks 0.7 s)
+     - 3.7 s (five combinational decks 3.2 s, two latch decks 0.5 s)
    * - capacitance, one transient deck per cell and pin
      - 210 s
-     - 44.5 s for 19 decks
+     - 32.6 s for 19 decks
    * - second simulation
      - 150 s for one deck per cell and corner
-     - 75.5 s for six cells at two corners, 14 state and 14 capacitance decks, eight at once; the capacitance decks alone 42.0 s two at once
+     - 53.2 s for six cells at two corners, 14 state and 14 capacitance decks, eight at once; the capacitance decks alone 33.5 s two at once
    * - extraction and ``lase lvs`` of six cells
      - 20 s
-     - 5.5 s
+     - 4.9 s
    * - round trip of the shipped tt library
      - 20 s
-     - 26.3 s
+     - 24.7 s
    * - fits and the scale grid
      - 60 s
-     - 74.9 s for ``lase scale`` of the six cells, 84 decks on both grids with their check points, eight at once. ``lase fit`` is not built yet.
+     - 69.2 s: ``lase fit`` 12.7 s, of which the decks of four models at two temperatures, one model load a deck, take 0.6 s, and ``lase scale`` of the six cells 56.5 s for 84 decks on both grids with their check points, eight at once
+   * - sleep states, stack prediction and kit gap of six cells
+     - not planned
+     - ``lase minstate`` 1.5 s, ``lase predict`` 4.4 s, ``lase kitgap`` 5.4 s
    * - estimate of a design of at most 200 instances
      - 240 s
      - not built yet
    * - signoff run with its fault copies
      - 900 s
-     - 93.4 s
+     - 92.4 s
    * - pip install with an empty HOME
      - 120 s
      - not timed by the benchmark
    * - whole CI, phase 1
      - about 1800 s
-     - 656.5 s of CPU and 410.2 s of wall time for pytest, the sample build in a copy with an empty build folder, and the signoff run, without the pip install
+     - 683.4 s of CPU and 437.7 s of wall time for pytest, the sample build in a copy with an empty build folder, and the signoff run, without the pip install
 
-The scale run is over the plan that it shares with the fits. Its 84 decks are 35 leakage decks and 14 capacitance decks on the coarse grid and 35 leakage decks on the fine grid, of which the corner's 7 come from the cache. In a second run of the same command in a scratch build, eight decks at once, its ngspice runs took 53.5 s of CPU and lase itself 17.8 s, for the checks of every row, the interpolation, the report and its plot. Two decks at once the same command took 40 s of wall time and 68 s of CPU. The round trip is over its plan because liberty-parser takes 7.7 s to parse the shipped library and the round trip parses it twice.
+The fits and the scale grid are over their shared plan by the plots of ``lase fit``. Its ngspice decks take 0.6 s, and most of its 12.7 s goes to drawing one plot per model with matplotlib. ``lase scale`` alone is within the plan. Its 84 decks are 35 leakage decks and 14 capacitance decks on the coarse grid and 35 leakage decks on the fine grid, of which the corner's 7 come from the cache. The round trip is over its plan because liberty-parser takes 9.0 s to parse the shipped library and the round trip parses it twice.
 
 Special cases
 =============

@@ -7,20 +7,25 @@ CPU time is that of the command and all its children. Each ngspice run uses one 
 
 | step | wall s | CPU s |
 | --- | ---: | ---: |
-| extraction of the six seed cells | 1.1 | 5.0 |
-| lase lvs of the six seed cells | 0.6 | 0.5 |
-| leakage decks of the five combinational cells (5 decks), empty cache | 4.8 | 5.9 |
-| the same with the whole tt section, empty cache | 27.0 | 48.5 |
-| latch decks of dlxtp_1, one per stored value (2 decks), empty cache | 0.5 | 0.7 |
-| the same with the whole tt section, empty cache | 10.9 | 20.8 |
-| capacitance decks of every input, one per cell and pin (19 decks), empty cache | 23.2 | 44.5 |
-| the same with the whole tt section, empty cache | 99.0 | 185.8 |
-| lase leak of the six cells, the decks above from the cache | 10.3 | 12.8 |
-| the same, every deck from the cache | 9.2 | 11.4 |
-| lase scale --temp 85 --vdd 1.65 of the six cells, both grids with their check points, empty cache | 21.5 | 74.9 |
-| lase verify of all six cells at two corners (14 state and 14 capacitance decks), empty cache | 23.6 | 75.5 |
-| lase verify of the written libraries, every deck from the cache | 7.5 | 13.2 |
-| capacitance decks of that second simulation (14 decks, 278 transients), empty cache | 23.6 | 42.0 |
+| extraction of the six seed cells | 1.0 | 4.5 |
+| lase lvs of the six seed cells | 0.5 | 0.4 |
+| leakage decks of the five combinational cells (5 decks), empty cache | 1.9 | 3.2 |
+| the same with the whole tt section, empty cache | 17.7 | 30.3 |
+| latch decks of dlxtp_1, one per stored value (2 decks), empty cache | 0.3 | 0.5 |
+| the same with the whole tt section, empty cache | 5.8 | 10.9 |
+| capacitance decks of every input, one per cell and pin (19 decks), empty cache | 17.1 | 32.6 |
+| the same with the whole tt section, empty cache | 72.2 | 136.5 |
+| lase leak of the six cells, the decks above from the cache | 7.8 | 10.2 |
+| the same, every deck from the cache | 6.9 | 9.2 |
+| lase minstate of the six cells | 0.6 | 1.5 |
+| fit decks of four models at 25 C and 110 C, one model load a deck, empty cache | 0.4 | 0.6 |
+| lase fit of the four models and dlxtp_1's special_nfet_01v8, with its report and five plots, empty cache | 10.2 | 12.7 |
+| lase predict of the six cells | 2.5 | 4.4 |
+| lase kitgap of the six cells | 3.5 | 5.4 |
+| lase scale --temp 85 --vdd 1.65 of the six cells, both grids with their check points, empty cache | 15.6 | 56.5 |
+| lase verify of all six cells at two corners (14 state and 14 capacitance decks), empty cache | 16.3 | 53.2 |
+| lase verify of the written libraries, every deck from the cache | 4.4 | 9.2 |
+| capacitance decks of that second simulation (14 decks, 278 transients), empty cache | 19.0 | 33.5 |
 
 The architecture plans 60 s of CPU for the leakage of six cells, 210 s for the capacitance decks and 150 s for the
 second simulation of six cells at two corners. The second simulation of all six cells reads libraries that the
@@ -32,7 +37,9 @@ the same runs two at a time. The leakage and capacitance decks are timed twice, 
 that their netlists need and once with the whole tt section of the kit's model library, and every plot of the
 two runs must be bit-identical. lase scale runs the coarse grid, 80 and 90 C by 1.60 and 1.70 V, and the
 fine grid, 84 and 86 C by 1.64 and 1.66 V, for every cell that misses on the coarse one, each with five check
-points. The architecture plans 60 s of CPU for the fits and the scale grid together.
+points. The architecture plans 60 s of CPU for the fits and the scale grid together. The fit decks of the four
+models are timed alone, two at a time, and then lase fit runs them again in an empty cache of the build, with
+the fifth model that dlxtp_1's netlist brings, its report and one plot per model.
 
 ## Liberty
 
@@ -42,11 +49,11 @@ each whole process, the Python interpreter and the file's text included.
 
 | step | s | peak MB |
 | --- | ---: | ---: |
-| liberty-parser parse | 7.7 | 219 |
+| liberty-parser parse | 9.0 | 239 |
 | liberty-parser write | 0.4 | |
 | OpenSTA read_liberty | 0.5 | 49 |
-| parse over read_liberty | 16.6 times | |
-| lase parse --round-trip, wall and CPU | 25.4 and 26.3 | |
+| parse over read_liberty | 18.7 times | |
+| lase parse --round-trip, wall and CPU | 23.7 and 24.7 | |
 
 ## Continuous integration
 
@@ -56,7 +63,7 @@ signoff on the build folder as earlier runs left it.
 
 | step | wall s | CPU s |
 | --- | ---: | ---: |
-| pytest | 326.4 | 399.4 |
-| make sample in a copy with an empty build folder | 47.3 | 163.7 |
-| signoff run signoff/lase.toml | 36.5 | 93.4 |
-| sum | 410.2 | 656.5 |
+| pytest | 322.6 | 383.0 |
+| make sample in a copy with an empty build folder | 77.3 | 208.0 |
+| signoff run signoff/lase.toml | 37.9 | 92.4 |
+| sum | 437.7 | 683.4 |

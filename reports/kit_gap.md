@@ -18,18 +18,18 @@ A shipped value below the n-well part of the same state, a factor under 1, canno
 
 | cell | part | states | share of our total | shipped over ours, median | smallest | largest | shipped over the fits, median |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| sky130_fd_sc_hd__a2111oi_2 | n-well current | 29 | 99.7% | 0.282 | 0.0159 | 13.1 | not modelled |
+| sky130_fd_sc_hd__a2111oi_2 | n-well current | 29 | 99.7% | 0.282 | 0.0159 | 13.1 | no fit of this part |
 | sky130_fd_sc_hd__a2111oi_2 | off nfet_01v8 channel | 3 | 99.5% | 2.62 | 2.53 | 2.62 | 2.52 |
 | sky130_fd_sc_hd__a2111oi_2 | off pfet_01v8_hvt channel | 29 | 0.3% | 163 | 92.4 | 385 | 90.5 |
-| sky130_fd_sc_hd__clkinv_8 | n-well current | 1 | 99.7% | 0.292 | 0.292 | 0.292 | not modelled |
+| sky130_fd_sc_hd__clkinv_8 | n-well current | 1 | 99.7% | 0.292 | 0.292 | 0.292 | no fit of this part |
 | sky130_fd_sc_hd__clkinv_8 | off nfet_01v8 channel | 1 | 99.4% | 9.96 | 9.96 | 9.96 | 4.1 |
 | sky130_fd_sc_hd__clkinv_8 | off pfet_01v8_hvt channel | 1 | 0.3% | 95.8 | 95.8 | 95.8 | 93.8 |
-| sky130_fd_sc_hd__dlxtp_1 | n-well current | 6 | 96.2% | 0.921 | 0.716 | 1.44 | not modelled |
-| sky130_fd_sc_hd__ebufn_2 | n-well current | 3 | 97.7% | 0.768 | 0.75 | 0.894 | not modelled |
-| sky130_fd_sc_hd__mux2i_1 | n-well current | 5 | 96.2% | 1.25 | 0.447 | 3.48 | not modelled |
+| sky130_fd_sc_hd__dlxtp_1 | n-well current | 6 | 96.2% | 0.921 | 0.716 | 1.44 | no fit of this part |
+| sky130_fd_sc_hd__ebufn_2 | n-well current | 3 | 97.7% | 0.768 | 0.75 | 0.894 | no fit of this part |
+| sky130_fd_sc_hd__mux2i_1 | n-well current | 5 | 96.2% | 1.25 | 0.447 | 3.48 | no fit of this part |
 | sky130_fd_sc_hd__mux2i_1 | off nfet_01v8 channel | 2 | 99.1% | 1.21 | 1.18 | 1.23 | 1.14 |
 | sky130_fd_sc_hd__mux2i_1 | off pfet_01v8_hvt channel | 2 | 0.3% | 554 | 517 | 592 | 511 |
-| sky130_fd_sc_hd__nor4_1 | n-well current | 15 | 99.7% | 0.514 | 0.0141 | 18.1 | not modelled |
+| sky130_fd_sc_hd__nor4_1 | n-well current | 15 | 99.7% | 0.514 | 0.0141 | 18.1 | no fit of this part |
 | sky130_fd_sc_hd__nor4_1 | off nfet_01v8 channel | 1 | 99.7% | 1.89 | 1.89 | 1.89 | 1.88 |
 | sky130_fd_sc_hd__nor4_1 | off pfet_01v8_hvt channel | 15 | 0.3% | 191 | 100 | 311 | 109 |
 
