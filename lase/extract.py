@@ -8,7 +8,7 @@ from pathlib import Path
 
 from lase.errors import LaseError
 from lase.kits import get_kit
-from lase.tools import run_logged, stop_pool
+from lase.tools import run_logged, stop_pool, submit_all
 from lase.views import logical_lines, read_cdl
 
 MAGIC_TIMEOUT = 300
@@ -150,7 +150,7 @@ def run(args) -> int:
     # Magic does the work, so threads suffice, and an interrupt stops the Magic runs of every thread.
     pool = ThreadPoolExecutor(max_workers=os.cpu_count())
     try:
-        jobs = [pool.submit(_extract_timed, kit, name, build) for name in names]
+        jobs = submit_all(pool, _extract_timed, [(kit, name, build) for name in names])
         for job in as_completed(jobs):
             name, path, detail, seconds = job.result()
             if path is None:

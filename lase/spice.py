@@ -16,7 +16,7 @@ import numpy as np
 from tqdm import tqdm
 
 from lase.errors import LaseError
-from lase.tools import run_logged, stop_pool
+from lase.tools import run_logged, stop_pool, submit_all
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|doAnalyses:", re.I)
@@ -314,7 +314,7 @@ def run_decks(decks: list, cache: Path, label: str = "ngspice", workers: int | N
 
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        futures = {pool.submit(run, deck): index for index, deck in enumerate(decks)}
+        futures = {future: index for index, future in enumerate(submit_all(pool, run, [(deck,) for deck in decks]))}
         with tqdm(total=len(decks), desc=label, unit="deck", file=sys.stderr, leave=True) as bar:
             for future in as_completed(futures):
                 results[futures[future]] = future.result()

@@ -74,6 +74,17 @@ def stop_tools(grace: float = STOP_GRACE):
             _stopped = False
 
 
+def submit_all(pool, function, items) -> list:
+    """Submit the function with each item's arguments to the pool, with Ctrl-C and SIGTERM held meanwhile.
+
+    A signal that lands while ThreadPoolExecutor starts a worker thread leaves that thread running but
+    not in the pool's list, so shutdown does not wait for it, and a tool that it starts afterwards is never
+    stopped. A held signal is raised once every item is in the pool, where stop_pool reaches every thread.
+    """
+    with held():
+        return [pool.submit(function, *arguments) for arguments in items]
+
+
 def stop_pool(pool, cause: BaseException) -> None:
     """Cancel the queued work of a thread pool, stop the tools that its threads run, and wait for the threads.
 

@@ -1,3 +1,4 @@
+import os
 import signal
 import threading
 import time
@@ -7,7 +8,7 @@ import pytest
 
 from lase.errors import LaseError
 from lase.signals import Terminated
-from lase.tools import run_logged, stop_pool, stop_tools
+from lase.tools import run_logged, stop_pool, stop_tools, submit_all
 
 # The tool answers SIGTERM with Ctrl-C to the test process, and runs on until SIGKILL, so that a second
 # signal arrives while stop_pool waits out its grace time.
@@ -112,3 +113,31 @@ def test_stop_pool_keeps_the_first_signal_as_the_cause(tmp_path, unheld_ctrl_c):
     stop_pool(pool, Terminated())
     assert running.result() == -9
     assert queued.cancelled()
+
+
+def test_a_signal_while_the_pool_starts_a_thread_leaves_no_thread_behind(monkeypatch, termination):
+    started = []
+    original = threading.Thread.start
+
+    def start(thread):
+        original(thread)
+        started.append(thread)
+        if len(started) == 2:
+            # the signal lands while the pool is still inside the start of its second worker
+            os.kill(os.getpid(), signal.SIGTERM)
+            time.sleep(0.2)
+
+    monkeypatch.setattr(threading.Thread, "start", start)
+
+    def work(seconds):
+        time.sleep(seconds)
+
+    pool = ThreadPoolExecutor(max_workers=4)
+    with pytest.raises(Terminated):
+        try:
+            submit_all(pool, work, [(0.5,)] * 4)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    assert len(started) >= 2
+    assert [thread for thread in started if thread.is_alive()] == []
