@@ -230,7 +230,7 @@ Findings made while building
      - ``reports/kit_gap.md`` of the sample run.
    * - F12
      - A signal that lands while the thread pool starts a worker leaves a thread that the pool does not know.
-     - ``ThreadPoolExecutor`` adds a worker to its list only after the thread has started. A signal raised inside that start leaves the thread running outside the list, so ``stop_pool`` neither waits for it nor stops the tool that it starts next, and lase then waits for that thread at exit. In a clean-clone CI run ``tests/test_interrupt.py::test_second_signal_while_ngspice_is_stopped_leaves_none_running[sigterm_then_ctrl_c]`` failed once, with lase still running 20 s after SIGTERM and one of its three fake ngspice runs alive without the signal. 39 runs of that test alone then passed, so this path is the likely cause of that failure and is not shown to be it.
+     - ``ThreadPoolExecutor`` adds a worker to its list only after the thread has started. A signal raised inside that start leaves the thread running outside the list, so ``stop_pool`` neither waits for it nor stops the tool that it starts next, and lase then waits for that thread at exit. In a clean-clone CI run ``tests/test_interrupt.py::test_second_signal_while_ngspice_is_stopped_leaves_none_running[sigterm_then_ctrl_c]`` failed once, with lase still running 20 s after SIGTERM and one of its three fake ngspice runs alive without the signal. 30 runs of that test alone then passed, 5 of them with the bytecode caches removed first as on a clean clone, so this path is the likely cause of that failure and is not shown to be it.
      - ``lase.tools.submit_all`` submits every job with Ctrl-C and SIGTERM held, and raises a held signal once every job is in the pool. ``run_decks`` and ``lase extract`` use it.
      - ``tests/test_tools.py::test_a_signal_while_the_pool_starts_a_thread_leaves_no_thread_behind``, which sends SIGTERM inside the start of the second worker, and which left one thread running when the submission was not held.
 
