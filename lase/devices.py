@@ -10,11 +10,11 @@ import numpy as np
 import pandas as pd
 from scipy import constants, stats
 
-from lase import leakage, liberty
+from lase import leakage, liberty, stack
 from lase.decks import template
 from lase.errors import LaseError
 from lase.kits import Kit, get_kit
-from lase.models import element_model, model_lines
+from lase.models import model_lines
 from lase.outputs import Outputs
 from lase.spice import Deck, run_decks
 from lase.store import Store
@@ -36,8 +36,6 @@ RAW = "fit.raw"
 SCALE = "v(v-sweep)"
 SOURCES = {"source": "vs", "drain": "vd", "body": "vb", "gate": "vg"}
 SWEEPS = ("gate", "gate_50mv", "drain")
-SIZE = re.compile(r"(?<![\w.])([wl])\s*=\s*(\S+)", re.I)
-MICRONS = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 COLUMNS = (
     "kit", "process", "model", "polarity", "vdd", "temperature", "width", "length", "geometry",
     "slope_factor", "swing", "slope_low", "slope_high", "slope_points", "slope_residual",
@@ -128,45 +126,16 @@ def sweep_title(sweep: str, vdd: float) -> str:
     }[sweep]
 
 
-def logical_lines(text: str) -> list:
-    """The lines of a netlist with continuations joined, each with the number of its first line."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {raw[1:]}")
-        else:
-            lines.append((number, raw))
-    return lines
-
-
 def netlist_devices(kit: Kit, netlists: list) -> list:
-    """Every device line of the netlists, with its full model name, polarity, width and length in um."""
-    devices = []
-    for netlist in netlists:
-        try:
-            text = Path(netlist).read_text()
-        except OSError as error:
-            raise LaseError(f"cannot read netlist {netlist}: {error.strerror}") from None
-        for number, line in logical_lines(text):
-            words = line.split()
-            if not words or not words[0].upper().startswith("X"):
-                continue
-            where = f"{netlist} line {number}"
-            name = element_model(line)
-            if name is None:
-                raise LaseError(f"{where}: {words[0]} names no device model")
-            try:
-                model = kit.device_model(name)
-            except LaseError as error:
-                raise LaseError(f"{where}: {error}") from None
-            sizes = {key.lower(): value for key, value in SIZE.findall(line)}
-            for key in ("w", "l"):
-                if key not in sizes:
-                    raise LaseError(f"{where}: device {words[0]} has no {key}=")
-                if not MICRONS.fullmatch(sizes[key]) or float(sizes[key]) <= 0:
-                    raise LaseError(f"{where}: device {words[0]} has {key}={sizes[key]}, not a positive number of um")
-            devices.append(Device(model, kit.polarity(model), float(sizes["w"]), float(sizes["l"])))
-    return devices
+    """Every transistor of the netlists, with its full model name, polarity, width and length in um.
+
+    Each netlist holds the cell named by its file name, as lase extract writes it.
+    """
+    return [
+        Device(device.model, device.polarity, device.width, device.length)
+        for netlist in netlists
+        for device in stack.read_devices(kit, netlist, Path(netlist).stem)
+    ]
 
 
 def choose_geometry(model: str, polarity: str, devices: list) -> Geometry:

@@ -69,18 +69,17 @@ def gap_states(kit: Kit, cell, devices: list, rows, shipped: dict, scale: float,
             raise LaseError(f"kit gap of {cell.name}: state {when} has total power {total}")
         state = GapState(cell.name, when, shipped[when] * scale, total, float(row["power_nwell"]))
         paths, _ = stack.state_paths(kit, cell, devices, row, latch)
-        carrying = [path for path in paths if path.kind in ("single", "stack", "unmodelled")]
-        name, polarity = channel_class(kit, carrying)
+        name, polarity = channel_class(kit, paths)
         if name:
             rail = kit.supply("primary_power" if polarity == "p" else "primary_ground").pin
             # the channel current is read at the rail at the devices' source end, as lase predict does
             state.channel = vdd * float(row[f"i_{rail}"]) * (1 if polarity == "p" else -1)
             state.channel_class = name
             state.classes.append(name)
-            for path in carrying:
+            for path in paths:
                 stack.predict_path(path, fits, float(row["temperature"]), vdd)
-            if all(path.kind != "unmodelled" for path in carrying):
-                state.predicted = vdd * sum(path.current for path in carrying)
+            if all(path.kind != "unmodelled" for path in paths):
+                state.predicted = vdd * sum(path.current for path in paths)
         if state.nwell >= NWELL_SHARE * total:
             state.classes.append(NWELL)
         found.append(state)

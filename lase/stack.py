@@ -10,7 +10,7 @@ from lase.errors import LaseError
 from lase.kits import Kit, get_kit
 from lase.outputs import Outputs
 from lase.store import Store
-from lase.views import logical_lines
+from lase.views import numbered_lines
 
 # An evaluation that has not settled after this many passes over the netlist is given up, whatever the cell.
 EVALUATION_PASSES = 64
@@ -62,7 +62,7 @@ class Fit:
 
 
 @dataclass
-class Path_:
+class OffPath:
     """Off devices that carry current from a node at one level to a node at the other."""
 
     high: frozenset
@@ -103,9 +103,13 @@ def read_devices(kit: Kit, netlist: Path, cell: str) -> list:
         raise LaseError(f"cannot read netlist {netlist}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise LaseError(f"netlist {netlist} is not UTF-8 text") from None
+    try:
+        lines = numbered_lines(text)
+    except LaseError as error:
+        raise LaseError(f"{netlist}: {error}") from None
     devices = []
     inside = False
-    for line in logical_lines(text):
+    for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -118,20 +122,24 @@ def read_devices(kit: Kit, netlist: Path, cell: str) -> list:
             continue
         if not inside or words[0][0].upper() not in "XM":
             continue
+        where = f"{netlist} line {number}: device {words[0]}"
         positional = [word for word in words if "=" not in word]
         parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
         if len(positional) != 6:
-            raise LaseError(f"{netlist}: device {words[0]} does not have four terminals and a model")
+            raise LaseError(f"{where} does not have four terminals and a model")
         try:
             width = float(parameters["w"]) * float(parameters.get("m", 1))
             length = float(parameters["l"])
         except KeyError as error:
-            raise LaseError(f"{netlist}: device {words[0]} has no {error.args[0]}=") from None
+            raise LaseError(f"{where} has no {error.args[0]}=") from None
         except ValueError:
-            raise LaseError(f"{netlist}: device {words[0]} has a size that is not a number") from None
+            raise LaseError(f"{where} has a size that is not a number") from None
         if not (width > 0 and length > 0 and math.isfinite(width) and math.isfinite(length)):
-            raise LaseError(f"{netlist}: device {words[0]} has width {width} and length {length}")
-        model = kit.device_model(positional[5])
+            raise LaseError(f"{where} has width {width} and length {length}")
+        try:
+            model = kit.device_model(positional[5])
+        except LaseError as error:
+            raise LaseError(f"{where}: {error}") from None
         drain, gate, source, body = positional[1:5]
         devices.append(Device(words[0], drain, gate, source, body, model, kit.polarity(model), width, length))
     if not devices:
@@ -220,7 +228,7 @@ def leakage_paths(devices: list, values: dict, driven: dict) -> list:
         if None not in levels:
             if levels[0] != levels[1]:
                 high, low = (first, second) if levels[0] == 1 else (second, first)
-                paths.append(Path_(high, low, "single", lower=tuple(between)))
+                paths.append(OffPath(high, low, "single", lower=tuple(between)))
             continue
         for members in ends:
             if level(members) is None:
@@ -246,17 +254,17 @@ def leakage_paths(devices: list, values: dict, driven: dict) -> list:
         if len(cluster) > 1 or len(highs) != 1 or len(lows) != 1:
             reason = "three or more off devices in series" if len(cluster) > 1 else "a floating node between more than two nodes"
             everything = tuple(d for other in sides for d in sides[other])
-            paths.append(Path_(frozenset().union(*highs), frozenset().union(*lows), "unmodelled", lower=everything, reason=reason))
+            paths.append(OffPath(frozenset().union(*highs), frozenset().union(*lows), "unmodelled", lower=everything, reason=reason))
             continue
         high, low = highs[0], lows[0]
         to_high, to_low = tuple(sides[high]), tuple(sides[low])
         polarities = {device.polarity for device in to_high + to_low}
         if len(polarities) != 1:
-            paths.append(Path_(high, low, "unmodelled", lower=to_high + to_low, reason="a stack of both polarities"))
+            paths.append(OffPath(high, low, "unmodelled", lower=to_high + to_low, reason="a stack of both polarities"))
             continue
         # The lower device of eq. 21 has its source at the rail: VGND's side for NMOS, VPWR's for PMOS.
         lower, upper = (to_low, to_high) if polarities == {"n"} else (to_high, to_low)
-        paths.append(Path_(high, low, "stack", upper=upper, lower=lower))
+        paths.append(OffPath(high, low, "stack", upper=upper, lower=lower))
     return paths
 
 
@@ -314,7 +322,7 @@ class _Unmodelled(Exception):
     pass
 
 
-def predict_path(path: Path_, fits: dict, temperature: float, vdd: float) -> None:
+def predict_path(path: OffPath, fits: dict, temperature: float, vdd: float) -> None:
     """Set the current of a path from the fits; a path the equations do not cover keeps its reason."""
     if path.kind == "unmodelled":
         for device in path.lower:
@@ -397,12 +405,12 @@ def compare_state(kit: Kit, cell, devices: list, row, fits: dict, latch=None) ->
             continue
         source = path.high if path.lower[0].polarity == "p" else path.low
         if not source & set(rails(kit)):
-            rail_name = "a rail"
-            names = sorted(source & set(driven))
+            # both ends of a stack are driven groups, so the source end holds an input pin here
+            pins = " and ".join(sorted(source & set(driven)))
             comparisons.append(
                 Comparison(
                     cell.name, row["corner"], temperature, vdd, row["state"], row["when"], "", [path],
-                    reason=f"the stack's source end is {names[0] if names else rail_name}, not a rail",
+                    reason=f"the stack's source end is {pins}, not a rail",
                 )
             )
     return comparisons
@@ -469,7 +477,7 @@ def add_arguments(parser) -> None:
     parser.add_argument("--report", help="also write the comparison as a Markdown report to this file")
 
 
-def describe(path: Path_) -> str:
+def describe(path: OffPath) -> str:
     def side(devices):
         return "+".join(device.name for device in devices) + f" ({sum(device.width for device in devices):g} um)"
 

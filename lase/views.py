@@ -20,22 +20,20 @@ class CdlCell:
 
 def logical_lines(text: str) -> list:
     """SPICE lines with their + continuations joined."""
-    return list(_joined(text))
+    return [line for _, line in numbered_lines(text)]
 
 
-def _joined(text: str):
-    line = None
-    for raw in text.splitlines():
+def numbered_lines(text: str) -> list:
+    """SPICE lines with their + continuations joined, each with the number of its first line."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+"):
-            if line is None:
+            if not lines:
                 raise LaseError("continuation line before any statement")
-            line += " " + raw[1:]
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {raw[1:]}")
             continue
-        if line is not None:
-            yield line
-        line = raw
-    if line is not None:
-        yield line
+        lines.append((number, raw))
+    return lines
 
 
 def read_cdl(path: Path) -> dict:
@@ -45,7 +43,7 @@ def read_cdl(path: Path) -> dict:
         raise LaseError(f"cannot read CDL {path}: {error.strerror}") from None
     cells = {}
     current = None
-    for line in _joined(text):
+    for line in logical_lines(text):
         words = line.split()
         if not words:
             continue

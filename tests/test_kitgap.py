@@ -22,7 +22,7 @@ def path(*models):
         stack.Device(f"M{index}", "a", "g", "b", "VNB", model, "p" if "pfet" in model else "n", 1.0, 0.15)
         for index, model in enumerate(models)
     )
-    return stack.Path_(frozenset({"VPWR"}), frozenset({"VGND"}), "single", lower=devices)
+    return stack.OffPath(frozenset({"VPWR"}), frozenset({"VGND"}), "single", lower=devices)
 
 
 def state(cell, when, shipped, total, nwell, channel=math.nan, name="", predicted=math.nan, classes=()):
