@@ -474,6 +474,8 @@ ngspice adds gmin across every junction. The default of 1e-12 S adds about 1.8 p
 Model files
 -----------
 
+lase loads the model library that the kit record names. For sky130 that is ``libs.tech/combined/sky130.lib.spice``, because signoff re-simulates sky130 cells with the same library (``signoff help models``), so a written figure and its re-simulation come from one set of models. The kit holds a second library, ``libs.tech/ngspice/sky130.lib.spice``, which the kit record lists as not loaded. It gives other leakage. ``tests/test_models.py::test_the_kits_two_sky130_libraries_give_different_off_currents`` runs lase's fit deck on one off device of each library at 25 C and 1.8 V. An nfet_01v8 of 0.65 um draws 113.1 fA of channel current with the combined library and 99.95 fA with the other, and a pfet_01v8_hvt of 1 um draws 4.571 fA against 40.2 fA. Measurement P16 of the design review of the lase plan found that with the second library ebufn_2 leaks 15.8% to 53.3% more per state at 85 C and 1.65 V, and that the kit medians at tt 25 C are nor4_1 88.2%, a2111oi_2 92.8%, mux2i_1 47.0%, clkinv_8 89.2% and ebufn_2 21.2%. With either library nor4_1, a2111oi_2, mux2i_1 and clkinv_8 stay over the 30% bound of the kit comparison. lase repeats only the device figures above, not the cell medians of the second library.
+
 A deck does not load the whole section of the kit's model library. The section ``tt`` of ``sky130.lib.spice`` also includes the legacy discrete RF, SONOS, varactor and vpp models, and loading them was most of each deck's time. ``lase/models.py`` reads the section from the kit's own library file, follows every ``.include``, ``.inc`` and ``.lib FILE SECTION`` line from the folder of the file that holds it, and records for each file the subckts, models and parameters that it defines and the names that it uses. A binned model ``NAME.N`` counts as ``NAME``. Starting from the models and subckts that the netlist's element lines name, less the subckts that the netlist defines, it keeps every file that defines a needed name, every file when several do, and adds the names that a kept file uses, until nothing changes. The names in a subckt's body count only when that subckt is needed, because ngspice reads a subckt's lines only for an instance of it. The choice is made by the model names found, never by a list of file names in the code.
 
 The deck then holds the section's own lines, for sky130 its five ``.param`` lines, verbatim and in order, and one ``.include`` with an absolute path per kept file, in the order in which the section reaches them. A file that only includes others is not written itself. A kept file that has lines of its own and also includes others is written whole, with its includes. An ``.option`` line of a file left out is written too, because an option applies to the whole run. For the five combinational seed cells the selection is ``parameters_fet_tt.spice``, ``parameters_res_nom.spice``, ``models_global.spice`` and ``models_fet.spice`` of ``continuous/``. dlxtp_1 adds ``sky130_fd_pr__special_nfet_01v8__tt.pm3.spice`` and its mismatch corner file, which ``corners/tt.spice`` includes, for its three 0.36 um NMOS.

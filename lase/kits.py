@@ -32,6 +32,7 @@ class Kit:
     when_style: str
     device_prefix: str = ""
     devices: dict = field(default_factory=dict)
+    other_models: tuple = ()
     extra: dict = field(default_factory=dict)
 
     def root(self) -> Path:
@@ -98,7 +99,10 @@ SKY130_FD_SC_HD = Kit(
     name="sky130_fd_sc_hd",
     pdk="sky130A",
     cell_prefix="sky130_fd_sc_hd__",
+    # signoff re-simulates sky130 with libs.tech/combined, so lase loads that library and not the
+    # kit's second one, whose leakage differs (manual, Model files).
     models="libs.tech/combined/sky130.lib.spice",
+    other_models=("libs.tech/ngspice/sky130.lib.spice",),
     model_sections={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
     supplies=(
         Supply("VPWR", "primary_power", "VPWR"),

@@ -1,10 +1,11 @@
 import shutil
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from lase import capacitance, leakage, models
+from lase import capacitance, devices, leakage, models
 from lase.decks import netlist_ports
 from lase.errors import LaseError
 from lase.spice import Deck, included_files, run_deck
@@ -318,3 +319,23 @@ def test_deck_writers_load_the_selection(kit, voltages, seed):
     gate = leakage.gate_current_deck(kit, "tt", device_models, 1.8, 25.0).text.splitlines()
     selected = models.model_lines(kit, "tt", dict.fromkeys(device_models, "the gate current deck")).splitlines()
     assert gate[1 : 1 + len(selected)] == selected
+
+
+@pytest.mark.spice
+def test_the_kits_two_sky130_libraries_give_different_off_currents(kit, tmp_path):
+    figures = {}
+    for library in (kit.models, *kit.other_models):
+        record = replace(kit, models=library)
+        for name, polarity, width in (("nfet_01v8", "n", 0.65), ("pfet_01v8_hvt", "p", 1.0)):
+            model = record.device_model(name)
+            geometry = devices.Geometry(width, 0.15, "one device")
+            deck = devices.fit_deck(record, "tt", model, polarity, geometry, 1.8, [25.0])
+            job = devices.FitJob(model, polarity, geometry, deck)
+            result = devices.run_fit_decks([job], tmp_path / "cache", 1.8)[0]
+            figures[(library, name)] = devices.measure(record, "tt", job, result, 1.8)[0].row["off_current"]
+    other = kit.other_models[0]
+    # lase's library against the kit's second one: channel currents of one off device at 25 C and 1.8 V
+    assert figures[(kit.models, "nfet_01v8")] == pytest.approx(113.1e-15, rel=1e-3, abs=0)
+    assert figures[(other, "nfet_01v8")] == pytest.approx(99.95e-15, rel=1e-3, abs=0)
+    assert figures[(kit.models, "pfet_01v8_hvt")] == pytest.approx(4.571e-15, rel=1e-3, abs=0)
+    assert figures[(other, "pfet_01v8_hvt")] == pytest.approx(40.2e-15, rel=1e-3, abs=0)
