@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from lase.errors import LaseError
-from lase.outputs import Outputs
+from lase.outputs import Outputs, check_paths
 
 
 def files(folder: Path) -> dict:
@@ -72,3 +72,67 @@ def test_a_path_named_twice_is_refused(tmp_path, first, second):
     NAMINGS[first](outputs, tmp_path / "first.txt")
     with pytest.raises(LaseError, match=f"{tmp_path / 'first.txt'} is named twice among the files of one run"):
         NAMINGS[second](outputs, tmp_path / "first.txt")
+
+
+# paths checked before a run
+
+@pytest.fixture
+def build(tmp_path):
+    (tmp_path / "build" / "results").mkdir(parents=True)
+    (tmp_path / "build" / "results" / "leakage.csv").write_text("kit\n")
+    return tmp_path / "build"
+
+
+@pytest.mark.parametrize("name", ["results", "results/report.md", "results/new/report.md"])
+def test_an_output_in_the_store_is_refused(build, name):
+    with pytest.raises(LaseError, match=f"lies in the results store {build / 'results'}"):
+        check_paths(build, writes=[("report", build / name)])
+
+
+@pytest.mark.parametrize("name", ["results.md", "results2/report.md", "report.md"])
+def test_an_output_beside_the_store_is_taken(build, name):
+    check_paths(build, writes=[("report", build / name)], folders=[("report folder", build / "reports")])
+
+
+def test_an_output_in_a_store_not_made_yet_is_refused(tmp_path):
+    with pytest.raises(LaseError, match="lies in the results store"):
+        check_paths(tmp_path / "build", folders=[("report folder", tmp_path / "build" / "results" / "reports")])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["report_first", "plot_first"])
+def test_two_outputs_that_are_one_file_are_named_in_the_order_given(build, tmp_path, order):
+    (tmp_path / "link.png").symlink_to("gap.png")
+    named = [("report", tmp_path / "gap.png"), ("plot", tmp_path / "link.png")]
+    first, second = (named[index] for index in order)
+    with pytest.raises(LaseError) as error:
+        check_paths(build, writes=[first, second])
+    assert str(error.value) == f"{first[0]} {first[1]} and {second[0]} {second[1]} are one file; name another output"
+
+
+def test_two_outputs_in_one_folder_are_taken(build, tmp_path):
+    check_paths(build, writes=[("report", tmp_path / "gap.md"), ("plot", tmp_path / "gap.png")])
+
+
+def test_an_output_that_is_an_input_is_refused_and_the_input_named(build, tmp_path):
+    (tmp_path / "in.lib").write_text("library (a) { }\n")
+    os.link(tmp_path / "in.lib", tmp_path / "hard.lib")
+    reads = [("input fragment", tmp_path / "other.lib"), ("input fragment", tmp_path / "in.lib")]
+    with pytest.raises(LaseError) as error:
+        check_paths(build, writes=[("Liberty", tmp_path / "hard.lib")], reads=reads)
+    assert str(error.value) == f"output {tmp_path / 'hard.lib'} is the input fragment {tmp_path / 'in.lib'}; name another output"
+
+
+def test_a_link_loop_is_refused_in_one_line(build, tmp_path):
+    (tmp_path / "first").symlink_to("second")
+    (tmp_path / "second").symlink_to("first")
+    with pytest.raises(LaseError, match=f"report {tmp_path / 'first' / 'gap.md'} cannot be followed to a file: "):
+        check_paths(build, writes=[("report", tmp_path / "first" / "gap.md")])
+
+
+def test_a_folder_that_is_a_file_or_under_one_is_refused(build, tmp_path):
+    (tmp_path / "notes").write_text("notes\n")
+    with pytest.raises(LaseError, match=f"^report folder {tmp_path / 'notes'} is a file, not a folder$"):
+        check_paths(build, folders=[("report folder", tmp_path / "notes")])
+    with pytest.raises(LaseError, match=f"^cannot make report folder {tmp_path / 'notes' / 'a' / 'b'}, because {tmp_path / 'notes'} is a file$"):
+        check_paths(build, folders=[("report folder", tmp_path / "notes" / "a" / "b")])
+    assert (tmp_path / "notes").read_text() == "notes\n"
