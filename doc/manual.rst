@@ -133,6 +133,51 @@ An error that the user should see is printed as one line, ``lase COMMAND: messag
 
 Ctrl-C stops the command's tool runs, prints ``lase COMMAND: interrupted`` and exits with status 130. SIGTERM does the same with ``terminated`` and status 143. Both are caught from the moment the command line is read, and a signal that arrives while ``lase leak`` or ``lase scale`` writes its files takes effect after the last one is in place (see lase leak and Cache and runner).
 
+Output paths
+------------
+
+Before it runs any deck or tool and before it writes, each command checks the paths that it will write against those that it reads. It refuses an output that lies in the results store folder ``build/results`` or is one of the store's files under another name, because only the store of ``lase leak``, ``lase scale`` and ``lase fit`` replaces those files (see Results store). It also refuses an output that is one of its inputs, two outputs of one run that are one file, an output that is a folder, and an output or output folder that is a file or lies under one. Paths are compared once ``.``, ``..`` and symbolic links are resolved, and a hard link counts as the file that it links. The refusal is one line that names the path and the file it collides with, and every file is left as it was.
+
+.. list-table:: Paths checked before a run
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - command
+     - outputs and output folders
+     - inputs compared
+   * - ``lase leak``, ``lase scale``
+     - the ``--reports`` folder, ``build/fragments/`` and ``build/lib/``
+     -
+   * - ``lase fit``
+     - the ``--reports`` folder
+     -
+   * - ``lase minstate``, ``lase predict``
+     - ``--report FILE``
+     -
+   * - ``lase kitgap``
+     - ``--report FILE`` and the PNG beside it
+     -
+   * - ``lase merge``
+     - ``-o OUT``, or with ``--corner`` the corner's library
+     - every fragment
+   * - ``lase write``, ``lase subset``
+     - ``-o OUT``
+     - ``FILE``
+   * - ``lase verify``
+     - ``build/verify/`` with ``states.csv`` and ``capacitance.csv``
+     - every library
+   * - ``lase map``
+     - ``build/map/`` with ``mapping.csv``, and the scripts, logs, netlist and ``temporary`` folder of each library and design
+     - every library and design, ``designs.toml`` and the ``--pending`` list
+   * - ``lase extract``
+     - ``build/extracted/`` and ``build/extract/``
+     -
+   * - ``lase lvs``
+     - ``build/lvs/``
+     -
+
+A report named with ``--report`` may therefore lie beside the store, as ``build/results.md`` does, but not in it. ``lase kitgap --report gap.png`` is refused, because its PNG would be the report itself.
+
 lase extract
 ------------
 

@@ -15,7 +15,7 @@ from lase.decks import template
 from lase.errors import LaseError
 from lase.kits import Kit, get_kit
 from lase.models import model_lines
-from lase.outputs import Outputs
+from lase.outputs import Outputs, check_paths
 from lase.spice import Deck, run_decks
 from lase.store import Store
 
@@ -414,6 +414,7 @@ def run(args) -> int:
     kit.model_section(process)
     temperatures = leakage.parse_temperatures(args.temp)
     supply = None if args.vdd is None else leakage.parse_supply(args.vdd)
+    check_paths(build, folders=[("report folder", Path(args.reports))])
     vdd = float(liberty.read_header(kit).get_attribute("nom_voltage")) if supply is None else supply
     named = [kit.device_model(name) for name in args.models]
 

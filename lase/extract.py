@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lase.errors import LaseError
 from lase.kits import get_kit
+from lase.outputs import check_paths
 from lase.tools import run_logged, stop_pool, submit_all
 from lase.views import logical_lines, read_cdl
 
@@ -139,6 +140,7 @@ def _extract_timed(kit, full_name: str, build: Path):
 def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
+    check_paths(build, folders=[("netlist folder", build / "extracted"), ("run folder", build / "extract")])
     known = cdl_cells(kit)
     names = list(dict.fromkeys(kit.full_name(cell) for cell in args.cells))
     unknown = [kit.short_name(name) for name in names if name not in known]

@@ -7,7 +7,7 @@ from pathlib import Path
 from lase import leakage, liberty, stack
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
-from lase.outputs import Outputs
+from lase.outputs import Outputs, check_paths
 from lase.store import Store
 
 NWELL_SHARE = 0.9
@@ -260,6 +260,8 @@ def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
     names = list(dict.fromkeys(kit.full_name(name) for name in args.cells or leakage.SAMPLE_CELLS))
+    if args.report:
+        check_paths(build, writes=[("report", Path(args.report)), ("its plot", Path(args.report).with_suffix(".png"))])
     found = study(kit, args.corner, names, build)
     if not found:
         raise LaseError("no state of the cells is served by one device class or by the n-well current")

@@ -11,7 +11,7 @@ from lase.decks import instance_line, template
 from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.models import element_model, model_lines, netlist_lines
-from lase.outputs import Outputs
+from lase.outputs import Outputs, check_paths
 from lase.spice import Deck, run_decks
 from lase.store import Store
 from lase.views import read_cdl, read_lef_areas
@@ -524,6 +524,12 @@ def run(args) -> int:
     build = Path(args.build)
     temperatures = parse_temperatures(args.temp)
     supply = None if args.vdd is None else parse_supply(args.vdd)
+    check_paths(
+        build,
+        folders=[
+            ("report folder", Path(args.reports)), ("fragment folder", build / "fragments"), ("library folder", build / "lib")
+        ],
+    )
     header = liberty.read_header(kit)
     nominal_temperature = float(header.get_attribute("nom_temperature"))
     nominal_voltage = float(header.get_attribute("nom_voltage"))

@@ -12,6 +12,7 @@ from liberty.types import Attribute, EscapedString, Group, WithUnit
 from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.logic import parse_expression
+from lase.outputs import check_paths
 
 FRAGMENT_LIMIT = 50_000
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
@@ -722,13 +723,14 @@ def run(args):
         if not fragments:
             raise LaseError(f"no fragment in {folder}")
         out = Path(args.build) / "lib" / args.corner / f"{kit.name}__{args.corner}.lib"
-        library = merge(fragments, out, library_name=f"{kit.name}__{args.corner}")
+        name = f"{kit.name}__{args.corner}"
     else:
         if not args.fragments:
             raise UsageError("no fragment given; name fragment files or --corner")
         if args.output is None:
             raise UsageError("no output given; name it with -o")
-        out = args.output
-        library = merge(args.fragments, out)
+        fragments, out, name = args.fragments, args.output, None
+    check_paths(args.build, writes=[("Liberty", out)], reads=[("input fragment", path) for path in fragments])
+    library = merge(fragments, out, library_name=name)
     print(f"{out}: {len(library.get_groups('cell'))} cells")
     return 0

@@ -10,6 +10,7 @@ from liberty.types import Group
 
 from lase import liberty
 from lase.errors import LaseError
+from lase.outputs import check_paths
 
 BLANK = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"', re.DOTALL)
 CALL = re.compile(r"([A-Za-z_][\w.]*)\s*\(([^(){};]*)\)\s*(\{)?")
@@ -181,13 +182,6 @@ def summary_lines(path: Path, library: Group, census: Census, cells: bool) -> li
     return lines
 
 
-def _same_file(one: Path, other: Path) -> bool:
-    try:
-        return Path(one).resolve() == Path(other).resolve()
-    except OSError:
-        return False
-
-
 def add_parse_arguments(parser):
     parser.add_argument("files", nargs="+", type=Path, metavar="FILE", help="Liberty files")
     parser.add_argument("--cells", action="store_true", help="list the cell names too")
@@ -217,8 +211,7 @@ def add_write_arguments(parser):
 
 
 def run_write(args):
-    if _same_file(args.file, args.output):
-        raise LaseError(f"{args.output} is the file being read; write it elsewhere, because comments are not kept")
+    check_paths(args.build, writes=[("Liberty", args.output)], reads=[("file being read", args.file)])
     library, census = read_checked(args.file)
     liberty.write_library(library, args.output, f"written by lase write from {args.file}")
     print(f"{args.output}: {sum(census.groups.values())} groups, {census.attributes()} attributes, parsed back equal")
@@ -232,8 +225,7 @@ def add_subset_arguments(parser):
 
 
 def run_subset(args):
-    if _same_file(args.file, args.output):
-        raise LaseError(f"{args.output} is the file being read; write the subset elsewhere")
+    check_paths(args.build, writes=[("Liberty", args.output)], reads=[("file being read", args.file)])
     library, _ = read_checked(args.file)
     kept = subset(library, args.cells, args.file)
     names = [liberty.text_value(cell.args[0]) for cell in kept.get_groups("cell")]

@@ -9,6 +9,7 @@ from pathlib import Path
 from lase.errors import LaseError
 from lase.extract import cdl_cells, device_lines
 from lase.kits import get_kit
+from lase.outputs import check_paths
 from lase.tools import run_logged
 
 NETGEN_TIMEOUT = 300
@@ -330,6 +331,7 @@ def require_match(build: Path, netlist: Path) -> None:
 def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
+    check_paths(build, folders=[("run folder", build / "lvs")])
     folder = build / "extracted"
     netlists = sorted(folder.glob("*.spice")) if folder.is_dir() else []
     if not netlists:

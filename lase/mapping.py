@@ -12,6 +12,7 @@ from lase import liberty, logic
 from lase.decks import template
 from lase.errors import LaseError
 from lase.libertyfiles import read_checked
+from lase.outputs import check_paths
 from lase.tools import run_logged
 
 DESIGNS = Path(__file__).resolve().parent.parent / "tests" / "cases" / "mapping"
@@ -25,6 +26,7 @@ SEQUENTIAL_NEEDS = {"latch"}
 STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank")
 SCRIPT = "mapping.ys"
 DECK = "read_mapped.tcl"
+RUN_FILES = (SCRIPT, DECK, "mapped.v", "yosys.log", "sta.log")
 TIMEOUT = 300.0
 PENDING_PREFIX = "mapping:"
 INSTANCE = re.compile(r"^  (\S+) (\S+) \($", re.MULTILINE)
@@ -357,8 +359,17 @@ def run(args):
     if len(set(stems)) != len(stems):
         raise LaseError(f"two libraries share a file name, so their runs would share a folder: {stems}")
     designs = read_designs(args.designs)
-    listed = pending_keys(args.pending) if args.pending else set()
     folder = build / "map"
+    runs = [folder / Path(path).stem / design.name for path in libraries for design in designs]
+    reads = [("library", path) for path in libraries] + [("design", design.file) for design in designs]
+    reads += [("design list", Path(args.designs) / "designs.toml")]
+    check_paths(
+        build,
+        writes=[("table", folder / "mapping.csv")] + [("run file", run / name) for run in runs for name in RUN_FILES],
+        reads=reads + ([("pending list", args.pending)] if args.pending else []),
+        folders=[("output folder", folder)] + [("run folder", run / "temporary") for run in runs],
+    )
+    listed = pending_keys(args.pending) if args.pending else set()
     rows, unmapped, problems = [], [], []
     for path in libraries:
         name, results, reason = map_library(path, designs, folder)

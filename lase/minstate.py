@@ -10,7 +10,7 @@ import pandas as pd
 
 from lase.errors import LaseError
 from lase.kits import get_kit
-from lase.outputs import Outputs
+from lase.outputs import Outputs, check_paths
 from lase.store import Store
 
 # The second simulation agrees with the first to 1%, so states closer than that cannot be ranked.
@@ -104,6 +104,7 @@ def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
     names = list(dict.fromkeys(kit.full_name(name) for name in args.cells))
+    check_paths(build, writes=[("report", Path(args.report))] if args.report else [])
     folder = build / "results"
     path = folder / "leakage.csv"
     # The lock would create the folder, so a build without a store is refused before it is taken.

@@ -8,7 +8,7 @@ import pandas as pd
 from lase import leakage
 from lase.errors import LaseError
 from lase.kits import Kit, get_kit
-from lase.outputs import Outputs
+from lase.outputs import Outputs, check_paths
 from lase.store import Store
 from lase.views import numbered_lines
 
@@ -573,6 +573,7 @@ def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
     names = list(dict.fromkeys(kit.full_name(name) for name in args.cells))
+    check_paths(build, writes=[("report", Path(args.report))] if args.report else [])
     comparisons = predict_cells(kit, args.corner, names, build)
     if not comparisons:
         print("no stored state has two off devices of one series stack", file=sys.stderr)

@@ -13,6 +13,7 @@ from lase.kits import Kit, corner_name, get_kit
 from lase.leakage import ABSTOL, GMIN
 from lase.libertyfiles import read_checked
 from lase.models import netlist_lines
+from lase.outputs import check_paths
 from lase.spice import Deck, run_decks
 from lase.views import read_cdl
 
@@ -731,7 +732,15 @@ def plan_libraries(kit: Kit, process: str, paths: list, build: Path) -> list:
 def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
-    plans = plan_libraries(kit, args.corner, library_paths(build, args.libraries), build)
+    paths = library_paths(build, args.libraries)
+    folder = build / "verify"
+    check_paths(
+        build,
+        writes=[("table", folder / "states.csv"), ("table", folder / "capacitance.csv")],
+        reads=[("library", path) for path in paths],
+        folders=[("output folder", folder)],
+    )
+    plans = plan_libraries(kit, args.corner, paths, build)
     decks = [deck for plan in plans for deck, _ in plan.decks]
     decks += [deck for plan in plans for deck, _ in plan.capacitance_decks]
     runs = iter(run_decks(decks, build / "cache", label="second simulation"))
@@ -761,8 +770,8 @@ def run(args) -> int:
             f"in {len(rows) // 2} transients, worst error {percent(highest.error)} ({highest.pin} {highest.attribute})"
         )
         pins += checked
-    write_table(build / "verify" / "states.csv", COLUMNS, [state_row(result) for result in results])
-    write_table(build / "verify" / "capacitance.csv", CAPACITANCE_COLUMNS, [pin_row(result) for result in pins])
+    write_table(folder / "states.csv", COLUMNS, [state_row(result) for result in results])
+    write_table(folder / "capacitance.csv", CAPACITANCE_COLUMNS, [pin_row(result) for result in pins])
     misses = [result for result in results if not result.passed]
     pin_misses = [result for result in pins if not result.passed]
     if misses or pin_misses:

@@ -123,7 +123,7 @@ def test_a_report_folder_that_cannot_be_written_leaves_the_store_as_it_was(build
     blocker.write_text("")
     before = snapshot(build)
     assert main(["--build", str(build), "leak", "--reports", str(blocker), "clkinv_8"]) == 1
-    assert one_line(capsys) == f"lase leak: {blocker}: File exists"
+    assert one_line(capsys) == f"lase leak: report folder {blocker} is a file, not a folder"
     assert snapshot(build) == before
 
 
