@@ -331,7 +331,7 @@ lase merge
    * - ``--corner NAME``
      - join ``build/fragments/NAME/*.lib`` into ``build/lib/NAME/KIT__NAME.lib``. It takes neither files nor ``-o``.
 
-Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``. It refuses an output that is the same file as one of its fragments, however the path is written, and an existing output that is not a Liberty library or whose header differs from the fragments', such as the library of another corner. The refusal names both files. A fragment file with ``--corner``, and no fragment or no ``-o`` without it, are argument errors.
+Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a fragment named twice, however the path is written, a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``. It refuses an output that is the same file as one of its fragments, however the path is written, and an existing output that is not a Liberty library or whose header differs from the fragments', such as the library of another corner. The refusal names both files. A fragment file with ``--corner``, and no fragment or no ``-o`` without it, are argument errors.
 
 Every cell of every fragment is checked before anything is written, and a refusal names the file, the cell and the group, such as ``leakage_power[3] when "A&B"`` or ``pin Y``.
 

@@ -12,7 +12,7 @@ from liberty.types import Attribute, EscapedString, Group, WithUnit
 from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.logic import parse_expression
-from lase.outputs import check_paths
+from lase.outputs import check_paths, first_repeat
 
 FRAGMENT_LIMIT = 50_000
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
@@ -730,6 +730,11 @@ def run(args):
         if args.output is None:
             raise UsageError("no output given; name it with -o")
         fragments, out, name = args.fragments, args.output, None
+    repeat = first_repeat([("fragment", path) for path in fragments])
+    if repeat:
+        (_, first), (_, second) = repeat
+        also = "" if str(first) == str(second) else f", also as {second}"
+        raise LaseError(f"fragment {first} is named twice{also}")
     check_paths(args.build, writes=[("Liberty", out)], reads=[("input fragment", path) for path in fragments])
     library = merge(fragments, out, library_name=name)
     print(f"{out}: {len(library.get_groups('cell'))} cells")

@@ -118,6 +118,31 @@ def test_kitgap_refuses_a_report_that_is_its_plot_before_printing_its_tables(who
     assert everything(tmp_path) == before
 
 
+# a fragment named twice
+
+@pytest.mark.parametrize(
+    "fragments, message",
+    [
+        ([FRAGMENT, FRAGMENT], f"fragment {FRAGMENT} is named twice"),
+        ([FRAGMENT, LIBRARY, FRAGMENT], f"fragment {FRAGMENT} is named twice"),
+        ([f"./{FRAGMENT}", "build/fragments/../" + FRAGMENT.removeprefix("build/")],
+         f"fragment {FRAGMENT} is named twice, also as build/fragments/../{FRAGMENT.removeprefix('build/')}"),
+    ],
+    ids=["twice", "apart", "spelled_another_way"],
+)
+def test_merge_names_a_fragment_named_twice(fragments, message, scratch, capsys):
+    before = everything(scratch)
+    assert lase(["merge", *fragments, "-o", "out.lib"], capsys) == (1, [f"lase merge: {message}"], "")
+    assert everything(scratch) == before
+
+
+def test_merge_still_names_a_cell_held_by_two_fragments(scratch, capsys):
+    status, errors, _ = lase(["merge", FRAGMENT, LIBRARY, "-o", "out.lib"], capsys)
+    assert status == 1
+    assert errors == [f"lase merge: cell sky130_fd_sc_hd__dlxtp_1 is in both {FRAGMENT} and {LIBRARY}"]
+    assert not (scratch / "out.lib").exists()
+
+
 # the output folder of lase verify
 
 @pytest.mark.spice
