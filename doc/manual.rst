@@ -131,6 +131,8 @@ Every command takes two options before the command name.
 
 An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. A file that cannot be read or written, such as a build folder without write permission, is reported the same way with its path. An argument error, found from the command line alone, is printed the same way and exits with status 2. It is an unknown command or option, a missing argument, or an option value of the wrong form or range. An error that needs a file, the kit or the store to find, such as an unknown kit or cell, exits with status 1.
 
+Every command refuses a ``--kit`` that names no kit record, before it reads or writes any file. The commands that never read the kit, such as ``lase parse`` and ``lase merge`` with fragment files, refuse it too.
+
 Ctrl-C stops the command's tool runs, prints ``lase COMMAND: interrupted`` and exits with status 130. SIGTERM does the same with ``terminated`` and status 143. Both are caught from the moment the command line is read, and a signal that arrives while ``lase leak`` or ``lase scale`` writes its files takes effect after the last one is in place (see lase leak and Cache and runner).
 
 Output paths

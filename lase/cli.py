@@ -5,6 +5,7 @@ import re
 import sys
 
 from lase.errors import LaseError, UsageError
+from lase.kits import get_kit
 from lase.signals import Terminated, exit_status, handle_termination
 
 COMMANDS = {
@@ -80,6 +81,8 @@ def main(argv=None) -> int:
         known, _ = build_parser(first_pass=True).parse_known_args(argv)
         command = known.command
         args = build_parser(command).parse_args(argv)
+        # commands that never read the kit still refuse an unknown one
+        get_kit(args.kit)
         return args.run(args) or 0
     except UsageError as error:
         return report(command, error, 2)

@@ -118,6 +118,43 @@ def test_kitgap_refuses_a_report_that_is_its_plot_before_printing_its_tables(who
     assert everything(tmp_path) == before
 
 
+# an unknown kit
+
+KIT_COMMANDS = {
+    "extract": ["nor4_1"],
+    "lvs": [],
+    "leak": ["clkinv_8"],
+    "fit": ["nfet_01v8"],
+    "scale": ["--temp", "85", "--vdd", "1.65", "clkinv_8"],
+    "merge": [FRAGMENT, "-o", "out.lib"],
+    "parse": [LIBRARY],
+    "write": [LIBRARY, "-o", "out.lib"],
+    "subset": [LIBRARY, "ebufn_2", "-o", "out.lib"],
+    "predict": ["nor4_1"],
+    "kitgap": ["--report", "gap.md"],
+    "map": [],
+    "verify": [],
+    "minstate": ["--report", "minstate.md"],
+}
+
+
+def test_every_command_is_tried_with_an_unknown_kit():
+    assert set(KIT_COMMANDS) == set(cli.COMMANDS)
+
+
+@pytest.mark.parametrize("command", list(KIT_COMMANDS))
+def test_every_command_refuses_an_unknown_kit_and_writes_nothing(command, scratch, capsys):
+    before = everything(scratch)
+    status, errors, out = lase(["--kit", "nokit", "--build", "build", command, *KIT_COMMANDS[command]], capsys)
+    assert (status, errors, out) == (1, [f"lase {command}: unknown kit 'nokit'; known kits: sky130_fd_sc_hd"], "")
+    assert everything(scratch) == before
+
+
+def test_an_argument_error_still_comes_before_an_unknown_kit(scratch, capsys):
+    status, errors, _ = lase(["--kit", "nokit", "merge", FRAGMENT, "--bogus"], capsys)
+    assert (status, errors) == (2, ["lase merge: unrecognized arguments: --bogus"])
+
+
 # a fragment named twice
 
 @pytest.mark.parametrize(

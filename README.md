@@ -36,7 +36,7 @@ make test
 
 ## Commands
 
-Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `build`) before the command name. An error prints one line and exits with status 1, and an argument error (an unknown command or option, or an option value of the wrong form or range) prints one line and exits with status 2. Before it runs any tool or writes any file, every command refuses an output path that lies in the results store `build/results`, names one of its inputs or another output of the same run, or cannot be written because a file or folder stands in its place (the reference manual, Output paths). Ctrl-C stops a command with status 130 and SIGTERM with status 143, after stopping the tools it runs, and a signal that arrives while `lase leak` or `lase scale` writes its files takes effect once every file is in place.
+Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `build`) before the command name. An error prints one line and exits with status 1, and an argument error (an unknown command or option, or an option value of the wrong form or range) prints one line and exits with status 2. Every command refuses an unknown kit. Before it runs any tool or writes any file, it also refuses an output path that lies in the results store `build/results`, names one of its inputs or another output of the same run, or cannot be written because a file or folder stands in its place (the reference manual, Output paths). Ctrl-C stops a command with status 130 and SIGTERM with status 143, after stopping the tools it runs, and a signal that arrives while `lase leak` or `lase scale` writes its files takes effect once every file is in place.
 
 | command | reads | writes |
 | --- | --- | --- |
