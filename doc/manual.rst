@@ -131,7 +131,54 @@ Every command takes two options before the command name.
 
 An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. A file that cannot be read or written, such as a build folder without write permission, is reported the same way with its path. An argument error, found from the command line alone, is printed the same way and exits with status 2. It is an unknown command or option, a missing argument, or an option value of the wrong form or range. An error that needs a file, the kit or the store to find, such as an unknown kit or cell, exits with status 1.
 
+Every command refuses a ``--kit`` that names no kit record, before it reads or writes any file. The commands that never read the kit, such as ``lase parse`` and ``lase merge`` with fragment files, refuse it too.
+
 Ctrl-C stops the command's tool runs, prints ``lase COMMAND: interrupted`` and exits with status 130. SIGTERM does the same with ``terminated`` and status 143. Both are caught from the moment the command line is read, and a signal that arrives while ``lase leak`` or ``lase scale`` writes its files takes effect after the last one is in place (see lase leak and Cache and runner).
+
+Output paths
+------------
+
+Before it runs any deck or tool and before it writes, each command checks the paths that it will write against those that it reads. It refuses an output that lies in the results store folder ``build/results`` or is one of the store's files under another name, because only the store of ``lase leak``, ``lase scale`` and ``lase fit`` replaces those files (see Results store). It also refuses an output that is one of its inputs, two outputs of one run that are one file, an output that is a folder, and an output or output folder that is a file or lies under one. Paths are compared once ``.``, ``..`` and symbolic links are resolved, and a hard link counts as the file that it links. The refusal is one line that names the path and the file it collides with, and every file is left as it was.
+
+.. list-table:: Paths checked before a run
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - command
+     - outputs and output folders
+     - inputs compared
+   * - ``lase leak``, ``lase scale``
+     - the ``--reports`` folder, ``build/fragments/`` and ``build/lib/``
+     -
+   * - ``lase fit``
+     - the ``--reports`` folder
+     -
+   * - ``lase minstate``, ``lase predict``
+     - ``--report FILE``
+     -
+   * - ``lase kitgap``
+     - ``--report FILE`` and the PNG beside it
+     -
+   * - ``lase merge``
+     - ``-o OUT``, or with ``--corner`` the corner's library
+     - every fragment
+   * - ``lase write``, ``lase subset``
+     - ``-o OUT``
+     - ``FILE``
+   * - ``lase verify``
+     - ``build/verify/`` with ``states.csv`` and ``capacitance.csv``
+     - every library
+   * - ``lase map``
+     - ``build/map/`` with ``mapping.csv``, and the scripts, logs, netlist and ``temporary`` folder of each library and design
+     - every library and design, ``designs.toml`` and the ``--pending`` list
+   * - ``lase extract``
+     - ``build/extracted/`` and ``build/extract/``
+     -
+   * - ``lase lvs``
+     - ``build/lvs/``
+     -
+
+A report named with ``--report`` may therefore lie beside the store, as ``build/results.md`` does, but not in it. ``lase kitgap --report gap.png`` is refused, because its PNG would be the report itself.
 
 lase extract
 ------------
@@ -286,7 +333,7 @@ lase merge
    * - ``--corner NAME``
      - join ``build/fragments/NAME/*.lib`` into ``build/lib/NAME/KIT__NAME.lib``. It takes neither files nor ``-o``.
 
-Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``. It refuses an output that is the same file as one of its fragments, however the path is written, and an existing output that is not a Liberty library or whose header differs from the fragments', such as the library of another corner. The refusal names both files. A fragment file with ``--corner``, and no fragment or no ``-o`` without it, are argument errors.
+Merge refuses fragments whose headers differ in any attribute, group or define outside the cells, which covers every unit, threshold, operating condition and voltage. It also refuses a fragment named twice, however the path is written, a cell that appears twice, a set of fragments with no cell, and, with ``--corner``, fragments whose library is not named ``KIT__NAME``. It refuses an output that is the same file as one of its fragments, however the path is written, and an existing output that is not a Liberty library or whose header differs from the fragments', such as the library of another corner. The refusal names both files. A fragment file with ``--corner``, and no fragment or no ``-o`` without it, are argument errors.
 
 Every cell of every fragment is checked before anything is written, and a refusal names the file, the cell and the group, such as ``leakage_power[3] when "A&B"`` or ``pin Y``.
 
