@@ -29,6 +29,8 @@ class Kit:
     netgen_setup: str
     liberty: dict
     nominal_liberty: str
+    shipped_liberty: str
+    model_temperatures: tuple
     when_style: str
     device_prefix: str = ""
     devices: dict = field(default_factory=dict)
@@ -93,6 +95,22 @@ class Kit:
             raise LaseError(f"kit {self.name} ships no Liberty for corner {corner}") from None
         return self.path(relative)
 
+    def shipped_liberty_paths(self) -> list:
+        """Every Liberty file that the kit ships for the cell library, whatever its corner."""
+        paths = sorted(self.root().glob(self.shipped_liberty))
+        if not paths:
+            raise LaseError(f"kit {self.name}: no shipped Liberty matches {self.root() / self.shipped_liberty}")
+        return paths
+
+    def check_model_temperatures(self, temperatures, requested: float | None = None) -> None:
+        """Refuse a temperature outside the range of the kit's models; requested names the corner whose grid reaches it."""
+        low, high = self.model_temperatures
+        for temperature in temperatures:
+            if low <= temperature <= high:
+                continue
+            subject = f"{temperature:g} C" if requested is None else f"--temp {requested:g}: its grid reaches {temperature:g} C, which"
+            raise LaseError(f"{subject} is outside the model temperature range of {self.name}, {low:g} C to {high:g} C")
+
 
 SKY130_FD_SC_HD = Kit(
     name="sky130_fd_sc_hd",
@@ -117,6 +135,11 @@ SKY130_FD_SC_HD = Kit(
         "tt_025C_1v80": "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
     },
     nominal_liberty="tt_025C_1v80",
+    shipped_liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__*.lib",
+    # The kit states no temperature range for its models, in the model files or elsewhere in its folder.
+    # The range is taken from the kit's own test bench libs.tech/xschem/sky130_tests/tb_bandgap.sch,
+    # which runs the models at -40, 27 and 125 C.
+    model_temperatures=(-40.0, 125.0),
     when_style="inputs_and_state",
     device_prefix="sky130_fd_pr__",
     devices={

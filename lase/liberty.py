@@ -10,10 +10,12 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group, WithUnit
 
 from lase.errors import LaseError, UsageError
-from lase.kits import Kit, corner_name, get_kit
+from lase.kits import KITS, Kit, corner_name, get_kit
 from lase.logic import parse_expression
 
 FRAGMENT_LIMIT = 50_000
+HEADER_CHUNK = 65_536
+VOLTAGE_TOLERANCE = 1e-9
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 BASE_UNITS = ("ohm", "W", "A", "s", "V", "f", "F")
 UNIT = re.compile(r"\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
@@ -25,6 +27,9 @@ PG_TYPES = (
     "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell",
 )
 BIAS_ROLES = {"primary_power": "nwell", "primary_ground": "pwell"}
+# Keep the conditions read from each shipped Liberty file in memory only, by path, modification time
+# and size, because nothing read from a shipped library is stored in build/ or the repository.
+_CONDITIONS = {}
 
 
 @dataclass
@@ -170,13 +175,96 @@ def _check_area(value, where: str):
 
 
 def read_header(kit: Kit) -> Group:
-    path = kit.liberty_path(kit.nominal_liberty)
-    text = path.read_text()
+    return read_file_header(kit.liberty_path(kit.nominal_liberty))
+
+
+def read_file_header(path: Path) -> Group:
+    """The library group of a Liberty file with every attribute and group before its first cell, and no cell."""
+    path = Path(path)
+    text = ""
     # Parse only the text before the first cell, because the whole library takes seconds.
-    match = CELL_START.search(text)
-    if match is None:
-        raise LaseError(f"{path}: no cell group found")
+    try:
+        with open(path) as file:
+            while (match := CELL_START.search(text)) is None:
+                chunk = file.read(HEADER_CHUNK)
+                if not chunk:
+                    raise LaseError(f"{path}: no cell group found")
+                text += chunk
+    except OSError as error:
+        raise LaseError(f"cannot read Liberty {path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise LaseError(f"cannot read Liberty {path}: not text ({error.reason} in its header)") from None
     return parse_text(text[: match.start()] + "}\n", f"{path} header")
+
+
+@dataclass(frozen=True)
+class Span:
+    temperatures: tuple
+    voltages: tuple
+
+    def outside(self, temperatures: list, vdd: float) -> list:
+        """The given temperatures and supply that lie outside the span, as text."""
+        low, high = self.temperatures
+        values = [f"{temperature:g} C" for temperature in temperatures if not low <= temperature <= high]
+        if not self.voltages[0] - VOLTAGE_TOLERANCE <= vdd <= self.voltages[1] + VOLTAGE_TOLERANCE:
+            values.append(f"{vdd:g} V")
+        return values
+
+
+def _file_conditions(path: Path) -> tuple:
+    """The temperatures and voltages that the header of a shipped Liberty file states."""
+    header = read_file_header(path)
+    where = f"{path} header"
+    temperatures = [number_attribute(header, "nom_temperature", where)]
+    voltages = [number_attribute(header, "nom_voltage", where)]
+    conditions = header.get_groups("operating_conditions")
+    if not conditions:
+        raise LaseError(f"{where} has no operating_conditions group")
+    for group in conditions:
+        temperatures.append(number_attribute(group, "temperature", f"{where} {_label(group)}"))
+        voltages.append(number_attribute(group, "voltage", f"{where} {_label(group)}"))
+    return temperatures, voltages
+
+
+def shipped_span(kit: Kit) -> Span:
+    """The temperatures and supplies that the kit's shipped Liberty files cover, read from their headers."""
+    temperatures, voltages = [], []
+    for path in kit.shipped_liberty_paths():
+        status = path.stat()
+        key = (str(path.resolve()), status.st_mtime_ns, status.st_size)
+        if key not in _CONDITIONS:
+            _CONDITIONS[key] = _file_conditions(path)
+        temperatures += _CONDITIONS[key][0]
+        voltages += _CONDITIONS[key][1]
+    return Span((min(temperatures), max(temperatures)), (min(voltages), max(voltages)))
+
+
+def conditions_note(kit: Kit, temperatures: list, vdd: float) -> str:
+    """A sentence naming the temperatures and supply outside the span of the kit's shipped corners, or nothing."""
+    span = shipped_span(kit)
+    outside = span.outside(temperatures, vdd)
+    if not outside:
+        return ""
+    (low, high), (bottom, top) = span.temperatures, span.voltages
+    listed = outside[0] if len(outside) == 1 else f"{', '.join(outside[:-1])} and {outside[-1]}"
+    verb = "is" if len(outside) == 1 else "are"
+    return (
+        f"{listed} {verb} outside the conditions of the shipped corners of {kit.name}, "
+        f"which span {low:g} C to {high:g} C and {bottom:g} V to {top:g} V."
+    )
+
+
+def library_conditions_note(library: Group) -> str:
+    """The note of conditions_note for a library that lase names after its kit, from its own header, or nothing."""
+    name = text_value(library.args[0]) if len(library.args) == 1 else ""
+    kits = [kit for kit in KITS.values() if name.startswith(f"{kit.name}__")]
+    temperature = library.get_attributes("nom_temperature")
+    vdd = library.get_attributes("nom_voltage")
+    if len(kits) != 1 or len(temperature) != 1 or len(vdd) != 1:
+        return ""
+    if not (is_finite_number(temperature[0]) and is_finite_number(vdd[0])):
+        return ""
+    return conditions_note(kits[0], [float(temperature[0])], float(vdd[0]))
 
 
 def corner_header(kit: Kit, process: str, temperature: float, vdd: float) -> Group:
@@ -398,8 +486,12 @@ def cell_group(header: Group, cell: CellData) -> Group:
 
 
 def library_text(library: Group, generator_note: str) -> str:
+    """The text of a library under a comment of its generator, which also names conditions outside the kit's corners."""
     if "*/" in generator_note or not generator_note.strip():
         raise LaseError(f"generator note {generator_note!r} is empty or holds a comment end")
+    conditions = library_conditions_note(library)
+    if conditions:
+        generator_note += f"\n   {conditions}"
     return f"/* {generator_note} */\n{library}\n"
 
 
