@@ -2,6 +2,7 @@ import io
 import math
 import os
 import re
+import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -415,6 +416,8 @@ def run(args) -> int:
     temperatures = leakage.parse_temperatures(args.temp)
     supply = None if args.vdd is None else leakage.parse_supply(args.vdd)
     vdd = float(liberty.read_header(kit).get_attribute("nom_voltage")) if supply is None else supply
+    kit.check_model_temperatures(temperatures)
+    conditions = liberty.conditions_note(kit, temperatures, vdd)
     named = [kit.device_model(name) for name in args.models]
 
     # models of the cells in the store
@@ -457,7 +460,7 @@ def run(args) -> int:
     command = " ".join(["lase fit", *args.models, "--corner", process, "--temp", args.temp, "--vdd", f"{vdd:g}"])
     note = (
         f"Written by `{command}` into {build / 'results' / 'fits.csv'}, with the models of process corner {process} "
-        f"and the netlists of {len(cells)} cells in {path}."
+        f"and the netlists of {len(cells)} cells in {path}." + (f" {conditions}" if conditions else "")
     )
     outputs.add(markdown, render_report(fits, images, vdd, note))
     rows = [fit.row for model_fits in fits.values() for fit in model_fits]
@@ -472,6 +475,8 @@ def run(args) -> int:
             f"({row['off_current_fit']:.3e} A fitted)"
         )
     print(f"{markdown}: {len(models)} models")
+    if conditions:
+        print(conditions, file=sys.stderr)
     return 0
 
 

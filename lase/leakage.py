@@ -538,6 +538,8 @@ def run(args) -> int:
     voltages = supply_voltages(kit, header, vdd)
     corners = [corner_name(args.corner, t, vdd) for t in temperatures]
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
+    kit.check_model_temperatures(temperatures)
+    conditions = liberty.conditions_note(kit, temperatures, vdd)
     fresh = None
     if not args.from_store:
         fresh = simulate(kit, args.corner, cells, latches, voltages, vdd, temperatures, nominal_temperature, build)
@@ -580,6 +582,8 @@ def run(args) -> int:
         outputs.commit(store)
     for stream, line in messages:
         print(line, file=stream)
+    if conditions:
+        print(conditions, file=sys.stderr)
     return 0
 
 

@@ -421,6 +421,8 @@ def run(args) -> int:
     vdd = supply / 1000
     corner = corner_name(process, temperature, vdd)
     corner_point = (float(temperature), float(supply))
+    kit.check_model_temperatures(coarse_grid(temperature, supply).temperatures, requested=temperature)
+    conditions = liberty.conditions_note(kit, [temperature], vdd)
     header = liberty.read_header(kit)
     nominal_temperature = float(header.get_attribute("nom_temperature"))
     nominal_voltage = float(header.get_attribute("nom_voltage"))
@@ -515,7 +517,7 @@ def run(args) -> int:
     outputs = Outputs()
     reports = Path(args.reports)
     markdown, image = reports / f"scale_{corner}.md", reports / f"scale_{corner}.png"
-    note = f"Written by lase scale from {scale_path} at {corner}, extracted netlists."
+    note = f"Written by lase scale from {scale_path} at {corner}, extracted netlists." + (f" {conditions}" if conditions else "")
     text, picture = render_report(verdicts, excluded, left_out, corner, note, os.path.relpath(image, markdown.parent))
     outputs.add(markdown, text)
     outputs.add(image, picture)
@@ -529,6 +531,8 @@ def run(args) -> int:
         outputs.commit(store)
     for stream, line in messages:
         print(line, file=stream)
+    if conditions:
+        print(conditions, file=sys.stderr)
     for cell, verdict in left_out.items():
         print(
             f"lase:liberty:{cell}/{corner}/present  left out: worst state {verdict.worst.when} misses by "
