@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import subprocess
 import sys
@@ -6,7 +7,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from lase import leakage, liberty, lvs
+from lase import kits, leakage, liberty, lvs
 from lase.cli import main
 from lase.extract import extract_cell
 from lase.spice import run_deck
@@ -99,7 +100,10 @@ def test_a_cell_named_twice_is_run_once(build, capsys):
     assert list(kitcheck["cell"]).count(EBUFN) == 1
 
 
-def test_a_run_that_fails_its_function_check_stores_nothing(build, capsys):
+def test_a_run_that_fails_its_function_check_stores_nothing(build, kit, capsys, monkeypatch):
+    # Widen the record's model range for this run only, because the function check first fails at
+    # 400 C, which the record refuses.
+    monkeypatch.setitem(kits.KITS, kit.name, dataclasses.replace(kit, model_temperatures=(-40.0, 400.0)))
     before = snapshot(build)
     assert leak(build, "--temp", "25,400", "ebufn_2") == 1
     message = one_line(capsys)

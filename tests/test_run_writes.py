@@ -88,7 +88,7 @@ def test_a_stray_fragment_fails_the_run_before_the_store_is_written(build, capsy
     shutil.copyfile(folder / f"{EBUFN}.lib", stray)
     rows = len(read_table(build / "results" / "leakage.csv"))
     before = snapshot(build)
-    assert leak(build, "--temp", "25,150", "ebufn_2") == 1
+    assert leak(build, "--temp", "25,120", "ebufn_2") == 1
     assert one_line(capsys) == f"lase leak: cell {EBUFN} is in both {folder / f'{EBUFN}.lib'} and {stray}"
     assert snapshot(build) == before
     assert len(read_table(build / "results" / "leakage.csv")) == rows
