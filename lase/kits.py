@@ -136,7 +136,8 @@ SKY130_FD_SC_HD = Kit(
     },
     nominal_liberty="tt_025C_1v80",
     shipped_liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__*.lib",
-    # The kit states no temperature range for its models, in the model files or elsewhere in its folder.
+    # The kit states no temperature range for its models, in the model files or elsewhere in its folder,
+    # and ngspice ran the fit decks of three of its models at 400 C without a warning.
     # The range is taken from the kit's own test bench libs.tech/xschem/sky130_tests/tb_bandgap.sch,
     # which runs the models at -40, 27 and 125 C.
     model_temperatures=(-40.0, 125.0),
