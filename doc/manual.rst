@@ -105,10 +105,18 @@ A kit is described once, by a record in ``lase/kits.py``. No other code names a 
      - ``libs.tech/netgen/sky130A_setup.tcl``
    * - shipped Liberty
      - ``sky130_fd_sc_hd__tt_025C_1v80.lib``, the nominal corner
+   * - every shipped Liberty
+     - ``libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__*.lib``, whose headers give the span of the shipped corners
+   * - model temperature range
+     - -40 C to 125 C
    * - ``when`` style
      - inputs and stored values
 
 Units, nominal voltage, nominal temperature, operating conditions and the voltage map are read from the header of the shipped tt Liberty. They are never typed in.
+
+The span of the shipped corners is the lowest and highest temperature and voltage that the headers of every shipped Liberty file state in ``nom_temperature``, ``nom_voltage`` and each ``operating_conditions`` group. lase reads each header up to the first cell and never takes a condition from a file name. The 19 files of sky130_fd_sc_hd span -40 C to 100 C and 1.28 V to 1.95 V. The span is held in memory for one command and stored nowhere.
+
+The kit states no temperature range for its models, neither in the model files nor elsewhere in its folder, and ngspice gives no warning outside one. The fit decks of ``nfet_01v8``, ``pfet_01v8_hvt`` and ``special_nfet_01v8`` ran at 400 C with none in their logs. The record's model temperature range is therefore taken from the kit's own test bench ``libs.tech/xschem/sky130_tests/tb_bandgap.sch``, which runs the models at -40 C, 27 C and 125 C. See Conditions outside the kit for how both are used.
 
 Normal operation
 ================
@@ -190,7 +198,7 @@ lase leak
      - process, which selects the section of the model library
    * - ``--temp``
      - ``25,110``
-     - temperatures in whole degrees C, distinct, at or above absolute zero and separated by commas, such as ``-40,25``. The nominal temperature of the shipped header must be among them.
+     - temperatures in whole degrees C, distinct, at or above absolute zero and separated by commas, such as ``-40,25``. The nominal temperature of the shipped header must be among them, and each must lie within the model temperature range of the kit record.
    * - ``--vdd``
      - the header's ``nom_voltage``
      - supply in V, above zero, with at most two decimals
@@ -228,7 +236,7 @@ lase scale
      - cells to scale, each with an extracted netlist and with its rows at the nominal corner in the results store
    * - ``--temp``
      - required
-     - temperature of the corner, one whole number of degrees C
+     - temperature of the corner, one whole number of degrees C, whose coarse grid lies within the model temperature range of the kit record
    * - ``--vdd``
      - required
      - supply of the corner in V, above zero, with at most two decimals
@@ -780,7 +788,7 @@ Each failure names the cell, state, temperature and supply, and for a row read b
 Liberty output
 ==============
 
-The header of every written library is the header of the shipped tt Liberty. lase parses only the text before the first cell, because a parse of the whole library takes seconds. A corner at another temperature or supply replaces the library name, the name of the default operating conditions, their temperature and voltage, ``nom_temperature``, ``nom_voltage``, and every ``voltage_map`` entry at the nominal voltage, and nothing else.
+The header of every written library is the header of the shipped tt Liberty. lase parses only the text before the first cell, because a parse of the whole library takes seconds. A corner at another temperature or supply replaces the library name, the name of the default operating conditions, their temperature and voltage, ``nom_temperature``, ``nom_voltage``, and every ``voltage_map`` entry at the nominal voltage, and nothing else. The first comment of a library or fragment at a corner outside the span of the shipped corners names the condition outside it (see Conditions outside the kit).
 
 Each cell at each corner is written as a fragment of at most 50,000 bytes, whose first line is a comment naming the store it was written from. The cell group holds the following.
 
@@ -910,7 +918,7 @@ The paper finds CLIL best for most gates at room temperature, CLIL for gates of 
 lase fit
 --------
 
-``lase fit [MODEL...] [--corner tt] [--temp 25,110] [--vdd V] [--reports reports]`` fits the named models and every model found in the extracted netlists of the cells in the store, so that nor4_1's ``pfet_01v8_hvt`` is fitted whatever is named (the design review, R6). A model is named with or without the kit's device prefix. One deck per model and process corner loads the models once and, at each temperature, sweeps one device inside ``.control`` without ``reset``: Vgs from -VDD to VDD at ``|Vds|`` = VDD and at 50 mV, and Vds from 0 to VDD at Vgs = 0, in 5 mV steps. Source and body are at 0 V, and the drain and gate carry the polarity's sign, so one deck form serves both polarities. The device has the width and length that the netlists use most for the model, ties going to the smaller width and then the smaller length. A model in no netlist takes the geometry used most by the devices of its polarity, and the report says so.
+``lase fit [MODEL...] [--corner tt] [--temp 25,110] [--vdd V] [--reports reports]`` fits the named models and every model found in the extracted netlists of the cells in the store, so that nor4_1's ``pfet_01v8_hvt`` is fitted whatever is named (the design review, R6). A model is named with or without the kit's device prefix, and each temperature must lie within the model temperature range of the kit record (see Conditions outside the kit). One deck per model and process corner loads the models once and, at each temperature, sweeps one device inside ``.control`` without ``reset``: Vgs from -VDD to VDD at ``|Vds|`` = VDD and at 50 mV, and Vds from 0 to VDD at Vgs = 0, in 5 mV steps. Source and body are at 0 V, and the drain and gate carry the polarity's sign, so one deck form serves both polarities. The device has the width and length that the netlists use most for the model, ties going to the smaller width and then the smaller length. A model in no netlist takes the geometry used most by the devices of its polarity, and the report says so.
 
 Every fit uses the source current. The drain current of an off ``pfet_01v8_hvt`` is mostly n-well current, 1.514 pA at 25 C against 4.571 fA of channel current (the design review, R4).
 
@@ -1234,6 +1242,28 @@ Reset hazard
 ------------
 
 ngspice's ``reset`` returns the temperature to 27 C, the models' nominal temperature, and drops an earlier ``option temp``. In a deck of its own on the same machine, a2111oi_2 with A1=0, A2=1, B1=1, C1=1 and D1=0 took 0.1347 pA from VGND at 25 C before a ``reset`` and 0.1412 pA after it, the value at 27 C. The leakage deck runs no ``reset``. ``lase verify``, which runs ``reset`` before each ``op``, sets the temperature again after each ``reset`` and records the temperature of each ``op`` with a thermometer element. A ``.nodeset`` and the deck's ``.option gmin`` survive ``reset``.
+
+Conditions outside the kit
+--------------------------
+
+``lase leak``, ``lase fit`` and ``lase scale`` run at a temperature or supply outside the span of the shipped corners, as long as the temperature lies within the model temperature range, although no shipped table covers their figures there. The command then prints one note on standard error after its files are written, such as "110 C is outside the conditions of the shipped corners of sky130_fd_sc_hd, which span -40 C to 100 C and 1.28 V to 1.95 V." The same sentence goes into the files below.
+
+.. list-table:: Where the note is written
+   :header-rows: 1
+   :widths: 25 75
+
+   * - command
+     - files
+   * - ``lase leak``
+     - the first comment of each fragment and library of a corner outside the span
+   * - ``lase fit``
+     - ``reports/fit.md``, after the sentence that names the run
+   * - ``lase scale``
+     - the first comment of the derived corner's fragments and library, and ``reports/scale_CORNER.md``
+
+The Liberty writer adds the note to the first comment of any library whose name begins with a kit's name and whose ``nom_temperature`` or ``nom_voltage`` lies outside that kit's span. ``lase merge`` and ``make liberty-samples`` therefore keep it. The kit comparison report of ``lase leak`` covers only the nominal corner, which lies inside the span, and carries no note. The sample run's corner ``tt_110C_1v80`` lies outside the span, so its library and fragments carry the note, while ``tt_025C_1v80`` and ``tt_085C_1v65`` lie inside it.
+
+A temperature outside the record's model temperature range is refused in one line before any deck runs, such as ``lase fit: 400 C is outside the model temperature range of sky130_fd_sc_hd, -40 C to 125 C``. ``lase leak`` checks every ``--temp`` value after its cells are found. ``lase scale`` checks every temperature of the coarse grid, which holds the fine grid and the check points, so that ``--temp 121`` is refused because its grid reaches 130 C, and ``--temp 120`` is taken.
 
 Latch
 -----

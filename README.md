@@ -56,7 +56,7 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase kitgap [CELL...]` | the results store with its fits, extracted netlists, cell table, the shipped tt 25 C leakage tables | the shipped value over our part per device class and cell, and with `--report FILE` a Markdown report with a PNG beside it |
 | `lase verify [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), extracted netlists with a passing `lase lvs` result, device models, cell table | `build/verify/states.csv` and `build/verify/capacitance.csv`, and exits with status 1 on any state off its Liberty value by more than 1% or 1e-18 A, any pin capacitance off by more than 1%, or a `cell_leakage_power` that is not the mean of its states within 1% |
 
-`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form. A run builds and checks every file it writes, the store files, fragments, libraries and kit report, before it writes any, so a run that fails changes none of them. Two runs on one build folder take turns on the lock `build/results/.lock`.
+`lase leak` takes `--corner` (process, default `tt`), `--temp` (default `25,110`), `--vdd` (default the shipped header's nominal voltage), `--reports` (default `reports`) and `--from-store`, which writes Liberty from the results store without simulating, after the same checks as a fresh run. With no cell named it runs the six seed cells. Besides leakage it measures the capacitance of every input and three-state output. It refuses a netlist that `lase lvs` has not matched in its present form. It refuses a temperature outside the model temperature range of the kit record, and notes on standard error and in each library's first comment a temperature or supply outside the span of the kit's shipped corners. A run builds and checks every file it writes, the store files, fragments, libraries and kit report, before it writes any, so a run that fails changes none of them. Two runs on one build folder take turns on the lock `build/results/.lock`.
 
 `lase scale` takes `--temp` and `--vdd` (one corner, both required), `--corner` and `--reports`. It simulates every state of each cell on a grid of 10 C by 0.1 V around the corner, interpolates the logarithm of each state's leakage to the corner, and checks the interpolation at the corner and four other points that are not grid points, by 5% or 5 pA and, at the corner, by 1%. A cell that misses is run again on a grid of 2 C by 20 mV centred on the corner. The derived library holds the cells that pass this check and the kit comparison, with the interpolated values.
 
