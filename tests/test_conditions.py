@@ -177,68 +177,45 @@ def copied(source: Path, tmp_path: Path) -> Path:
     return folder
 
 
-def leak(build, *words):
-    return main(["--build", str(build), "leak", "--reports", str(build / "reports"), *words])
-
-
 @pytest.mark.spice
 @pytest.mark.tools
 @pytest.mark.parametrize("temperatures", ["25,400", "25,126", "-41,25"])
-def test_leak_refuses_a_temperature_outside_the_models_before_any_deck(clean, tmp_path, capsys, monkeypatch, temperatures):
-    build = copied(clean, tmp_path)
-    monkeypatch.setattr(leakage, "run_decks", refuse_decks)
-    before = snapshot(build, BUILT)
-    assert leak(build, "--temp", temperatures, "clkinv_8") == 1
-    outside = [word for word in temperatures.split(",") if word != "25"][0]
-    assert capsys.readouterr().err == f"lase leak: {outside} C is outside {MODELS}\n"
-    assert snapshot(build, BUILT) == before
-
-
-@pytest.mark.spice
-@pytest.mark.tools
-def test_leak_takes_the_limits_of_the_models(clean, tmp_path, monkeypatch):
-    build = copied(clean, tmp_path)
-    monkeypatch.setattr(leakage, "run_decks", refuse_decks)
-    with pytest.raises(DeckStarted):
-        leak(build, "--temp", "-40,25,125", "clkinv_8")
-
-
-@pytest.mark.spice
-@pytest.mark.tools
-def test_leak_notes_the_corner_outside_the_shipped_corners(clean, tmp_path, capsys):
-    build = copied(clean, tmp_path)
-    assert leak(build, "ebufn_2", "clkinv_8") == 0
-    note = f"110 C is outside {SPAN}"
-    assert notes(capsys) == [note]
-    for corner, noted in ((HOT, True), (NOMINAL, False)):
-        paths = [build / "fragments" / corner / f"{EBUFN}.lib", build / "lib" / corner / f"sky130_fd_sc_hd__{corner}.lib"]
-        for path in paths:
-            assert (f"\n   {note} */" in first_comment(path)) is noted, path
-
-
-@pytest.mark.spice
-@pytest.mark.tools
-@pytest.mark.parametrize("temperatures", ["25,400", "25,126", "-41,25"])
-def test_fit_refuses_a_temperature_outside_the_models_before_any_deck(leaked, tmp_path, capsys, monkeypatch, temperatures):
+@pytest.mark.parametrize("command, module, name", [("leak", leakage, "ebufn_2"), ("fit", devices, "nfet_01v8")])
+def test_a_temperature_outside_the_models_is_refused_before_any_deck(
+    leaked, tmp_path, capsys, monkeypatch, command, module, name, temperatures
+):
     build = copied(leaked, tmp_path)
-    monkeypatch.setattr(devices, "run_decks", refuse_decks)
+    monkeypatch.setattr(module, "run_decks", refuse_decks)
     reports = tmp_path / "reports"
     before = snapshot(build, BUILT)
-    command = ["--build", str(build), "fit", "--temp", temperatures, "--reports", str(reports), "nfet_01v8"]
-    assert main(command) == 1
+    assert main(["--build", str(build), command, "--temp", temperatures, "--reports", str(reports), name]) == 1
     outside = [word for word in temperatures.split(",") if word != "25"][0]
-    assert capsys.readouterr().err == f"lase fit: {outside} C is outside {MODELS}\n"
+    assert capsys.readouterr().err == f"lase {command}: {outside} C is outside {MODELS}\n"
     assert snapshot(build, BUILT) == before
     assert not reports.exists()
 
 
 @pytest.mark.spice
 @pytest.mark.tools
-def test_fit_takes_the_limits_of_the_models(leaked, tmp_path, monkeypatch):
+@pytest.mark.parametrize("command, module, name", [("leak", leakage, "ebufn_2"), ("fit", devices, "nfet_01v8")])
+def test_the_limits_of_the_models_are_taken(leaked, tmp_path, monkeypatch, command, module, name):
     build = copied(leaked, tmp_path)
-    monkeypatch.setattr(devices, "run_decks", refuse_decks)
+    monkeypatch.setattr(module, "run_decks", refuse_decks)
     with pytest.raises(DeckStarted):
-        main(["--build", str(build), "fit", "--temp", "-40,125", "--reports", str(tmp_path / "reports"), "nfet_01v8"])
+        main(["--build", str(build), command, "--temp", "-40,25,125", "--reports", str(tmp_path / "reports"), name])
+
+
+@pytest.mark.spice
+@pytest.mark.tools
+def test_leak_notes_the_corner_outside_the_shipped_corners(leaked, tmp_path, capsys):
+    build = copied(leaked, tmp_path)
+    assert main(["--build", str(build), "leak", "--reports", str(tmp_path / "reports"), "ebufn_2"]) == 0
+    note = f"110 C is outside {SPAN}"
+    assert notes(capsys) == [note]
+    for corner, noted in ((HOT, True), (NOMINAL, False)):
+        paths = [build / "fragments" / corner / f"{EBUFN}.lib", build / "lib" / corner / f"sky130_fd_sc_hd__{corner}.lib"]
+        for path in paths:
+            assert (f"\n   {note} */" in first_comment(path)) is noted, path
 
 
 @pytest.mark.spice
