@@ -173,7 +173,11 @@ def edited(build, edit) -> None:
 
 def test_the_store_as_written_passes(build, tmp_path, capsys):
     assert run(build, "leak", "--from-store", "--reports", str(tmp_path / "reports"), "ebufn_2", "dlxtp_1") == 0
-    assert capsys.readouterr().err == ""
+    # the one line is the note of 110 C, outside the shipped corners
+    assert capsys.readouterr().err == (
+        "110 C is outside the conditions of the shipped corners of sky130_fd_sc_hd, "
+        "which span -40 C to 100 C and 1.28 V to 1.95 V.\n"
+    )
 
 
 @pytest.mark.parametrize("edit", EDITS, ids=[edit["name"] for edit in EDITS])
