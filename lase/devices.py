@@ -2,13 +2,12 @@ import io
 import math
 import os
 import re
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
-from scipy import constants, stats
+from scipy import stats
 
 from lase import leakage, liberty, stack
 from lase.decks import template
@@ -16,10 +15,13 @@ from lase.errors import LaseError
 from lase.kits import Kit, get_kit
 from lase.models import model_lines
 from lase.outputs import Outputs
+from lase.results import (
+    DIBL_START, LEAST_POINTS, LEAST_SPAN, STEP, Geometry, Reader, check_fit, choose_geometry, require_store,
+    thermal_voltage,
+)
 from lase.spice import Deck, run_decks
 from lase.store import Store
 
-STEP = 0.005
 LOW_DRAIN = 0.05
 FLOOR = 100 * leakage.ABSTOL
 # The local swing is taken only above 1e-15 A. Near 1e-16 A a current is resolved to about 1% (abstol
@@ -27,9 +29,6 @@ FLOOR = 100 * leakage.ABSTOL
 # of a sweep fell on such a point.
 SWING_FLOOR = 1000 * leakage.ABSTOL
 SWING_SPREAD = 0.10
-LEAST_POINTS = 5
-LEAST_SPAN = 0.05
-DIBL_START = 10
 # A sweep value within this of zero is the point at zero, since ngspice steps a sweep by repeated addition.
 ZERO = STEP / 10
 RAW = "fit.raw"
@@ -51,13 +50,6 @@ class Device:
     polarity: str
     width: float
     length: float
-
-
-@dataclass(frozen=True)
-class Geometry:
-    width: float
-    length: float
-    text: str
 
 
 @dataclass
@@ -114,10 +106,6 @@ def add_arguments(parser) -> None:
     parser.add_argument("--reports", default="reports", help="folder of the fit report and plots (default: %(default)s)")
 
 
-def thermal_voltage(temperature: float) -> float:
-    return constants.k * (temperature + constants.zero_Celsius) / constants.e
-
-
 def sweep_title(sweep: str, vdd: float) -> str:
     return {
         "gate": f"Vgs sweep at |Vds| = {vdd:g} V",
@@ -136,27 +124,6 @@ def netlist_devices(kit: Kit, netlists: list) -> list:
         for netlist in netlists
         for device in stack.read_devices(kit, netlist, Path(netlist).stem)
     ]
-
-
-def choose_geometry(model: str, polarity: str, devices: list) -> Geometry:
-    """The width and length that the netlists use most for the model, ties to the smaller width, then length.
-
-    A model that no netlist uses takes the geometry used most by the devices of its polarity.
-    """
-    own = [device for device in devices if device.model == model]
-    pool = own or [device for device in devices if device.polarity == polarity]
-    if not pool:
-        raise LaseError(
-            f"{model}: no netlist of the cells in the store has a device of it or any {polarity}-channel device "
-            "to take a width and length from"
-        )
-    counts = Counter((device.width, device.length) for device in pool)
-    (width, length), count = min(counts.items(), key=lambda item: (-item[1], item[0][0], item[0][1]))
-    if own:
-        text = f"most used of its {len(pool)} devices in the netlists, {count} of them"
-    else:
-        text = f"not in the netlists, so the most used of their {len(pool)} {polarity}-channel devices, {count} of them"
-    return Geometry(width, length, text)
 
 
 def sweep_lines(polarity: str, vdd: float, temperature: float) -> list:
@@ -418,19 +385,12 @@ def run(args) -> int:
     named = [kit.device_model(name) for name in args.models]
 
     # models of the cells in the store
+    require_store(build / "results")
     with Store(build / "results") as store:
-        path = store.path("leakage.csv")
-        stored = store.read("leakage.csv")
-    cells = [] if stored is None else sorted(set(stored.loc[stored["kit"] == kit.name, "cell"]))
-    netlists = []
-    for cell in cells:
-        netlist = build / "extracted" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise LaseError(
-                f"{cell} is in {path}, but its extracted netlist {netlist} is missing; run lase extract {kit.short_name(cell)}"
-            )
-        netlists.append(netlist)
-    devices = netlist_devices(kit, netlists)
+        reader = Reader(store, kit)
+        path = reader.path("leakage.csv")
+        cells = reader.cells([])
+    devices = stack.stored_devices(kit, cells, build, path)
     models = sorted(set(named) | {device.model for device in devices})
     if not models:
         raise LaseError(
@@ -445,6 +405,9 @@ def run(args) -> int:
     results = run_fit_decks(jobs, build / "cache", vdd)
     print(f"{len(results)} decks, {sum(result.cached for result in results)} from the cache")
     fits = {job.model: measure(kit, process, job, result, vdd) for job, result in zip(jobs, results)}
+    for model_fits in fits.values():
+        for fit in model_fits:
+            check_fit(fit.row, f"{fit.model} at {fit.temperature:g} C", kit)
 
     reports = Path(args.reports)
     markdown = reports / "fit.md"

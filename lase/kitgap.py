@@ -8,6 +8,7 @@ from lase import leakage, liberty, stack
 from lase.errors import LaseError
 from lase.kits import Kit, corner_name, get_kit
 from lase.outputs import Outputs
+from lase.results import Reader, require_store
 from lase.store import Store
 
 NWELL_SHARE = 0.9
@@ -236,15 +237,15 @@ def study(kit: Kit, process: str, names: list, build: Path) -> list:
     nominal_temperature = float(header.get_attribute("nom_temperature"))
     nominal_voltage = float(header.get_attribute("nom_voltage"))
     nominal_corner = corner_name(process, nominal_temperature, nominal_voltage)
-    cells = leakage.load_cells(kit, names, build)
-    latches = leakage.find_latches(kit, cells)
+    require_store(build / "results")
     with Store(build / "results") as store:
-        path = store.path("leakage.csv")
-        frame = store.read("leakage.csv")
-        if frame is None:
-            raise LaseError(f"there is no {path}; run lase leak first")
-        fits = stack.at_supply(stack.read_fits(store, kit, process), nominal_voltage)
-    frame = leakage.checked(leakage.select(frame, path, kit, names, [nominal_corner]), cells, path, latches)
+        reader = Reader(store, kit)
+        reader.cells(names)
+        cells = leakage.load_cells(kit, names, build)
+        latches = leakage.find_latches(kit, cells)
+        frame = reader.leakage(cells, latches, [nominal_corner])
+        stored = stack.stored_devices(kit, reader.cells([]), build, reader.path("leakage.csv"))
+        fits = stack.at_supply(stack.read_fits(reader, process, stored), nominal_voltage)
     comparisons = {c.cell: c for c in leakage.compare_with_kit(kit, header, frame, cells, nominal_corner)}
     scale = liberty.leakage_scale(header)
     states = []
@@ -252,7 +253,10 @@ def study(kit: Kit, process: str, names: list, build: Path) -> list:
         rows = frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")]
         shipped = {row.label: row.shipped_value for row in comparisons[cell.name].rows}
         devices = stack.read_devices(kit, netlist, cell.name)
-        states += gap_states(kit, cell, devices, rows, shipped, scale, fits, latches.get(cell.name))
+        try:
+            states += gap_states(kit, cell, devices, rows, shipped, scale, fits, latches.get(cell.name))
+        except stack.MissingFit as missing:
+            raise missing.remedy(kit, process) from None
     return gaps(states)
 
 

@@ -50,7 +50,15 @@ class Kit:
         return path
 
     def full_name(self, cell: str) -> str:
-        return cell if cell.startswith(self.cell_prefix) else self.cell_prefix + cell
+        """The cell's full name. A name with the prefix of another library is refused, not given a second prefix."""
+        if cell.startswith(self.cell_prefix):
+            return cell
+        if "__" in cell:
+            raise LaseError(
+                f"cell {cell} carries the prefix {cell.split('__')[0]}__, where the cells of kit {self.name} "
+                f"are named {self.cell_prefix}NAME"
+            )
+        return self.cell_prefix + cell
 
     def short_name(self, cell: str) -> str:
         return cell[len(self.cell_prefix):] if cell.startswith(self.cell_prefix) else cell

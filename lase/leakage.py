@@ -3,7 +3,6 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 
 from lase import capacitance, kitcheck, liberty, lvs, states
@@ -12,6 +11,9 @@ from lase.errors import LaseError, UsageError
 from lase.kits import Kit, corner_name, get_kit
 from lase.models import element_model, model_lines, netlist_lines
 from lase.outputs import Outputs
+from lase.results import (
+    KIT_BOUND, POWER_PARTS, Reader, conditions, derived, place, power_parts, supply_voltages,
+)
 from lase.spice import Deck, run_decks
 from lase.store import Store
 from lase.views import read_cdl, read_lef_areas
@@ -19,18 +21,13 @@ from lase.views import read_cdl, read_lef_areas
 GMIN = 1e-18
 GMIN_CHECK = 1e-21
 ABSTOL = 1e-18
-FLOOR_SHIFT = 0.01
-KIT_BOUND = 0.30
 OPEN_RESISTANCE = 1e30
 HOLD_RESISTANCE = 1.0
 SAMPLE_CELLS = ["nor4_1", "a2111oi_2", "mux2i_1", "clkinv_8", "ebufn_2", "dlxtp_1"]
 PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)")
 ABSOLUTE_ZERO = -273.15
-POWER_PARTS = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output")
 GATE_TERMINALS = ("igs", "igd", "igb", "igcs", "igcd")
-PARTS = {"primary_power": "channel", "primary_ground": "channel", "nwell": "nwell", "pwell": "pwell"}
 LATCH_VARIABLES = ("IQ", "IQ_N")
-POINT = ("kit", "cell", "corner", "state", "condition")
 
 
 @dataclass
@@ -84,28 +81,6 @@ def parse_supply(text: str) -> float:
     if abs(vdd * 100 - round(vdd * 100)) > 1e-6:
         raise UsageError(f"--vdd takes at most two decimals, which name the corners, not {text}")
     return vdd
-
-
-def supply_voltages(kit: Kit, header, vdd: float) -> dict:
-    nominal = float(header.get_attribute("nom_voltage"))
-    voltage_map = {}
-    for entry in header.get_attributes("voltage_map"):
-        name, value = entry[0], entry[1]
-        voltage_map[str(name).strip('"')] = float(value)
-    voltages = {}
-    for supply in kit.supplies:
-        if supply.voltage_name not in voltage_map:
-            raise LaseError(f"voltage_map of the shipped header has no {supply.voltage_name}")
-        value = voltage_map[supply.voltage_name]
-        voltages[supply.pin] = vdd if abs(value - nominal) < 1e-9 else value
-    return voltages
-
-
-def conditions(outputs: list) -> list:
-    names = ["open"]
-    for output in outputs:
-        names += [f"hold0_{output}", f"hold1_{output}"]
-    return names
 
 
 def leakage_deck(
@@ -227,94 +202,15 @@ def measure(kit: Kit, process: str, job, result, voltages: dict, vdd: float, cor
     return rows
 
 
-def place(row, source: Path | None = None, line: int = 0) -> str:
-    """Where a row stands, for messages: cell, state, temperature and supply, and its line in the store."""
-    where = f"{row['cell']} state {row['when']} at {row['temperature']:g} C and {row['vdd']:g} V"
-    if source is not None and line > 0:
-        where += f" ({source} line {line})"
-    return where
-
-
-def derived(row, inputs: list, outputs: list, where: str, latch: states.Latch | None = None) -> dict:
-    """The gmin shift, floor flag and output levels of an open row, from its measured figures.
-
-    A fresh row and a row read back from the store pass the same checks here before either reaches Liberty.
-    A latch row must also find its output at the stored value.
-    """
-    needed = ["vdd", "power_total", "power_total_gmin_check", *POWER_PARTS]
-    needed += [f"in_{pin}" for pin in inputs] + [c for o in outputs for c in (f"v_{o}", f"held_{o}")]
-    for column in needed:
-        value = row.get(column)
-        if value is None or isinstance(value, str) or not np.isfinite(value):
-            raise LaseError(f"{where}: {column} is {'missing' if value is None else value}, not a finite number")
-    bits = {pin: row[f"in_{pin}"] for pin in inputs}
-    if any(bit not in (0, 1) for bit in bits.values()):
-        raise LaseError(f"{where}: input bits {bits} are not all 0 or 1")
-    stored = row.get("stored")
-    if stored is not None and not isinstance(stored, str) and np.isnan(stored):
-        stored = None
-    if latch is None and stored is not None:
-        raise LaseError(f"{where}: a stored value {stored} in a cell without storage")
-    if latch is not None and stored not in (0, 1):
-        raise LaseError(f"{where}: stored value is {stored}, not 0 or 1")
-    output = None if latch is None else latch.output
-    expected = states.stored_when(
-        {pin: int(bit) for pin, bit in bits.items()}, output, None if stored is None else int(stored)
-    )
-    if row["when"] != expected:
-        raise LaseError(f"{where}: the when string does not match the input bits, which give {expected}")
-    # The total is the sum of these parts in this order and the store keeps every digit, so any real difference is an edit.
-    total = sum(row[part] for part in POWER_PARTS)
-    if abs(total - row["power_total"]) > 1e-9 * abs(total):
-        raise LaseError(f"{where}: power_total {row['power_total']:.6g} W is not the sum of its parts, {total:.6g} W")
-    shift = gmin_shift(row["power_total"], row["power_total_gmin_check"])
-    figures = {"gmin_shift": shift, "below_floor": below_floor(shift)}
-    for output in outputs:
-        try:
-            figures[f"level_{output}"] = states.output_level(row[f"v_{output}"], row["vdd"], row[f"held_{output}"])
-        except LaseError as error:
-            raise LaseError(f"{where}: output {output} {error}") from None
-    if latch is not None and figures[f"level_{latch.output}"] != str(int(stored)):
-        raise LaseError(
-            f"{where}: {latch.output} is at {row[f'v_{latch.output}']:.4g} V, level {figures[f'level_{latch.output}']}, "
-            f"where the stored value is {int(stored)}"
-        )
-    return figures
-
-
-def gmin_shift(total: float, total_check: float) -> float:
-    """Relative move of a state's total between the working gmin and the check gmin."""
-    if not (np.isfinite(total) and np.isfinite(total_check)):
-        raise LaseError(f"non-finite leakage total {total} or check {total_check}")
-    if total_check == 0.0:
-        return 0.0 if total == 0.0 else np.inf
-    return abs(total - total_check) / abs(total_check)
-
-
-def below_floor(shift: float) -> bool:
-    return bool(shift > FLOOR_SHIFT)
-
-
 def _terminals(plot, condition: str, cell, roles: dict, voltages: dict, state, vdd: float) -> dict:
     terminals = {}
-    parts = {"channel": 0.0, "nwell": 0.0, "pwell": 0.0, "gate": 0.0, "output": 0.0}
-    for pin, voltage in voltages.items():
-        current = -float(plot[f"i(v{pin})"][0])
-        terminals[f"i_{pin}"] = current
-        parts[PARTS[roles[pin]]] += voltage * current
-    for pin in cell.pins("input"):
-        current = -float(plot[f"i(v{pin})"][0])
-        terminals[f"i_{pin}"] = current
-        parts["gate"] += vdd * state.values[pin] * current
+    for pin in list(voltages) + cell.pins("input"):
+        terminals[f"i_{pin}"] = -float(plot[f"i(v{pin})"][0])
     for pin in cell.pins("output"):
         terminals[f"v_{pin}"] = float(plot[f"v({pin})"][0])
         if condition in (f"hold0_{pin}", f"hold1_{pin}"):
-            current = -float(plot[f"i(vhold_{pin})"][0])
-            terminals[f"i_{pin}"] = current
-            parts["output"] += (vdd if condition.startswith("hold1") else 0.0) * current
-    for name, value in parts.items():
-        terminals[f"power_{name}"] = value
-    terminals["power_total"] = sum(parts.values())
+            terminals[f"i_{pin}"] = -float(plot[f"i(vhold_{pin})"][0])
+    terminals.update(power_parts(terminals, state.values, condition, cell.pins("output"), voltages, roles, vdd))
     return terminals
 
 
@@ -434,79 +330,6 @@ def find_latches(kit: Kit, cells: list, tables: Path = states.CELL_TABLES) -> di
     return latches
 
 
-def select(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list, corners: list) -> pd.DataFrame:
-    """The rows of the cells at the corners, each point once. The index of the frame is the line of each row."""
-    if frame is None:
-        raise LaseError(f"results store {path} does not exist; run lase leak without --from-store first")
-    frame = frame[(frame["kit"] == kit.name) & frame["cell"].isin(cells) & frame["corner"].isin(corners)]
-    for cell in cells:
-        for corner in corners:
-            if frame[(frame["cell"] == cell) & (frame["corner"] == corner)].empty:
-                raise LaseError(f"results store {path} holds no point of {cell} at {corner}")
-    doubled = frame[frame.duplicated(list(POINT), keep=False)]
-    if not doubled.empty:
-        points = list(doubled[list(POINT)].itertuples(index=False, name=None))
-        lines = " and ".join(str(line) for line, point in zip(doubled.index, points) if point == points[0])
-        _, cell, corner, state, condition = points[0]
-        raise LaseError(
-            f"results store {path} lines {lines} hold the same point, {cell} at {corner} state {state} condition {condition}"
-        )
-    return frame
-
-
-def every_point(frame: pd.DataFrame, cells: list, path: Path, latches: dict) -> None:
-    """Fail on a state and condition that a cell lacks at a corner of the frame, or holds though it is not one of the cell's."""
-    for cell, _ in cells:
-        inputs, outputs = cell.pins("input"), cell.pins("output")
-        latch = latches.get(cell.name)
-        if latch is None:
-            cell_states = states.combinational_states(inputs)
-        else:
-            cell_states = latch.states(inputs, 0) + latch.states(inputs, 1)
-        expected = {(state.label, condition): state.when for state in cell_states for condition in conditions(outputs)}
-        rows = frame[frame["cell"] == cell.name]
-        for corner, at_corner in rows.groupby("corner", sort=False):
-            found = dict(zip(zip(at_corner["state"], at_corner["condition"]), at_corner.index))
-            missing = [point for point in expected if point not in found]
-            if missing:
-                state, condition = missing[0]
-                more = f", and {len(missing) - 1} more of its rows" if len(missing) > 1 else ""
-                raise LaseError(
-                    f"results store {path} has no row of {cell.name} at {corner} state {state} "
-                    f"({expected[missing[0]]}) condition {condition}{more}; run lase leak without --from-store "
-                    "to measure it again"
-                )
-            for (state, condition), line in found.items():
-                if (state, condition) not in expected:
-                    raise LaseError(
-                        f"results store {path} line {line}: {cell.name} at {corner} has no state {state} "
-                        f"with condition {condition}"
-                    )
-
-
-def checked(frame: pd.DataFrame, cells: list, path: Path, latches: dict) -> pd.DataFrame:
-    """The rows with every derived figure of the open rows computed again from the measured ones.
-
-    The index of a row read from the store file is its line there, and fresh rows have 0. Every state
-    and condition of each cell must be there, so that no state goes missing from Liberty.
-    """
-    every_point(frame, cells, path, latches)
-    lines = [int(line) for line in frame.index]
-    frame = frame.reset_index(drop=True)
-    figures = {}
-    for cell, _ in cells:
-        inputs, outputs = cell.pins("input"), cell.pins("output")
-        for index, row in frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")].iterrows():
-            figures[index] = derived(row, inputs, outputs, place(row, path, lines[index]), latches.get(cell.name))
-    for column in dict.fromkeys(column for values in figures.values() for column in values):
-        merged = frame[column].astype(object) if column in frame else pd.Series(None, index=frame.index, dtype=object)
-        for index, values in figures.items():
-            if column in values:
-                merged.at[index] = values[column]
-        frame[column] = merged
-    return frame
-
-
 def truth_tables(frame: pd.DataFrame, inputs: list, outputs: list) -> dict:
     open_rows = frame[frame["condition"] == "open"]
     tables = {}
@@ -550,9 +373,9 @@ def run(args) -> int:
             store.stage("leakage.csv", pd.DataFrame(rows, index=[0] * len(rows)))
             store.stage("gate_current.csv", gate_frame)
             store.stage("capacitance.csv", pd.DataFrame(capacitance_rows, index=[0] * len(capacitance_rows)))
-        path = store.path("leakage.csv")
-        frame = select(store.read("leakage.csv"), path, kit, names, corners)
-        frame = checked(frame, cells, path, latches)
+        reader = Reader(store, kit)
+        path = reader.path("leakage.csv")
+        frame = reader.leakage(cells, latches, corners)
         report_floor(frame)
         functions = cell_functions(frame, cells, latches, corners, temperatures, nominal_corner, vdd)
         store.stage("functions.csv", function_frame(kit, functions))
@@ -562,17 +385,14 @@ def run(args) -> int:
             summary, excluded = kit_verdicts(kit, comparisons, nominal_corner)
             store.stage("kitcheck.csv", summary)
         else:
-            excluded = earlier_verdicts(store.read("kitcheck.csv"), store.path("kitcheck.csv"), kit, names)
-        capacitances = pin_capacitances(
-            store.read("capacitance.csv"), store.path("capacitance.csv"), kit, cells, functions, corners
-        )
+            excluded = reader.verdicts(names)
+        capacitances = reader.capacitances(cells, functions, corners)
         libraries = prepare_libraries(
             kit, args.corner, frame, cells, latches, functions, capacitances, excluded, temperatures, vdd
         )
         outputs = Outputs()
         if comparisons:
-            stored = store.read("leakage.csv")
-            every = report_comparisons(kit, header, stored, path, comparisons, nominal_corner, build)
+            every = report_comparisons(kit, header, reader, comparisons, nominal_corner, build)
             add_kit_report(kit, every, nominal_corner, Path(args.reports), path, outputs)
         messages = add_libraries(kit, libraries, build, f"written by lase leak from {path}", outputs)
 
@@ -634,69 +454,6 @@ def simulate(kit, process, cells, latches, voltages, vdd, temperatures, nominal_
     return rows, gate_frame, capacitance_rows
 
 
-def pin_capacitances(frame, path: Path, kit: Kit, cells: list, functions: dict, corners: list) -> dict:
-    """Rise and fall capacitance of every input and three-state output of the cells at each corner, in farads."""
-    missing = f"run lase leak without --from-store first, so that {path} holds them"
-    if frame is None:
-        raise LaseError(f"results store {path} does not exist; {missing}")
-    names = [cell.name for cell, _ in cells]
-    frame = frame[(frame["kit"] == kit.name) & frame["cell"].isin(names) & frame["corner"].isin(corners)]
-    pins = {}
-    for cell, _ in cells:
-        floating = {pin: function.three_state for pin, function in functions[cell.name].items() if function.three_state}
-        sides = capacitance.measured_pins(cell, floating)
-        for corner in corners:
-            at_corner = frame[(frame["cell"] == cell.name) & (frame["corner"] == corner)]
-            for pin in cell.pins("input") + list(floating):
-                rows = at_corner[at_corner["pin"] == pin]
-                if rows.empty:
-                    raise LaseError(f"no capacitance of {cell.name} pin {pin} at {corner}; {missing}")
-                every_side(rows, path, f"{cell.name} pin {pin} at {corner}", sides[pin])
-                pins[(cell.name, corner, pin)] = rows
-            other = at_corner[~at_corner["pin"].isin(list(sides))]
-            if not other.empty:
-                raise LaseError(
-                    f"results store {path} line {other.index[0]}: {cell.name} pin {other['pin'].iloc[0]} at {corner} "
-                    "is neither an input nor a three-state output, whose capacitance lase measures"
-                )
-    try:
-        figures = capacitance.pin_figures(pd.concat(pins.values())) if pins else {}
-    except LaseError as error:
-        raise LaseError(f"results store {path}: {error}") from None
-    return {key: figures[key][:2] for key in pins}
-
-
-def every_side(rows: pd.DataFrame, path: Path, where: str, sides: list) -> None:
-    """Fail on a point (side state, stored value and edge) that a pin's capacitance rows lack, hold twice or should not hold.
-
-    The mean over side states would quietly take one fewer. A latch's pins are measured at both
-    stored values, so rows that give a stored value must give both for every side state.
-    """
-    stored = [None if value is None or value != value else value for value in rows["stored"]]
-    values = [None] if all(value is None for value in stored) else [0, 1]
-    expected = [
-        (capacitance.side_name(side), value, edge) for side in sides for value in values for edge in capacitance.EDGES
-    ]
-    points = list(zip(rows["side"], stored, rows["edge"]))
-
-    def named(point) -> str:
-        side, value, edge = point
-        return f"{where} side {side}" + ("" if value is None else f" stored {value:g}") + f" {edge}"
-
-    for point in points:
-        if points.count(point) > 1:
-            lines = " and ".join(str(line) for line, other in zip(rows.index, points) if other == point)
-            raise LaseError(f"results store {path} lines {lines} hold the same point, {named(point)}")
-        if point not in expected:
-            line = rows.index[points.index(point)]
-            raise LaseError(f"results store {path} line {line}: {named(point)} is not a point that lase measures")
-    for point in expected:
-        if point not in points:
-            raise LaseError(
-                f"results store {path} has no row of {named(point)}; run lase leak without --from-store to measure it again"
-            )
-
-
 def report_floor(frame: pd.DataFrame) -> None:
     opened = frame[frame["condition"] == "open"]
     low = opened[opened["below_floor"].astype(bool)]
@@ -749,13 +506,15 @@ def function_frame(kit: Kit, functions: dict) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
-def report_comparisons(kit, header, stored, path: Path, comparisons: list, nominal_corner: str, build: Path) -> list:
+def report_comparisons(kit, header, reader: Reader, comparisons: list, nominal_corner: str, build: Path) -> list:
     """The kit comparison of every cell that the store holds at the nominal corner, by cell name.
 
     The run's own cells come from comparisons. Every other cell is compared from its stored rows, after
     the checks that a row read back from the store passes before it reaches Liberty.
     """
     done = {comparison.cell: comparison for comparison in comparisons}
+    path = reader.path("leakage.csv")
+    stored = reader.store.read("leakage.csv")
     at_corner = stored[(stored["kit"] == kit.name) & (stored["corner"] == nominal_corner)]
     others = sorted(set(at_corner["cell"]) - set(done))
     if others:
@@ -764,7 +523,7 @@ def report_comparisons(kit, header, stored, path: Path, comparisons: list, nomin
             latches = find_latches(kit, cells)
         except LaseError as error:
             raise LaseError(f"the kit report of {nominal_corner} lists every cell of {path}: {error}") from None
-        frame = checked(select(stored, path, kit, others, [nominal_corner]), cells, path, latches)
+        frame = reader.leakage(cells, latches, [nominal_corner])
         for comparison in compare_with_kit(kit, header, frame, cells, nominal_corner):
             done[comparison.cell] = comparison
     return [done[name] for name in sorted(done)]
@@ -821,26 +580,6 @@ def add_kit_report(kit: Kit, comparisons: list, nominal_corner: str, reports: Pa
     text, image = kitcheck.render_report(comparisons, KIT_BOUND, markdown, histogram, note)
     outputs.add(markdown, text)
     outputs.add(histogram, image)
-
-
-def earlier_verdicts(frame: pd.DataFrame | None, path: Path, kit: Kit, cells: list) -> dict:
-    """Cells left out by the kit comparison of an earlier run at the nominal corner, with their medians."""
-    missing = f"run lase leak at the kit's nominal voltage first, so that every cell has a kit comparison in {path}"
-    if frame is None:
-        raise LaseError(f"no kit comparison of the nominal corner; {missing}")
-    frame = frame[frame["kit"] == kit.name]
-    excluded = {}
-    for cell in cells:
-        rows = frame[frame["cell"] == cell]
-        if rows.empty:
-            raise LaseError(f"{cell} has no kit comparison; {missing}")
-        median = rows["median_error"].iloc[-1]
-        if not np.isfinite(median):
-            raise LaseError(f"{cell} has no median in {path}; {missing}")
-        if median > KIT_BOUND:
-            excluded[cell] = float(median)
-        print(f"kit comparison {cell}: median {median:.1%} from {path}")
-    return excluded
 
 
 def prepare_libraries(kit, process, frame, cells, latches, functions, capacitances, excluded, temperatures, vdd) -> list:

@@ -1,6 +1,4 @@
 import csv
-import itertools
-import math
 import shlex
 import sys
 from dataclasses import dataclass
@@ -8,14 +6,15 @@ from pathlib import Path
 
 import pandas as pd
 
+from lase import leakage
 from lase.errors import LaseError
 from lase.kits import get_kit
 from lase.outputs import Outputs
+from lase.results import Reader, require_store
 from lase.store import Store
 
 # The second simulation agrees with the first to 1%, so states closer than that cannot be ranked.
 TIE = 0.01
-NEEDED = ("state", "when", "condition", "temperature", "vdd", "stored", "power_total", "below_floor", "gmin_shift")
 CSV_COLUMNS = ("kit", "cell", "corner", "temperature", "vdd", "role", "state", "when", "stored", "power", "ratio", "tie")
 TABLE_COLUMNS = ("role", "state", "when", "stored", "power (W)", "to lowest", "tie")
 # The domino paper calls an OR gate wide above four inputs, and takes its sleep temperatures as 25 C and 110 C.
@@ -39,7 +38,6 @@ class State:
     power: float
     below_floor: bool
     gmin_shift: float
-    line: int
 
 
 @dataclass(frozen=True)
@@ -104,16 +102,7 @@ def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
     names = list(dict.fromkeys(kit.full_name(name) for name in args.cells))
-    folder = build / "results"
-    path = folder / "leakage.csv"
-    # The lock would create the folder, so a build without a store is refused before it is taken.
-    if not path.is_file():
-        raise LaseError(f"results store {path} does not exist; run lase leak first")
-    with Store(folder) as store:
-        frame = store.read("leakage.csv")
-    if frame is None:
-        raise LaseError(f"results store {path} does not exist; run lase leak first")
-    rankings = read_rankings(frame, path, kit.name, names)
+    rankings, path = stored_rankings(kit, build, names)
     outputs = Outputs()
     if args.report:
         options = ["--csv"] if args.csv else []
@@ -136,92 +125,54 @@ def run(args) -> int:
     return 0
 
 
-def read_rankings(frame: pd.DataFrame, path: Path, kit: str, names: list) -> list:
-    """The ranking of every named cell at each of its corners, or of every cell of the kit when none is named."""
-    for column in NEEDED:
-        if column not in frame:
-            raise LaseError(f"results store {path} has no column {column}")
-    rows = frame[(frame["kit"] == kit) & (frame["condition"] == "open")]
-    if not names:
-        names = list(dict.fromkeys(rows["cell"]))
+def stored_rankings(kit, build: Path, names: list) -> tuple:
+    """The rankings of the named cells, or of every cell of the kit in the store, and the path of the file read."""
+    folder = build / "results"
+    path = folder / "leakage.csv"
+    require_store(folder)
+    with Store(folder) as store:
+        reader = Reader(store, kit)
+        names = reader.cells(names)
         if not names:
-            raise LaseError(f"results store {path} holds no open row of kit {kit}")
+            raise LaseError(f"results store {path} holds no open row of kit {kit.name}")
+        cells = leakage.load_cells(kit, names, build)
+        frame = reader.leakage(cells, leakage.find_latches(kit, cells))
+    return read_rankings(frame, path, cells), path
+
+
+def read_rankings(frame: pd.DataFrame, path: Path, cells: list) -> list:
+    """The ranking of every cell at each of its corners, from rows that the store's reader has checked."""
     rankings = []
-    for name in names:
-        cell_rows = rows[rows["cell"] == name]
-        if cell_rows.empty:
-            raise LaseError(f"results store {path} holds no row of {name}")
-        pins = input_pins(cell_rows, path, name)
-        corners = []
-        for corner, corner_rows in cell_rows.groupby("corner", sort=False):
-            corners.append(corner_ranking(corner_rows, path, name, corner, pins))
+    for cell, _ in cells:
+        rows = frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")]
+        pins = tuple(cell.pins("input"))
+        corners = [
+            corner_ranking(corner_rows, path, cell.name, corner, pins)
+            for corner, corner_rows in rows.groupby("corner", sort=False)
+        ]
         rankings += sorted(corners, key=lambda ranking: (ranking.temperature, ranking.vdd, ranking.corner))
     return rankings
 
 
-def input_pins(rows: pd.DataFrame, path: Path, cell: str) -> tuple:
-    """The pins of the in_ columns that the cell's rows set."""
-    pins = tuple(column[3:] for column in rows.columns if column.startswith("in_") and rows[column].notna().any())
-    if not pins:
-        raise LaseError(f"results store {path}: no in_ column is set in the rows of {cell}, so its inputs are unknown")
-    return pins
-
-
 def corner_ranking(rows: pd.DataFrame, path: Path, cell: str, corner: str, pins: tuple) -> Ranking:
-    states = [read_state(row, path, line, cell, corner, pins) for line, row in rows.iterrows()]
-    for column in ("temperature", "vdd"):
-        values = set(rows[column])
-        if len(values) != 1:
-            lines = " and ".join(str(line) for line in rows.index)
-            raise LaseError(f"results store {path} lines {lines}: {cell} at {corner} has {len(values)} values of {column}")
-    where = f"results store {path}: {cell} at {corner}"
-    if len({state.stored is None for state in states}) != 1:
-        raise LaseError(f"{where} gives a stored value in some rows and not in others")
-    for key, what in ((lambda state: state.label, "state"), (lambda state: (state.inputs, state.stored), "inputs and stored value")):
-        seen = {}
-        for state in states:
-            if key(state) in seen:
-                raise LaseError(
-                    f"results store {path} lines {seen[key(state)]} and {state.line} hold the same {what}, "
-                    f"{cell} at {corner} state {state.label}"
-                )
-            seen[key(state)] = state.line
-    found = {state.inputs for state in states}
-    for bits in itertools.product((0, 1), repeat=len(pins)):
-        if bits not in found:
-            values = " ".join(f"{pin}={bit}" for pin, bit in zip(pins, bits))
-            raise LaseError(f"{where} has no state with {values}; run lase leak to measure it")
-    temperature, vdd = float(rows["temperature"].iloc[0]), float(rows["vdd"].iloc[0])
-    return Ranking(cell, corner, temperature, vdd, pins, tuple(states))
-
-
-def read_state(row, path: Path, line: int, cell: str, corner: str, pins: tuple) -> State:
-    where = f"results store {path} line {line}: {cell} at {corner}"
-    for column in ("state", "when"):
-        if not isinstance(row[column], str):
-            raise LaseError(f"{where} has no {column}")
-    for column in ("temperature", "vdd", "power_total", "gmin_shift"):
-        if not math.isfinite(row[column]):
-            raise LaseError(f"{where} state {row['when']} has no {column}")
-    if row["below_floor"] is None:
-        raise LaseError(f"{where} state {row['when']} has no below_floor")
-    power = float(row["power_total"])
-    if power <= 0:
-        raise LaseError(f"{where} state {row['when']} has power_total {power:g} W, which is not above zero")
-    inputs = []
-    for pin in pins:
-        value = row[f"in_{pin}"]
-        if value not in (0.0, 1.0):
-            text = "no value" if math.isnan(value) else f"{value:g}"
-            raise LaseError(f"{where} state {row['when']} has {text} in column in_{pin}, not 0 or 1")
-        inputs.append(int(value))
-    stored = row["stored"]
-    if not math.isnan(stored) and stored not in (0.0, 1.0):
-        raise LaseError(f"{where} state {row['when']} has stored value {stored:g}, not 0 or 1")
-    return State(
-        label=row["state"], when=row["when"], stored=None if math.isnan(stored) else int(stored), inputs=tuple(inputs),
-        power=power, below_floor=bool(row["below_floor"]), gmin_shift=float(row["gmin_shift"]), line=int(line),
-    )
+    states = []
+    for _, row in rows.iterrows():
+        power = float(row["power_total"])
+        if power <= 0:
+            raise LaseError(
+                f"results store {path}: {cell} at {corner} state {row['when']} has power_total {power:g} W, which is not "
+                "above zero, so the states cannot be ranked by ratio"
+            )
+        stored = row["stored"]
+        states.append(
+            State(
+                label=row["state"], when=row["when"], stored=None if stored is None or stored != stored else int(stored),
+                inputs=tuple(int(row[f"in_{pin}"]) for pin in pins), power=power, below_floor=bool(row["below_floor"]),
+                gmin_shift=float(row["gmin_shift"]),
+            )
+        )
+    first = rows.iloc[0]
+    return Ranking(cell, corner, float(first["temperature"]), float(first["vdd"]), pins, tuple(states))
 
 
 def power_text(value: float) -> str:

@@ -4,10 +4,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from lase import liberty, logic
+from lase import leakage, liberty
 from lase.decks import template
 from lase.errors import LaseError
-from lase.store import read_table
+from lase.results import Reader
+from lase.store import Store
 from lase.tools import run_logged
 
 BOUND = 1e-3
@@ -101,24 +102,17 @@ def states_text(states: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def stored_states(store: Path, cell: str, corner: str) -> list:
-    """Every open state of a cell at a corner in the results store's leakage.csv, as (when, bits, total watts)."""
-    frame = read_table(store, "leakage.csv")
-    rows = frame[(frame["cell"] == cell) & (frame["corner"] == corner) & (frame["condition"] == "open")]
-    if rows.empty:
-        raise LaseError(f"results store {store} holds no open state of {cell} at {corner}")
-    inputs = [column[3:] for column in frame.columns if column.startswith("in_") and rows[column].notna().any()]
-    states = []
-    for line, row in rows.iterrows():
-        where = f"{store} line {line}"
-        values = [row[f"in_{pin}"] for pin in inputs]
-        if any(value is None or value not in (0, 1) for value in values):
-            raise LaseError(f"{where}: {cell} has input bits {values}, not all 0 or 1")
-        bits = {pin: int(value) for pin, value in zip(inputs, values)}
-        if row["when"] != logic.when_string(bits):
-            raise LaseError(f"{where}: when {row['when']} does not match the input bits {bits}")
-        states.append((row["when"], bits, float(row["power_total"])))
-    return states
+def stored_states(kit, build: Path, cell: str, corner: str) -> list:
+    """Every open state of a cell at a corner in the results store, as (when, bits, total watts), read by the store's reader."""
+    cells = leakage.load_cells(kit, [cell], build)
+    with Store(Path(build) / "results") as store:
+        frame = Reader(store, kit).leakage(cells, leakage.find_latches(kit, cells), [corner])
+    inputs = cells[0][0].pins("input")
+    rows = frame[frame["condition"] == "open"]
+    return [
+        (row["when"], {pin: int(row[f"in_{pin}"]) for pin in inputs}, float(row["power_total"]))
+        for _, row in rows.iterrows()
+    ]
 
 
 def write_inputs(library: Path, cell: str, states: list, folder: Path) -> list:

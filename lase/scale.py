@@ -13,6 +13,7 @@ from lase import capacitance, leakage, liberty, lvs, verify
 from lase.errors import LaseError, UsageError
 from lase.kits import corner_name, get_kit
 from lase.outputs import Outputs
+from lase.results import Reader, checked, pin_capacitances
 from lase.spice import run_decks
 from lase.store import Store
 
@@ -322,7 +323,7 @@ def checked_points(frame: pd.DataFrame, cells, path: Path, latches, nominal, nom
     """
     points = frame.copy()
     points["corner"] = points["point"]
-    points = leakage.checked(points, cells, path, latches)
+    points = checked(points, cells, path, latches)
     grid = points[points["role"] == "grid"]
     labels = list(dict.fromkeys(grid["point"]))
     temperatures = [float(grid[grid["point"] == label]["temperature"].iloc[0]) for label in labels]
@@ -433,14 +434,12 @@ def run(args) -> int:
 
     # nominal functions and kit verdicts
     with Store(build / "results") as store:
-        path = store.path("leakage.csv")
-        nominal = leakage.checked(
-            leakage.select(store.read("leakage.csv"), path, kit, names, [nominal_corner]), cells, path, latches
-        )
+        reader = Reader(store, kit)
+        nominal = reader.leakage(cells, latches, [nominal_corner])
         functions = leakage.cell_functions(
             nominal, cells, latches, [nominal_corner], [nominal_temperature], nominal_corner, nominal_voltage
         )
-        excluded = leakage.earlier_verdicts(store.read("kitcheck.csv"), store.path("kitcheck.csv"), kit, names)
+        excluded = reader.verdicts(names)
         scale_path = store.path("scale.csv")
         capacitance_path = store.path("scale_capacitance.csv")
     candidates = [(cell, netlist) for cell, netlist in cells if cell.name not in excluded]
@@ -493,7 +492,7 @@ def run(args) -> int:
     grid_corners = [corner_name(process, t, v / 1000) for t, v in coarse.points()]
     figures = {}
     if written_cells:
-        figures = leakage.pin_capacitances(
+        figures = pin_capacitances(
             capacitance_frame, capacitance_path, kit, written_cells, functions, grid_corners
         )
     capacitances = interpolated_capacitances(

@@ -9,6 +9,7 @@ from lase import leakage
 from lase.errors import LaseError
 from lase.kits import Kit, get_kit
 from lase.outputs import Outputs
+from lase.results import Reader, require_store
 from lase.store import Store
 from lase.views import numbered_lines
 
@@ -303,7 +304,20 @@ def stack_factor(parallel: float, fit: Fit, vdd: float) -> float:
     return parallel**alpha * 10 ** (-fit.lambda_d * vdd * (1 - alpha) / fit.swing)
 
 
-def _fit_for(fits: dict, devices: tuple, temperature: float) -> Fit:
+class MissingFit(LaseError):
+    """A model without a fit at a temperature and supply, which no other model's fit stands in for."""
+
+    def __init__(self, model: str, temperature: float, vdd: float):
+        super().__init__(f"no fit of {model} at {temperature:g} C and {vdd:g} V")
+        self.model, self.temperature, self.vdd = model, temperature, vdd
+
+    def remedy(self, kit: Kit, process: str) -> LaseError:
+        """The same failure with the lase fit command that fills the gap."""
+        command = f"lase fit --corner {process} --temp {self.temperature:g} --vdd {self.vdd:g} {kit.short_device(self.model)}"
+        return LaseError(f"{self}; run {command}")
+
+
+def _fit_for(fits: dict, devices: tuple, temperature: float, vdd: float) -> Fit:
     models = {device.model for device in devices}
     lengths = {device.length for device in devices}
     if len(models) != 1:
@@ -312,7 +326,7 @@ def _fit_for(fits: dict, devices: tuple, temperature: float) -> Fit:
     try:
         fit = fits[(model, temperature)]
     except KeyError:
-        raise LaseError(f"no fit of {model} at {temperature:g} C; run lase fit {model} first") from None
+        raise MissingFit(model, temperature, vdd) from None
     if lengths != {fit.length}:
         raise _Unmodelled(f"length {min(lengths):g} um of {model}, where the fit is at {fit.length:g} um")
     return fit
@@ -327,15 +341,15 @@ def predict_path(path: OffPath, fits: dict, temperature: float, vdd: float) -> N
     if path.kind == "unmodelled":
         for device in path.lower:
             try:
-                _fit_for(fits, (device,), temperature)
+                _fit_for(fits, (device,), temperature, vdd)
             except _Unmodelled:
                 pass
         return
     try:
         if path.kind == "single":
-            path.current = sum(_fit_for(fits, (device,), temperature).density * device.width for device in path.lower)
+            path.current = sum(_fit_for(fits, (device,), temperature, vdd).density * device.width for device in path.lower)
             return
-        fit = _fit_for(fits, path.upper + path.lower, temperature)
+        fit = _fit_for(fits, path.upper + path.lower, temperature, vdd)
     except _Unmodelled as reason:
         path.kind, path.reason = "unmodelled", str(reason)
         return
@@ -416,30 +430,28 @@ def compare_state(kit: Kit, cell, devices: list, row, fits: dict, latch=None) ->
     return comparisons
 
 
-def read_fits(store: Store, kit: Kit, process: str) -> dict:
-    """The fits of the kit and process, by full model name, temperature and supply."""
-    path = store.path("fits.csv")
-    frame = store.read("fits.csv")
-    if frame is None:
-        raise LaseError(f"there is no {path}; run lase fit first")
-    frame = frame[(frame["kit"] == kit.name) & (frame["process"] == process)]
-    fits = {}
-    for line, row in frame.iterrows():
-        fit = Fit(
-            row["model"], float(row["temperature"]), float(row["vdd"]), float(row["width"]), float(row["length"]),
-            float(row["swing"]), float(row["lambda_d"]), float(row["off_current_fit"]),
+def stored_devices(kit: Kit, cells: list, build: Path, path: Path) -> list:
+    """Every transistor of the extracted netlists of the cells, which lase fit takes its widths and lengths from."""
+    devices = []
+    for cell in cells:
+        netlist = build / "extracted" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise LaseError(
+                f"{cell} is in {path}, but its extracted netlist {netlist} is missing; run lase extract {kit.short_name(cell)}"
+            )
+        devices += read_devices(kit, netlist, cell)
+    return devices
+
+
+def read_fits(reader: Reader, process: str, devices: list) -> dict:
+    """The checked fits of the kit and process, by full model name, temperature and supply."""
+    return {
+        key: Fit(
+            row["model"], row["temperature"], row["vdd"], row["width"], row["length"], row["swing"], row["lambda_d"],
+            row["off_current_fit"],
         )
-        for name in ("width", "length", "swing", "off_current"):
-            value = getattr(fit, name)
-            if not (value > 0 and math.isfinite(value)):
-                raise LaseError(f"{path} line {line}: {name} of {fit.model} is {value}, not a positive number")
-        if not (fit.lambda_d >= 0 and math.isfinite(fit.lambda_d)):
-            raise LaseError(f"{path} line {line}: lambda_d of {fit.model} is {fit.lambda_d}, not a factor of zero or more")
-        key = (fit.model, fit.temperature, fit.vdd)
-        if key in fits:
-            raise LaseError(f"{path} line {line}: a second fit of {fit.model} at {fit.temperature:g} C and {fit.vdd:g} V")
-        fits[key] = fit
-    return fits
+        for key, row in reader.fits(process, devices).items()
+    }
 
 
 def at_supply(fits: dict, vdd: float) -> dict:
@@ -448,26 +460,25 @@ def at_supply(fits: dict, vdd: float) -> dict:
 
 def predict_cells(kit: Kit, process: str, names: list, build: Path) -> list:
     """Every comparison of the named cells at every corner of the process that the store holds."""
-    cells = leakage.load_cells(kit, names, build)
-    latches = leakage.find_latches(kit, cells)
+    require_store(build / "results")
     with Store(build / "results") as store:
-        path = store.path("leakage.csv")
-        frame = store.read("leakage.csv")
-        if frame is None:
-            raise LaseError(f"there is no {path}; run lase leak first")
-        fits = read_fits(store, kit, process)
-    frame = frame[(frame["kit"] == kit.name) & (frame["process"] == process)]
+        reader = Reader(store, kit)
+        reader.cells(names)
+        cells = leakage.load_cells(kit, names, build)
+        latches = leakage.find_latches(kit, cells)
+        frame = reader.leakage(cells, latches, process=process)
+        devices = stored_devices(kit, reader.cells([]), build, reader.path("leakage.csv"))
+        fits = read_fits(reader, process, devices)
     comparisons = []
     for cell, netlist in cells:
-        rows = frame[frame["cell"] == cell.name]
-        if rows.empty:
-            raise LaseError(f"{path} holds no {process} row of {cell.name}; run lase leak {kit.short_name(cell.name)} first")
-        corners = sorted(set(rows["corner"]))
-        checked = leakage.checked(leakage.select(frame, path, kit, [cell.name], corners), [(cell, netlist)], path, latches)
-        devices = read_devices(kit, netlist, cell.name)
-        for _, row in checked[checked["condition"] == "open"].iterrows():
+        cell_devices = read_devices(kit, netlist, cell.name)
+        rows = frame[(frame["cell"] == cell.name) & (frame["condition"] == "open")]
+        for _, row in rows.iterrows():
             chosen = at_supply(fits, float(row["vdd"]))
-            comparisons += compare_state(kit, cell, devices, row, chosen, latches.get(cell.name))
+            try:
+                comparisons += compare_state(kit, cell, cell_devices, row, chosen, latches.get(cell.name))
+            except MissingFit as missing:
+                raise missing.remedy(kit, process) from None
     return comparisons
 
 

@@ -73,8 +73,8 @@ TABLES = {
         text=("kit", "cell", "corner", "process", "pin", "side", "edge", "cache_key"),
     ),
     "fits.csv": Table(
-        keys=("kit", "process", "model", "vdd"),
-        order=("kit", "process", "model", "vdd", "temperature"),
+        keys=("kit", "process", "model", "width", "length", "vdd", "temperature"),
+        order=("kit", "process", "model", "width", "length", "vdd", "temperature"),
         text=("kit", "process", "model", "polarity", "geometry", "cache_key"),
     ),
 }

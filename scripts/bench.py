@@ -11,8 +11,9 @@ from pathlib import Path
 from lase import capacitance, devices, leakage, liberty, verify
 from lase.kits import corner_name, get_kit
 from lase.models import netlist_lines
+from lase.results import Reader
 from lase.spice import run_decks
-from lase.store import read_table
+from lase.store import Store
 
 ROOT = Path(__file__).resolve().parent.parent
 BIN = Path(sys.executable).parent
@@ -115,12 +116,11 @@ def every_cell_library(build: Path, folder: Path) -> list:
     cells = leakage.load_cells(kit, [kit.full_name(name) for name in SEED], build)
     latches = leakage.find_latches(kit, cells)
     corners = [corner_name("tt", temperature, 1.8) for temperature in TEMPERATURES]
-    path = build / "results" / "leakage.csv"
-    frame = leakage.select(read_table(path), path, kit, [cell.name for cell, _ in cells], corners)
-    frame = leakage.checked(frame, cells, path, latches)
-    functions = leakage.cell_functions(frame, cells, latches, corners, TEMPERATURES, corners[0], 1.8)
-    stored = read_table(build / "results" / "capacitance.csv")
-    capacitances = leakage.pin_capacitances(stored, build / "results" / "capacitance.csv", kit, cells, functions, corners)
+    with Store(build / "results") as store:
+        reader = Reader(store, kit)
+        frame = reader.leakage(cells, latches, corners)
+        functions = leakage.cell_functions(frame, cells, latches, corners, TEMPERATURES, corners[0], 1.8)
+        capacitances = reader.capacitances(cells, functions, corners)
     prepared = leakage.prepare_libraries(kit, "tt", frame, cells, latches, functions, capacitances, {}, TEMPERATURES, 1.8)
     libraries = []
     for corner in corners:

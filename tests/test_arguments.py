@@ -1,6 +1,6 @@
+import shutil
 import subprocess
 import sys
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -96,16 +96,17 @@ def test_supply_just_past_its_limits_is_refused(text, message):
 
 
 def test_a_reader_that_stops_early_gets_no_error_line(tmp_path):
-    store = tmp_path / "build" / "results"
-    store.mkdir(parents=True)
+    build = tmp_path / "build"
+    (build / "results").mkdir(parents=True)
+    shutil.copytree(TESTS / "cases" / "fourth_review" / "extracted", build / "extracted")
     # 400 corners print far more than a pipe holds, so lase is still writing when head has gone
-    header = "kit,cell,corner,process,temperature,vdd,state,when,stored,condition,in_A,power_total,gmin_shift,below_floor\n"
+    lines = (TESTS / "cases" / "minstate" / "small.csv").read_text().splitlines(keepends=True)
+    nand2 = [line for line in lines if ",sky130_fd_sc_hd__nand2_1,tt_025C_1v80,tt,25.0," in line]
     rows = "".join(
-        f"sky130_fd_sc_hd,sky130_fd_sc_hd__inv_1,tt_{t:03d}C_1v80,tt,{t},1.8,{a},{'A' if a else '!A'},,open,{a},{1e-12 * (a + 1)},0.0001,False\n"
-        for t in range(0, 400) for a in (0, 1)
+        line.replace(",tt_025C_1v80,tt,25.0,", f",tt_{t:03d}C_1v80,tt,{t}.0,") for t in range(0, 400) for line in nand2
     )
-    (store / "leakage.csv").write_text(header + rows)
-    command = f"{sys.executable} -m lase.cli --build {tmp_path / 'build'} minstate inv_1 | head -1"
+    (build / "results" / "leakage.csv").write_text(lines[0] + rows)
+    command = f"{sys.executable} -m lase.cli --build {build} minstate nand2_1 | head -1"
     result = subprocess.run(["bash", "-c", "set -o pipefail; " + command], capture_output=True, text=True)
     assert result.stdout.count("\n") == 1
     assert result.stderr == ""

@@ -353,15 +353,29 @@ def test_a_stored_cell_without_its_netlist_fails_with_its_name(build, capsys):
     assert snapshot(build, files=("reports/fit.md",)) == before
 
 
+def empty_store(build: Path) -> Path:
+    """A build whose store holds no cell, only the header of leakage.csv."""
+    (build / "results").mkdir(parents=True)
+    header = (Path(__file__).parent / "cases" / "minstate" / "small.csv").read_text().splitlines(keepends=True)[0]
+    (build / "results" / "leakage.csv").write_text(header)
+    return build
+
+
 def test_no_model_to_fit_fails(tmp_path, capsys):
-    assert fit(tmp_path) == 1
+    assert fit(empty_store(tmp_path)) == 1
     assert one_line(capsys).startswith("no model to fit")
     assert not (tmp_path / "results" / "fits.csv").exists()
 
 
 def test_a_named_model_without_a_netlist_device_of_its_polarity_fails(tmp_path, capsys):
-    assert fit(tmp_path, "pfet_01v8") == 1
+    assert fit(empty_store(tmp_path), "pfet_01v8") == 1
     assert one_line(capsys).startswith("sky130_fd_pr__pfet_01v8: no netlist")
+
+
+def test_fit_without_a_store_says_that_the_store_is_missing(tmp_path, capsys):
+    assert fit(tmp_path, "nfet_01v8") == 1
+    assert one_line(capsys) == f"results store {tmp_path / 'results' / 'leakage.csv'} does not exist; run lase leak first"
+    assert not (tmp_path / "results").exists()
 
 
 def test_a_bad_temperature_is_a_usage_error(tmp_path, capsys):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from lase import kitcheck, leakage, states, verify
+from lase import kitcheck, leakage, results, states, verify
 from lase.cli import main
 from lase.errors import LaseError
 from lase.store import read_table
@@ -208,21 +208,21 @@ def test_select_names_both_lines_of_a_doubled_point(kit):
     frame = small_store()
     doubled = pd.concat([frame, frame.loc[[3]].set_axis([9])])
     with pytest.raises(LaseError) as caught:
-        leakage.select(doubled, Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])
+        results.select(doubled, Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])
     assert str(caught.value) == (
         f"results store leakage.csv lines 3 and 9 hold the same point, {INVERTER.name} at tt_025C_1v80 state 0 condition open"
     )
     other = frame.loc[[3]].assign(condition="hold0_Y").set_axis([9])
     with pytest.raises(LaseError, match="lines 5 and 9 hold the same point"):
-        leakage.select(pd.concat([frame, other]), Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])
-    assert len(leakage.select(frame, Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])) == 6
+        results.select(pd.concat([frame, other]), Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])
+    assert len(results.select(frame, Path("leakage.csv"), kit, [INVERTER.name], ["tt_025C_1v80"])) == 6
 
 
 def test_checked_names_a_state_the_cell_does_not_have():
     frame = small_store()
     stray = frame.loc[[3]].assign(state="2").set_axis([9])
     with pytest.raises(LaseError) as caught:
-        leakage.checked(pd.concat([frame, stray]), [(INVERTER, None)], Path("leakage.csv"), {})
+        results.checked(pd.concat([frame, stray]), [(INVERTER, None)], Path("leakage.csv"), {})
     assert str(caught.value) == f"results store leakage.csv line 9: {INVERTER.name} at tt_025C_1v80 has no state 2 with condition open"
 
 
@@ -230,15 +230,15 @@ def test_checked_names_a_state_the_cell_does_not_have():
 def test_checked_names_each_missing_row(line, state, condition):
     frame = small_store().drop(index=line)
     with pytest.raises(LaseError, match=f"has no row of {INVERTER.name} at tt_025C_1v80 state {state} .* condition {condition};"):
-        leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
+        results.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
 
 
 def test_capacitance_of_a_side_state_that_lase_does_not_measure_fails(kit):
     frame = capacitance_rows(["A", "TE_B", "Z"]).set_axis(range(2, 14))
-    assert len(leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])) == 3
+    assert len(results.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])) == 3
     frame.loc[2, "side"] = "A"
     with pytest.raises(LaseError) as caught:
-        leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+        results.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
     assert str(caught.value) == (
         f"results store capacitance.csv line 2: {BUFFER.name} pin A at tt_025C_1v80 side A rise is not a point that lase measures"
     )
@@ -248,14 +248,14 @@ def test_capacitance_rows_with_and_without_a_stored_value_fail(kit):
     frame = capacitance_rows(["A", "TE_B", "Z"]).set_axis(range(2, 14))
     frame.loc[2, "stored"] = 1.0
     with pytest.raises(LaseError, match=f"line 3: {BUFFER.name} pin A at tt_025C_1v80 side !TE_B fall is not a point"):
-        leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+        results.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
 
 
 def test_capacitance_of_a_pin_that_lase_does_not_measure_fails(kit):
     frame = capacitance_rows(["A", "TE_B", "Z"]).set_axis(range(2, 14))
     frame = pd.concat([frame, frame.loc[[13]].assign(pin="VPWR").set_axis([14])])
     with pytest.raises(LaseError) as caught:
-        leakage.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+        results.pin_capacitances(frame, Path("capacitance.csv"), kit, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
     assert str(caught.value) == (
         f"results store capacitance.csv line 14: {BUFFER.name} pin VPWR at tt_025C_1v80 is neither an input nor a "
         "three-state output, whose capacitance lase measures"

@@ -14,9 +14,9 @@ from lase.kitcheck import (
     shipped_leakage,
 )
 from lase.kits import get_kit
-from lase.leakage import POWER_PARTS
 from lase.logic import parse_expression, truth_rows, when_string
 from lase.outputs import Outputs
+from lase.results import POWER_PARTS
 
 CASES = Path(__file__).parent / "cases"
 NOR4 = "sky130_fd_sc_hd__nor4_1"

@@ -145,7 +145,8 @@ def test_from_store_refuses_a_stored_power_out_of_step_with_its_check(build, cap
     frame = store(build)
     row = frame[(frame["cell"] == EBUFN) & (frame["corner"] == "tt_110C_1v80") & (frame["state"] == "10") & (frame["condition"] == "open")].iloc[0]
     nwell = 1e-3 - (row["power_total"] - row["power_nwell"])
-    edit_store(build, EBUFN, "tt_110C_1v80", "10", {"power_total": "0.001", "power_nwell": repr(float(nwell))})
+    values = {"power_total": "0.001", "power_nwell": repr(float(nwell)), "i_VPB": repr(float(nwell) / 1.8)}
+    edit_store(build, EBUFN, "tt_110C_1v80", "10", values)
     library = build / "lib" / "tt_110C_1v80" / "sky130_fd_sc_hd__tt_110C_1v80.lib"
     before = library.read_bytes()
     assert leak(build, "--from-store", "ebufn_2") == 1

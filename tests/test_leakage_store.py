@@ -3,7 +3,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from lase import decks, leakage, states
+from lase import decks, leakage, results, states
 from lase.cli import attach_negative_values, main
 from lase.errors import LaseError
 from lase.kits import get_kit
@@ -43,9 +43,9 @@ def open_row(**changes):
 def test_store_without_a_point_fails():
     frame = pd.DataFrame([row("sky130_fd_sc_hd__a", "tt_025C_1v80", "0", 1e-12)])
     with pytest.raises(LaseError, match="holds no point of sky130_fd_sc_hd__a at tt_110C_1v80"):
-        leakage.select(frame, Path("leakage.csv"), KIT, ["sky130_fd_sc_hd__a"], ["tt_025C_1v80", "tt_110C_1v80"])
+        results.select(frame, Path("leakage.csv"), KIT, ["sky130_fd_sc_hd__a"], ["tt_025C_1v80", "tt_110C_1v80"])
     with pytest.raises(LaseError, match="does not exist"):
-        leakage.select(None, Path("leakage.csv"), KIT, ["sky130_fd_sc_hd__a"], ["tt_025C_1v80"])
+        results.select(None, Path("leakage.csv"), KIT, ["sky130_fd_sc_hd__a"], ["tt_025C_1v80"])
 
 
 def test_floor_report_names_the_cell(capsys):
@@ -57,17 +57,17 @@ def test_floor_report_names_the_cell(capsys):
 def test_earlier_verdicts(tmp_path):
     path = tmp_path / "kitcheck.csv"
     with pytest.raises(LaseError, match="nominal voltage first"):
-        leakage.earlier_verdicts(None, path, KIT, ["x"])
+        results.earlier_verdicts(None, path, KIT, ["x"])
     frame = pd.DataFrame(
         [
             {"kit": KIT.name, "cell": "x", "corner": "tt_025C_1v80", "median_error": 0.301, "passed": False},
             {"kit": KIT.name, "cell": "y", "corner": "tt_025C_1v80", "median_error": 0.299, "passed": True},
         ]
     )
-    assert leakage.earlier_verdicts(frame, path, KIT, ["x", "y"]) == {"x": 0.301}
-    assert leakage.earlier_verdicts(frame.iloc[::-1], path, KIT, ["y", "x"]) == {"x": 0.301}
+    assert results.earlier_verdicts(frame, path, KIT, ["x", "y"]) == {"x": 0.301}
+    assert results.earlier_verdicts(frame.iloc[::-1], path, KIT, ["y", "x"]) == {"x": 0.301}
     with pytest.raises(LaseError, match="z has no kit comparison"):
-        leakage.earlier_verdicts(frame, path, KIT, ["z"])
+        results.earlier_verdicts(frame, path, KIT, ["z"])
 
 
 def test_functions_file_keeps_constant_and_empty_entries_as_text(tmp_path):
@@ -84,7 +84,7 @@ def test_a_stored_row_gets_its_figures_computed_again():
     frame = small_store()
     frame.loc[3, "below_floor"] = True
     frame.loc[3, "level_Y"] = "0"
-    frame = leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
+    frame = results.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
     opened = frame[frame["condition"] == "open"]
     assert list(opened["below_floor"]) == [False, False]
     assert list(opened["level_Y"]) == ["1", "0"]
@@ -92,8 +92,8 @@ def test_a_stored_row_gets_its_figures_computed_again():
 
 def test_a_stored_power_far_from_its_check_is_flagged_with_its_line():
     frame = small_store()
-    frame.loc[3, ["power_total", "power_nwell"]] = [1e-3, 1e-3 - 1.8e-12]
-    frame = leakage.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
+    frame.loc[3, ["power_total", "power_nwell", "i_VPB"]] = [1e-3, 1e-3 - 1.8e-12, (1e-3 - 1.8e-12) / 1.8]
+    frame = results.checked(frame, [(INVERTER, None)], Path("leakage.csv"), {})
     assert list(frame[frame["condition"] == "open"]["below_floor"]) == [True, False]
 
 
@@ -110,9 +110,9 @@ def test_a_stored_power_far_from_its_check_is_flagged_with_its_line():
 )
 def test_a_bad_row_names_cell_state_temperature_supply_and_line(changes, message):
     values = open_row(**changes)
-    where = leakage.place(values, Path("build/results/leakage.csv"), 3)
+    where = results.place(values, Path("build/results/leakage.csv"), 3)
     with pytest.raises(LaseError) as caught:
-        leakage.derived(values, ["A"], ["Y"], where)
+        results.derived(values, ["A"], ["Y"], where)
     text = str(caught.value)
     assert text.startswith(f"sky130_fd_sc_hd__demo_inv state {values['when']} at 25 C and 1.8 V (build/results/leakage.csv line 3): ")
     assert message in text
@@ -121,14 +121,14 @@ def test_a_bad_row_names_cell_state_temperature_supply_and_line(changes, message
 def test_a_parts_sum_just_inside_its_rounding_passes():
     values = open_row()
     values["power_total"] *= 1 + 0.5e-9
-    leakage.derived(values, ["A"], ["Y"], "here")
+    results.derived(values, ["A"], ["Y"], "here")
     values["power_total"] = open_row()["power_total"] * (1 + 2e-9)
     with pytest.raises(LaseError, match="not the sum of its parts"):
-        leakage.derived(values, ["A"], ["Y"], "here")
+        results.derived(values, ["A"], ["Y"], "here")
 
 
 def test_a_fresh_row_is_placed_without_a_line():
-    assert leakage.place(open_row(), Path("leakage.csv"), 0) == "sky130_fd_sc_hd__demo_inv state !A at 25 C and 1.8 V"
+    assert results.place(open_row(), Path("leakage.csv"), 0) == "sky130_fd_sc_hd__demo_inv state !A at 25 C and 1.8 V"
 
 
 @pytest.mark.parametrize("text, values", [("25,110", [25.0, 110.0]), ("-40,25", [-40.0, 25.0]), (" 25 , .0", [25.0, 0.0])])
@@ -226,18 +226,18 @@ def latch_row(**changes):
 
 
 def test_a_latch_row_is_checked_for_its_stored_value():
-    figures = leakage.derived(latch_row(), ["D", "GATE"], ["Q"], "here", LATCH)
+    figures = results.derived(latch_row(), ["D", "GATE"], ["Q"], "here", LATCH)
     assert figures["level_Q"] == "1"
     with pytest.raises(LaseError, match="level 0, where the stored value is 1"):
-        leakage.derived(latch_row(v_Q=0.0, held_Q=1e-4), ["D", "GATE"], ["Q"], "here", LATCH)
+        results.derived(latch_row(v_Q=0.0, held_Q=1e-4), ["D", "GATE"], ["Q"], "here", LATCH)
     with pytest.raises(LaseError, match="level 1, where the stored value is 0"):
-        leakage.derived(latch_row(stored=0.0, when="D&!GATE&!Q"), ["D", "GATE"], ["Q"], "here", LATCH)
+        results.derived(latch_row(stored=0.0, when="D&!GATE&!Q"), ["D", "GATE"], ["Q"], "here", LATCH)
     with pytest.raises(LaseError, match="stored value is None, not 0 or 1"):
-        leakage.derived(latch_row(stored=float("nan")), ["D", "GATE"], ["Q"], "here", LATCH)
+        results.derived(latch_row(stored=float("nan")), ["D", "GATE"], ["Q"], "here", LATCH)
     with pytest.raises(LaseError, match="does not match the input bits, which give D&!GATE&Q"):
-        leakage.derived(latch_row(when="D&!GATE&!Q"), ["D", "GATE"], ["Q"], "here", LATCH)
+        results.derived(latch_row(when="D&!GATE&!Q"), ["D", "GATE"], ["Q"], "here", LATCH)
     with pytest.raises(LaseError, match="a stored value 1.0 in a cell without storage"):
-        leakage.derived(latch_row(), ["D", "GATE"], ["Q"], "here")
+        results.derived(latch_row(), ["D", "GATE"], ["Q"], "here")
 
 
 def test_a_latch_deck_sweeps_the_states_of_its_stored_value():
@@ -275,7 +275,7 @@ def capacitance_rows(pins, corner="tt_025C_1v80", rise=2e-15, fall=1e-15):
 
 def test_pin_capacitances_take_inputs_and_three_state_outputs():
     frame = capacitance_rows(["A", "TE_B", "Z"])
-    chosen = leakage.pin_capacitances(frame, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+    chosen = results.pin_capacitances(frame, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
     assert chosen == {(BUFFER.name, "tt_025C_1v80", pin): (2e-15, 1e-15) for pin in ("A", "TE_B", "Z")}
 
 
@@ -286,13 +286,13 @@ def test_pin_capacitances_take_inputs_and_three_state_outputs():
 ])
 def test_pin_capacitances_fail_on_a_pin_without_rows(pins, corners, missing):
     with pytest.raises(LaseError, match=f"no capacitance of {BUFFER.name} {missing}; run lase leak without --from-store"):
-        leakage.pin_capacitances(capacitance_rows(pins), Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, corners)
+        results.pin_capacitances(capacitance_rows(pins), Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, corners)
 
 
 def test_pin_capacitances_fail_without_a_store_file_or_on_a_garbled_row():
     with pytest.raises(LaseError, match="capacitance.csv does not exist"):
-        leakage.pin_capacitances(None, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+        results.pin_capacitances(None, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
     frame = capacitance_rows(["A", "TE_B", "Z"])
     frame.loc[2, "capacitance"] = 4e-15
     with pytest.raises(LaseError, match="is not charge over swing"):
-        leakage.pin_capacitances(frame, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])
+        results.pin_capacitances(frame, Path("capacitance.csv"), KIT, [(BUFFER, None)], BUFFER_FUNCTIONS, ["tt_025C_1v80"])

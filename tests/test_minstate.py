@@ -7,21 +7,22 @@ import pytest
 
 from lase.cli import main
 from lase.errors import LaseError
-from lase.minstate import Ranking, State, choice, paper_choice, read_rankings
-from lase.store import read_table
+from lase.kits import get_kit
+from lase.minstate import Ranking, State, choice, paper_choice, stored_rankings
 from snapshots import snapshot
 
 TESTS = Path(__file__).resolve().parent
 SMALL = TESTS / "cases" / "minstate" / "small.csv"
+NETLISTS = TESTS / "cases" / "fourth_review" / "extracted"
 KIT = "sky130_fd_sc_hd"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 
 
-def state(label, power, stored=None, line=0):
+def state(label, power, stored=None):
     bits = tuple(int(bit) for bit in label.split("_")[0])
-    return State(label, label, stored, bits, power, False, 0.0, line)
+    return State(label, label, stored, bits, power, False, 0.0)
 
 
 def ranking(*states, temperature=25.0, pins=("A", "B")):
@@ -32,18 +33,36 @@ def roles(chosen: Ranking) -> list:
     return [(entry.role, entry.state.label, entry.tie) for entry in chosen.entries()]
 
 
-@pytest.fixture
-def build(tmp_path):
-    """A build whose store is the small case: nand2_1 at 25 C and 110 C and dlxtp_1 at 25 C, with a row of another kit."""
-    folder = tmp_path / "build"
+def small_build(folder: Path) -> Path:
+    """A build whose store is the small case: nand2_1 at 25 C and 110 C and dlxtp_1 at 25 C, with a row of another kit.
+
+    The two cells' netlists are those that lase extract wrote, since the store's reader takes each cell's
+    storage from the cell table checked against its netlist.
+    """
     (folder / "results").mkdir(parents=True)
     shutil.copyfile(SMALL, folder / "results" / "leakage.csv")
     (folder / "results" / ".lock").touch()
+    shutil.copytree(NETLISTS, folder / "extracted")
     return folder
+
+
+@pytest.fixture
+def build(tmp_path):
+    return small_build(tmp_path / "build")
 
 
 def minstate(build, *words):
     return main(["--build", str(build), "minstate", *words])
+
+
+def powered(lines, line, watts):
+    """Set one row's power, with the VPWR and VGND currents that give it, as lase leak sums them."""
+    current = watts / 1.8
+    channel = 1.8 * current + 0.0 * -current
+    for column, value in (("i_VPWR", current), ("i_VGND", -current), ("power_channel", channel), ("power_total", channel),
+                          ("power_total_gmin_check", channel)):
+        lines = replace_field(lines, line, column, repr(value))
+    return lines
 
 
 def one_line(capsys) -> str:
@@ -151,22 +170,22 @@ def test_the_paper_gives_no_choice_at_other_temperatures():
 
 # reading the store
 
-def read(path: Path, names=()):
-    return read_rankings(read_table(path, "leakage.csv"), path, KIT, list(names))
+def read(build: Path, names=()):
+    kit = get_kit(KIT)
+    return stored_rankings(kit, build, [kit.full_name(name) for name in names])[0]
 
 
-def test_every_cell_of_the_kit_is_ranked_when_none_is_named():
-    rankings = read(SMALL)
+def test_every_cell_of_the_kit_is_ranked_when_none_is_named(build):
+    rankings = read(build)
     assert [(r.cell, r.corner) for r in rankings] == [
         (LATCH, "tt_025C_1v80"), (NAND2, "tt_025C_1v80"), (NAND2, "tt_110C_1v80")
     ]
     assert rankings[1].pins == ("A", "B") and rankings[0].pins == ("D", "GATE")
 
 
-def edited(tmp_path, change) -> Path:
-    lines = SMALL.read_text().splitlines(keepends=True)
-    path = tmp_path / "leakage.csv"
-    path.write_text("".join(change(lines)))
+def edited(build, change) -> Path:
+    path = build / "results" / "leakage.csv"
+    path.write_text("".join(change(path.read_text().splitlines(keepends=True))))
     return path
 
 
@@ -177,45 +196,60 @@ def replace_field(lines, line, column, text):
     return lines[: line - 1] + [",".join(fields) + "\n"] + lines[line:]
 
 
+def without_column(lines, column):
+    index = lines[0].rstrip("\n").split(",").index(column)
+    return [",".join(field for number, field in enumerate(line.rstrip("\n").split(",")) if number != index) + "\n" for line in lines]
+
+
 @pytest.mark.parametrize(
     "change, message",
     [
-        (lambda lines: replace_field(lines, 9, "power_total", ""), f"line 9: {NAND2} at tt_025C_1v80 state !A&!B has no power_total"),
-        (lambda lines: replace_field(lines, 9, "power_total", "-1e-12"), "has power_total -1e-12 W, which is not above zero"),
-        (lambda lines: replace_field(lines, 9, "in_B", "2"), "state !A&!B has 2 in column in_B, not 0 or 1"),
-        (lambda lines: replace_field(lines, 9, "in_B", ""), "state !A&!B has no value in column in_B, not 0 or 1"),
-        (lambda lines: replace_field(lines, 2, "stored", "0.5"), "state !D&!GATE&!Q has stored value 0.5, not 0 or 1"),
-        (lambda lines: replace_field(lines, 2, "stored", ""), f"{LATCH} at tt_025C_1v80 gives a stored value in some rows and not in others"),
-        (lambda lines: replace_field(lines, 9, "when", ""), f"line 9: {NAND2} at tt_025C_1v80 has no when"),
-        (lambda lines: replace_field(lines, 9, "below_floor", ""), "state !A&!B has no below_floor"),
-        (lambda lines: replace_field(lines, 13, "temperature", "111.0"), f"{NAND2} at tt_110C_1v80 has 2 values of temperature"),
-        (lambda lines: replace_field(lines, 10, "state", "00"), f"lines 9 and 10 hold the same state, {NAND2} at tt_025C_1v80 state 00"),
-        (lambda lines: replace_field(replace_field(lines, 10, "in_B", "0"), 10, "state", "0x"), f"lines 9 and 10 hold the same inputs and stored value, {NAND2} at tt_025C_1v80 state 0x"),
-        (lambda lines: lines[:9] + lines[10:], f"{NAND2} at tt_025C_1v80 has no state with A=0 B=1; run lase leak to measure it"),
+        (lambda lines: replace_field(lines, 22, "power_total", ""), "line 22): power_total is nan, not a finite number"),
+        (lambda lines: powered(lines, 22, -1e-12),
+         f"{NAND2} at tt_025C_1v80 state !A&!B has power_total -1e-12 W, which is not above zero, so the states cannot be ranked by ratio"),
+        (lambda lines: replace_field(lines, 22, "in_B", "2"), "line 22): input bits {'A': 0.0, 'B': 2.0} are not all 0 or 1"),
+        (lambda lines: replace_field(lines, 22, "in_B", ""), "line 22): in_B is nan, not a finite number"),
+        (lambda lines: replace_field(lines, 4, "stored", "0.5"), "line 4): stored value is 0.5, not 0 or 1"),
+        (lambda lines: replace_field(lines, 4, "stored", ""), "line 4): stored value is None, not 0 or 1"),
+        (lambda lines: replace_field(lines, 22, "when", ""), "line 22): the when string does not match the input bits, which give !A&!B"),
+        (lambda lines: replace_field(lines, 34, "temperature", "111.0"),
+         f"line 34: {NAND2} state 00 condition open stands at tt_110C_1v80, where its process tt, 111 C and 1.8 V name tt_111C_1v80"),
+        (lambda lines: replace_field(lines, 25, "state", "00"), f"lines 22 and 25 hold the same point, {NAND2} at tt_025C_1v80 state 00 condition open"),
+        (lambda lines: replace_field(lines, 25, "in_B", "0"), "line 25): the when string does not match the input bits, which give !A&!B"),
+        (lambda lines: lines[:24] + lines[25:],
+         f"has no row of {NAND2} at tt_025C_1v80 state 01 (!A&B) condition open; run lase leak without --from-store to measure it again"),
     ],
     ids=[
         "blank_power", "negative_power", "input_not_a_bit", "blank_input", "stored_not_a_bit", "stored_in_some_rows",
-        "blank_when", "blank_floor_flag", "two_temperatures", "state_twice", "inputs_twice", "missing_state",
+        "blank_when", "two_temperatures", "state_twice", "inputs_twice", "missing_state",
     ],
 )
-def test_a_garbled_cell_fails(tmp_path, change, message):
-    path = edited(tmp_path, change)
+def test_a_garbled_cell_fails(build, change, message):
+    path = edited(build, change)
     with pytest.raises(LaseError) as raised:
-        read(path)
+        read(build)
     assert str(raised.value).endswith(message), str(raised.value)
-    assert str(raised.value).startswith(f"results store {path}")
+    assert str(path) in str(raised.value)
 
 
-def test_a_cell_without_input_columns_fails(tmp_path):
+def test_a_cell_without_input_columns_fails(build):
     def blank_inputs(lines):
-        for line in range(8, 17):
+        for line in range(20, 44):
             lines = replace_field(replace_field(lines, line, "in_A", ""), line, "in_B", "")
         return lines
 
-    path = edited(tmp_path, blank_inputs)
+    path = edited(build, blank_inputs)
     with pytest.raises(LaseError) as raised:
-        read(path, [NAND2])
-    assert str(raised.value) == f"results store {path}: no in_ column is set in the rows of {NAND2}, so its inputs are unknown"
+        read(build, [NAND2])
+    assert str(raised.value) == f"{NAND2} state !A&!B at 25 C and 1.8 V ({path} line 20): in_A is nan, not a finite number"
+
+
+def test_a_blank_floor_flag_is_computed_again(build):
+    edited(build, lambda lines: replace_field(replace_field(lines, 22, "below_floor", ""), 22, "gmin_shift", ""))
+    [nand2] = [ranking for ranking in read(build, [NAND2]) if ranking.corner == "tt_025C_1v80"]
+    assert [(state.label, state.below_floor, state.gmin_shift) for state in nand2.states if state.label == "00"] == [
+        ("00", False, 0.0)
+    ]
 
 
 # runs of lase minstate on the small store
@@ -259,8 +293,7 @@ def test_csv_prints_the_same_rows_as_the_table(build, capsys):
 
 
 def test_ties_are_printed_and_marked_in_both_forms(build, capsys):
-    path = build / "results" / "leakage.csv"
-    path.write_text("".join(replace_field(path.read_text().splitlines(keepends=True), 9, "power_total", "1.0099e-12")))
+    edited(build, lambda lines: powered(lines, 22, 1.0099e-12))
     assert minstate(build, "nand2_1") == 0
     table = table_rows(capsys.readouterr().out)
     assert table[:2] == [
@@ -296,9 +329,8 @@ def test_the_report_of_the_small_store(build, tmp_path, capsys):
 
 
 def test_a_state_below_the_floor_is_named_on_stderr_and_in_the_report(build, tmp_path, capsys):
-    path = build / "results" / "leakage.csv"
-    lines = replace_field(path.read_text().splitlines(keepends=True), 11, "below_floor", "True")
-    path.write_text("".join(replace_field(lines, 11, "gmin_shift", "0.025")))
+    # the check total 2.5% below the total of A&!B, whose flag and shift the reader computes again
+    edited(build, lambda lines: replace_field(lines, 28, "power_total_gmin_check", repr(1e-12 / 1.025)))
     report = tmp_path / "minstate.md"
     assert minstate(build, "--report", str(report), "nand2_1") == 0
     err = capsys.readouterr().err
@@ -314,28 +346,28 @@ def test_a_cell_without_rows_fails_with_its_name(build, tmp_path, capsys):
     before = snapshot(build)
     assert minstate(build, "--report", str(report), "nand2_1", "nor2_1") == 1
     store = build / "results" / "leakage.csv"
-    assert one_line(capsys) == f"results store {store} holds no row of sky130_fd_sc_hd__nor2_1"
+    assert one_line(capsys) == f"cell sky130_fd_sc_hd__nor2_1 is unknown to the results store {store}"
     assert snapshot(build) == before
     assert report.read_text() == "earlier report\n"
 
 
-def test_a_cell_of_another_kit_has_no_rows_here(build, capsys):
+def test_a_cell_named_with_another_kits_prefix_is_refused(build, capsys):
     before = snapshot(build)
     assert minstate(build, "sky130_fd_sc_hdll__nand2_1") == 1
-    store = build / "results" / "leakage.csv"
-    # kit.full_name puts the hd prefix before a name that lacks it, whatever else it starts with
-    assert one_line(capsys) == f"results store {store} holds no row of sky130_fd_sc_hd__sky130_fd_sc_hdll__nand2_1"
+    assert one_line(capsys) == (
+        "cell sky130_fd_sc_hdll__nand2_1 carries the prefix sky130_fd_sc_hdll__, where the cells of kit sky130_fd_sc_hd "
+        "are named sky130_fd_sc_hd__NAME"
+    )
     assert snapshot(build) == before
 
 
 @pytest.mark.parametrize(
     "change, message",
     [
-        (lambda lines: replace_field(lines, 9, "power_total", "ten"), "line 9 column power_total: 'ten' is not a finite number"),
-        (lambda lines: replace_field(lines, 9, "power_total", "nan"), "line 9 column power_total: 'nan' is not a finite number"),
-        (lambda lines: [",".join(line.rstrip("\n").split(",")[:-3] + line.rstrip("\n").split(",")[-2:]) + "\n" for line in lines],
-         "has no column power_total"),
-        (lambda lines: lines[:4] + [lines[4].rstrip("\n") + ",extra\n"] + lines[5:], "line 5: 18 fields where the header has 17"),
+        (lambda lines: replace_field(lines, 22, "power_total", "ten"), "line 22 column power_total: 'ten' is not a finite number"),
+        (lambda lines: replace_field(lines, 22, "power_total", "nan"), "line 22 column power_total: 'nan' is not a finite number"),
+        (lambda lines: without_column(lines, "power_total"), "has no column power_total"),
+        (lambda lines: lines[:4] + [lines[4].rstrip("\n") + ",extra\n"] + lines[5:], "line 5: 41 fields where the header has 40"),
     ],
     ids=["power_text", "power_nan", "missing_column", "long_line"],
 )

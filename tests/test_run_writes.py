@@ -225,8 +225,10 @@ def test_the_kit_report_counts_the_states_each_part_dominates(build):
 
 
 def test_a_stored_row_without_a_part_above_zero_fails_the_kit_report(build, capsys):
+    # the terminal currents go to zero with the parts, which the store's reader computes again from them
     parts = ("power_channel", "power_nwell", "power_pwell", "power_gate", "power_output", "power_total")
-    _, _, fields = edit_first_clkinv_row(build, dict.fromkeys(parts, "0.0"))
+    currents = ("i_VPWR", "i_VGND", "i_VPB", "i_VNB", "i_A")
+    _, _, fields = edit_first_clkinv_row(build, dict.fromkeys(parts + currents, "0.0"))
     before = snapshot(build)
     assert leak(build, "ebufn_2") == 1
     when = fields["when"]

@@ -1,3 +1,5 @@
+import csv
+import io
 import math
 import shutil
 from pathlib import Path
@@ -7,7 +9,8 @@ import pytest
 from lase import leakage, stack
 from lase.cli import main
 from lase.errors import LaseError
-from lase.store import read_table
+from lase.results import Reader
+from lase.store import Store, read_table
 from snapshots import snapshot
 
 CASES = Path(__file__).parent / "cases" / "stack"
@@ -226,22 +229,29 @@ def test_summary_picks_the_smallest_and_largest_error_in_either_order():
 
 
 def test_fits_with_a_bad_figure_fail(kit, tmp_path):
-    from lase.store import Store
+    lines = (Path(__file__).parent / "cases" / "fourth_review" / "fits.csv").read_text().splitlines(keepends=True)
+    header = next(csv.reader(lines[:1]))
+    [hvt] = [line for line in lines if f",{PMOS},p,1.8,25.0," in line]
 
-    header = "kit,process,model,vdd,temperature,width,length,swing,lambda_d,off_current_fit\n"
-    good = f"sky130_fd_sc_hd,tt,{PMOS},1.8,25,1,0.15,0.09,0.1,1e-14\n"
+    def changed(column, value):
+        fields = next(csv.reader([hvt]))
+        fields[header.index(column)] = value
+        text = io.StringIO()
+        csv.writer(text, lineterminator="\n").writerow(fields)
+        return text.getvalue()
+
     for bad, message in (
-        (f"sky130_fd_sc_hd,tt,{PMOS},1.8,25,1,0.15,-0.09,0.1,1e-14\n", "swing of .* is -0.09"),
-        (f"sky130_fd_sc_hd,tt,{PMOS},1.8,25,1,0.15,0.09,-0.1,1e-14\n", "lambda_d of .* is -0.1"),
-        (good, "a second fit of"),
+        (changed("swing", "-0.09"), "swing of .* is -0.09"),
+        (changed("lambda_d", "-0.1"), "lambda_d of .* is -0.1"),
+        (hvt, "a second fit of"),
     ):
         folder = tmp_path / f"store{len(message)}"
         folder.mkdir()
-        (folder / "fits.csv").write_text(header + good + bad)
+        (folder / "fits.csv").write_text("".join(line for line in lines if line != hvt) + hvt + bad)
         with Store(folder) as store, pytest.raises(LaseError, match=message):
-            stack.read_fits(store, kit, "tt")
+            stack.read_fits(Reader(store, kit), "tt", [])
     with Store(tmp_path / "empty") as store, pytest.raises(LaseError, match="run lase fit first"):
-        stack.read_fits(store, kit, "tt")
+        stack.read_fits(Reader(store, kit), "tt", [])
 
 
 def test_error_is_relative_to_the_measured_current():
@@ -290,4 +300,4 @@ def test_predict_without_the_stack_models_fit_fails_with_its_name(fitted_build, 
 def test_predict_of_a_cell_without_rows_fails(fitted_build, capsys):
     shutil.copy(CASES / "sky130_fd_sc_hd__a2111oi_2.spice", fitted_build / "extracted")
     assert predict(fitted_build, "a2111oi_2") == 1
-    assert "holds no tt row of sky130_fd_sc_hd__a2111oi_2" in capsys.readouterr().err
+    assert "cell sky130_fd_sc_hd__a2111oi_2 is unknown to the results store" in capsys.readouterr().err

@@ -1,27 +1,27 @@
 import pytest
 
-from lase import leakage, states
+from lase import leakage, results, states
 from lase.errors import LaseError
 
 
 def test_gmin_shift_just_past_one_percent_is_flagged():
-    assert leakage.below_floor(leakage.gmin_shift(1.0101e-13, 1.0e-13))
-    assert leakage.below_floor(leakage.gmin_shift(0.9899e-13, 1.0e-13))
+    assert results.below_floor(results.gmin_shift(1.0101e-13, 1.0e-13))
+    assert results.below_floor(results.gmin_shift(0.9899e-13, 1.0e-13))
 
 
 def test_gmin_shift_just_under_one_percent_is_not_flagged():
-    assert not leakage.below_floor(leakage.gmin_shift(1.0099e-13, 1.0e-13))
-    assert not leakage.below_floor(leakage.gmin_shift(0.9901e-13, 1.0e-13))
+    assert not results.below_floor(results.gmin_shift(1.0099e-13, 1.0e-13))
+    assert not results.below_floor(results.gmin_shift(0.9901e-13, 1.0e-13))
 
 
 def test_gmin_shift_of_a_zero_check_is_infinite():
-    assert leakage.below_floor(leakage.gmin_shift(1e-18, 0.0))
-    assert not leakage.below_floor(leakage.gmin_shift(0.0, 0.0))
+    assert results.below_floor(results.gmin_shift(1e-18, 0.0))
+    assert not results.below_floor(results.gmin_shift(0.0, 0.0))
 
 
 def test_gmin_shift_refuses_nan():
     with pytest.raises(LaseError):
-        leakage.gmin_shift(float("nan"), 1e-13)
+        results.gmin_shift(float("nan"), 1e-13)
 
 
 def test_held_current_just_past_one_nanoamp_counts_as_driven():
