@@ -732,6 +732,8 @@ The results store is a set of CSV files in ``build/results/``. A new run of a ce
      - the columns of ``leakage.csv`` for every grid and check point of ``lase scale``, with ``corner`` the derived corner, ``grid`` (``coarse`` or ``fine``), ``role`` (``grid`` or ``check``), ``point`` and ``supply_mv``
    * - ``scale_capacitance.csv``
      - the columns of ``capacitance.csv`` for the capacitance decks of ``lase scale`` at the coarse grid points, each named by the corner of its grid point
+   * - ``fits.csv``
+     - the figures of ``lase fit``, one row per kit, process, model, width, length, supply and temperature (see lase fit)
    * - ``scale_checks.csv``
      - ``kit``, ``cell``, ``corner``, ``grid``, ``grid_points``, ``point``, ``temperature``, ``supply``, ``state``, ``when``, ``interpolated``, ``direct``, ``error``, ``bound``, ``relative``, ``passed``, ``requested`` and ``corner_passed`` of every state at every check point
 
@@ -749,14 +751,16 @@ Reading
 
 Every store file is read strictly. A row whose field count differs from the header's, a value in a number column that is not a plain finite number (``nan``, ``inf``, a word, ``1_8``), a flag other than ``True`` or ``False``, and a blank key each fail the read in one line that names the file, the line and the column, such as "build/results/leakage.csv line 36 column power_total: 'nan' is not a finite number". State labels, ``when`` strings and output levels are read as text, so ``0010`` and ``1`` keep their form. A file that starts with a byte order mark fails the read, naming the file, because lase writes its store without one.
 
+Every command then reads the store through one reader, ``lase/results.py``, while it holds the lock. ``lase leak``, ``lase scale``, ``lase minstate``, ``lase fit``, ``lase predict``, ``lase kitgap``, the report_power check and the benchmark take from it only rows of their own kit, and only after the checks below, whether an earlier run wrote the rows or the same run staged them. A named cell that the store does not hold fails as unknown to the store. A name with the prefix of another library, such as ``sky130_fd_sc_hdll__inv_1`` or ``nokit__inv_1``, is refused before the store is read, rather than given the kit's prefix in front of its own.
+
 Checks of a stored value
 ------------------------
 
-Before any open row reaches the function check, the kit comparison or Liberty, its derived figures are computed again from its measured figures, whether it was measured by this run or read back with ``--from-store``.
+Before any row reaches the function check, the kit comparison, an analysis or Liberty, it is checked against its measured figures and its derived figures are computed again from them, whether it was measured by this run or read back from the store.
 
-The rows of each cell at each corner are first counted against the cell's states and conditions. A state and condition held twice fails, naming the file and both lines. One that is missing fails, naming the file, the cell, the corner, the state with its ``when`` string and the condition, and a row of a state that the cell does not have fails with its line.
+The rows of each cell at each corner are first counted against the cell's states and conditions, which come from the kit's CDL and, for a latch, the cell table. A state and condition held twice fails, naming the file and both lines. One that is missing fails, naming the file, the cell, the corner, the state with its ``when`` string and the condition, so a latch with five of its six states fails. A row of a state that the cell does not have fails with its line. Each row read from the store must stand at the corner that its own process, temperature and supply name, so rows of 25 C relabelled ``tt_110C_1v80`` fail with the line of the first.
 
-.. list-table:: Checks of each open row
+.. list-table:: Checks of each row
    :header-rows: 1
    :widths: 40 60
 
@@ -770,12 +774,16 @@ The rows of each cell at each corner are first counted against the cell's states
      - the command fails
    * - ``power_total`` is the sum of the five power parts, within 1e-9 of the sum
      - the command fails
-   * - the gmin shift and ``below_floor``, from ``power_total`` and ``power_total_gmin_check``
+   * - each power part is V times I of its terminals (see Power and its parts), from the stored currents at the supply voltages that the shipped header's voltage map gives the kit record's supply pins at the row's supply, within 1e-9
+     - the command fails, so a part or a current given in another unit fails with its column
+   * - the gmin shift and ``below_floor``, from ``power_total`` and ``power_total_gmin_check`` (open rows)
      - the stored shift and flag are replaced, and a flagged state fails the command if it would enter Liberty
-   * - each output's level, from ``v_OUT``, ``held_OUT`` and the supply
+   * - each output's level, from ``v_OUT``, ``held_OUT`` and the supply (open rows)
      - the stored level is replaced, and a voltage outside the bands fails the command
 
-Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. Capacitance rows pass the checks of a fresh run too. Each must hold a finite positive charge, swing and capacitance, and the capacitance must be the charge over the swing. Every side state that lase measures for the pin, and for a latch's pin each stored value, must have one row of each edge, and every input and three-state output of every cell must have rows at every corner that Liberty is written for. A doubled row, a row of another side state and a row of a pin that lase does not measure each fail, naming the file and line. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because it moves by far more than 1% against its check total.
+Each failure names the cell, state, temperature and supply, and for a row read back from the store its file and line. Capacitance rows pass the checks of a fresh run too. Each must hold a finite positive charge, swing and capacitance, the capacitance must be the charge over the swing, and a stored row's swing must be its supply and its corner the one that its process, temperature and supply name. Every side state that lase measures for the pin, and for a latch's pin each stored value, must have one row of each edge, and every input and three-state output of every cell must have rows at every corner that Liberty is written for. A doubled row, a row of another side state and a row of a pin that lase does not measure each fail, naming the file and line. A stored total changed to 1e-3 W is therefore refused either because its parts no longer add up to it, or, with its n-well part changed to match, because that part is not the power of its VPB current. With the VPB current changed too, it moves by far more than 1% against its check total.
+
+A kit verdict read from ``kitcheck.csv``, which ``lase leak`` at another supply and ``lase scale`` take, must be the only row of its cell, with a finite median and a ``passed`` flag that the 30% bound gives that median. A second row of a cell fails, naming the lines of both, in either order. A fit read from ``fits.csv`` passes the checks of a fresh fit (see lase fit), and a second fit of one model, geometry, temperature and supply fails, naming the lines of both.
 
 Liberty output
 ==============
@@ -870,7 +878,7 @@ The analyses test the two papers' gate-level models against the results store. E
 lase minstate
 -------------
 
-``lase minstate [CELL...] [--csv] [--report FILE]`` prints, for each cell and corner in the store, the lowest- and highest-leakage states by total power, the ratio of the two, and the all-inputs-high and all-inputs-low states. These last two stand for the domino paper's CHIH and CLIL sleep states, in which the clock and the inputs are all high or all low. States within 1% of the lowest or the highest are printed beside it as ties, because the second simulation agrees to 1%. A latch prints every state of an input pattern with its stored value. ``--csv`` prints the same rows as CSV, and ``--report`` writes a Markdown report with a sentence per cell that sets its choice beside the paper's. With no cell named the command takes every cell of the kit in the store. A named cell with no rows, a garbled store, an input that is not 0 or 1, a missing or doubled state and a corner of two temperatures each fail in one line.
+``lase minstate [CELL...] [--csv] [--report FILE]`` prints, for each cell and corner in the store, the lowest- and highest-leakage states by total power, the ratio of the two, and the all-inputs-high and all-inputs-low states. These last two stand for the domino paper's CHIH and CLIL sleep states, in which the clock and the inputs are all high or all low. States within 1% of the lowest or the highest are printed beside it as ties, because the second simulation agrees to 1%. A latch prints every state of an input pattern with its stored value. ``--csv`` prints the same rows as CSV, and ``--report`` writes a Markdown report with a sentence per cell that sets its choice beside the paper's. With no cell named the command takes every cell of the kit in the store. The rows pass the checks of a stored value, so the command needs the extracted netlist of each cell that it ranks, against which the cell table's storage nodes are checked. A cell unknown to the store, a garbled store, a row that disagrees with its own figures, a missing or doubled state, a row whose corner its temperature and supply do not name, and a state whose total is not above zero each fail in one line.
 
 .. list-table:: All inputs high against all inputs low in the sample run (``reports/minstate.md``)
    :header-rows: 1
@@ -929,7 +937,9 @@ Every fit uses the source current. The drain current of an off ``pfet_01v8_hvt``
    * - off current
      - The source current at Vgs = 0 and ``|Vds|`` = VDD, measured, and the slope fit at Vgs = 0, which ``lase predict`` uses.
 
-The sweep of Vgs starts at -VDD because, from -0.3 V, the steepest point of every model at 110 C fell on the first point of the sweep. The swing is taken only above 1e-15 A because a current near 1e-16 A is resolved to about 1% with abstol 1e-18 A, which moved the local swing by 3%. A NaN, a missing raw file and a sweep with no subthreshold region each fail with the model and sweep named. ``build/results/fits.csv`` holds one row per model and temperature, with both ranges, their residuals and the geometry. ``reports/fit.md`` gives the table and links one plot per model, with the three sweeps at both temperatures on a log current axis, the source current solid, the drain current dashed and each fit drawn over its range.
+The sweep of Vgs starts at -VDD because, from -0.3 V, the steepest point of every model at 110 C fell on the first point of the sweep. The swing is taken only above 1e-15 A because a current near 1e-16 A is resolved to about 1% with abstol 1e-18 A, which moved the local swing by 3%. A NaN, a missing raw file and a sweep with no subthreshold region each fail with the model and sweep named. ``build/results/fits.csv`` holds one row per model, geometry, supply and temperature, with both ranges and their residuals. A run replaces only the rows of the models, geometries, supply and temperatures that it fits, so ``lase fit --temp 25`` after a run at 25 C and 110 C keeps every 110 C row.
+
+Every fit, fresh or read back from the store, is checked again from its stored figures before it is written or used. Each slope range must hold at least 5 points over at least 50 mV inside the sweep, the point count of the slope and DIBL ranges must be their span in 5 mV steps, and the DIBL range must start at the first point from 10 vT and end at VDD. n must be S / (ln(10) vT) and lambda_d must be alpha S / ln(10), each within 1e-9. The fitted off current must lie within a factor of 10 of the measured one. That factor admits ``pfet_01v8``, whose fitted current is an extrapolation 2.3 and 6.1 times the measured one, and refuses an off current edited to 1 A. ``reports/fit.md`` gives the table and links one plot per model, with the three sweeps at both temperatures on a log current axis, the source current solid, the drain current dashed and each fit drawn over its range.
 
 .. list-table:: Fits in the sample run (``reports/fit.md``), tt, 1.8 V
    :header-rows: 1
@@ -981,7 +991,9 @@ The off currents at 25 C agree with the planning measurement P9 of the design re
 lase predict
 ------------
 
-``lase predict CELL... [--corner tt] [--report FILE]`` applies eqs. 21 to 23 of the domino paper to every stored state in which two off devices of one series stack carry current. The extracted netlist is evaluated at switch level from the state's inputs, with a latch's storage nodes started at the stored value, and the output levels must equal the store's. Nets joined by on devices form one node. A single off device between a high and a low node carries W J, a floating node between two off devices is a stack of two, and parallel off devices between the same two nodes act as one device of their summed width, as W_u = N W_LN does in eq. 22. A longer or branched path is not modelled. The stack current is W_u^alpha W_l^(1 - alpha) 10^(-lambda_d VDD (1 - alpha) / S) J with alpha = lambda_d / (1 + 2 lambda_d), where W_l is the device at the stack's source end and J is the fitted off current per micrometre of the stack's model at the state's temperature. The paper prints K as N times alpha, where eq. 22, from which it is defined, has N to the power alpha, and lase uses the power. A missing fit fails the command with the model's name, and no other model's fit stands in.
+``lase predict CELL... [--corner tt] [--report FILE]`` applies eqs. 21 to 23 of the domino paper to every stored state in which two off devices of one series stack carry current. The extracted netlist is evaluated at switch level from the state's inputs, with a latch's storage nodes started at the stored value, and the output levels must equal the store's. Nets joined by on devices form one node. A single off device between a high and a low node carries W J, a floating node between two off devices is a stack of two, and parallel off devices between the same two nodes act as one device of their summed width, as W_u = N W_LN does in eq. 22. A longer or branched path is not modelled. The stack current is W_u^alpha W_l^(1 - alpha) 10^(-lambda_d VDD (1 - alpha) / S) J with alpha = lambda_d / (1 + 2 lambda_d), where W_l is the device at the stack's source end and J is the fitted off current per micrometre of the stack's model at the state's temperature. The paper prints K as N times alpha, where eq. 22, from which it is defined, has N to the power alpha, and lase uses the power. A missing fit fails the command with the model's name, temperature and supply and the command that fits it, such as "no fit of sky130_fd_pr__pfet_01v8_hvt at 25 C and 1.65 V; run lase fit --corner tt --temp 25 --vdd 1.65 pfet_01v8_hvt", and no other model's fit stands in.
+
+Where the store holds fits of one model at one temperature and supply at more than one geometry, ``lase predict`` and ``lase kitgap`` take the one at the geometry that ``lase fit`` chooses from the netlists of the cells in the store, so the sample's reports stay as they are after a fit at another geometry. When none is at that geometry the command fails, naming the geometries held, the one chosen and the command that fits it. Both commands therefore read the extracted netlist of every cell of the kit in the store.
 
 The prediction is compared with the channel current of the rail at the stack's source end, VPWR for a PMOS stack and VGND for an NMOS stack (second review, case 2). The prediction sums every off path that reaches that rail, and a state with a path that the equations do not cover is listed with its reason in place of an error. The comparison is never gated.
 

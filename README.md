@@ -50,7 +50,7 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `lase write FILE -o OUT` | one Liberty file | the parsed file written back, checked equal |
 | `lase subset FILE CELL... -o OUT` | one Liberty file | its header and the named cells |
 | `lase map [LIBRARY...]` | written libraries (default `build/lib/*/*.lib`), the designs of `tests/cases/mapping/` | `build/map/LIBRARY/DESIGN/` with Yosys's and OpenSTA's scripts, logs and mapped netlist, and `build/map/mapping.csv` |
-| `lase minstate [CELL...]` | the results store | the lowest- and highest-leakage states of each cell and corner with the all-inputs-high and all-inputs-low states, as a table or with `--csv` as CSV, and with `--report FILE` a Markdown report |
+| `lase minstate [CELL...]` | the results store, the extracted netlists of its cells, cell table | the lowest- and highest-leakage states of each cell and corner with the all-inputs-high and all-inputs-low states, as a table or with `--csv` as CSV, and with `--report FILE` a Markdown report |
 | `lase fit [MODEL...]` | the results store, the extracted netlists of its cells, device models | `build/results/fits.csv`, `reports/fit.md` and one `reports/fit_MODEL.png` per model |
 | `lase predict CELL...` | the results store with its fits, extracted netlists, cell table | each stored state with a stack of two off devices, predicted by the domino paper's eq. 21 against the channel current, and with `--report FILE` a Markdown report |
 | `lase kitgap [CELL...]` | the results store with its fits, extracted netlists, cell table, the shipped tt 25 C leakage tables | the shipped value over our part per device class and cell, and with `--report FILE` a Markdown report with a PNG beside it |
@@ -71,7 +71,7 @@ Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `
 | `build/results/functions.csv` | derived function and `three_state` of every output |
 | `build/results/kitcheck.csv` | kit comparison median of each cell and whether it passed |
 | `build/results/gate_current.csv` | gate current of each device model, biased on and off |
-| `build/results/fits.csv` | the slope, DIBL and off-current fits of each device model and temperature, with their ranges and the device's geometry |
+| `build/results/fits.csv` | the slope, DIBL and off-current fits of each device model, geometry, supply and temperature, with their ranges |
 | `build/results/capacitance.csv` | charge and capacitance of every edge of every measured pin in every side state |
 | `build/results/scale.csv` | one row per cell, state, output condition and point of a `lase scale` run, grid points and check points |
 | `build/results/scale_capacitance.csv` | the capacitance edges of `lase scale` at its grid points |
