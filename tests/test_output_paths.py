@@ -14,6 +14,7 @@ TESTS = Path(__file__).resolve().parent
 CASES = tomllib.loads((TESTS / "cases" / "fourth_review" / "output_paths.toml").read_text())
 SAMPLE = TESTS.parent / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 STORE = TESTS / "cases" / "minstate" / "small.csv"
+NETLISTS = TESTS / "cases" / "fourth_review" / "extracted"
 FRAGMENT = "build/fragments/tt_025C_1v80/sky130_fd_sc_hd__ebufn_2.lib"
 LIBRARY = "build/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -63,6 +64,7 @@ def test_an_output_path_is_refused_before_the_run(case, scratch, capsys):
 
 
 def test_a_report_beside_the_store_is_written(scratch, capsys):
+    shutil.copytree(NETLISTS, scratch / "build" / "extracted")
     before = everything(scratch / "build" / "results")
     status, errors, out = lase(["--build", "build", "minstate", "nand2_1", "--report", "build/results.md"], capsys)
     assert (status, errors) == (0, [])
@@ -79,6 +81,7 @@ def test_a_library_beside_the_store_is_written(scratch, capsys):
 
 
 def test_a_link_to_a_file_outside_the_store_is_taken_as_that_file(scratch, capsys):
+    shutil.copytree(NETLISTS, scratch / "build" / "extracted")
     (scratch / "reports").mkdir()
     (scratch / "report.md").symlink_to("reports/minstate.md")
     status, errors, _ = lase(["--build", "build", "minstate", "nand2_1", "--report", "report.md"], capsys)
