@@ -262,7 +262,7 @@ Every row of the grid and check points passes the checks of a fresh ``lase leak`
 Derived library
 ^^^^^^^^^^^^^^^
 
-Each derived fragment takes the shipped tt header with the corner's own voltage, temperature, operating conditions and voltage map. It holds only the cells that passed the kit comparison at the nominal corner and the check above. Its ``leakage_power`` values are the interpolated totals from the grid on which the cell passed. Pin capacitance is interpolated linearly in 1/T and in the supply from capacitance decks run at the four points of the coarse grid, with the side states and edges of Pin capacitance. A grid point below the numerical floor fails the command for a cell that would be written, as in ``lase leak``. The fragments are merged into ``build/lib/CORNER/``, and ``lase verify`` then simulates every written state and pin of the derived library again at the corner.
+Each derived fragment takes the shipped tt header with the corner's own voltage, temperature, operating conditions and voltage map. It holds only the cells that passed the kit comparison at the nominal corner and the check above. Its ``leakage_power`` values are the interpolated totals from the grid on which the cell passed. Pin capacitance is interpolated linearly in 1/T and in the supply from capacitance decks run at the four points of the coarse grid, with the side states and edges of Pin capacitance. A grid point below the numerical floor fails the command for a cell that would be written, as in ``lase leak``. The library in ``build/lib/CORNER/`` is merged under the lock of the results store from the fragments that the corner's folder will hold after the run, so two runs of ``lase scale`` at one corner that end together each keep the other's cells. ``lase verify`` then simulates every written state and pin of the derived library again at the corner.
 
 The command writes ``build/results/scale.csv`` (every grid and check row, with ``grid``, ``role`` and ``point``), ``scale_capacitance.csv`` (the capacitance edges at the coarse grid points) and ``scale_checks.csv`` (every state at every check point with its interpolated and direct totals, error, bound and verdicts), and the report ``reports/scale_CORNER.md`` with the plot ``reports/scale_CORNER.png`` of the relative error at each check point. A new run of a cell at a derived corner replaces that cell's rows for the corner. A run is all or nothing in the same way as ``lase leak``.
 
@@ -271,7 +271,7 @@ In the sample run every state of the six seed cells met the 5% or 5 pA gate at e
 lase merge
 ----------
 
-``lase merge`` joins fragments of one corner into one library. ``lase leak`` runs the same merge, with the same checks, for every corner at which it writes a fragment, on the fragments that the folder will hold after the run, before it writes anything. A corner whose folder is left with no fragment has its library removed.
+``lase merge`` joins fragments of one corner into one library. ``lase leak`` and ``lase scale`` run the same merge, with the same checks, for every corner at which they write a fragment, on the fragments that the folder will hold after the run, before they write anything. A corner whose folder is left with no fragment has its library removed.
 
 .. list-table:: Options of lase merge
    :header-rows: 1

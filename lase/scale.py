@@ -519,9 +519,11 @@ def run(args) -> int:
     text, picture = render_report(verdicts, excluded, left_out, corner, note, os.path.relpath(image, markdown.parent))
     outputs.add(markdown, text)
     outputs.add(image, picture)
-    messages = leakage.add_libraries(kit, prepared, build, f"written by lase scale from {scale_path}", outputs)
 
+    # Merge each library under the lock, because the cell of another lase scale that commits while this
+    # run simulates would otherwise be left out.
     with Store(build / "results") as store:
+        messages = leakage.add_libraries(kit, prepared, build, f"written by lase scale from {scale_path}", outputs)
         store.stage("scale.csv", pd.DataFrame(rows, index=[0] * len(rows)))
         if capacitance_rows:
             store.stage("scale_capacitance.csv", capacitance_frame)

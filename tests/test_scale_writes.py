@@ -1,0 +1,123 @@
+import contextlib
+import io
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from lase import liberty
+from lase.cli import main
+from lase.store import Store, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "sky130_fd_sc_hd"
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+CORNER = "tt_060C_1v70"
+TRIALS = 5
+
+
+def copy_build(source: Path, folder: Path) -> Path:
+    """A copy of a build whose cache is the source's own, so that its decks are not run again."""
+    shutil.copytree(source, folder, ignore=lambda where, names: ["cache"] if Path(where) == source else [])
+    (folder / "cache").symlink_to(source / "cache", target_is_directory=True)
+    return folder
+
+
+def scale_words(build: Path, *cells) -> list:
+    return ["--build", str(build), "scale", "--temp", "60", "--vdd", "1.7", "--reports", str(build / "reports"), *cells]
+
+
+@pytest.fixture(scope="module")
+def prepared(extracted, tmp_path_factory):
+    """dlxtp_1 and ebufn_2 run by lase leak at 25 C, with the decks of both scale grids at 60 C and 1.7 V in its cache.
+
+    Both cells pass the kit comparison, so both enter the derived library.
+    """
+    folder = extracted("dlxtp_1", "ebufn_2")
+    assert main(["--build", str(folder), "leak", "--temp", "25", "--reports", str(folder / "reports"), "dlxtp_1", "ebufn_2"]) == 0
+    warm = copy_build(folder, tmp_path_factory.mktemp("warm") / "build")
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert main(scale_words(warm, "dlxtp_1", "ebufn_2")) == 0
+    assert sorted(path.name for path in (warm / "fragments" / CORNER).iterdir()) == [f"{DLXTP}.lib", f"{EBUFN}.lib"]
+    return folder
+
+
+def library_cells(build: Path) -> list:
+    path = build / "lib" / CORNER / f"{KIT}__{CORNER}.lib"
+    return sorted(group.args[0].value for group in liberty.read_library(path).get_groups("cell"))
+
+
+# concurrent runs
+
+GRID_LINE = re.compile(r"grid: (\d+) decks, (\d+) from the cache")
+
+
+class Run:
+    """One lase scale process, whose merged output is read line by line as it comes."""
+
+    def __init__(self, build: Path, cell: str):
+        self.process = subprocess.Popen(
+            [sys.executable, "-m", "lase.cli", *scale_words(build, cell)], cwd=ROOT, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, env={**os.environ, "PYTHONUNBUFFERED": "1"},
+        )
+        self.lines = []
+        self.simulated = threading.Event()
+        self.waiting = threading.Event()
+        self.reader = threading.Thread(target=self.read, daemon=True)
+        self.reader.start()
+
+    def read(self) -> None:
+        for line in self.process.stdout:
+            self.lines.append(line)
+            if GRID_LINE.search(line):
+                self.simulated.set()
+            elif "waiting for another run to release" in line and self.simulated.is_set():
+                self.waiting.set()
+
+    def wait_for(self, event: threading.Event, timeout: float = 600) -> None:
+        """Until the event is set or the process has ended."""
+        deadline = time.monotonic() + timeout
+        while not event.is_set() and self.process.poll() is None:
+            assert time.monotonic() < deadline, "".join(self.lines)
+            time.sleep(0.02)
+
+    def finish(self) -> str:
+        self.process.wait(timeout=600)
+        self.reader.join()
+        output = "".join(self.lines)
+        assert self.process.returncode == 0, output
+        return output
+
+
+@pytest.mark.spice
+@pytest.mark.tools
+def test_two_scale_runs_at_once_keep_both_cells_in_the_library(prepared, tmp_path):
+    builds = [copy_build(prepared, tmp_path / f"trial_{trial}") for trial in range(TRIALS)]
+    runs = [[Run(build, cell) for cell in ("dlxtp_1", "ebufn_2")] for build in builds]
+    # The test holds each build's store lock from the end of both runs' decks until both wait for it, so
+    # that both reach their writes at once. Left alone, the faster run is often in place before the slower
+    # one reads the fragments folder, and a lost cell shows in only some trials.
+    for run in (run for pair in runs for run in pair):
+        run.wait_for(run.simulated)
+    with contextlib.ExitStack() as locks:
+        for build in builds:
+            locks.enter_context(Store(build / "results"))
+        for run in (run for pair in runs for run in pair):
+            run.wait_for(run.waiting)
+    held = {}
+    for trial, (build, pair) in enumerate(zip(builds, runs)):
+        for run in pair:
+            counts = GRID_LINE.findall(run.finish())
+            assert counts and all(total == cached for total, cached in counts), "".join(run.lines)
+        assert sorted(path.name for path in (build / "fragments" / CORNER).iterdir()) == [f"{DLXTP}.lib", f"{EBUFN}.lib"]
+        assert sorted(set(read_table(build / "results" / "scale_checks.csv")["cell"])) == [DLXTP, EBUFN]
+        held[trial] = library_cells(build)
+    short = {trial: cells for trial, cells in held.items() if cells != [DLXTP, EBUFN]}
+    assert not short, f"{len(short)} of {TRIALS} libraries lack a cell: {short}"
