@@ -241,6 +241,8 @@ lase scale
 
 The temperature and supply are refused as argument errors in the forms that ``lase leak`` refuses, and also when the grid around them would reach below absolute zero or down to 0 V. Before it simulates, the command refuses every netlist without a passing LVS record for its present content, as ``lase leak`` does. It reads the cells' rows at the nominal corner from ``build/results/leakage.csv``, which give the functions, and the kit comparison of each cell from ``build/results/kitcheck.csv``, and fails in one line naming the file and cell when either is missing.
 
+A corner at which ``build/results/leakage.csv`` holds a row of any cell of the kit is characterised directly, and the command refuses it in one line that names the file and the corner, before any deck runs. Its fragments and library would otherwise be replaced with interpolated values. The store is read again under the lock before anything is written, so a ``lase leak`` run at the corner that ends while the decks run is refused in the same way and its files stay as it left them.
+
 Grid and interpolation
 ^^^^^^^^^^^^^^^^^^^^^^
 

@@ -413,6 +413,19 @@ def check_frame(kit, corner: str, verdicts: dict) -> pd.DataFrame:
     return pd.DataFrame(rows, index=[0] * len(rows))
 
 
+def refuse_direct_corner(frame: pd.DataFrame | None, path: Path, kit, corner: str) -> None:
+    """Fail when the store holds direct runs of the kit at the corner, since a derived corner would replace them."""
+    if frame is None or frame.empty:
+        return
+    names = sorted(set(frame[(frame["kit"] == kit.name) & (frame["corner"] == corner)]["cell"]))
+    if names:
+        cells = names[0] if len(names) == 1 else f"{len(names)} cells"
+        raise LaseError(
+            f"results store {path} holds direct runs of {cells} at {corner}, whose fragments and library "
+            "lase scale would replace with interpolated values"
+        )
+
+
 def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
@@ -433,6 +446,7 @@ def run(args) -> int:
 
     # nominal functions and kit verdicts
     with Store(build / "results") as store:
+        refuse_direct_corner(store.read("leakage.csv"), store.path("leakage.csv"), kit, corner)
         path = store.path("leakage.csv")
         nominal = leakage.checked(
             leakage.select(store.read("leakage.csv"), path, kit, names, [nominal_corner]), cells, path, latches
@@ -520,9 +534,10 @@ def run(args) -> int:
     outputs.add(markdown, text)
     outputs.add(image, picture)
 
-    # Merge each library under the lock, because the cell of another lase scale that commits while this
-    # run simulates would otherwise be left out.
+    # Check the corner again and merge each library under the lock, because a lase leak or another
+    # lase scale that commits while this run simulates would otherwise be replaced or left out.
     with Store(build / "results") as store:
+        refuse_direct_corner(store.read("leakage.csv"), store.path("leakage.csv"), kit, corner)
         messages = leakage.add_libraries(kit, prepared, build, f"written by lase scale from {scale_path}", outputs)
         store.stage("scale.csv", pd.DataFrame(rows, index=[0] * len(rows)))
         if capacitance_rows:

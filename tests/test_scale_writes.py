@@ -9,16 +9,23 @@ import threading
 import time
 from pathlib import Path
 
+import pandas as pd
 import pytest
 
+import lase.scale
 from lase import liberty
 from lase.cli import main
+from lase.errors import LaseError
+from lase.kits import get_kit
+from lase.scale import refuse_direct_corner
 from lase.store import Store, read_table
+from snapshots import snapshot
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130_fd_sc_hd"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
+NOR4 = "sky130_fd_sc_hd__nor4_1"
 CORNER = "tt_060C_1v70"
 TRIALS = 5
 
@@ -121,3 +128,116 @@ def test_two_scale_runs_at_once_keep_both_cells_in_the_library(prepared, tmp_pat
         held[trial] = library_cells(build)
     short = {trial: cells for trial, cells in held.items() if cells != [DLXTP, EBUFN]}
     assert not short, f"{len(short)} of {TRIALS} libraries lack a cell: {short}"
+
+
+# directly characterised corners
+
+def store_rows(*rows) -> pd.DataFrame:
+    return pd.DataFrame(rows, columns=["kit", "cell", "corner"])
+
+
+@pytest.mark.parametrize(
+    "corner, refused",
+    [
+        ("tt_025C_1v80", True),
+        ("tt_110C_1v80", True),
+        ("tt_024C_1v80", False),
+        ("tt_026C_1v80", False),
+        ("tt_025C_1v79", False),
+        ("tt_025C_1v81", False),
+        ("ff_025C_1v80", False),
+    ],
+)
+def test_only_a_corner_with_direct_rows_of_the_kit_is_refused(corner, refused):
+    kit = get_kit(KIT)
+    path = Path("build/results/leakage.csv")
+    frame = store_rows(
+        (KIT, EBUFN, "tt_025C_1v80"), (KIT, NOR4, "tt_025C_1v80"), (KIT, EBUFN, "tt_110C_1v80"),
+        ("sg13g2_stdcell", "sg13g2_inv_1", "tt_025C_1v79"),
+    )
+    if not refused:
+        refuse_direct_corner(frame, path, kit, corner)
+        return
+    with pytest.raises(LaseError) as raised:
+        refuse_direct_corner(frame, path, kit, corner)
+    cells = "2 cells" if corner == "tt_025C_1v80" else EBUFN
+    assert str(raised.value) == (
+        f"results store {path} holds direct runs of {cells} at {corner}, whose fragments and library "
+        "lase scale would replace with interpolated values"
+    )
+
+
+def test_a_store_without_direct_rows_refuses_nothing():
+    kit = get_kit(KIT)
+    path = Path("build/results/leakage.csv")
+    refuse_direct_corner(None, path, kit, "tt_025C_1v80")
+    refuse_direct_corner(store_rows(), path, kit, "tt_025C_1v80")
+
+
+def no_deck(*args, **kwargs):
+    raise AssertionError(f"lase scale ran {len(args[0])} decks")
+
+
+@pytest.mark.parametrize("temperature", ["25", "110"])
+def test_a_directly_characterised_corner_is_refused_before_any_deck(leaked, tmp_path, capsys, monkeypatch, temperature):
+    build = tmp_path / "build"
+    shutil.copytree(leaked, build)
+    monkeypatch.setattr(lase.scale, "run_decks", no_deck)
+    corner = f"tt_{int(temperature):03d}C_1v80"
+    reports = (f"reports/scale_{corner}.md", f"reports/scale_{corner}.png")
+    before = snapshot(build, files=reports)
+    command = ["--build", str(build), "scale", "--temp", temperature, "--vdd", "1.8", "--reports", str(build / "reports")]
+    assert main(command + ["ebufn_2"]) == 1
+    error = capsys.readouterr().err
+    path = build / "results" / "leakage.csv"
+    assert error == (
+        f"lase scale: results store {path} holds direct runs of 2 cells at {corner}, whose fragments and library "
+        "lase scale would replace with interpolated values\n"
+    )
+    assert snapshot(build, files=reports) == before
+
+
+def test_a_garbled_store_fails_before_any_deck(leaked, tmp_path, capsys, monkeypatch):
+    build = tmp_path / "build"
+    shutil.copytree(leaked, build)
+    monkeypatch.setattr(lase.scale, "run_decks", no_deck)
+    path = build / "results" / "leakage.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    header = lines[0].rstrip("\n").split(",")
+    fields = lines[3].rstrip("\n").split(",")
+    fields[header.index("corner")] = ""
+    lines[3] = ",".join(fields) + "\n"
+    path.write_text("".join(lines))
+    before = snapshot(build)
+    command = ["--build", str(build), "scale", "--temp", "85", "--vdd", "1.65", "--reports", str(build / "reports")]
+    assert main(command + ["ebufn_2"]) == 1
+    assert capsys.readouterr().err == f"lase scale: {path} line 4 column corner: blank key\n"
+    assert snapshot(build) == before
+
+
+@pytest.mark.spice
+@pytest.mark.tools
+def test_a_corner_run_directly_while_scale_simulates_is_not_replaced(prepared, tmp_path, capsys, monkeypatch):
+    build = copy_build(prepared, tmp_path / "build")
+    decks = lase.scale.run_decks
+    found = {}
+
+    # lase leak writes the corner directly while the first grid's decks run
+    def leak_meanwhile(*args, **kwargs):
+        results = decks(*args, **kwargs)
+        if not found:
+            command = ["--build", str(build), "leak", "--temp", "25,60", "--vdd", "1.7", "--reports", str(build / "reports")]
+            assert main(command + ["ebufn_2"]) == 0
+            found.update(snapshot(build, files=(f"reports/scale_{CORNER}.md",)))
+        return results
+
+    monkeypatch.setattr(lase.scale, "run_decks", leak_meanwhile)
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert main(scale_words(build, "dlxtp_1", "ebufn_2")) == 1
+    path = build / "results" / "leakage.csv"
+    assert capsys.readouterr().err.splitlines()[-1] == (
+        f"lase scale: results store {path} holds direct runs of {EBUFN} at {CORNER}, whose fragments and library "
+        "lase scale would replace with interpolated values"
+    )
+    assert f"fragments/{CORNER}/{EBUFN}.lib" in found
+    assert snapshot(build, files=(f"reports/scale_{CORNER}.md",)) == found
