@@ -205,6 +205,8 @@ Temperatures and the supply are taken only as plain decimal numbers, such as ``-
 
 A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). A cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a latch is swept through its latch states (see Latch). The command refuses a cell listed there as another kind of storage element, an unknown cell and a cell without an extracted netlist. It also refuses, before any deck, a cell that the table does not list while its group in the kit's shipped nominal Liberty holds a ``latch``, ``ff`` or ``statetable`` group, naming the cell, the shipped file and the table.
 
+A corner at which ``build/results/scale.csv`` holds a row of any cell of the kit is a derived corner of ``lase scale``, and the command refuses it in one line that names the file, the corner and the cells, before any deck runs. Its library would otherwise hold interpolated cells beside directly characterised ones. With several such corners among the temperatures, the first in the order of ``--temp`` is named. The store is read again under the lock before anything is written, so a ``lase scale`` run at the corner that ends while the decks run is refused in the same way and its files stay as it left them. A run with ``--from-store`` is refused at such a corner as well.
+
 Besides the leakage decks, every run measures the capacitance of every input, and of every three-state output in the states where it floats (see Pin capacitance). With ``--from-store`` the capacitance comes from ``build/results/capacitance.csv`` and every pin that Liberty needs must be there.
 
 A run is all or nothing. Every file that it writes is built and checked first. These are the results store files, every fragment, the library of each corner, merged from what its fragments folder will hold after the run, and the kit comparison report. Nothing is written until every check has passed (see Results store). Each file is then written to a temporary file beside it, the store is committed, and the files are renamed into place. A run that fails on a level or function check, a flagged state that would enter Liberty, a refused value or a fragment that the merge refuses therefore leaves the store, the fragments, the libraries and the report as they were, and so does a ``--reports`` folder that cannot be written. Once the writes begin, Ctrl-C and SIGTERM wait until the last file is in place, and the command then exits with status 130 or 143, so the files are either all old or all new. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.

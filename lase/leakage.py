@@ -538,6 +538,11 @@ def run(args) -> int:
     voltages = supply_voltages(kit, header, vdd)
     corners = [corner_name(args.corner, t, vdd) for t in temperatures]
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
+    # Import lase.scale here, because it imports this module at its top.
+    from lase.scale import refuse_derived_corners
+
+    with Store(build / "results") as store:
+        refuse_derived_corners(store.read("scale.csv"), store.path("scale.csv"), kit, corners)
     fresh = None
     if not args.from_store:
         fresh = simulate(kit, args.corner, cells, latches, voltages, vdd, temperatures, nominal_temperature, build)
@@ -545,6 +550,7 @@ def run(args) -> int:
     # Every store file is read, checked and staged under one lock, and nothing reaches a file until
     # every check has passed, so a run that fails leaves the store and the libraries as they were.
     with Store(build / "results") as store:
+        refuse_derived_corners(store.read("scale.csv"), store.path("scale.csv"), kit, corners)
         if fresh is not None:
             rows, gate_frame, capacitance_rows = fresh
             store.stage("leakage.csv", pd.DataFrame(rows, index=[0] * len(rows)))

@@ -413,17 +413,38 @@ def check_frame(kit, corner: str, verdicts: dict) -> pd.DataFrame:
     return pd.DataFrame(rows, index=[0] * len(rows))
 
 
+def held_cells(frame: pd.DataFrame | None, kit, corner: str) -> list:
+    """The cells of the kit that a table of the results store holds at the corner.
+
+    leakage.csv holds the corners that lase leak characterised directly and scale.csv those that
+    lase scale derived, so the table read tells which command wrote the corner.
+    """
+    if frame is None or frame.empty:
+        return []
+    return sorted(set(frame[(frame["kit"] == kit.name) & (frame["corner"] == corner)]["cell"]))
+
+
 def refuse_direct_corner(frame: pd.DataFrame | None, path: Path, kit, corner: str) -> None:
     """Fail when the store holds direct runs of the kit at the corner, since a derived corner would replace them."""
-    if frame is None or frame.empty:
-        return
-    names = sorted(set(frame[(frame["kit"] == kit.name) & (frame["corner"] == corner)]["cell"]))
+    names = held_cells(frame, kit, corner)
     if names:
         cells = names[0] if len(names) == 1 else f"{len(names)} cells"
         raise LaseError(
             f"results store {path} holds direct runs of {cells} at {corner}, whose fragments and library "
             "lase scale would replace with interpolated values"
         )
+
+
+def refuse_derived_corners(frame: pd.DataFrame | None, path: Path, kit, corners: list) -> None:
+    """Fail at the first corner that the store holds as derived, whose library lase leak would mix with direct cells."""
+    for corner in corners:
+        names = held_cells(frame, kit, corner)
+        if names:
+            cells = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+            raise LaseError(
+                f"results store {path} holds {corner} as a corner that lase scale derived for {cells}, "
+                "and lase leak would mix directly characterised cells into its library"
+            )
 
 
 def run(args) -> int:

@@ -12,6 +12,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
+import lase.leakage
 import lase.scale
 from lase import liberty
 from lase.cli import main
@@ -175,7 +176,7 @@ def test_a_store_without_direct_rows_refuses_nothing():
 
 
 def no_deck(*args, **kwargs):
-    raise AssertionError(f"lase scale ran {len(args[0])} decks")
+    raise AssertionError(f"{len(args[0])} decks ran")
 
 
 @pytest.mark.parametrize("temperature", ["25", "110"])
@@ -241,3 +242,138 @@ def test_a_corner_run_directly_while_scale_simulates_is_not_replaced(prepared, t
     )
     assert f"fragments/{CORNER}/{EBUFN}.lib" in found
     assert snapshot(build, files=(f"reports/scale_{CORNER}.md",)) == found
+
+
+# derived corners
+
+DERIVED = "tt_025C_1v70", "tt_060C_1v70", "tt_085C_1v65"
+BUILT = ("results", "fragments", "lib", "reports")
+
+
+def leak_words(build: Path, *words) -> list:
+    return ["--build", str(build), "leak", "--temp", "25,60", "--vdd", "1.7", "--reports", str(build / "reports"), *words]
+
+
+def derived_refusal(path: Path, corner: str, cells: str) -> str:
+    return (
+        f"results store {path} holds {corner} as a corner that lase scale derived for {cells}, "
+        "and lase leak would mix directly characterised cells into its library"
+    )
+
+
+@pytest.fixture(scope="module")
+def derived(prepared, tmp_path_factory):
+    """The prepared build with dlxtp_1 and ebufn_2 scaled to 60 C and 1.7 V from the cache."""
+    build = copy_build(prepared, tmp_path_factory.mktemp("derived") / "build")
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert main(scale_words(build, "dlxtp_1", "ebufn_2")) == 0
+    assert library_cells(build) == [DLXTP, EBUFN]
+    return build
+
+
+@pytest.mark.parametrize(
+    "corner, cells",
+    [
+        ("tt_060C_1v70", f"{DLXTP}, {EBUFN} and {NOR4}"),
+        ("tt_085C_1v65", EBUFN),
+        ("tt_059C_1v70", None),
+        ("tt_061C_1v70", None),
+        ("tt_060C_1v69", None),
+        ("tt_060C_1v71", None),
+        ("ff_060C_1v70", None),
+        ("tt_025C_1v70", None),
+    ],
+)
+def test_only_a_corner_with_scale_rows_of_the_kit_is_refused(corner, cells):
+    kit = get_kit(KIT)
+    path = Path("build/results/scale.csv")
+    frame = store_rows(
+        (KIT, NOR4, "tt_060C_1v70"), (KIT, EBUFN, "tt_060C_1v70"), (KIT, DLXTP, "tt_060C_1v70"),
+        (KIT, EBUFN, "tt_060C_1v70"), (KIT, EBUFN, "tt_085C_1v65"), ("sg13g2_stdcell", "sg13g2_inv_1", "tt_025C_1v70"),
+    )
+    if cells is None:
+        lase.scale.refuse_derived_corners(frame, path, kit, ["tt_025C_1v80", corner])
+        return
+    with pytest.raises(LaseError) as raised:
+        lase.scale.refuse_derived_corners(frame, path, kit, ["tt_025C_1v80", corner])
+    assert str(raised.value) == derived_refusal(path, corner, cells)
+
+
+@pytest.mark.parametrize("corners", [DERIVED[:2], DERIVED[1::-1]])
+def test_the_first_derived_corner_of_the_run_is_named(corners):
+    kit = get_kit(KIT)
+    path = Path("build/results/scale.csv")
+    frame = store_rows((KIT, NOR4, DERIVED[0]), (KIT, EBUFN, DERIVED[1]))
+    with pytest.raises(LaseError) as raised:
+        lase.scale.refuse_derived_corners(frame, path, kit, list(corners))
+    cell = NOR4 if corners[0] == DERIVED[0] else EBUFN
+    assert str(raised.value) == derived_refusal(path, corners[0], cell)
+
+
+def test_a_store_without_scale_rows_refuses_nothing():
+    kit = get_kit(KIT)
+    path = Path("build/results/scale.csv")
+    lase.scale.refuse_derived_corners(None, path, kit, list(DERIVED))
+    lase.scale.refuse_derived_corners(store_rows(), path, kit, list(DERIVED))
+
+
+@pytest.mark.spice
+@pytest.mark.tools
+@pytest.mark.parametrize("words", [[], ["--from-store"]])
+def test_lase_leak_refuses_a_derived_corner_before_any_deck(derived, tmp_path, capsys, monkeypatch, words):
+    build = copy_build(derived, tmp_path / "build")
+    monkeypatch.setattr(lase.leakage, "run_decks", no_deck)
+    before = snapshot(build, folders=BUILT)
+    assert main(leak_words(build, *words, "ebufn_2")) == 1
+    path = build / "results" / "scale.csv"
+    assert capsys.readouterr().err == f"lase leak: {derived_refusal(path, CORNER, f'{DLXTP} and {EBUFN}')}\n"
+    assert snapshot(build, folders=BUILT) == before
+
+
+@pytest.mark.spice
+@pytest.mark.tools
+@pytest.mark.parametrize("garble", ["blank corner", "short line"])
+def test_a_garbled_scale_store_fails_lase_leak_before_any_deck(derived, tmp_path, capsys, monkeypatch, garble):
+    build = copy_build(derived, tmp_path / "build")
+    monkeypatch.setattr(lase.leakage, "run_decks", no_deck)
+    path = build / "results" / "scale.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    header = lines[0].rstrip("\n").split(",")
+    fields = lines[3].rstrip("\n").split(",")
+    if garble == "blank corner":
+        fields[header.index("corner")] = ""
+        error = f"{path} line 4 column corner: blank key"
+    else:
+        fields.pop()
+        error = f"{path} line 4: {len(header) - 1} fields where the header has {len(header)}"
+    lines[3] = ",".join(fields) + "\n"
+    path.write_text("".join(lines))
+    before = snapshot(build, folders=BUILT)
+    assert main(leak_words(build, "ebufn_2")) == 1
+    assert capsys.readouterr().err == f"lase leak: {error}\n"
+    assert snapshot(build, folders=BUILT) == before
+
+
+@pytest.mark.spice
+@pytest.mark.tools
+def test_a_corner_derived_while_lase_leak_simulates_is_not_mixed(prepared, tmp_path, capsys, monkeypatch):
+    build = copy_build(prepared, tmp_path / "build")
+    decks = lase.leakage.run_decks
+    found = {}
+
+    # lase scale derives the corner while the first leakage decks run
+    def scale_meanwhile(*args, **kwargs):
+        results = decks(*args, **kwargs)
+        if not found:
+            with contextlib.redirect_stdout(io.StringIO()):
+                assert main(scale_words(build, "dlxtp_1", "ebufn_2")) == 0
+            found.update(snapshot(build, folders=BUILT))
+        return results
+
+    monkeypatch.setattr(lase.leakage, "run_decks", scale_meanwhile)
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert main(leak_words(build, "ebufn_2")) == 1
+    path = build / "results" / "scale.csv"
+    assert capsys.readouterr().err.splitlines()[-1] == f"lase leak: {derived_refusal(path, CORNER, f'{DLXTP} and {EBUFN}')}"
+    assert f"fragments/{CORNER}/{DLXTP}.lib" in found
+    assert snapshot(build, folders=BUILT) == found
