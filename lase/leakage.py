@@ -539,10 +539,9 @@ def run(args) -> int:
     corners = [corner_name(args.corner, t, vdd) for t in temperatures]
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
     # Import lase.scale here, because it imports this module at its top.
-    from lase.scale import refuse_derived_corners
+    from lase.scale import refuse_derived_corners, refuse_derived_store
 
-    with Store(build / "results") as store:
-        refuse_derived_corners(store.read("scale.csv"), store.path("scale.csv"), kit, corners)
+    refuse_derived_store(build / "results", kit, corners)
     fresh = None
     if not args.from_store:
         fresh = simulate(kit, args.corner, cells, latches, voltages, vdd, temperatures, nominal_temperature, build)

@@ -447,6 +447,16 @@ def refuse_derived_corners(frame: pd.DataFrame | None, path: Path, kit, corners:
             )
 
 
+def refuse_derived_store(folder: Path, kit, corners: list) -> None:
+    """Refuse the derived corners of the store in the folder, read under its lock.
+
+    The lock is taken only where scale.csv exists, so that a run stopped in its decks leaves no new lock file.
+    """
+    if (folder / "scale.csv").exists():
+        with Store(folder) as store:
+            refuse_derived_corners(store.read("scale.csv"), store.path("scale.csv"), kit, corners)
+
+
 def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)

@@ -332,6 +332,17 @@ def test_lase_leak_refuses_a_derived_corner_before_any_deck(derived, tmp_path, c
 
 @pytest.mark.spice
 @pytest.mark.tools
+def test_a_build_without_a_store_gets_no_lock_file_before_the_decks(prepared, tmp_path, monkeypatch):
+    build = copy_build(prepared, tmp_path / "build")
+    shutil.rmtree(build / "results")
+    monkeypatch.setattr(lase.leakage, "run_decks", no_deck)
+    with pytest.raises(AssertionError, match="decks ran"):
+        main(leak_words(build, "ebufn_2"))
+    assert not (build / "results").exists()
+
+
+@pytest.mark.spice
+@pytest.mark.tools
 @pytest.mark.parametrize("garble", ["blank corner", "short line"])
 def test_a_garbled_scale_store_fails_lase_leak_before_any_deck(derived, tmp_path, capsys, monkeypatch, garble):
     build = copy_build(derived, tmp_path / "build")
