@@ -260,6 +260,8 @@ Temperatures and the supply are taken only as plain decimal numbers, such as ``-
 
 A corner is named in the kit's style from the process, temperature and supply, such as ``tt_025C_1v80``. Before it simulates, the command refuses every netlist without a passing LVS record for its present content (see lase lvs). A cell that the cell table ``cells/sky130_fd_sc_hd.toml`` lists as a latch is swept through its latch states (see Latch). The command refuses a cell listed there as another kind of storage element, an unknown cell and a cell without an extracted netlist. It also refuses, before any deck, a cell that the table does not list while its group in the kit's shipped nominal Liberty holds a ``latch``, ``ff`` or ``statetable`` group, naming the cell, the shipped file and the table.
 
+A corner at which ``build/results/scale.csv`` holds a row of any cell of the kit is a derived corner of ``lase scale``, and the command refuses it in one line that names the file, the corner and the cells, before any deck runs. Its library would otherwise hold interpolated cells beside directly characterised ones. With several such corners among the temperatures, the first in the order of ``--temp`` is named. The store is read again under the lock before anything is written, so a ``lase scale`` run at the corner that ends while the decks run is refused in the same way and its files stay as it left them. A run with ``--from-store`` is refused at such a corner as well.
+
 Besides the leakage decks, every run measures the capacitance of every input, and of every three-state output in the states where it floats (see Pin capacitance). With ``--from-store`` the capacitance comes from ``build/results/capacitance.csv`` and every pin that Liberty needs must be there.
 
 A run is all or nothing. Every file that it writes is built and checked first. These are the results store files, every fragment, the library of each corner, merged from what its fragments folder will hold after the run, and the kit comparison report. Nothing is written until every check has passed (see Results store). Each file is then written to a temporary file beside it, the store is committed, and the files are renamed into place. A run that fails on a level or function check, a flagged state that would enter Liberty, a refused value or a fragment that the merge refuses therefore leaves the store, the fragments, the libraries and the report as they were, and so does a ``--reports`` folder that cannot be written. Once the writes begin, Ctrl-C and SIGTERM wait until the last file is in place, and the command then exits with status 130 or 143, so the files are either all old or all new. Its ngspice runs stay in the cache, so a second run after a repair does not simulate them again.
@@ -296,6 +298,8 @@ lase scale
 
 The temperature and supply are refused as argument errors in the forms that ``lase leak`` refuses, and also when the grid around them would reach below absolute zero or down to 0 V. Before it simulates, the command refuses every netlist without a passing LVS record for its present content, as ``lase leak`` does. It reads the cells' rows at the nominal corner from ``build/results/leakage.csv``, which give the functions, and the kit comparison of each cell from ``build/results/kitcheck.csv``, and fails in one line naming the file and cell when either is missing.
 
+A corner at which ``build/results/leakage.csv`` holds a row of any cell of the kit is characterised directly, and the command refuses it in one line that names the file and the corner, before any deck runs. Its fragments and library would otherwise be replaced with interpolated values. The store is read again under the lock before anything is written, so a ``lase leak`` run at the corner that ends while the decks run is refused in the same way and its files stay as it left them.
+
 Grid and interpolation
 ^^^^^^^^^^^^^^^^^^^^^^
 
@@ -317,7 +321,7 @@ Every row of the grid and check points passes the checks of a fresh ``lase leak`
 Derived library
 ^^^^^^^^^^^^^^^
 
-Each derived fragment takes the shipped tt header with the corner's own voltage, temperature, operating conditions and voltage map. It holds only the cells that passed the kit comparison at the nominal corner and the check above. Its ``leakage_power`` values are the interpolated totals from the grid on which the cell passed. Pin capacitance is interpolated linearly in 1/T and in the supply from capacitance decks run at the four points of the coarse grid, with the side states and edges of Pin capacitance. A grid point below the numerical floor fails the command for a cell that would be written, as in ``lase leak``. The fragments are merged into ``build/lib/CORNER/``, and ``lase verify`` then simulates every written state and pin of the derived library again at the corner.
+Each derived fragment takes the shipped tt header with the corner's own voltage, temperature, operating conditions and voltage map. It holds only the cells that passed the kit comparison at the nominal corner and the check above. Its ``leakage_power`` values are the interpolated totals from the grid on which the cell passed. Pin capacitance is interpolated linearly in 1/T and in the supply from capacitance decks run at the four points of the coarse grid, with the side states and edges of Pin capacitance. A grid point below the numerical floor fails the command for a cell that would be written, as in ``lase leak``. The library in ``build/lib/CORNER/`` is merged under the lock of the results store from the fragments that the corner's folder will hold after the run, so two runs of ``lase scale`` at one corner that end together each keep the other's cells. ``lase verify`` then simulates every written state and pin of the derived library again at the corner.
 
 The command writes ``build/results/scale.csv`` (every grid and check row, with ``grid``, ``role`` and ``point``), ``scale_capacitance.csv`` (the capacitance edges at the coarse grid points) and ``scale_checks.csv`` (every state at every check point with its interpolated and direct totals, error, bound and verdicts), and the report ``reports/scale_CORNER.md`` with the plot ``reports/scale_CORNER.png`` of the relative error at each check point. A new run of a cell at a derived corner replaces that cell's rows for the corner. A run is all or nothing in the same way as ``lase leak``.
 
@@ -326,7 +330,7 @@ In the sample run every state of the six seed cells met the 5% or 5 pA gate at e
 lase merge
 ----------
 
-``lase merge`` joins fragments of one corner into one library. ``lase leak`` runs the same merge, with the same checks, for every corner at which it writes a fragment, on the fragments that the folder will hold after the run, before it writes anything. A corner whose folder is left with no fragment has its library removed.
+``lase merge`` joins fragments of one corner into one library. ``lase leak`` and ``lase scale`` run the same merge, with the same checks, for every corner at which they write a fragment, on the fragments that the folder will hold after the run, before they write anything. A corner whose folder is left with no fragment has its library removed.
 
 .. list-table:: Options of lase merge
    :header-rows: 1

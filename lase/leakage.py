@@ -12,7 +12,8 @@ from lase.kits import Kit, corner_name, get_kit
 from lase.models import element_model, model_lines, netlist_lines
 from lase.outputs import Outputs, check_paths
 from lase.results import (
-    KIT_BOUND, POWER_PARTS, Reader, conditions, derived, place, power_parts, supply_voltages,
+    KIT_BOUND, POWER_PARTS, Reader, conditions, derived, place, power_parts, refuse_derived_corners,
+    refuse_derived_store, supply_voltages,
 )
 from lase.spice import Deck, run_decks
 from lase.store import Store
@@ -369,6 +370,7 @@ def run(args) -> int:
     nominal_corner = corner_name(args.corner, nominal_temperature, vdd)
     kit.check_model_temperatures(temperatures)
     conditions = liberty.conditions_note(kit, temperatures, vdd)
+    refuse_derived_store(build / "results", kit, corners)
     fresh = None
     if not args.from_store:
         fresh = simulate(kit, args.corner, cells, latches, voltages, vdd, temperatures, nominal_temperature, build)
@@ -376,6 +378,7 @@ def run(args) -> int:
     # Every store file is read, checked and staged under one lock, and nothing reaches a file until
     # every check has passed, so a run that fails leaves the store and the libraries as they were.
     with Store(build / "results") as store:
+        refuse_derived_corners(store.read("scale.csv"), store.path("scale.csv"), kit, corners)
         if fresh is not None:
             rows, gate_frame, capacitance_rows = fresh
             store.stage("leakage.csv", pd.DataFrame(rows, index=[0] * len(rows)))

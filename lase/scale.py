@@ -13,7 +13,7 @@ from lase import capacitance, leakage, liberty, lvs, verify
 from lase.errors import LaseError, UsageError
 from lase.kits import corner_name, get_kit
 from lase.outputs import Outputs, check_paths
-from lase.results import Reader, checked, pin_capacitances
+from lase.results import Reader, checked, pin_capacitances, refuse_direct_corner
 from lase.spice import run_decks
 from lase.store import Store
 
@@ -442,6 +442,7 @@ def run(args) -> int:
 
     # nominal functions and kit verdicts
     with Store(build / "results") as store:
+        refuse_direct_corner(store.read("leakage.csv"), store.path("leakage.csv"), kit, corner)
         reader = Reader(store, kit)
         nominal = reader.leakage(cells, latches, [nominal_corner])
         functions = leakage.cell_functions(
@@ -526,9 +527,12 @@ def run(args) -> int:
     text, picture = render_report(verdicts, excluded, left_out, corner, note, os.path.relpath(image, markdown.parent))
     outputs.add(markdown, text)
     outputs.add(image, picture)
-    messages = leakage.add_libraries(kit, prepared, build, f"written by lase scale from {scale_path}", outputs)
 
+    # Check the corner again and merge each library under the lock, because a lase leak or another
+    # lase scale that commits while this run simulates would otherwise be replaced or left out.
     with Store(build / "results") as store:
+        refuse_direct_corner(store.read("leakage.csv"), store.path("leakage.csv"), kit, corner)
+        messages = leakage.add_libraries(kit, prepared, build, f"written by lase scale from {scale_path}", outputs)
         store.stage("scale.csv", pd.DataFrame(rows, index=[0] * len(rows)))
         if capacitance_rows:
             store.stage("scale_capacitance.csv", capacitance_frame)
