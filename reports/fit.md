@@ -1,6 +1,6 @@
 # Device fits
 
-Written by `lase fit nfet_01v8 nfet_01v8_lvt pfet_01v8 --corner tt --temp 25,110 --vdd 1.8` into build/results/fits.csv, with the models of process corner tt and the netlists of 6 cells in build/results/leakage.csv.
+Written by `lase fit nfet_01v8 nfet_01v8_lvt pfet_01v8 --corner tt --temp 25,110 --vdd 1.8` into build/results/fits.csv, with the models of process corner tt and the netlists of 6 cells in build/results/leakage.csv. 110 C is outside the conditions of the shipped corners of sky130_fd_sc_hd, which span -40 C to 100 C and 1.28 V to 1.95 V.
 
 Each model has one deck at its process corner, which loads the models once and, at each temperature, sweeps one device at the width and length given below. Source and body are at 0 V. |Vgs| runs from -1.8 V to 1.8 V at |Vds| = 1.8 V and at 50 mV, and |Vds| from 0 to 1.8 V at Vgs = 0, in 5 mV steps. Every fit uses the source current, because an off hvt PMOS sends most of its drain current into the n-well.
 
