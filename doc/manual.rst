@@ -113,7 +113,7 @@ Units, nominal voltage, nominal temperature, operating conditions and the voltag
 Normal operation
 ================
 
-Every command takes two options before the command name.
+Every command takes three options before the command name.
 
 .. list-table:: Global options
    :header-rows: 1
@@ -128,6 +128,9 @@ Every command takes two options before the command name.
    * - ``--build``
      - ``build``
      - build folder
+   * - ``--jobs``
+     - the machine's cores
+     - the most tool runs, ngspice, Magic or netgen, that the command runs at once, a positive whole number
 
 An error that the user should see is printed as one line, ``lase COMMAND: message``, and the command exits with status 1. A file that cannot be read or written, such as a build folder without write permission, is reported the same way with its path. An argument error, found from the command line alone, is printed the same way and exits with status 2. It is an unknown command or option, a missing argument, or an option value of the wrong form or range. An error that needs a file, the kit or the store to find, such as an unknown kit or cell, exits with status 1.
 
@@ -136,7 +139,7 @@ Ctrl-C stops the command's tool runs, prints ``lase COMMAND: interrupted`` and e
 lase extract
 ------------
 
-``lase extract CELL...`` takes cell names, short (``nor4_1``) or full. It checks that every cell is in the kit's CDL and has a layout before it starts any run. Magic 8.3 runs in batch mode (``magic -dnull -noconsole``) with the kit's start-up file, one run per cell, as many at once as the machine has cores. Each run loads the layout, extracts it in ``build/extract/CELL/``, and writes a netlist with ``ext2spice lvs`` and ``ext2spice cthresh 0``, so that every parasitic capacitance is kept. lase then rewrites the ``.subckt`` line into the port order of the kit's CDL, because the leakage deck and signoff instantiate the subcircuit by that list, and writes ``build/extracted/CELL.spice``. Devices keep the kit's model names.
+``lase extract CELL...`` takes cell names, short (``nor4_1``) or full. It checks that every cell is in the kit's CDL and has a layout before it starts any run. Magic 8.3 runs in batch mode (``magic -dnull -noconsole``) with the kit's start-up file, one run per cell, as many at once as ``--jobs`` allows. Each run loads the layout, extracts it in ``build/extract/CELL/``, and writes a netlist with ``ext2spice lvs`` and ``ext2spice cthresh 0``, so that every parasitic capacitance is kept. lase then rewrites the ``.subckt`` line into the port order of the kit's CDL, because the leakage deck and signoff instantiate the subcircuit by that list, and writes ``build/extracted/CELL.spice``. Devices keep the kit's model names.
 
 A run fails, naming its log, when Magic exits non-zero, runs longer than 300 s, reports an error, an unreadable file or the creation of a new empty cell, writes no netlist, writes ports that differ from the CDL's, or writes a netlist with no device. A failed cell leaves no netlist in ``build/extracted/``. The command reports every cell and fails if any cell failed.
 
@@ -1045,7 +1048,7 @@ Cache and runner
 
 The runner in ``lase/spice.py`` starts ``ngspice -b deck.sp`` for each deck in a run folder of its own, ``build/cache/KEY/``. KEY is the SHA-256 of the deck text, the content of every file copied beside the deck, the content of every file that the deck includes, followed through nested includes, and the ngspice version line. A changed netlist or model file therefore changes the key. A deck names its netlist relative to its run folder, so a copy of the project in another place hits the same cache.
 
-Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Every deck starts its ``.control`` block with ``set num_threads=1``, and the runner refuses a deck that does not, naming it, before any deck of the command runs. ngspice 45 is built with OpenMP and sets two threads for its device loads unless the deck sets ``num_threads``, whatever ``OMP_NUM_THREADS`` holds, and the second thread spins while it waits. Forty decks of ``lase scale``, run eight at a time on the eight cores of the build machine, took 33 to 37 s of wall time and 247 to 287 s of user time with two threads each, and 3.5 s and 22 s with one. Decks run in parallel, one ngspice process each, at most as many at once as the machine has cores. A run folder is used under the lock file ``build/cache/KEY.lock``, which is never replaced, so two commands that need the same deck at once, such as two ``lase leak`` runs whose cells use the same device models, simulate it once and share it.
+Each run gets ``OMP_NUM_THREADS=1`` and a ``HOME`` set to its run folder, so that no user ``.spiceinit`` is read, and ``SPICE_SCRIPTS`` is removed from its environment. Every deck starts its ``.control`` block with ``set num_threads=1``, and the runner refuses a deck that does not, naming it, before any deck of the command runs. ngspice 45 is built with OpenMP and sets two threads for its device loads unless the deck sets ``num_threads``, whatever ``OMP_NUM_THREADS`` holds, and the second thread spins while it waits. Forty decks of ``lase scale``, run eight at a time on the eight cores of the build machine, took 33 to 37 s of wall time and 247 to 287 s of user time with two threads each, and 3.5 s and 22 s with one. Decks run in parallel, one ngspice process each, at most as many at once as ``--jobs`` allows, by default the machine's cores. ``lase lvs`` runs netgen on one cell at a time. A run folder is used under the lock file ``build/cache/KEY.lock``, which is never replaced, so two commands that need the same deck at once, such as two ``lase leak`` runs whose cells use the same device models, simulate it once and share it.
 
 A finished run writes ``done.json`` with the deck's name, the raw file's name, the plot count and the SHA-256 of the raw file. A run folder is read again without simulating only when its ``done.json`` parses, holds that hash, the raw file matches it, and the raw file passes the checks of a fresh run. Otherwise the runner prints one line naming the folder and the reason, such as "does not match the hash in done.json", removes the folder and runs the deck again, once. A corrupt entry is therefore rerun, never failed again and again, and a fresh run that fails still fails the command.
 

@@ -6,6 +6,7 @@ import sys
 
 from lase.errors import LaseError, UsageError
 from lase.signals import Terminated, exit_status, handle_termination
+from lase.tools import job_limit
 
 COMMANDS = {
     "extract": ("lase.extract", "extract cells from the kit's layout with Magic"),
@@ -25,6 +26,13 @@ COMMANDS = {
 }
 NUMBER_OPTIONS = ("--temp", "--vdd")
 NEGATIVE = re.compile(r"-[0-9.]")
+WHOLE_NUMBER = re.compile(r"[0-9]+")
+
+
+def positive_count(text: str) -> int:
+    if not WHOLE_NUMBER.fullmatch(text) or int(text) == 0:
+        raise UsageError(f"--jobs takes a positive whole number, not {text!r}")
+    return int(text)
 
 
 class Parser(argparse.ArgumentParser):
@@ -41,6 +49,11 @@ def build_parser(command: str | None = None, first_pass: bool = False) -> argpar
     )
     parser.add_argument("--kit", default="sky130_fd_sc_hd", help="cell library (default: %(default)s)")
     parser.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    # The first pass reads --jobs as text, so that a bad count is refused in the second with the command's name.
+    parser.add_argument(
+        "--jobs", type=str if first_pass else positive_count, metavar="N",
+        help="most tools, such as ngspice runs, that a command runs at once (default: the machine's cores)",
+    )
     commands = parser.add_subparsers(dest="command", required=not first_pass, metavar="COMMAND")
     for name, (module_name, summary) in COMMANDS.items():
         sub = commands.add_parser(name, help=summary, description=summary, add_help=not first_pass)
@@ -80,7 +93,8 @@ def main(argv=None) -> int:
         known, _ = build_parser(first_pass=True).parse_known_args(argv)
         command = known.command
         args = build_parser(command).parse_args(argv)
-        return args.run(args) or 0
+        with job_limit(args.jobs):
+            return args.run(args) or 0
     except UsageError as error:
         return report(command, error, 2)
     except LaseError as error:

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 import time
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from lase.errors import LaseError
 from lase.kits import get_kit
-from lase.tools import run_logged, stop_pool, submit_all
+from lase.tools import job_count, run_logged, stop_pool, submit_all
 from lase.views import logical_lines, read_cdl
 
 MAGIC_TIMEOUT = 300
@@ -148,7 +147,7 @@ def run(args) -> int:
         kit.path(kit.layout, cell=name)
     failures = []
     # Magic does the work, so threads suffice, and an interrupt stops the Magic runs of every thread.
-    pool = ThreadPoolExecutor(max_workers=os.cpu_count())
+    pool = ThreadPoolExecutor(max_workers=job_count())
     try:
         jobs = submit_all(pool, _extract_timed, [(kit, name, build) for name in names])
         for job in as_completed(jobs):

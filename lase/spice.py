@@ -16,7 +16,7 @@ import numpy as np
 from tqdm import tqdm
 
 from lase.errors import LaseError
-from lase.tools import run_logged, stop_pool, submit_all
+from lase.tools import job_count, run_logged, stop_pool, submit_all
 
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|doAnalyses:", re.I)
@@ -293,12 +293,13 @@ def _check(deck: Deck, folder: Path) -> list:
 def run_decks(decks: list, cache: Path, label: str = "ngspice", workers: int | None = None) -> list:
     """Run decks in parallel, one ngspice process and one thread each, in the order given.
 
-    A failed deck or an interrupt cancels the decks not yet started, stops the running ngspice
-    processes and is raised again.
+    At most `workers` decks run at once, by default the count that lase's --jobs sets. A failed deck
+    or an interrupt cancels the decks not yet started, stops the running ngspice processes and is
+    raised again.
     """
     for deck in decks:
         check_one_thread(deck)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or job_count()
     results = [None] * len(decks)
     stopping = threading.Event()
 

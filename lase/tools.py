@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import threading
@@ -13,6 +14,25 @@ STOP_GRACE = 2.0
 _lock = threading.Lock()
 _running = set()
 _stopped = False
+_jobs = os.cpu_count() or 1
+
+
+def job_count() -> int:
+    """The most tools that one pool of a command runs at once, by default the machine's cores."""
+    return _jobs
+
+
+@contextmanager
+def job_limit(count: int | None):
+    """Let each pool run at most `count` tools at once until the block ends; None keeps the present count."""
+    global _jobs
+    previous = _jobs
+    if count is not None:
+        _jobs = count
+    try:
+        yield
+    finally:
+        _jobs = previous
 
 
 def run_logged(command: list, folder: Path, log: Path, timeout: float | None, environment: dict | None = None) -> int | None:

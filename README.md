@@ -36,7 +36,7 @@ make test
 
 ## Commands
 
-Every command takes `--kit` (default `sky130_fd_sc_hd`) and `--build` (default `build`) before the command name. An error prints one line and exits with status 1, and an argument error (an unknown command or option, or an option value of the wrong form or range) prints one line and exits with status 2. Ctrl-C stops a command with status 130 and SIGTERM with status 143, after stopping the tools it runs, and a signal that arrives while `lase leak` or `lase scale` writes its files takes effect once every file is in place.
+Every command takes `--kit` (default `sky130_fd_sc_hd`), `--build` (default `build`) and `--jobs` (default the machine's cores) before the command name. `--jobs` is the most tool runs, ngspice, Magic or netgen, that the command runs at once, and takes a positive whole number. An error prints one line and exits with status 1, and an argument error (an unknown command or option, or an option value of the wrong form or range) prints one line and exits with status 2. Ctrl-C stops a command with status 130 and SIGTERM with status 143, after stopping the tools it runs, and a signal that arrives while `lase leak` or `lase scale` writes its files takes effect once every file is in place.
 
 | command | reads | writes |
 | --- | --- | --- |
