@@ -9,6 +9,7 @@ from lase import leakage, liberty, lvs
 from lase.cli import main
 from lase.extract import extract_cell
 from lase.kits import get_kit
+from lase.libertyfiles import read_checked
 from lase.signals import handle_termination
 
 
@@ -20,6 +21,14 @@ def kit():
 @pytest.fixture(scope="session")
 def voltages(kit):
     return leakage.supply_voltages(kit, liberty.read_header(kit), 1.8)
+
+
+@pytest.fixture(scope="session")
+def shipped_library(kit):
+    """The shipped tt library parsed and checked once, as its path, tree and census, for tests that only read it."""
+    path = kit.liberty_path(kit.nominal_liberty)
+    library, census = read_checked(path)
+    return path, library, census
 
 
 @pytest.fixture(scope="session")

@@ -11,7 +11,6 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from liberty.parser import LibertyParser
 from liberty.types import Attribute, Define, EscapedString, Group
 
 from lase import cli, liberty
@@ -32,11 +31,11 @@ def header(kit):
 
 
 @pytest.fixture(scope="module")
-def shipped(kit):
-    # the shipped library parsed whole, every cell skipped, as a reference for the header cut
-    parser = LibertyParser()
-    parser.set_cell_name_filter(lambda name: False)
-    return parser.parse_liberty(kit.liberty_path(kit.nominal_liberty).read_text())
+def shipped(shipped_library):
+    # the shipped library parsed whole, its cells left out, as a reference for the header cut
+    library = copy.copy(shipped_library[1])
+    library.groups = [group for group in library.groups if group.group_name != "cell"]
+    return library
 
 
 def nor2(kit, leakage=NOR2_LEAKAGE, name="sky130_fd_sc_hd__nor2_1"):

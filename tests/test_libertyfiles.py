@@ -20,13 +20,6 @@ NOTE = "written by tests/test_libertyfiles.py"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
 
-@pytest.fixture(scope="module")
-def shipped(kit):
-    path = kit.liberty_path(kit.nominal_liberty)
-    library, census = read_checked(path)
-    return path, library, census
-
-
 @pytest.fixture
 def written(kit, tmp_path):
     """A merged library of two fragments, one of them a latch; the leakage figures are made up for the file tests."""
@@ -68,8 +61,8 @@ def changed_once(text: str, cell: str, attribute: str, value: str) -> str:
 
 # round trip of the shipped library
 
-def test_changed_attribute_of_shipped_library_names_its_group(shipped):
-    path, library, _ = shipped
+def test_changed_attribute_of_shipped_library_names_its_group(shipped_library):
+    path, library, _ = shipped_library
     with tempfile.TemporaryDirectory(prefix="lase-test-round-trip-") as folder:
         written = Path(folder) / "written.lib"
         text = write_library(library, written, NOTE, check=False)
@@ -79,11 +72,15 @@ def test_changed_attribute_of_shipped_library_names_its_group(shipped):
     assert found[0].second == "0.00123"
 
 
-def test_parse_command_round_trip_leaves_nothing(shipped, capsys, monkeypatch, tmp_path):
-    path, _, _ = shipped
+def test_parse_command_round_trip_leaves_nothing(shipped_library, capsys, monkeypatch, tmp_path):
+    path = shipped_library[0]
     scratch = tmp_path / "scratch"
     scratch.mkdir()
     monkeypatch.setattr(tempfile, "tempdir", str(scratch))
+    # The command gets the session's parse of the shipped file, which read_checked made, and parses its written copy itself.
+    monkeypatch.setattr(
+        libertyfiles, "read_checked", lambda name: shipped_library[1:] if Path(name) == path else read_checked(name)
+    )
     assert libertyfiles.run_parse(arguments("parse", ["--round-trip", str(path)])) == 0
     out = capsys.readouterr().out
     assert "cells       428" in out and "round trip  identical: 25874 groups" in out

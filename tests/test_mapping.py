@@ -91,17 +91,11 @@ def header(kit):
 
 
 @pytest.fixture(scope="module")
-def shipped(kit):
-    library, _ = libertyfiles.read_checked(kit.liberty_path(kit.nominal_liberty))
-    return library
-
-
-@pytest.fixture(scope="module")
-def complete(shipped):
+def complete(shipped_library):
     # Part of a shipped library is written only into a temporary folder, which is removed at the end.
     with tempfile.TemporaryDirectory(prefix="lase-test-mapping-") as folder:
         path = Path(folder) / "complete.lib"
-        kept = libertyfiles.subset(shipped, [*COMBINATIONAL, "dlxtp_1"], "the shipped tt library")
+        kept = libertyfiles.subset(shipped_library[1], [*COMBINATIONAL, "dlxtp_1"], "the shipped tt library")
         liberty.write_library(kept, path, f"{NOTE} from the shipped tt library")
         yield path
 
