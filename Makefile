@@ -3,8 +3,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 SAMPLE := nor4_1 a2111oi_2 mux2i_1 clkinv_8 ebufn_2 dlxtp_1
 SEED := $(SAMPLE)
+# CI has two cores, and each pytest worker runs its share of the cores' tools at once.
+TEST_WORKERS := 2
 
-.PHONY: sample test bench liberty-samples
+.PHONY: sample pytest test bench liberty-samples
 
 $(BIN)/lase: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,8 +26,10 @@ sample: $(BIN)/lase
 	$(BIN)/lase parse --round-trip build/lib/*/*.lib build/fragments/*/*.lib
 	$(BIN)/lase map --pending signoff/pending
 
-test: $(BIN)/lase
-	$(BIN)/python -m pytest -q
+pytest: $(BIN)/lase
+	$(BIN)/python -m pytest -q -n $(TEST_WORKERS) --dist loadgroup
+
+test: pytest
 	$(MAKE) sample
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/lase.toml
 

@@ -1,5 +1,6 @@
 import contextlib
 import io
+import os
 import shutil
 import signal
 
@@ -11,6 +12,25 @@ from lase.extract import extract_cell
 from lase.kits import get_kit
 from lase.libertyfiles import read_checked
 from lase.signals import handle_termination
+from lase.tools import job_limit
+
+SHARED = ("shipped_library", "leaked", "clean")
+
+
+def pytest_collection_modifyitems(items):
+    # Under --dist loadgroup each pytest-xdist worker takes whole groups, and builds the fixtures of a group once.
+    # A test that uses a costly session fixture joins that fixture's group, and any other test its file's.
+    for item in items:
+        group = next((name for name in SHARED if name in item.fixturenames), item.nodeid.split("::")[0])
+        item.add_marker(pytest.mark.xdist_group(group))
+
+
+@pytest.fixture(scope="session", autouse=True)
+def share_of_the_cores():
+    """Each pytest-xdist worker runs its share of the cores' tools at once, so that the workers together run one a core."""
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    with job_limit(max(1, (os.cpu_count() or 1) // workers)):
+        yield
 
 
 @pytest.fixture(scope="session")

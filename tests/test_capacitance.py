@@ -44,7 +44,7 @@ def ideal(tmp_path_factory, kit, voltages):
     jobs = capacitance.capacitance_decks(
         kit, "tt", cell, netlist, voltages, 1.8, [25.0, 110.0], capacitance.measured_pins(cell)
     )
-    results = run_decks([job.deck for job in jobs], folder / "cache", workers=2)
+    results = run_decks([job.deck for job in jobs], folder / "cache")
     return jobs, results
 
 
@@ -266,7 +266,7 @@ def test_transient_against_admittance_at_mid_rail(kit, build, voltages):
     side = {"TE_B": 1}
     [job] = capacitance.capacitance_decks(kit, "tt", cell, netlist, voltages, 1.8, [25.0], {"A": [side]})
     deck = capacitance.admittance_deck(kit, "tt", cell, netlist, voltages, 1.8, "A", side, 25.0)
-    transient, admittance = run_decks([job.deck, deck], build / "cache", workers=2)
+    transient, admittance = run_decks([job.deck, deck], build / "cache")
     [(rise, fall, both)] = capacitance.pin_figures(capacitance.measure(job, transient)).values()
     small_signal = capacitance.admittance_capacitance(admittance)
     assert 1e-15 < both < 10e-15
@@ -321,7 +321,7 @@ def test_latch_holds_its_stored_value_through_every_transient(kit, build, voltag
         text = job.deck.text.replace("save i(vD)\n", "save i(vD) v(Q)\n")
         assert text != job.deck.text
         decks.append(replace(job.deck, text=text, vectors=("i(vD)", "v(Q)")))
-    results = run_decks(decks, build / "cache", workers=2)
+    results = run_decks(decks, build / "cache")
     for job, result in zip(jobs, results):
         for plot in result.plots:
             level = 1.8 * job.stored

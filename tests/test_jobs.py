@@ -1,3 +1,4 @@
+import os
 import threading
 import time
 import tomllib
@@ -109,3 +110,7 @@ def test_workers_named_by_the_caller_override_the_count(tmp_path, monkeypatch):
         assert run_decks(decks, tmp_path, workers=3) == [deck.name for deck in decks]
     assert meeting.most == 3
 
+
+def test_each_test_process_runs_its_share_of_the_cores():
+    workers = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+    assert job_count() == max(1, (os.cpu_count() or 1) // workers)

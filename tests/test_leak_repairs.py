@@ -11,6 +11,7 @@ from lase.cli import main
 from lase.extract import extract_cell
 from lase.spice import run_deck
 from lase.store import read_table
+from lase.tools import job_count
 from snapshots import snapshot
 from test_lvs import EDITS, apply_edit
 
@@ -177,7 +178,9 @@ def test_two_runs_at_once_on_one_build_keep_every_row(build):
     # a cold cache makes both runs need the gate current deck at once in the first repeat
     shutil.rmtree(build / "results")
     shutil.rmtree(build / "cache")
-    command = [sys.executable, "-m", "lase.cli", "--build", str(build), "leak", "--reports", str(build / "reports")]
+    # the two runs share this process's count of tools at once
+    jobs = str(max(1, job_count() // 2))
+    command = [sys.executable, "-m", "lase.cli", "--build", str(build), "--jobs", jobs, "leak", "--reports", str(build / "reports")]
     for repeat in range(REPEATS):
         runs = [
             subprocess.Popen([*command, cell], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

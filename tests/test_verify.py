@@ -1,5 +1,4 @@
 import csv
-import functools
 import re
 import shutil
 import tomllib
@@ -9,7 +8,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from lase import capacitance, liberty, spice, states, verify
+from lase import capacitance, liberty, states, verify
 from lase.cli import main
 from lase.errors import LaseError
 from lase.models import netlist_lines
@@ -40,11 +39,6 @@ def written(build, tmp_path_factory):
     reports = tmp_path_factory.mktemp("reports")
     assert main(["--build", str(build), "leak", "ebufn_2", "--reports", str(reports)]) == 0
     return {corner: build / "lib" / corner / f"sky130_fd_sc_hd__{corner}.lib" for corner in CORNERS.values()}
-
-
-@pytest.fixture(autouse=True)
-def two_runs_at_a_time(monkeypatch):
-    monkeypatch.setattr(verify, "run_decks", functools.partial(spice.run_decks, workers=2))
 
 
 def run_cli(capsys, build, *arguments):
@@ -561,7 +555,7 @@ def latch_capacitances(kit, build, voltages) -> dict:
     jobs = capacitance.capacitance_decks(
         kit, "tt", cell, netlist, voltages, 1.8, list(CORNERS), capacitance.measured_pins(cell), latch
     )
-    results = run_decks([job.deck for job in jobs], build / "cache", workers=2)
+    results = run_decks([job.deck for job in jobs], build / "cache")
     rows = [row for job, result in zip(jobs, results) for row in capacitance.measure(job, result)]
     return {key: figures[:2] for key, figures in capacitance.pin_figures(rows).items()}
 

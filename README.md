@@ -30,6 +30,8 @@ make test
 
 `make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
+`make pytest` runs the tests alone, as `make test` does, on two pytest-xdist workers. The Makefile fixes the count, `TEST_WORKERS`, at the two cores of CI. Each worker keeps its own build and cache folders, and its lase calls run at most as many tools at once as the machine's cores divided by the worker count, so that the workers together run no more ngspice processes than the machine has cores. A worker takes whole groups of tests. The tests that use the parsed shipped tt library, or the `leaked` or `clean` build of `tests/conftest.py`, form one group for each, and every other test is grouped with its file, so that no costly fixture is built twice in a run. `.venv/bin/python -m pytest` runs the tests in one process with every core.
+
 `make bench` times the leakage, latch and capacitance decks with an empty cache, once with the model files that their netlists need and once with the kit's whole tt section, then `lase scale` and the second simulation with an empty cache, `lase leak` from the cache, the parse and write of the shipped tt library beside OpenSTA's `read_liberty` of it, and each step of `make test`, and writes `reports/bench.md`.
 
 `make liberty-samples` copies the libraries that the last `make sample` wrote into `lib/`, where they are committed as samples of lase's output. signoff compares them with each new build.
@@ -96,4 +98,4 @@ Parts of the plan that are not built yet, cells left out of the libraries with t
 
 ## Python packages
 
-lase needs numpy, scipy, pandas, spicelib, liberty-parser, matplotlib and tqdm, and its tests need pytest. All are installed from PyPI by the set-up. liberty-parser is pinned to 0.0.29. That version parses Liberty with a lexer and parser of its own rather than with lark, which the lase architecture assumed. It still installs lark, which only its boolean function module uses, and lase does not import that module.
+lase needs numpy, scipy, pandas, spicelib, liberty-parser, matplotlib and tqdm, and its tests need pytest and pytest-xdist. All are installed from PyPI by the set-up. liberty-parser is pinned to 0.0.29. That version parses Liberty with a lexer and parser of its own rather than with lark, which the lase architecture assumed. It still installs lark, which only its boolean function module uses, and lase does not import that module.
