@@ -249,7 +249,10 @@ def main() -> int:
     figures = liberty_figures(shipped)
     round_trip = timed([lase, "parse", "--round-trip", str(shipped)], ROOT)
     os.environ["PATH"] = f"{BIN}:{os.environ.get('PATH', '')}"
-    ci = [("pytest", *timed([str(BIN / "python"), "-m", "pytest", "-q", "-p", "no:cacheprovider"], ROOT))]
+    # make is told that the environment is up to date, so that it runs only the tests
+    make_pytest = ["make", "--no-print-directory", "-o", ".venv/bin/lase", "pytest"]
+    pytest_command = subprocess.run([*make_pytest, "-n"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    ci = [("pytest as `make pytest` runs it", *timed(make_pytest, ROOT))]
     with tempfile.TemporaryDirectory() as scratch:
         command = sample_in_copy(Path(scratch))
         ci.append(("make sample in a copy with an empty build folder", *timed(command, Path(scratch) / "lase")))
@@ -301,6 +304,10 @@ def main() -> int:
         "The steps of `make test` as run here. The pip install of a fresh `.ci/run` is not part of this run. The sample",
         "build runs in a copy with an empty build folder, as on a clean clone. pytest and signoff run in the project,",
         "signoff on the build folder as earlier runs left it.",
+        "",
+        f"`make pytest` runs `{pytest_command}`. Each pytest-xdist worker runs at most its share of the cores' tools",
+        f"at once. pytest took {ci[0][1]:.1f} s of wall time here, against 398 s in one process that the issue Repairs",
+        "of the fourth review gives in its section CI time, from the second of two clean-clone CI runs on a loaded machine.",
         "",
         "| step | wall s | CPU s |",
         "| --- | ---: | ---: |",
