@@ -93,22 +93,16 @@ def test_extract_without_jobs_keeps_the_count_that_the_process_set(kit, tmp_path
     assert meeting.most == 2
 
 
-def test_decks_run_as_many_at_once_as_the_count(tmp_path, monkeypatch):
-    meeting = Meeting(2)
+@pytest.mark.parametrize(
+    "count, workers, most", [(2, None, 2), (1, 3, 3)], ids=["the_count", "workers_named_by_the_caller"]
+)
+def test_decks_run_at_once(count, workers, most, tmp_path, monkeypatch):
+    meeting = Meeting(most)
     monkeypatch.setattr(spice, "run_deck", lambda deck, cache: meeting.run() or deck.name)
-    decks = [Deck(f"stand-in {number}", STAND_IN) for number in range(6)]
-    with job_limit(2):
-        assert run_decks(decks, tmp_path) == [deck.name for deck in decks]
-    assert meeting.most == 2
-
-
-def test_workers_named_by_the_caller_override_the_count(tmp_path, monkeypatch):
-    meeting = Meeting(3)
-    monkeypatch.setattr(spice, "run_deck", lambda deck, cache: meeting.run() or deck.name)
-    decks = [Deck(f"stand-in {number}", STAND_IN) for number in range(6)]
-    with job_limit(1):
-        assert run_decks(decks, tmp_path, workers=3) == [deck.name for deck in decks]
-    assert meeting.most == 3
+    decks = [Deck(f"stand-in {number}", STAND_IN) for number in range(3 * most)]
+    with job_limit(count):
+        assert run_decks(decks, tmp_path, workers=workers) == [deck.name for deck in decks]
+    assert meeting.most == most
 
 
 def test_each_test_process_runs_its_share_of_the_cores():
