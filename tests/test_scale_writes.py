@@ -20,6 +20,7 @@ from lase.errors import LaseError
 from lase.kits import get_kit
 from lase.results import refuse_derived_corners, refuse_direct_corner
 from lase.store import Store, read_table
+from lase.tools import job_count
 from snapshots import snapshot
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,7 +73,7 @@ class Run:
 
     def __init__(self, build: Path, cell: str):
         self.process = subprocess.Popen(
-            [sys.executable, "-m", "lase.cli", *scale_words(build, cell)], cwd=ROOT, stdout=subprocess.PIPE,
+            [sys.executable, "-m", "lase.cli", "--jobs", str(max(1, job_count() // 2)), *scale_words(build, cell)], cwd=ROOT, stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT, text=True, env={**os.environ, "PYTHONUNBUFFERED": "1"},
         )
         self.lines = []
