@@ -2,7 +2,7 @@
 Design review table
 ===================
 
-This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, the findings of the review of the revised plan, the cases of the probe of the landed build, and the cases of the third review. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
+This table follows every finding of the design review of the lase plan, the findings made while building, the cases of the second review of the plan, the findings of the review of the revised plan, the cases of the probe of the landed build, the cases of the third review, and the cases and measurements of the fourth review. Each row names the test or run that covers it. Tests are named by their pytest node id. A row whose part is not built yet says so and names its row of the pending list, ``signoff/pending``.
 
 Two runs are quoted, both on the 8-core build machine with ngspice-45 and the sky130A combined tt models. The sample run is ``make sample``, which is ``lase extract`` of the six seed cells, ``lase lvs``, ``lase leak --corner tt --temp 25,110`` of the six cells, the analyses ``lase minstate``, ``lase fit``, ``lase predict`` and ``lase kitgap``, ``lase scale`` and ``lase verify``. The signoff run is ``signoff run signoff/lase.toml`` on the build that the sample run left.
 
@@ -529,3 +529,125 @@ A probe of the landed build tried about 60 bad inputs, each on its own copy of t
      - A reader of the repository saw no sample of lase's output, and nothing compared one build's libraries with the next.
      - The written tt_025C_1v80 and tt_110C_1v80 libraries are committed under ``lib/``, each saying in its first comment that ``make sample`` generated it and from which commands. ``scripts/liberty_samples.py`` (``make liberty-samples``) copies them from ``build/lib/``, and a ``[[rebuilt]]`` entry in ``signoff/lase.toml`` compares them with the libraries just built.
      - The rebuilt check of the signoff run.
+
+Cases from the fourth review
+============================
+
+A probe of about 75 bad inputs on copies of a clean-clone build of the six seed cells found paths on which a command lost a row or a cell, replaced a store file or a directly characterised corner, took a stored row that a fresh run would refuse, or named the wrong cause. Rows U1 to U7 follow its cases by number, with a letter where one case holds several, U8 holds its messages, U9 is the mirror of U4 found while repairing it, and U10 is the review's item on CI time. Each case has tests with their inputs in ``tests/cases/fourth_review/`` where they need files, and each test was first run on the code before the repair, where it failed as the Seen column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 20 26 25
+
+   * - No.
+     - Case
+     - Seen
+     - Fix
+     - Covered by
+   * - U1
+     - Two ``lase scale --temp 60 --vdd 1.7`` runs on one build at once, one of dlxtp_1 and one of ebufn_2, with both grids cached.
+     - Both exited 0 with both fragments written, and the tt_060C_1v70 library held one cell. The new test, which holds the store lock until both runs wait for it, found a cell missing in 5 of 5 trials.
+     - ``lase scale`` builds its libraries under the store lock, from the fragments as the folder will hold them after the run, as ``lase leak`` does.
+     - ``tests/test_scale_writes.py::test_two_scale_runs_at_once_keep_both_cells_in_the_library`` (five trials, each library checked for both cells).
+   * - U2
+     - ``lase minstate nor4_1 --report build/results/leakage.csv``, ``lase predict nor4_1 --report build/results/fits.csv`` and ``lase kitgap --report gap.png``.
+     - minstate and predict exited 0 and replaced the store file with Markdown. kitgap printed its tables and then failed with "named twice among the files of one run". ``lase extract`` with ``build/extracted`` a file failed with "File exists".
+     - Every command calls ``lase.outputs.check_paths`` before it runs any deck or tool. It compares resolved paths, hard links included, and refuses an output in the results store, an output that is an input or another output of the run, an output that is a folder, and a file where an output folder should be (manual, Output paths).
+     - ``tests/test_output_paths.py::test_an_output_path_is_refused_before_the_run`` (25 cases in ``output_paths.toml``), ``tests/test_output_paths.py::test_predict_leaves_the_fits_of_a_whole_build_alone``, ``tests/test_output_paths.py::test_kitgap_refuses_a_report_that_is_its_plot_before_printing_its_tables``, ``tests/test_output_paths.py::test_a_report_beside_the_store_is_written``, ``tests/test_output_paths.py::test_a_library_beside_the_store_is_written``, ``tests/test_output_paths.py::test_a_link_to_a_file_outside_the_store_is_taken_as_that_file``, and the ``check_paths`` tests of ``tests/test_outputs.py``.
+   * - U3
+     - ``lase fit --temp 25 nfet_01v8`` after the sample's fits at 25 C and 110 C, then ``lase predict nor4_1``.
+     - fits.csv was keyed without temperature, so the refit left 2 of 4 rows at 110 C, and predict failed on "no fit of sky130_fd_pr__pfet_01v8_hvt at 110 C".
+     - fits.csv is keyed by kit, process, model, width, length, supply and temperature. Where one model has fits at two geometries, predict and kitgap take the geometry that ``lase fit`` would choose from the stored cells' netlists, and fail naming the geometries and the command that fits the missing one when neither matches.
+     - ``tests/test_results.py::test_a_refit_at_one_temperature_keeps_the_fits_of_the_other``, ``tests/test_results.py::test_of_two_geometries_the_one_that_lase_fit_chooses_is_taken`` (both orders), ``tests/test_results.py::test_two_geometries_without_the_one_that_lase_fit_chooses_fail``.
+   * - U4
+     - ``lase scale --temp 25 --vdd 1.8 ebufn_2``.
+     - Exit 0, with the tt_025C_1v80 fragment and library rewritten from interpolated values 0.67% to 0.75% off the direct ones. The new test found 11 decks run.
+     - A corner where leakage.csv holds rows of the kit is refused in one line before any deck, and again under the store lock before writing, in case a ``lase leak`` at that corner ends while scale simulates.
+     - ``tests/test_scale_writes.py::test_a_directly_characterised_corner_is_refused_before_any_deck`` (25 C and 110 C), ``tests/test_scale_writes.py::test_a_corner_run_directly_while_scale_simulates_is_not_replaced``, ``tests/test_scale_writes.py::test_only_a_corner_with_direct_rows_of_the_kit_is_refused`` (7 cases), ``tests/test_scale_writes.py::test_a_store_without_direct_rows_refuses_nothing``, ``tests/test_scale_writes.py::test_a_garbled_store_fails_before_any_deck``.
+   * - U5a
+     - ``lase minstate`` on a store with a ``when`` string that contradicts its input bits, a total of 1 mW that is not the sum of its parts, a part and total given in mW, a current in mA, a latch with 5 of its 6 states, and 25 C rows relabelled 110 C.
+     - Each was ranked with exit 0. The lowest state was printed as ``1000 !A&!B&C&!D``, and the relabelled rows were judged by the domino paper's 110 C rule.
+     - Every command reads the store through one reader, ``lase/results.py``. A leakage row, open or held, passes the checks of a fresh row: input bits and stored value against ``when``, the sum of parts, each part computed again from the terminal currents at the kit's supply voltages, every state and condition of the cell from the CDL and the cell table, and its corner name against its own process, temperature and supply.
+     - ``tests/test_results.py::test_minstate_refuses_a_stored_row_that_a_fresh_run_would_refuse`` (8 cases), ``tests/test_results.py::test_minstate_takes_a_part_just_inside_rounding``, ``tests/test_results.py::test_leak_from_the_store_refuses_a_row_that_a_fresh_run_would_refuse`` (4 cases).
+   * - U5b
+     - kitcheck.csv with two rows for nor4_1, one at 94.5% and one passing at 10%, in either order, then ``lase scale``.
+     - The last row won. nor4_1 entered the tt_085C_1v65 library when the passing copy came last and was left out in the other order.
+     - A second verdict of a cell fails, naming both lines. The median must be finite and the passed flag must agree with the median against the 30% bound.
+     - ``tests/test_results.py::test_a_doubled_kit_verdict_fails_naming_both_lines`` (both orders), ``tests/test_results.py::test_scale_refuses_a_doubled_kit_verdict_in_either_order``, ``tests/test_results.py::test_a_kit_verdict_agrees_with_its_median`` (6 cases).
+   * - U5c
+     - An off current of 1 A in fits.csv, then ``lase predict nor4_1``.
+     - Exit 0, with an error of +3.1e16% printed.
+     - One check of a fit serves ``lase fit`` and the reader. Each slope range holds 5 points over 50 mV inside the sweep, the point counts match the ranges, the DIBL range runs from 10 vT to the supply, n and lambda_d agree with S, vT and alpha, and the fitted off current lies within a factor of 10 of the measured one. The factor has no source in the specification. It is the project's, set so that pfet_01v8, fitted at 2.3 and 6.1 times its measured current because it is not in subthreshold at Vgs = 0, passes, and an edit of orders of magnitude fails.
+     - ``tests/test_results.py::test_predict_refuses_a_fitted_off_current_of_one_ampere``, ``tests/test_results.py::test_the_fitted_off_current_against_the_measured_one`` (4 cases), ``tests/test_results.py::test_the_range_rules_and_relations_of_a_fit`` (15 cases), ``tests/test_results.py::test_every_fit_of_the_sample_run_passes``.
+   * - U6
+     - ``lase --kit nokit merge lib/sky130_fd_sc_hd__tt_025C_1v80.lib -o OUT``.
+     - OUT written, exit 0. parse, write, subset and map also took the unknown kit.
+     - ``lase.cli.main`` refuses an unknown kit for every command, after the argument errors.
+     - ``tests/test_output_paths.py::test_every_command_refuses_an_unknown_kit_and_writes_nothing`` (all 14 commands), ``tests/test_output_paths.py::test_every_command_is_tried_with_an_unknown_kit``, ``tests/test_output_paths.py::test_an_argument_error_still_comes_before_an_unknown_kit``.
+   * - U7
+     - ``lase leak`` and ``lase fit`` at 110 C, outside the shipped corners, and ``lase fit --temp 25,400``.
+     - Libraries and fits written at 110 C with no word, and a fit written at 400 C.
+     - The kit record names the shipped Liberty files, whose headers give the span -40 C to 100 C and 1.28 V to 1.95 V. A run outside it prints a note, which the header comment of each fragment and library and the fit and scale reports carry. The kit record holds a model range of -40 C to 125 C, outside which leak, fit and scale refuse a temperature before any deck (manual, Conditions outside the kit).
+     - ``tests/test_conditions.py``, among them ``test_the_span_of_the_shipped_corners_comes_from_every_shipped_header``, ``test_the_note_at_each_limit_of_the_span``, ``test_the_span_takes_the_extremes_of_every_header_in_either_order``, ``test_a_shipped_header_without_its_conditions_fails``, ``test_a_fragment_and_library_outside_the_span_say_so_in_their_comment``, ``test_the_model_range_at_its_limits``, ``test_a_temperature_outside_the_models_is_refused_before_any_deck``, ``test_scale_refuses_a_grid_outside_the_models_before_any_deck``, ``test_leak_notes_the_corner_outside_the_shipped_corners``, ``test_fit_notes_a_temperature_outside_the_shipped_corners`` and ``test_scale_notes_a_derived_corner_outside_the_shipped_corners``.
+   * - U8a
+     - ``lase merge A A -o OUT``.
+     - "cell sky130_fd_sc_hd__dlxtp_1 is twice in A".
+     - Merge names a fragment that is named twice, however the path is written, before it reads any.
+     - ``tests/test_output_paths.py::test_merge_names_a_fragment_named_twice`` (three spellings), ``tests/test_output_paths.py::test_merge_still_names_a_cell_held_by_two_fragments``.
+   * - U8b
+     - ``lase predict`` on rows at 1.65 V with fits at 1.8 V only.
+     - "no fit of sky130_fd_pr__pfet_01v8_hvt at 25 C; run lase fit sky130_fd_pr__pfet_01v8_hvt first", while a 25 C fit existed.
+     - The message names temperature and supply and the command that fits them, ``lase fit --corner tt --temp 25 --vdd 1.65 pfet_01v8_hvt``.
+     - ``tests/test_results.py::test_predict_names_the_supply_of_a_missing_fit_and_the_command_that_fits_it``.
+   * - U8c
+     - ``lase fit nfet_01v8`` on a build without leakage.csv.
+     - "no netlist of the cells in the store has a device of it".
+     - The command says that the store file does not exist, before the lock would create the results folder.
+     - ``tests/test_devices.py::test_fit_without_a_store_says_that_the_store_is_missing``.
+   * - U8d
+     - ``lase minstate nosuchcell_9``, and the same cell in predict and kitgap.
+     - "holds no row of sky130_fd_sc_hd__nosuchcell_9" and "unknown cell ... in kit".
+     - "cell ... is unknown to the results store PATH" in all three.
+     - ``tests/test_results.py::test_a_cell_unknown_to_the_store_is_named_so`` (three commands).
+   * - U8e
+     - ``lase minstate sky130_fd_sc_hdll__inv_1``.
+     - The name became ``sky130_fd_sc_hd__sky130_fd_sc_hdll__inv_1``.
+     - ``Kit.full_name`` refuses a name that carries a prefix other than the kit's.
+     - ``tests/test_results.py::test_a_cell_with_another_kits_prefix_is_refused`` (6 cases), ``tests/test_results.py::test_full_name_adds_the_kits_prefix_once``.
+   * - U8f
+     - ``lase verify`` with ``build/verify`` a file.
+     - Every deck ran, then "File exists".
+     - verify checks its folder and tables before it plans a deck, "output folder build/verify is a file, not a folder".
+     - ``tests/test_output_paths.py::test_verify_refuses_a_file_in_place_of_its_folder_before_any_deck`` and the cases ``verify_folder_a_file`` and ``verify_table_a_folder``.
+   * - U9
+     - ``lase leak --temp 25,60 --vdd 1.7 ebufn_2`` after ``lase scale`` derived tt_060C_1v70 for dlxtp_1 and ebufn_2.
+     - Exit 0, with a tt_060C_1v70 library holding dlxtp_1 written by scale beside ebufn_2 written by leak. The new test found 4 decks run.
+     - A corner that scale.csv holds as derived for cells of the kit is refused by ``lase leak`` in one line before any deck, and again under the store lock before writing. One function tells which cells of a kit the store holds at a corner, and from which command, for both refusals.
+     - ``tests/test_scale_writes.py::test_lase_leak_refuses_a_derived_corner_before_any_deck`` (with and without ``--from-store``), ``tests/test_scale_writes.py::test_a_corner_derived_while_lase_leak_simulates_is_not_mixed``, ``tests/test_scale_writes.py::test_a_garbled_scale_store_fails_lase_leak_before_any_deck``, ``tests/test_scale_writes.py::test_only_a_corner_with_scale_rows_of_the_kit_is_refused`` (8 cases), ``tests/test_scale_writes.py::test_the_first_derived_corner_of_the_run_is_named`` (both orders), ``tests/test_scale_writes.py::test_a_store_without_scale_rows_refuses_nothing``, ``tests/test_scale_writes.py::test_a_build_without_a_store_gets_no_lock_file_before_the_decks``.
+   * - U10
+     - pytest took 497 s of a 12 min 30 s clean-clone CI run on a loaded machine, and 398 s in a second run. The shipped tt library was parsed in at least five tests at about 9 s each.
+     - Four places parsed the shipped library, with fixture setups of 19.3 s, 18.1 s and 13.2 s and 39.0 s for the round trip of ``lase parse``. Every pool of tools took ``os.cpu_count()``, so two test processes would each run a tool per core.
+     - ``make pytest`` runs the tests on two pytest-xdist workers, a count that the Makefile fixes, with ``--dist loadgroup`` so that the tests of one costly session fixture run on one worker and build it once. lase takes ``--jobs`` before the command, the most tool runs at once, which bounds the ngspice and Magic pools, and each test worker runs its share of the cores. One session fixture parses the shipped library, and the round trip of ``lase parse`` takes that parse and parses only its written copy. Tests keep their build and cache folders under pytest's per-worker temporary folders.
+     - ``tests/test_jobs.py``, among them ``test_refused_count_prints_one_line_and_leaves_the_build`` (8 cases), ``test_extract_runs_as_many_magic_runs_at_once_as_jobs_says``, ``test_decks_run_at_once`` and ``test_each_test_process_runs_its_share_of_the_cores``, and ``tests/test_libertyfiles.py::test_parse_command_round_trip_leaves_nothing``. On the 8-core build machine the suite of its branch took 397 s on one process and 190 s by ``make pytest``. The benchmark's figure is in ``reports/bench.md``.
+
+Measurements of the fourth review
+=================================
+
+The fourth review of the plan added planning measurements on the kits' cell netlists. P16 chose the sky130 model library and P17 the floor pair of sg13g2. P15 and P18 belong to the header switch and the sg13g2 kit and are not built yet (``plan:header-switch``, ``plan:kit-sg13g2``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Measurement
+     - Rule
+     - Status
+   * - P16
+     - The kit holds two sky130 model libraries, ``libs.tech/combined/sky130.lib.spice`` and ``libs.tech/ngspice/sky130.lib.spice``. With the second, ebufn_2 at 85 C and 1.65 V leaked 15.8% to 53.3% more per state, an off nfet_01v8 drew 99.9 fA against 113.1 fA, and the kit medians at tt 25 C were nor4_1 88.2%, a2111oi_2 92.8%, mux2i_1 47.0%, clkinv_8 89.2% and ebufn_2 21.2%.
+     - lase loads ``libs.tech/combined``, which signoff re-simulates sky130 with, and the manual names it with the reason (Model files). The kit record lists the second library as not loaded.
+     - Built. ``tests/test_models.py::test_the_kits_two_sky130_libraries_give_different_off_currents`` runs lase's fit deck on one off device of each library at 25 C and 1.8 V: nfet_01v8 of 0.65 um draws 113.1 fA against 99.95 fA, and pfet_01v8_hvt of 1 um 4.571 fA against 40.2 fA of channel current. The cell figures of the second library were not repeated.
+   * - P17
+     - On the sg13g2 kit netlists only ``.option rshunt`` reached every state, the PSP internal nodes included. rshunt 1e15 ohm moved correct states by at most 3.1e-5 once the shunts' own power was taken off, and with a loose first setting the pair flagged 64 to 66 of 66 states.
+     - The sg13g2 kit record's floor pair is its baseline and the baseline with rshunt 1e15 ohm, the shunts' power subtracted before the 1% comparison.
+     - Not built. The sg13g2 twins issue repeats the measurement on extracted netlists in its alter loop (``plan:kit-sg13g2``).
