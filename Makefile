@@ -30,6 +30,7 @@ pytest: $(BIN)/lase
 	$(BIN)/python -m pytest -q -n $(TEST_WORKERS) --dist loadgroup
 
 test: pytest
+	$(BIN)/python -W error -m compileall -q lase tests scripts
 	$(MAKE) sample
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/lase.toml
 

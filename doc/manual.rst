@@ -1224,42 +1224,42 @@ The lase architecture plans the CPU time of each part of the flow, one core per 
      - benchmark run
    * - one leakage deck of a combinational seed cell, two temperatures and two gmin values
      - 7 s of model load with the whole tt section, 0.3 s with the netlist's files, and 1 s of states
-     - 0.64 s on average, against 6.1 s with the whole tt section in the same run
+     - 0.78 s on average, against 9.7 s with the whole tt section in the same run
    * - leakage of six cells, latch decks included
      - 60 s
-     - 3.7 s (five combinational decks 3.2 s, two latch decks 0.5 s)
+     - 4.6 s (five combinational decks 3.9 s, two latch decks 0.7 s)
    * - capacitance, one transient deck per cell and pin
      - 210 s
-     - 32.6 s for 19 decks
+     - 41.8 s for 19 decks
    * - second simulation
      - 150 s for one deck per cell and corner
-     - 53.2 s for six cells at two corners, 14 state and 14 capacitance decks, eight at once; the capacitance decks alone 33.5 s two at once
+     - 74.3 s for six cells at two corners, 14 state and 14 capacitance decks, eight at once; the capacitance decks alone 47.7 s two at once
    * - extraction and ``lase lvs`` of six cells
      - 20 s
-     - 4.9 s
+     - 5.1 s
    * - round trip of the shipped tt library
      - 20 s
-     - 24.7 s
+     - 40.6 s
    * - fits and the scale grid
      - 60 s
-     - 69.2 s: ``lase fit`` 12.7 s, of which the decks of four models at two temperatures, one model load a deck, take 0.6 s, and ``lase scale`` of the six cells 56.5 s for 84 decks on both grids with their check points, eight at once
+     - 88.6 s: ``lase fit`` 14.4 s, of which the decks of four models at two temperatures, one model load a deck, take 1.0 s, and ``lase scale`` of the six cells 74.2 s for 84 decks on both grids with their check points, eight at once
    * - sleep states, stack prediction and kit gap of six cells
      - not planned
-     - ``lase minstate`` 1.5 s, ``lase predict`` 4.4 s, ``lase kitgap`` 5.4 s
+     - ``lase minstate`` 5.7 s, ``lase predict`` 6.7 s, ``lase kitgap`` 7.3 s
    * - estimate of a design of at most 200 instances
      - 240 s
      - not built yet
    * - signoff run with its fault copies
      - 900 s
-     - 92.4 s
+     - 89.8 s
    * - pip install with an empty HOME
      - 120 s
      - not timed by the benchmark
    * - whole CI, phase 1
      - about 1800 s
-     - 683.4 s of CPU and 437.7 s of wall time for pytest, the sample build in a copy with an empty build folder, and the signoff run, without the pip install
+     - 982.6 s of CPU and 396.6 s of wall time for pytest on two workers, the sample build in a copy with an empty build folder, and the signoff run, without the pip install
 
-The fits and the scale grid are over their shared plan by the plots of ``lase fit``. Its ngspice decks take 0.6 s, and most of its 12.7 s goes to drawing one plot per model with matplotlib. ``lase scale`` alone is within the plan. Its 84 decks are 35 leakage decks and 14 capacitance decks on the coarse grid and 35 leakage decks on the fine grid, of which the corner's 7 come from the cache. The round trip is over its plan because liberty-parser takes 9.0 s to parse the shipped library and the round trip parses it twice.
+The fits and the scale grid are over their shared plan by the plots of ``lase fit``. Its ngspice decks take 1.0 s, and most of its 14.4 s goes to drawing one plot per model with matplotlib. ``lase scale`` alone is within the plan. Its 84 decks are 35 leakage decks and 14 capacitance decks on the coarse grid and 35 leakage decks on the fine grid, of which the corner's 7 come from the cache. The round trip is over its plan because liberty-parser takes 13.9 s to parse the shipped library and the round trip parses it twice. ``lase minstate`` now reads its cells from the kit's CDL and cell table and checks every stored row through the store's reader. In a profile of it on the sample build, 4.2 s of wall time, the reader's checks took 1.1 s, the lookup of storage elements 1.0 s and the imports 2.4 s. The deck groups, whose work did not change, also ran about a third slower than in the benchmark before, so not every rise in the table comes from the change.
 
 Special cases
 =============

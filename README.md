@@ -28,7 +28,7 @@ make test
 
 `make sample` runs the main job on the sample cells. It first does all the set-up, which creates `.venv` with Python 3.11 and installs lase and its test packages from PyPI. It then extracts the six seed cells (nor4_1, a2111oi_2, mux2i_1, clkinv_8, ebufn_2 and dlxtp_1), compares them with the kit by `lase lvs`, runs `lase leak --corner tt --temp 25,110` on the six cells, runs the analyses `lase minstate`, `lase fit nfet_01v8 nfet_01v8_lvt pfet_01v8`, `lase predict` and `lase kitgap` on them, derives the corner tt_085C_1v65 by `lase scale --temp 85 --vdd 1.65`, checks every state of the written libraries by `lase verify`, proves the round trip of every written library and fragment by `lase parse --round-trip`, and maps a design with each written library by `lase map`.
 
-`make test` does the same set-up and then runs the tests with pytest, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
+`make test` does the same set-up and then runs the tests with pytest, a compile of every source with warnings as errors, the sample build, and `signoff run signoff/lase.toml`, in that order. CI runs `.ci/run`, which checks that every tool above is on the machine, prints the pending list and runs `make test`.
 
 `make pytest` runs the tests alone, as `make test` does, on two pytest-xdist workers. The Makefile fixes the count, `TEST_WORKERS`, at the two cores of CI. Each worker keeps its own build and cache folders, and its lase calls run at most as many tools at once as the machine's cores divided by the worker count, so that the workers together run no more ngspice processes than the machine has cores. A worker takes whole groups of tests. The tests that use the parsed shipped tt library, or the `leaked` or `clean` build of `tests/conftest.py`, form one group for each, and every other test is grouped with its file, so that no costly fixture is built twice in a run. `.venv/bin/python -m pytest` runs the tests in one process with every core.
 
@@ -98,4 +98,4 @@ Parts of the plan that are not built yet, cells left out of the libraries with t
 
 ## Python packages
 
-lase needs numpy, scipy, pandas, spicelib, liberty-parser, matplotlib and tqdm, and its tests need pytest and pytest-xdist. All are installed from PyPI by the set-up. liberty-parser is pinned to 0.0.29. That version parses Liberty with a lexer and parser of its own rather than with lark, which the lase architecture assumed. It still installs lark, which only its boolean function module uses, and lase does not import that module.
+lase needs numpy, scipy, pandas, spicelib, liberty-parser, matplotlib and tqdm, and its tests need pytest and pytest-xdist. All are installed from PyPI by the set-up. Only packages that lase or its tests import are installed from a registry. No linter is installed. `make test` lints by compiling every source with warnings as errors after the tests. liberty-parser is pinned to 0.0.29. That version parses Liberty with a lexer and parser of its own rather than with lark, which the lase architecture assumed. It still installs lark, which only its boolean function module uses, and lase does not import that module.
