@@ -240,9 +240,7 @@ def study(kit: Kit, process: str, names: list, build: Path) -> list:
     require_store(build / "results")
     with Store(build / "results") as store:
         reader = Reader(store, kit)
-        reader.cells(names)
-        cells = leakage.load_cells(kit, names, build)
-        latches = leakage.find_latches(kit, cells)
+        cells, latches = leakage.stored_cells(reader, names, build)
         frame = reader.leakage(cells, latches, [nominal_corner])
         stored = stack.stored_devices(kit, reader.cells([]), build, reader.path("leakage.csv"))
         fits = stack.at_supply(stack.read_fits(reader, process, stored), nominal_voltage)

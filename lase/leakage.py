@@ -302,6 +302,20 @@ def load_cells(kit: Kit, names: list, build: Path) -> list:
     return cells
 
 
+def stored_cells(reader: Reader, names: list, build: Path) -> tuple:
+    """The named cells, each known to the store, or every cell of the kit that it holds, with their latches."""
+    cells = load_cells(reader.kit, reader.cells(names), build)
+    return cells, find_latches(reader.kit, cells)
+
+
+def check_output_folders(build: Path, reports: Path) -> None:
+    """Refuse, before any deck, a report, fragment or library folder that cannot take the run's files."""
+    check_paths(
+        build,
+        folders=[("report folder", Path(reports)), ("fragment folder", build / "fragments"), ("library folder", build / "lib")],
+    )
+
+
 def find_latches(kit: Kit, cells: list, tables: Path = states.CELL_TABLES) -> dict:
     """The latches among the cells, from the kit's cell table, each checked against its netlist.
 
@@ -348,12 +362,7 @@ def run(args) -> int:
     build = Path(args.build)
     temperatures = parse_temperatures(args.temp)
     supply = None if args.vdd is None else parse_supply(args.vdd)
-    check_paths(
-        build,
-        folders=[
-            ("report folder", Path(args.reports)), ("fragment folder", build / "fragments"), ("library folder", build / "lib")
-        ],
-    )
+    check_output_folders(build, args.reports)
     header = liberty.read_header(kit)
     nominal_temperature = float(header.get_attribute("nom_temperature"))
     nominal_voltage = float(header.get_attribute("nom_voltage"))

@@ -133,11 +133,10 @@ def stored_rankings(kit, build: Path, names: list) -> tuple:
     require_store(folder)
     with Store(folder) as store:
         reader = Reader(store, kit)
-        names = reader.cells(names)
-        if not names:
+        cells, latches = leakage.stored_cells(reader, names, build)
+        if not cells:
             raise LaseError(f"results store {path} holds no open row of kit {kit.name}")
-        cells = leakage.load_cells(kit, names, build)
-        frame = reader.leakage(cells, leakage.find_latches(kit, cells))
+        frame = reader.leakage(cells, latches)
     return read_rankings(frame, path, cells), path
 
 

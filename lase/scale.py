@@ -12,7 +12,7 @@ import pandas as pd
 from lase import capacitance, leakage, liberty, lvs, verify
 from lase.errors import LaseError, UsageError
 from lase.kits import corner_name, get_kit
-from lase.outputs import Outputs, check_paths
+from lase.outputs import Outputs
 from lase.results import Reader, checked, pin_capacitances, refuse_direct_corner
 from lase.spice import run_decks
 from lase.store import Store
@@ -418,12 +418,7 @@ def run(args) -> int:
     kit = get_kit(args.kit)
     build = Path(args.build)
     temperature, supply = requested_corner(args.temp, args.vdd)
-    check_paths(
-        build,
-        folders=[
-            ("report folder", Path(args.reports)), ("fragment folder", build / "fragments"), ("library folder", build / "lib")
-        ],
-    )
+    leakage.check_output_folders(build, args.reports)
     process = args.corner
     vdd = supply / 1000
     corner = corner_name(process, temperature, vdd)

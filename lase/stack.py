@@ -463,9 +463,7 @@ def predict_cells(kit: Kit, process: str, names: list, build: Path) -> list:
     require_store(build / "results")
     with Store(build / "results") as store:
         reader = Reader(store, kit)
-        reader.cells(names)
-        cells = leakage.load_cells(kit, names, build)
-        latches = leakage.find_latches(kit, cells)
+        cells, latches = leakage.stored_cells(reader, names, build)
         frame = reader.leakage(cells, latches, process=process)
         devices = stored_devices(kit, reader.cells([]), build, reader.path("leakage.csv"))
         fits = read_fits(reader, process, devices)
